@@ -1,0 +1,1 @@
+"""Towlok clock generator: measurement and loop code."""
