@@ -9,11 +9,31 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop clean
+.PHONY: all netlist venv check loop plots clean
 
 all: loop
 
 netlist: $(NETLISTS)
+
+# Python environment
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Tests of the measurement and loop code
+check: venv netlist
+	$(PYTHON) -m pytest -q tests
+
+# Whole transistor loop at tt, its plots and the results table
+loop: venv netlist
+	signoff sim signoff/towlok.toml loop --corner tt | tee build/loop_tt.log
+	$(MAKE) plots
+
+plots: venv
+	$(PYTHON) -m towlok.report build/signoff/towlok doc/plots
 
 # Netlist one leaf cell
 # xschem comments out the top cell's .subckt lines; they are restored so that SPICE above can use the cell.

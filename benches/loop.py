@@ -23,9 +23,10 @@ RELEASE = 20e-9
 SETTLE = 320e-9
 STEP = 200e-12
 WINDOW_CYCLES = 20
+# The replica's output and the fb pin: the two points ahead of the detector's matched input inverters
 PROBES = {
-    "reference": "v(xtop.xpfd.ref_in_buf)",
-    "feedback": "v(xtop.xpfd.fb_in_buf)",
+    "reference": "v(xtop.xpfd.ref_late)",
+    "feedback": "v(fb)",
 }
 
 
@@ -90,14 +91,15 @@ cpadn outn 0 0.5p
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
 .control
 set num_threads=1
-tran 1p 16n 0 5p
+tran 1p 30n 0 5p
 write osc_{band}_{int(vctrl * 1000)}.raw v(tank_p) v(tank_n)
 .endc
 .end
 """
     vectors, _, _ = simulate(f"osc_{band}_{int(vctrl * 1000)}", deck)
     edges = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
-    edges = edges[edges > 8e-9]
+    # Count after the varactor bias has taken up the tank's rectified current
+    edges = edges[edges > 18e-9]
     if len(edges) < 10:
         raise SystemExit(f"the oscillator gave {len(edges)} cycles at band {band}, vctrl {vctrl}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
@@ -112,6 +114,13 @@ def preset():
         vctrl = 0.5 + (TARGET_HZ - low) / slope
         print(f"band {band}: {low / 1e9:.4f} GHz at 0.5 V, {high / 1e9:.4f} GHz at 0.7 V, target at {vctrl:.3f} V", flush=True)
         if 0.45 <= vctrl <= 0.75:
+            # Refine once by the secant through the nearer end, since Kvco is curved
+            trial = round(vctrl, 3)
+            middle = oscillator_frequency(band, trial)
+            near, f_near = (0.5, low) if abs(trial - 0.5) < abs(trial - 0.7) else (0.7, high)
+            slope = (middle - f_near) / (trial - near)
+            vctrl = trial + (TARGET_HZ - middle) / slope
+            print(f"band {band}: {middle / 1e9:.5f} GHz at {trial:.3f} V, target at {vctrl:.4f} V", flush=True)
             return band, vctrl, slope
         middle = (low + high) / 2
         move = int(np.clip(round((TARGET_HZ - middle) / BAND_STEP_HZ), -4, 4)) or int(np.sign(TARGET_HZ - middle))
@@ -200,8 +209,10 @@ def main():
         "loop_cpu_s": cpu_loop + cpu_first,
         "bench_wall_s": clock.time() - started,
     }
+    sample = np.arange(0, stop, 1e-9)
     summary = {"corner": os.environ.get("SIGNOFF_CORNER"), "standins": standins, "figures": figures,
-               "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)]}
+               "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
+               "vctrl": [[float(t), float(v)] for t, v in zip(sample, np.interp(sample, time, vectors["v(xtop.vctrl)"]))]}
     (folder() / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     print(f"loop run: {stop * 1e9:.0f} ns simulated in {wall_loop / 60:.1f} min ({cpu_loop:.0f} s CPU)")
     for name, value in figures.items():

@@ -23,10 +23,10 @@ C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=7.1e-6 model=rppd body=vss
 C {lab_pin.sym} 400 -130 0 1 {name=l7 lab=vcp}
 C {lab_pin.sym} 400 -70 0 1 {name=l8 lab=vctrl}
 T {R3 1.89k: third pole near 120 MHz with C3} 420 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=vctrl}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=vss}
-T {C3 0.4p: 0.7p in all with the varactor's load on vctrl} 420 -10 0 0 0.2 0.2 {}
+T {C3 0.28p: 0.7p in all with the 0.42p varactor load on vctrl} 420 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l11 lab=vcp}
 C {lab_pin.sym} 700 30 0 1 {name=l12 lab=vss}

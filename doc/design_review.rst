@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second reading
+added the cases C1 to C6. Each row gives the failing case, how badly it hurts, the fix (or why
+there is none) and the test or run that covers it. Where the covering part is not built yet, the
+row names that part, and the case stands in ``signoff/pending`` until it lands.
+
+Severity is one of: blocks a row (a limit of the specification would be missed), blocks CI, costs
+a redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Icp 200 uA, Kvco 250 MHz/V, R1 14 kOhm and C1 11 pF, second-order formulas give
+       8 MHz, but the third-order loop with the half-period sampling delay gives 11.3 MHz and
+       1.06 dB, and no trim window meets both bandwidth and peaking.
+     - blocks a row
+     - The filter is sized on the whole loop (``towlok.loop``): Icp 300 uA, R1 4.95 kOhm,
+       C1 79 pF, C2 2 pF, R3 1.89 kOhm and 0.7 pF at vctrl give 8.1 MHz and 0.72 dB, and
+       6.4 to 9.7 MHz within 0.9 dB for a gain within 20 %.
+     - ``tests/test_loop.py`` (closed form of the second-order loop, and the full loop's
+       figures). The model's bandwidth and peaking rows will hold it at each corner (model not
+       built yet).
+   * - R2
+     - The varactor loads vctrl with more than C2, which raises peaking to 1.8 dB.
+     - blocks a row
+     - The varactor's capacitance on vctrl is counted in C3 and C2 is 2 pF.
+     - The vco bench prints ``cvctrl_ff``; C3 in the filter is 0.7 pF less that figure.
+   * - R3
+     - A varactor DC-coupled to the tank steps near vctrl 0.1 V or 1.1 V, so Kvco varies 3 to 90
+       times over 0.4 to 0.8 V.
+     - blocks a row
+     - The varactor is coupled to the tank through cap_cmim and biased from vvar, with its step
+       at vctrl 0.6 V.
+     - The vco bench's tuning curves and Kvco at the three corners.
+   * - R4
+     - A trim table indexed by band alone corrects a Kvco spread that lock never sees, and cuts
+       the bandwidth by 14 % at ss_hot.
+     - blocks a row
+     - The trim takes the band and the search's residual count, from a table of Kvco where each
+       band crosses 4.000 GHz, at three corners.
+     - Logic bench and model rows after trim (logic and model not built yet).
+   * - R5
+     - A driver tail from the plain beta multiplier gives 385 mV pp at -40 C.
+     - blocks a row
+     - The driver's tail is the bias cell's 1/R current, so the swing is a resistor ratio.
+     - ``output_swing`` at three corners (loop bench).
+   * - R6
+     - At 1.14 V neither an NMOS nor a PMOS input pair covers 0.4 to 0.8 V.
+     - blocks a row
+     - The error amplifier has a complementary input stage.
+     - ``static_phase_error_corners`` at vctrl 0.4 and 0.8 V (pump bench).
+   * - R7
+     - The sequencer's only entry is reset, so a transistor run would spend 5.7 us in the wait,
+       search and trim, and div8's phase is unset.
+     - blocks CI
+     - Manual band, manual icp and start closed skip to the close step, and div8's reset release
+       sets the phase step.
+     - The loop bench drives the codes and div8's reset itself; the logic bench case for this
+       entry comes with the logic (not built yet).
+   * - R8
+     - A window handshake into the fb domain hangs on a dead oscillator, a reset in mid-search
+       leaves a stale count, and a free-running CML divider counts near 256.
+     - blocks a row
+     - A free-running Gray-coded fb counter sampled in clk_logic, and band_fail when counts
+       barely move.
+     - Logic bench cases (logic not built yet).
+   * - R9
+     - Locked at -40 C with the band up to 44 MHz off, vctrl sits 24 mV from a rail and the
+       tank's drift unlocks the loop, with no new search.
+     - costs a redesign
+     - Kvco 350 MHz/V against a 45 MHz step leaves about 40 MHz of drift range, and loss of lock
+       restarts the search unless a register bit forbids it.
+     - The model's drift case and a logic bench relock case (not built yet).
+   * - R10
+     - A count-only lock detector reads 254.7 for a loop railed 20 MHz low, and 255 for a
+       slipping one.
+     - blocks a row
+     - The logic adds up (count - 256) over windows, which is the phase in fb cycles.
+     - Logic bench cases at 20 MHz and 1 MHz offsets (logic not built yet).
+   * - R11
+     - The fb path's 120 ps of CMOS delay, absent from the reference path, moves the fb edge by
+       3.2 to 5.0 ps pp under 20 mV of ripple.
+     - blocks a row
+     - The reference passes through a replica of the fb path's CMOS stages inside the
+       detector.
+     - The detector's bench prints both paths' supply sensitivity; the model's supply_dj row
+       (model not built yet).
+   * - R12
+     - A settle from a large step plus the model could exceed 30 minutes of CI at ss_hot.
+     - blocks CI
+     - The loop bench presets the filter and takes a 200 ps step, about 0.34 us in all, with its
+       minutes set.
+     - The loop bench prints its simulated time and CPU time at each corner.
+   * - C1
+     - The band search counts fb while div8 is held in reset, so every trial band counts 0 and
+       the search raises band_fail on a good chip.
+     - blocks a row
+     - div8's reset is released when the oscillator starts, and asserted again briefly before
+       the aligned release that closes the loop. The logic bench's fb stops while div8 is in
+       reset or the oscillator is off.
+     - Logic bench (not built yet).
+   * - C2
+     - No bench starts the bias and oscillator from off, so a start-up slower than the 0.7 us
+       wait would go unseen.
+     - blocks a row
+     - A transient of the bias, oscillator and preset filter from en low and discharged nodes,
+       whose settling time the model takes and holds against the sequencer's wait.
+     - The bias cell's own start-up deck; the corner bench and the model's use of it come with
+       the model (not built yet).
+   * - C3
+     - Ripple on vvar tunes the varactor like vctrl, and is missing from the jitter rows.
+     - blocks a row
+     - vvar is made from the 1/R current into an rppd to vss, so it follows neither the rail
+       nor the mobility.
+     - The oscillator bench with the transistor bias; pushing through vvar and its noise enter
+       the model's rows (model not built yet).
+   * - C4
+     - An error amplifier built as a unity-gain buffer on the dump node hides an up/down
+       mismatch that moves with the rail.
+     - blocks a row
+     - The amplifier drives the gate of the up-current mirror and holds the middle node of an
+       always-on replica branch at vcp, so the up current matches the down current at the
+       output's own voltage.
+     - The pump bench's ``static_phase_error`` rows at vctrl 0.4, 0.6 and 0.8 V over corners
+       and mismatch.
+   * - C5
+     - When the reference stops, clk_logic stops too, so lock stays asserted while the output
+       runs off to the bottom of the band.
+     - blocks a row
+     - A watchdog clocked by fb clears lock and sets the sticky bit when clk_logic has not
+       toggled for about 32 fb cycles.
+     - Logic bench case with the reference stopped (logic not built yet).
+   * - C6
+     - After a cycle slip with auto-relock off, the lock sum stays at its slipped value, so lock
+       never returns although the output is right.
+     - blocks a row
+     - The sum and its starting sample are cleared when loss of lock is declared, and after each
+       window pair that fails to qualify while lock is low.
+     - Logic bench recovery case with auto-relock off (logic not built yet).

@@ -1,0 +1,76 @@
+"""Plots and results table from the loop bench's runs"""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+FIGURES = [
+    ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50"),
+    ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0"),
+    ("swing_mvpp", "Differential output swing", "mV pp", "min 400"),
+    ("duty_pct", "Duty cycle at the zero crossings", "%", "47 to 53"),
+    ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)"),
+    ("initial_step_ps", "Phase step at the divider's release", "ps", ""),
+    ("preset_band", "Preset band", "", ""),
+    ("preset_vctrl_v", "Preset control voltage", "V", ""),
+    ("final_vctrl_v", "Control voltage in lock", "V", ""),
+    ("sim_ns", "Simulated time", "ns", ""),
+    ("loop_cpu_s", "CPU time of the loop runs", "s", ""),
+]
+
+
+def summaries(run_folder):
+    found = sorted(Path(run_folder).glob("**/loop_summary.json"))
+    if not found:
+        raise SystemExit(f"no loop_summary.json under {run_folder}: run the loop bench first")
+    return [json.loads(path.read_text()) for path in found]
+
+
+def plot_lock(summary, path):
+    figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    phase = list(zip(*summary["phase_ps"]))
+    vctrl = list(zip(*summary["vctrl"]))
+    phase_axis.plot([t * 1e9 for t in phase[0]], phase[1], ".-", markersize=3)
+    phase_axis.axhspan(-50, 50, color="0.9")
+    phase_axis.set_ylabel("fb - ref (ps)")
+    vctrl_axis.plot([t * 1e9 for t in vctrl[0]], vctrl[1])
+    vctrl_axis.set_ylabel("vctrl (V)")
+    vctrl_axis.set_xlabel("time (ns)")
+    phase_axis.set_title(f"Transistor loop at {summary['corner']}: 200 ps step (schematic, ngspice)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def table(found):
+    corners = [summary["corner"] for summary in found]
+    lines = ["| figure | unit | limit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for key, words, unit, limit in FIGURES:
+        values = [summary["figures"].get(key) for summary in found]
+        lines.append(f"| {words} | {unit} | {limit} | " + " | ".join("" if v is None else f"{v:.4g}" for v in values) + " |")
+    return "\n".join(lines)
+
+
+def main():
+    run_folder, plot_folder = Path(sys.argv[1]), Path(sys.argv[2])
+    found = summaries(run_folder)
+    plot_folder.mkdir(parents=True, exist_ok=True)
+    for summary in found:
+        if summary["standins"]:
+            print(f"skipping a run with stand-ins ({', '.join(summary['standins'])})")
+            continue
+        path = plot_folder / f"lock_{summary['corner']}.png"
+        plot_lock(summary, path)
+        print(f"wrote {path}")
+    text = table(found)
+    (run_folder / "results.md").write_text(text + "\n")
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

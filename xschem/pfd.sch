@@ -1,0 +1,275 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=ref}
+C {ipin.sym} -300 -400 0 0 {name=p2 lab=fb}
+C {ipin.sym} -200 -400 0 0 {name=p3 lab=en}
+C {opin.sym} -100 -400 0 0 {name=p4 lab=up}
+C {opin.sym} 0 -400 0 0 {name=p5 lab=upb}
+C {opin.sym} 100 -400 0 0 {name=p6 lab=dn}
+C {opin.sym} 200 -400 0 0 {name=p7 lab=dnb}
+C {iopin.sym} 300 -400 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 400 -400 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M_replica_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ref_flop}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ref}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {1.5u/2u/2u: copy of the div8 q2 output stage} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M_replica_clock l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=ref_flop}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=ref_stack}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=ref}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {clocked nmos, as in div8} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M_replica_eval l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=ref_stack}
+C {lab_pin.sym} 820 30 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
+T {held on, as the div8 eval node is at this edge} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C_replica_load model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=ref_flop}
+C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=vss}
+T {div8 q2 wire and next flop gates, matched in delay} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M_replica_buffer_p l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=ref_late}
+C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=ref_flop}
+C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=vdd}
+T {4u/2u: copy of the div8 fb buffer} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M_replica_buffer_n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l19 lab=ref_late}
+C {lab_pin.sym} 2020 30 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=ref_flop}
+C {lab_pin.sym} 2020 0 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C_ref_wire model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 220 0 1 {name=l23 lab=ref_late}
+C {lab_pin.sym} 0 280 0 1 {name=l24 lab=vss}
+T {copy of the fb wire} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 250 0 0 {name=C_fb_wire model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 220 0 1 {name=l25 lab=fb}
+C {lab_pin.sym} 400 280 0 1 {name=l26 lab=vss}
+T {fb wire from div8} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=M_ref_input_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 820 280 0 1 {name=l28 lab=ref_clock_n}
+C {lab_pin.sym} 780 250 0 0 {name=l29 lab=ref_late}
+C {lab_pin.sym} 820 250 0 1 {name=l30 lab=vdd}
+T {2u/1u: input buffer, same on both paths} 860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M_ref_input_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l31 lab=ref_clock_n}
+C {lab_pin.sym} 1220 280 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1180 250 0 0 {name=l33 lab=ref_late}
+C {lab_pin.sym} 1220 250 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=M_fb_input_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1620 280 0 1 {name=l36 lab=fb_clock_n}
+C {lab_pin.sym} 1580 250 0 0 {name=l37 lab=fb}
+C {lab_pin.sym} 1620 250 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=M_fb_input_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 1 {name=l39 lab=fb_clock_n}
+C {lab_pin.sym} 2020 280 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 1980 250 0 0 {name=l41 lab=fb}
+C {lab_pin.sym} 2020 250 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M_up_disarm l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 20 530 0 1 {name=l44 lab=up_arm}
+C {lab_pin.sym} -20 500 0 0 {name=l45 lab=reset_n}
+C {lab_pin.sym} 20 500 0 1 {name=l46 lab=vdd}
+T {set by ref, 1u disarm and clear set the reset pulse} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M_up_arm1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l47 lab=up_arm}
+C {lab_pin.sym} 420 530 0 1 {name=l48 lab=up_arm_stack}
+C {lab_pin.sym} 380 500 0 0 {name=l49 lab=ref_clock_n}
+C {lab_pin.sym} 420 500 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M_up_arm2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l51 lab=up_arm_stack}
+C {lab_pin.sym} 820 530 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 780 500 0 0 {name=l53 lab=reset_n}
+C {lab_pin.sym} 820 500 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M_up_set1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1220 530 0 1 {name=l56 lab=up_set_stack}
+C {lab_pin.sym} 1180 500 0 0 {name=l57 lab=up_arm}
+C {lab_pin.sym} 1220 500 0 1 {name=l58 lab=vdd}
+T {2u: fast set edge, arm on top, clock next to the state node} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M_up_set2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 1 {name=l59 lab=up_set_stack}
+C {lab_pin.sym} 1620 530 0 1 {name=l60 lab=up_state}
+C {lab_pin.sym} 1580 500 0 0 {name=l61 lab=ref_clock_n}
+C {lab_pin.sym} 1620 500 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M_up_clear l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l63 lab=up_state}
+C {lab_pin.sym} 2020 530 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1980 500 0 0 {name=l65 lab=up_arm}
+C {lab_pin.sym} 2020 500 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M_dn_disarm l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 780 0 1 {name=l68 lab=dn_arm}
+C {lab_pin.sym} -20 750 0 0 {name=l69 lab=reset_n}
+C {lab_pin.sym} 20 750 0 1 {name=l70 lab=vdd}
+T {set by fb, 1u disarm and clear set the reset pulse} 60 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=M_dn_arm1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l71 lab=dn_arm}
+C {lab_pin.sym} 420 780 0 1 {name=l72 lab=dn_arm_stack}
+C {lab_pin.sym} 380 750 0 0 {name=l73 lab=fb_clock_n}
+C {lab_pin.sym} 420 750 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M_dn_arm2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 1 {name=l75 lab=dn_arm_stack}
+C {lab_pin.sym} 820 780 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 780 750 0 0 {name=l77 lab=reset_n}
+C {lab_pin.sym} 820 750 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=M_dn_set1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1220 780 0 1 {name=l80 lab=dn_set_stack}
+C {lab_pin.sym} 1180 750 0 0 {name=l81 lab=dn_arm}
+C {lab_pin.sym} 1220 750 0 1 {name=l82 lab=vdd}
+T {2u: fast set edge, arm on top, clock next to the state node} 1260 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 750 0 0 {name=M_dn_set2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 1 {name=l83 lab=dn_set_stack}
+C {lab_pin.sym} 1620 780 0 1 {name=l84 lab=dn_state}
+C {lab_pin.sym} 1580 750 0 0 {name=l85 lab=fb_clock_n}
+C {lab_pin.sym} 1620 750 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=M_dn_clear l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 720 0 1 {name=l87 lab=dn_state}
+C {lab_pin.sym} 2020 780 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 1980 750 0 0 {name=l89 lab=dn_arm}
+C {lab_pin.sym} 2020 750 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M_up_first_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=l92 lab=up_inner}
+C {lab_pin.sym} -20 1000 0 0 {name=l93 lab=up_state}
+C {lab_pin.sym} 20 1000 0 1 {name=l94 lab=vdd}
+T {1.5u/0.6u: crossing within 1 ps of the pass gate branch} 60 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M_up_first_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l95 lab=up_inner}
+C {lab_pin.sym} 420 1030 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=up_state}
+C {lab_pin.sym} 420 1000 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M_up_out_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 820 1030 0 1 {name=l100 lab=up}
+C {lab_pin.sym} 780 1000 0 0 {name=l101 lab=up_inner}
+C {lab_pin.sym} 820 1000 0 1 {name=l102 lab=vdd}
+T {2u/1u: 10 fF pump switch} 860 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M_up_out_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l103 lab=up}
+C {lab_pin.sym} 1220 1030 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1180 1000 0 0 {name=l105 lab=up_inner}
+C {lab_pin.sym} 1220 1000 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M_up_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l107 lab=up_passed}
+C {lab_pin.sym} 1620 1030 0 1 {name=l108 lab=up_state}
+C {lab_pin.sym} 1580 1000 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 1620 1000 0 1 {name=l110 lab=vss}
+T {0.5u/1u pass gate in place of the first inverter} 1660 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M_up_pass_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l111 lab=up_state}
+C {lab_pin.sym} 2020 1030 0 1 {name=l112 lab=up_passed}
+C {lab_pin.sym} 1980 1000 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 2020 1000 0 1 {name=l114 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=M_up_out_n_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 20 1280 0 1 {name=l116 lab=upb}
+C {lab_pin.sym} -20 1250 0 0 {name=l117 lab=up_passed}
+C {lab_pin.sym} 20 1250 0 1 {name=l118 lab=vdd}
+T {2u/1u: 10 fF pump switch} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M_up_out_n_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 1 {name=l119 lab=upb}
+C {lab_pin.sym} 420 1280 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 380 1250 0 0 {name=l121 lab=up_passed}
+C {lab_pin.sym} 420 1250 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=M_dn_first_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 820 1280 0 1 {name=l124 lab=dn_inner}
+C {lab_pin.sym} 780 1250 0 0 {name=l125 lab=dn_state}
+C {lab_pin.sym} 820 1250 0 1 {name=l126 lab=vdd}
+T {1.5u/0.6u: crossing within 1 ps of the pass gate branch} 860 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M_dn_first_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l127 lab=dn_inner}
+C {lab_pin.sym} 1220 1280 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 1180 1250 0 0 {name=l129 lab=dn_state}
+C {lab_pin.sym} 1220 1250 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=M_dn_out_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1220 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1620 1280 0 1 {name=l132 lab=dn}
+C {lab_pin.sym} 1580 1250 0 0 {name=l133 lab=dn_inner}
+C {lab_pin.sym} 1620 1250 0 1 {name=l134 lab=vdd}
+T {2u/1u: 10 fF pump switch} 1660 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=M_dn_out_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1220 0 1 {name=l135 lab=dn}
+C {lab_pin.sym} 2020 1280 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1980 1250 0 0 {name=l137 lab=dn_inner}
+C {lab_pin.sym} 2020 1250 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M_dn_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l139 lab=dn_passed}
+C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=dn_state}
+C {lab_pin.sym} -20 1500 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 20 1500 0 1 {name=l142 lab=vss}
+T {0.5u/1u pass gate in place of the first inverter} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M_dn_pass_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l143 lab=dn_state}
+C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=dn_passed}
+C {lab_pin.sym} 380 1500 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 420 1500 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M_dn_out_n_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 820 1530 0 1 {name=l148 lab=dnb}
+C {lab_pin.sym} 780 1500 0 0 {name=l149 lab=dn_passed}
+C {lab_pin.sym} 820 1500 0 1 {name=l150 lab=vdd}
+T {2u/1u: 10 fF pump switch} 860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_dn_out_n_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l151 lab=dnb}
+C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1180 1500 0 0 {name=l153 lab=dn_passed}
+C {lab_pin.sym} 1220 1500 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=M_enable_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1620 1530 0 1 {name=l156 lab=hold}
+C {lab_pin.sym} 1580 1500 0 0 {name=l157 lab=en}
+C {lab_pin.sym} 1620 1500 0 1 {name=l158 lab=vdd}
+T {static, outside the reset loop} 1660 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M_enable_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l159 lab=hold}
+C {lab_pin.sym} 2020 1530 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1980 1500 0 0 {name=l161 lab=en}
+C {lab_pin.sym} 2020 1500 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=M_reset_up l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l163 lab=reset_n}
+C {lab_pin.sym} 20 1780 0 1 {name=l164 lab=reset_stack}
+C {lab_pin.sym} -20 1750 0 0 {name=l165 lab=up_state}
+C {lab_pin.sym} 20 1750 0 1 {name=l166 lab=vss}
+T {1u and-or-invert, one gate in the reset loop} 60 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1750 0 0 {name=M_reset_dn l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1720 0 1 {name=l167 lab=reset_stack}
+C {lab_pin.sym} 420 1780 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 380 1750 0 0 {name=l169 lab=dn_state}
+C {lab_pin.sym} 420 1750 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1750 0 0 {name=M_reset_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1720 0 1 {name=l171 lab=reset_n}
+C {lab_pin.sym} 820 1780 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 780 1750 0 0 {name=l173 lab=hold}
+C {lab_pin.sym} 820 1750 0 1 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1750 0 0 {name=M_release_up l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1720 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1220 1780 0 1 {name=l176 lab=release}
+C {lab_pin.sym} 1180 1750 0 0 {name=l177 lab=up_state}
+C {lab_pin.sym} 1220 1750 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1750 0 0 {name=M_release_dn l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1720 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1620 1780 0 1 {name=l180 lab=release}
+C {lab_pin.sym} 1580 1750 0 0 {name=l181 lab=dn_state}
+C {lab_pin.sym} 1620 1750 0 1 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1750 0 0 {name=M_release_hold l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1720 0 1 {name=l183 lab=release}
+C {lab_pin.sym} 2020 1780 0 1 {name=l184 lab=reset_n}
+C {lab_pin.sym} 1980 1750 0 0 {name=l185 lab=hold}
+C {lab_pin.sym} 2020 1750 0 1 {name=l186 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C_reset model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 1 {name=l187 lab=reset_n}
+C {lab_pin.sym} 0 2030 0 1 {name=l188 lab=vss}
+T {reset line to both flops} 60 1940 0 0 0.2 0.2 {}
