@@ -29,9 +29,10 @@ check: venv netlist
 
 # Whole transistor loop at tt, its plots and the results table
 loop: venv netlist
-	signoff sim signoff/towlok.toml loop --corner tt | tee build/loop_tt.log
-	$(MAKE) plots
+	signoff sim signoff/towlok.toml loop --corner tt
+	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots
 
+# Plots and table from the last whole sign-off run, for the README
 plots: venv
 	$(PYTHON) -m towlok.report build/signoff/towlok doc/plots
 

@@ -78,7 +78,9 @@ def oscillator_frequency(band, vctrl):
 {text}
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vctrl vctrl 0 {vctrl}
+* Hold the pump side of the real filter, so vctrl carries the varactor's own ripple as in the loop
+vcp vcp 0 {vctrl}
+xlf vcp vctrl 0 lf
 {code_sources('band', band)}
 xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco

@@ -85,9 +85,8 @@ azero zero tie_low
 
 * Detector: two flops reset together after a 150 ps delay
 .subckt pfd ref fb en up upb dn dnb vdd vss
-rref ref ref_in_buf 1
-rfb fb fb_in_buf 1
-ain [ref_in_buf fb_in_buf en] [dref dfb den] clock_adc
+rref ref ref_late 1
+ain [ref_late fb en] [dref dfb den] clock_adc
 aup one dref zero reset qup qupb pfd_dff
 adn one dfb zero reset qdn qdnb pfd_dff
 aboth [qup qdn] both pfd_and
