@@ -18,9 +18,10 @@ vref ref_source 0 pulse(0 {vdd} {1n + shift} 40p 40p 1.96n 4n)
 rref ref_source ref 200
 
 * Feedback from the divide-by-8, so fb has the edges it has in the loop
+* Its reset must span at least four clock edges to flush the Johnson ring, and ends between two edges.
 vclock clock_source 0 pulse(0 {vdd} 0.1n 40p 40p 210p 500p)
 rclock clock_source clock 200
-vdiv_rst div_rst 0 pwl(0 {vdd} 1.02n {vdd} 1.06n 0)
+vdiv_rst div_rst 0 pwl(0 {vdd} 3.33n {vdd} 3.37n 0)
 xdiv8 clock div_rst fb vdd 0 div8
 
 * Detector, pump and bias, wired as in the top level

@@ -9,6 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from towlok import tuning  # noqa: E402
+
 FIGURES = [
     ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50"),
     ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0"),
@@ -47,6 +49,31 @@ def plot_lock(summary, path):
     plt.close(figure)
 
 
+def plot_tuning(run_folder, path):
+    """Each band's range over vctrl 0.4-0.8 V at every corner that the vco bench ran."""
+    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"))
+    if not logs:
+        print(f"no vco bench runs under {run_folder}: no tuning plot")
+        return
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for offset, log in enumerate(logs):
+        corner = log.parent.name
+        table = tuning.band_table(log.read_text())
+        bands = sorted(table)
+        shifted = [band + 0.25 * (offset - 1) for band in bands]
+        axis.vlines(shifted, [table[b][0] for b in bands], [table[b][1] for b in bands], lw=3, label=corner,
+                    color=f"C{offset}")
+    axis.axhspan(3.92, 4.08, color="0.9", zorder=0)
+    axis.set_xlabel("band")
+    axis.set_ylabel("frequency over vctrl 0.4-0.8 V (GHz)")
+    axis.set_title("Oscillator bands (schematic, ngspice vco bench)", fontsize=10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
 def table(found):
     corners = [summary["corner"] for summary in found]
     lines = ["| figure | unit | limit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
@@ -67,6 +94,7 @@ def main():
         path = plot_folder / f"lock_{summary['corner']}.png"
         plot_lock(summary, path)
         print(f"wrote {path}")
+    plot_tuning(run_folder, plot_folder / "tuning.png")
     text = table(found)
     (run_folder / "results.md").write_text(text + "\n")
     print(text)

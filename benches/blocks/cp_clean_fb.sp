@@ -1,0 +1,84 @@
+* Pump static phase error with a clean fb edge, cp check without the divider
+.include header.spice
+.include cells.spice
+
+.param vctrl=0.6
+.param shift=0
+
+* Supply and controls, nominal pump code 8
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 0
+vicp3 icp3 0 {vdd}
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
+
+* Reference with 40 ps edges behind 200 ohm, moved by shift
+vref ref_source 0 pulse(0 {vdd} {1n + shift} 40p 40p 1.96n 4n)
+rref ref_source ref 200
+
+* Feedback as a clean 250 MHz edge at the time the divide-by-8 gives it at tt
+vfb fb_source 0 pulse(0 {vdd} 2.68n 40p 40p 1.96n 4n)
+rfb fb_source fb 200
+
+* Detector, pump and bias, wired as in the top level
+xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
+vvcp vcp 0 {vctrl}
+
+* Diode loads on the bias outputs that this bench does not use (bench stand-ins)
+xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xloaddiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xloaddrv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+cvvar vvar 0 1p
+
+.control
+set num_threads=1
+* Vectors made before the first analysis outlive each destroy
+let half = @vsupply[dc] / 2
+let offsets = vector(3)
+let charges = vector(3)
+let index = 0
+
+* Find the offset of fb against the replica's reference edge
+tran 2p 18n 0 5p
+meas tran tfb when v(fb)=$&half rise=1 td=14n
+meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=13n
+let lead = tfb - tref
+let start = tfb - 1n
+let stop = tfb + 3n
+set fb_edge = "$&tfb"
+set lead = "$&lead"
+set start = "$&start"
+set stop = "$&stop"
+destroy all
+
+* Move the reference around the fb edge and keep each cycle's net charge
+foreach step -30e-12 0 30e-12
+  let moved = $lead + $step
+  alterparam shift = $&moved
+  reset
+  tran 2p $stop 0 5p
+  meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=$start
+  meas tran charge integ i(vvcp) from=$start to=$stop
+  let offsets[index] = $fb_edge - tref
+  let charges[index] = charge
+  let index = index + 1
+  destroy all
+end
+
+* Fit the charge against the offset and solve for zero charge
+let mean_offset = mean(offsets)
+let mean_charge = mean(charges)
+let slope = mean((offsets - mean_offset) * (charges - mean_charge)) / mean((offsets - mean_offset) * (offsets - mean_offset))
+let zero = mean_offset - mean_charge / slope
+let static_phase_error = abs(zero) * 1e12
+let pump_slope = abs(slope) * 1e6
+echo "fb minus reference (s): $&offsets"
+echo "net charge (C): $&charges"
+echo "static_phase_error_ps = $&static_phase_error"
+echo "charge_slope_ua = $&pump_slope"
+.endc
+.end

@@ -40,6 +40,9 @@ A full set takes about three minutes at one corner, most of it in `pfd_tran` and
 | bias_line.sp | change of every output current, vvar and vmid for a supply step of +-30 mV, and for a 10 MHz ripple on the supply |
 | bias_pin.sp | spread of every output current with the pins held from 0.3 V to 0.8 V |
 | bias_start.sp | settling of every output to 2 % after en rises at 300 ns, vmid settling from the supply ramp, leakage with en low |
+| cp_icp.sp | pump current up and down at codes 0, 8 and 15 over vcp 0.4 to 0.8 V, each switch on alone, and the supply current, at the corner's supply and the other two supplies of the range |
+| cp_ideal_drive.sp | static phase error of the pump alone, driven by ideal pulses of equal width |
+| cp_clean_fb.sp | static phase error of detector, pump and bias with a clean 40 ps fb edge in place of the divider |
 | div2_load.sp | capacitance and parallel resistance on inp at 4 GHz, driven differentially |
 | div2_sens.sp | output period for a 4 GHz input of 250 mV down to 0 V amplitude |
 | div2_supply.sp | output edge shift for +100 mV of supply |
