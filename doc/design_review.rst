@@ -32,15 +32,17 @@ a redesign.
    * - R2
      - The varactor loads vctrl with more than C2, which raises peaking to 1.8 dB.
      - blocks a row
-     - The varactor's capacitance on vctrl is counted in C3 and C2 is 2 pF.
-     - The vco bench prints ``cvctrl_ff``; C3 in the filter is 0.7 pF less that figure.
+     - The varactor's capacitance on vctrl is counted in C3 and C2 is 2 pF. The drawn C3 is
+       0.28 pF beside the varactor's 0.40 to 0.46 pF.
+     - The vco bench prints ``cvctrl_ff`` at each corner.
    * - R3
      - A varactor DC-coupled to the tank steps near vctrl 0.1 V or 1.1 V, so Kvco varies 3 to 90
        times over 0.4 to 0.8 V.
      - blocks a row
-     - The varactor is coupled to the tank through cap_cmim and biased from vvar, with its step
-       at vctrl 0.6 V.
-     - The vco bench's tuning curves and Kvco at the three corners.
+     - The varactor is coupled to the tank through cap_cmim and biased from vvar (0.20 V), with
+       its step at vctrl 0.6 V. Its gates are on vctrl, so Kvco is negative and the detector's up
+       drives the pump's down.
+     - The vco bench's bands and Kvco at the three corners (-331 to -389 MHz/V at 0.6 V).
    * - R4
      - A trim table indexed by band alone corrects a Kvco spread that lock never sees, and cuts
        the bandwidth by 14 % at ss_hot.
@@ -52,12 +54,12 @@ a redesign.
      - A driver tail from the plain beta multiplier gives 385 mV pp at -40 C.
      - blocks a row
      - The driver's tail is the bias cell's 1/R current, so the swing is a resistor ratio.
-     - ``output_swing`` at three corners (loop bench).
+     - ``output_swing`` at three corners (loop bench): 482 mV pp at ss_hot is the lowest.
    * - R6
      - At 1.14 V neither an NMOS nor a PMOS input pair covers 0.4 to 0.8 V.
      - blocks a row
      - The error amplifier has a complementary input stage.
-     - ``static_phase_error_corners`` at vctrl 0.4 and 0.8 V (pump bench).
+     - ``static_phase_error_corners`` at vctrl 0.4 and 0.8 V (pump bench), at most 2.3 ps.
    * - R7
      - The sequencer's only entry is reset, so a transistor run would spend 5.7 us in the wait,
        search and trim, and div8's phase is unset.
@@ -90,16 +92,19 @@ a redesign.
      - The fb path's 120 ps of CMOS delay, absent from the reference path, moves the fb edge by
        3.2 to 5.0 ps pp under 20 mV of ripple.
      - blocks a row
-     - The reference passes through a replica of the fb path's CMOS stages inside the
-       detector.
-     - The detector's bench prints both paths' supply sensitivity; the model's supply_dj row
-       (model not built yet).
+     - The reference passes through a replica of div8's output stage and buffer inside the
+       detector. Both detector paths move 44.6 and 45.0 ps per 100 mV at tt. div2's
+       CML-to-CMOS converter moves 34.6 ps per 100 mV and has no replica yet, so the fix is
+       only partly in.
+     - The detector's and divide-by-2's block decks print the supply sensitivities; the model's
+       supply_dj row will judge the residual (model not built yet).
    * - R12
      - A settle from a large step plus the model could exceed 30 minutes of CI at ss_hot.
      - blocks CI
-     - The loop bench presets the filter and takes a 200 ps step, about 0.34 us in all, with its
-       minutes set.
-     - The loop bench prints its simulated time and CPU time at each corner.
+     - The loop bench presets the band and the filter from short oscillator runs through the real
+       filter, and takes a 200 ps step, 0.34 us in all, with its minutes set.
+     - The loop bench prints its simulated time and CPU time at each corner (about 6 minutes
+       each).
    * - C1
      - The band search counts fb while div8 is held in reset, so every trial band counts 0 and
        the search raises band_fail on a good chip.
@@ -120,9 +125,10 @@ a redesign.
      - Ripple on vvar tunes the varactor like vctrl, and is missing from the jitter rows.
      - blocks a row
      - vvar is made from the 1/R current into an rppd to vss, so it follows neither the rail
-       nor the mobility.
-     - The oscillator bench with the transistor bias; pushing through vvar and its noise enter
-       the model's rows (model not built yet).
+       nor the mobility, and a 30 pF shunt ahead of its series resistor filters the mirror's
+       ripple current (13.6 mV per volt of 10 MHz ripple at tt).
+     - The oscillator bench now runs with the transistor bias on the same rail. Pushing through
+       vvar and its noise enter the model's rows (model not built yet).
    * - C4
      - An error amplifier built as a unity-gain buffer on the dump node hides an up/down
        mismatch that moves with the rail.
@@ -130,8 +136,9 @@ a redesign.
      - The amplifier drives the gate of the up-current mirror and holds the middle node of an
        always-on replica branch at vcp, so the up current matches the down current at the
        output's own voltage.
-     - The pump bench's ``static_phase_error`` rows at vctrl 0.4, 0.6 and 0.8 V over corners
-       and mismatch.
+     - The project's row ``pump_current_match`` (each switch on alone, vcp held at 0.4, 0.6 and
+       0.8 V, every corner and so every supply) and the ``static_phase_error`` rows over corners
+       and mismatch. The planted fault with the amplifier's inputs swapped fails them.
    * - C5
      - When the reference stops, clk_logic stops too, so lock stays asserted while the output
        runs off to the bottom of the band.

@@ -68,13 +68,19 @@ def count_error(reference_edges, oscillator_edges, cycles=20, divide=DIVIDE):
     return abs(inside - divide * cycles)
 
 
-def swing_mvpp(time, differential, start, stop):
-    """Smallest peak-to-peak of the differential output over its cycles in the window, in mV."""
-    time, (differential,) = _checked(time, differential)
+def cycle_edges(time, differential, start, stop):
+    """Rising zero crossings of a differential signal within the window; at least two."""
     edges = crossings(time, differential, 0.0, rising=True)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 2:
         raise MeasureError("fewer than two output cycles in the window")
+    return edges
+
+
+def swing_mvpp(time, differential, start, stop):
+    """Smallest peak-to-peak of the differential output over its cycles in the window, in mV."""
+    time, (differential,) = _checked(time, differential)
+    edges = cycle_edges(time, differential, start, stop)
     swings = []
     for first, second in zip(edges[:-1], edges[1:]):
         inside = differential[(time >= first) & (time < second)]
@@ -86,11 +92,8 @@ def swing_mvpp(time, differential, start, stop):
 
 def duty_pct(time, differential, start, stop):
     """Mean high time over period at the differential zero crossings, in %."""
-    rising = crossings(time, differential, 0.0, rising=True)
+    rising = cycle_edges(time, differential, start, stop)
     falling = crossings(time, differential, 0.0, rising=False)
-    rising = rising[(rising >= start) & (rising <= stop)]
-    if len(rising) < 2:
-        raise MeasureError("fewer than two output cycles in the window")
     ratios = []
     for first, second in zip(rising[:-1], rising[1:]):
         fall = falling[(falling > first) & (falling < second)]

@@ -30,7 +30,9 @@ def summaries(run_folder):
     found = sorted(Path(run_folder).glob("**/loop_summary.json"))
     if not found:
         raise SystemExit(f"no loop_summary.json under {run_folder}: run the loop bench first")
-    return [json.loads(path.read_text()) for path in found]
+    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+    loaded = [json.loads(path.read_text()) for path in found]
+    return sorted(loaded, key=lambda summary: order.get(summary["corner"], len(order)))
 
 
 def plot_lock(summary, path):
@@ -51,7 +53,8 @@ def plot_lock(summary, path):
 
 def plot_tuning(run_folder, path):
     """Each band's range over vctrl 0.4-0.8 V at every corner that the vco bench ran."""
-    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"))
+    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"), key=lambda log: order.get(log.parent.name, len(order)))
     if not logs:
         print(f"no vco bench runs under {run_folder}: no tuning plot")
         return
@@ -67,7 +70,7 @@ def plot_tuning(run_folder, path):
     axis.set_xlabel("band")
     axis.set_ylabel("frequency over vctrl 0.4-0.8 V (GHz)")
     axis.set_title("Oscillator bands (schematic, ngspice vco bench)", fontsize=10)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -1,0 +1,62 @@
+"""The pump decks' own arithmetic, on an ideal pump with known answers."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+def run_deck(folder, deck, **parameters):
+    """Run a sign-off deck on the ideal stand-ins at tt; return its printed figures."""
+    if shutil.which("ngspice") is None or not MODELS.is_dir():
+        pytest.fail("ngspice or the kit's models are missing")
+    values = {"pump_current": 300e-6, "pump_up_scale": 1.0, "pump_leak": 0.0} | parameters
+    header = [
+        f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/models/cornerRES.lib res_typ",
+        f".lib {MODELS}/models/cornerCAP.lib cap_typ",
+        ".temp 27",
+        *(f".param {name}={value}" for name, value in values.items()),
+        f'.include "{CASES / "pump_standins.spice"}"',
+        f'.include "{ROOT / "benches/standin/standins.spice"}"',
+    ]
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    (folder / "deck.sp").write_text("* test of " + deck + "\n" + "\n".join(header) + "\n" + body)
+    shutil.copy(MODELS / ".spiceinit", folder)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+@pytest.mark.parametrize("leak", [1.5e-6, -1.5e-6])
+def test_static_phase_error_of_a_known_leak(tmp_path, leak):
+    figures = run_deck(tmp_path, "pump.sp", pump_leak=leak)
+    assert figures["static_phase_error_ps"] == pytest.approx(abs(leak) * 4e-9 / 300e-6 * 1e12, abs=1.0)
+    assert figures["charge_slope_ua"] == pytest.approx(300, rel=0.02)
+
+
+def test_static_phase_error_scales_with_the_leak(tmp_path):
+    small = run_deck(tmp_path, "pump.sp", pump_leak=0.5e-6)["static_phase_error_ps"]
+    large = run_deck(tmp_path, "pump.sp", pump_leak=1.5e-6)["static_phase_error_ps"]
+    assert large == pytest.approx(3 * small, rel=0.1)
+
+
+def test_a_dead_pump_gives_no_number(tmp_path):
+    figures = run_deck(tmp_path, "pump.sp", pump_current=0.0)
+    value = figures.get("static_phase_error_ps", math.nan)
+    assert not math.isfinite(value)
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_current_mismatch_of_a_known_pump(tmp_path, scale):
+    figures = run_deck(tmp_path, "pump_match.sp", pump_up_scale=scale)
+    assert figures["current_mismatch_pct"] == pytest.approx(abs(scale - 1) / ((scale + 1) / 2) * 100, rel=0.01)
+    assert figures["down_current_ua"] == pytest.approx(300, rel=1e-3)

@@ -23,7 +23,39 @@ from the busy digital die beside it does not turn into pump mismatch.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/towlok.toml` on the schematics
+(xschem netlists with the kit's junction areas and estimated wire loads; no layout is extracted
+yet), in ngspice at the three corners: tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case
+passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). The run ends SIGNOFF OPEN: every
+row that is built is met, and the rows of the parts not built yet stand in `signoff/pending`.
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 | at most 3.92 GHz | 3.613 | 3.526 | 3.693 | vco |
+| highest frequency of band 15 | at least 4.08 GHz | 4.395 | 4.354 | 4.408 | vco |
+| smallest overlap of adjacent bands | at least 0.25 steps | 1.29 | 1.14 | 1.29 | vco |
+| Kvco at vctrl 0.6 V, band nearest 4 GHz | (350 MHz/V planned) | -362 | -389 | -331 | vco |
+| varactor capacitance on vctrl | (part of C3, 0.7 pF) | 417 fF | 400 fF | 462 fF | vco |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V (worst) | at most 20 ps | 1.07 | 2.15 | 2.30 | pump |
+| static phase error, 10 mismatch samples at tt, vctrl 0.4/0.6/0.8 V (worst of 30) | at most 20 ps | 12.5 | | | pump |
+| up/down current mismatch, vctrl 0.4/0.6/0.8 V (worst) | at most 2 % (project row) | 0.19 | 0.06 | 0.16 | pump_match |
+| lock error, last 20 reference cycles | at most 50 ps | 11.2 | 10.3 | 17.2 | loop |
+| count error, last 20 reference cycles | 0 cycles | 0 | 0 | 0 | loop |
+| differential output swing, 0.5 pF a pin | at least 400 mV pp | 574 | 482 | 589 | loop |
+| duty cycle at the zero crossings | 47 to 53 % | 50.0 | 50.0 | 50.0 | loop |
+| power in lock, driver included | at most 36 mW (tt) | 14.9 | 12.6 | 17.1 | loop |
+| loop bench: simulated time, CPU time of its loop runs | (R12) | 340 ns, 6.2 min | 340 ns, 6.1 min | 340 ns, 6.4 min | loop |
+
+The whole run took 14.3 minutes on 8 cores. The planted fault (the error amplifier's inputs
+swapped) was caught by the static phase error rows, at 311 to 322 ps. Not measured yet, and
+open in `signoff/pending`: random jitter, supply jitter, bandwidth, peaking and lock time (the
+model), the reference spur (the spur bench on the drawn pump), the model agreement, and the
+logic's bench, reset test and flow.
+
+![Transistor loop at tt](doc/plots/lock_tt.png)
+![Oscillator bands](doc/plots/tuning.png)
+
+The plots are made from the same run by `make plots` (`towlok/report.py`).
 
 ## Getting started
 
