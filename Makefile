@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop plots clean
+.PHONY: all netlist venv check loop bringup plots clean
 
 all: loop
 
@@ -31,6 +31,18 @@ check: venv netlist
 loop: venv netlist
 	signoff sim signoff/towlok.toml loop --corner tt
 	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots
+
+# Bring-up: the loop at tt with one block on transistors and the others as stand-ins
+BRINGUP := bias pfd cp vco div2 div8 div4 drv
+bringup: venv netlist
+	@mkdir -p build/bringup
+	@for block in $(BRINGUP); do \
+	  others=$$(echo $(BRINGUP) | tr ' ' '\n' | grep -vx $$block | paste -sd, -); \
+	  echo "loop at tt with $$block on transistors"; \
+	  TOWLOK_STANDIN=$$others signoff sim signoff/towlok.toml loop --corner tt -j 1 \
+	    --out build/bringup/$$block > build/bringup/$$block.log 2>&1 & \
+	done; wait
+	@for block in $(BRINGUP); do echo "== $$block"; grep "^loop tt" build/bringup/$$block.log || echo "no result, see build/bringup/$$block.log"; done
 
 # Plots and table from the last whole sign-off run, for the README
 plots: venv

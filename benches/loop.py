@@ -43,10 +43,22 @@ def includes():
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     standins = [name for name in os.environ.get("TOWLOK_STANDIN", "").split(",") if name]
     if standins:
-        lines.append(f'.include "{ROOT}/benches/standin/standins.spice"')
+        lines.append(f'.include "{chosen_standins(standins)}"')
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     lines.append(f'.include "{ROOT}/spice/towlok_analog.spice"')
     return "\n".join(lines), standins
+
+
+def chosen_standins(names):
+    """Write the named stand-ins, and only those, into the run folder."""
+    text = (ROOT / "benches/standin/standins.spice").read_text()
+    found = {name.lower(): block for block, name in re.findall(r"(?ims)^(\.subckt\s+(\w+)\b.*?^\.ends\b[^\n]*)", text)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SystemExit(f"no stand-in for {', '.join(missing)}")
+    path = folder() / "standins.spice"
+    path.write_text("* bring-up stand-ins\n" + "\n\n".join(found[name.lower()] for name in names) + "\n")
+    return path
 
 
 def code_sources(prefix, code, bits=4):

@@ -27,8 +27,10 @@ a redesign.
        C1 79 pF, C2 2 pF, R3 1.89 kOhm and 0.7 pF at vctrl give 8.1 MHz and 0.72 dB, and
        6.4 to 9.7 MHz within 0.9 dB for a gain within 20 %.
      - ``tests/test_loop.py`` (closed form of the second-order loop, and the full loop's
-       figures). The model's bandwidth and peaking rows will hold it at each corner (model not
-       built yet).
+       figures). With the tt figures of the whole run (Icp 291 uA from the pump match bench,
+       Kvco -362 MHz/V and 417 fF from the oscillator bench) the same calculation gives 8.07 MHz
+       and 0.73 dB. That is a calculation on schematic figures, not the model's rows, which will
+       hold it at each corner after trim (model not built yet).
    * - R2
      - The varactor loads vctrl with more than C2, which raises peaking to 1.8 dB.
      - blocks a row

@@ -7,22 +7,21 @@ icp vdd ib_cp 25u
 ivco vdd ib_vco 50u
 idiv vdd ib_div2 50u
 idrv vdd ib_drv 100u
-* Sink the reference currents in diode loads, as the users do
-rcp ib_cp vss 20k
-rvco ib_vco vss 10k
-rdiv ib_div2 vss 10k
-rdrv ib_drv vss 5k
-vmid vmid vss 0.6
-vvar vvar vss 0.25
+* Resistive vmid and vvar, as the cell makes them
+rmidtop vdd vmid 40k
+rmidbottom vmid vss 40k
+ivar vdd vvar 250u
+rvar vvar vss 800
 .ends bias
 
 * Oscillator: quadrature integrators with amplitude control
 * Frequency falls as vctrl rises, as the varactor does: f = 3.66 GHz + 45 MHz x band - kvco (vctrl - 0.6)
 .subckt vco vctrl vvar band3 band2 band1 band0 en ib outp outn vdd vss
-.param kvco=350e6 fbase=3.66e9 fstep=45e6 amp=0.3 mid=0.55
+* Sink the reference current as the cell's diode does
+rib ib vss 10k
 bcode code vss v = 8*(v(band3)>0.6) + 4*(v(band2)>0.6) + 2*(v(band1)>0.6) + (v(band0)>0.6)
 rcode code vss 1meg
-bfreq freq vss v = fbase + fstep*v(code) - kvco*(v(vctrl)-0.6)
+bfreq freq vss v = 3.66e9 + 45e6*v(code) - 350e6*(v(vctrl)-0.6)
 rfreq freq vss 1meg
 bx vss x i = 6.283185307e-9*(-v(freq)*v(y)) + 1*(1-v(x)*v(x)-v(y)*v(y))*v(x)
 cx x vss 1n ic=1
@@ -30,15 +29,17 @@ by vss y i = 6.283185307e-9*(v(freq)*v(x)) + 1*(1-v(x)*v(x)-v(y)*v(y))*v(y)
 cy y vss 1n ic=0
 * Kick the integrators off their balanced point
 ikick vss x pulse(0 5 0 5p 5p 20p)
-bp sp vss v = mid + amp*v(x)
-bn sn vss v = mid - amp*v(x)
-* Drive the tank nodes through a resistance so that the coil does not short two sources
-rp sp outp 1k
-rn sn outn 1k
+bp sp vss v = 0.55 + 0.3*v(x)
+bn sn vss v = 0.55 - 0.3*v(x)
+* Drive the tank nodes through a small resistance, so that the coil neither shorts two sources
+* nor swallows the swing
+rp sp outp 10
+rn sn outn 10
 .ends vco
 
 * Divide-by-2 with CMOS output
 .subckt div2 inp inn ib out vdd vss
+rib ib vss 10k
 bsense sense vss v = 0.5 + 2*(v(inp)-v(inn))
 asense [sense] [dclk] sense_adc
 atoggle one dclk zero zero dq dqb div_tff
@@ -107,6 +108,7 @@ azero zero tie_low
 
 * Pump: ideal switched currents, 18.75 uA a code step over a 150 uA base
 .subckt cp up upb dn dnb icp3 icp2 icp1 icp0 ib vmid preset vcp vdd vss
+rib ib vss 20k
 bcode code vss v = 150e-6 + 18.75e-6*(8*(v(icp3)>0.6) + 4*(v(icp2)>0.6) + 2*(v(icp1)>0.6) + (v(icp0)>0.6))
 rcode code vss 1meg
 bup vdd vcp i = v(code)*min(max(v(up)/1.2, 0), 1)
@@ -116,6 +118,7 @@ bpreset vcp vmid i = 1e-3*(v(vcp)-v(vmid))*(v(preset)>0.6)
 
 * Output driver: limiting stage behind 50 ohm
 .subckt drv inp inn ib outp outn vdd vss
+rib ib vss 5k
 bp sp vss v = 0.95 + 0.17*tanh(8*(v(inp)-v(inn)))
 bn sn vss v = 0.95 - 0.17*tanh(8*(v(inp)-v(inn)))
 rp sp outp 50

@@ -90,11 +90,53 @@ Each leaf cell is an xschem schematic in `xschem/`, netlisted into `build/netlis
 | div4 | TSPC divide-by-4 of the reference, clocking the logic at 62.5 MHz |
 | drv | CML pre-driver and output stage with rppd loads, tail from the 1/R current |
 
+The loop values below are the schematic's; the figures come from the whole run above at tt.
+
+| quantity | value |
+|---|---|
+| reference, divide ratio, output | 250 MHz, 16, 4.000 GHz |
+| pump current at code 8 | 291 uA (code 0 is half of it, code 15 1.44 times) |
+| oscillator gain at vctrl 0.6 V | -362 MHz/V; the gates of the varactor are on vctrl, so the detector's up drives the pump's down |
+| filter | R1 4.95 kOhm, C1 79 pF, C2 2.0 pF, R3 1.89 kOhm, C3 0.28 pF drawn plus 0.42 pF of varactor |
+| loop bandwidth and peaking | 8.07 MHz and 0.73 dB, calculated by `towlok.loop` from the figures above (not yet the model's rows) |
+| coil | 2 nH differential, Q 10 at 4 GHz, pi model |
+| oscillator tail | 1 mA, mirrored from the bias |
+| varactor bias vvar | 0.20 V, 250 uA into 810 Ohm |
+
+The coil is 2 nH rather than the 1 nH first planned, so 1 mA of tail gives a 0.28 V single-ended
+swing at tt; 3 mA with 1 nH would double the varactor's load on vctrl for the same Kvco.
+
+The error amplifier of the pump holds the middle node of an always-on replica branch (a replica
+up source, two switches held on and a replica down source) at vcp by driving the gate of the up
+current mirror. The up current then equals the down current at the output's own voltage, over
+0.4 to 0.8 V and over the supply. The output switches sit below the cascodes, and each steers its
+source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
+node sees only its own branch.
+
 The ports of `towlok_analog` are the supply, `ref_in`, `outp`/`outn`, `clk_logic`, `fb`, and the
 controls that the logic will drive: `band[3:0]`, `icp[3:0]`, `en_bias`, `en_vco`, `pfd_en`,
 `div_rst`, `clk_rst` and `preset`.
 
-The benches are in `benches/`: `vco.sp` (tuning curves), `pump.sp` (static phase error of detector,
-pump and bias), and `loop.py` (the whole transistor loop). Measurement code lives in `towlok/` and is
-tested in `tests/`. Design documents are in `doc/`, the review of the plan in
-`doc/design_review.rst`, and each design failure met on the way in `doc/failures/`.
+## Benches
+
+| bench | what it runs |
+|---|---|
+| `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as the oscillator's real neighbours; `towlok/tuning.py` turns the band table into range and overlap |
+| `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved around the fb edge and the net pump charge per cycle is fitted against the offset, whose zero is the static phase error |
+| `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
+| `benches/loop.py` | the whole transistor loop, described below |
+| `benches/blocks/` | each cell's own decks, run at any corner by `benches/blocks/run` |
+| `benches/standin/` | behavioural stand-ins of the cells, used only to bring the loop up (`make bringup`) |
+
+The loop bench first finds its band and control voltage from short runs of the oscillator with
+its real loads and filter, then presets the codes and the filter voltages, starts the whole loop
+and releases div8's reset 20 ns later. A short run finds where the first fb edge falls, and the
+reference is placed 200 ps ahead of it, so the loop starts from a 200 ps phase step. The lock
+error is the largest offset between the replica's reference edge and the fb edge over the last
+20 reference cycles of a 340 ns run, the two points ahead of the detector's matched input
+inverters. The count error counts the oscillator's cycles over the same 80 ns.
+
+Measurement code lives in `towlok/` and is tested in `tests/`. Design documents are in `doc/`:
+the review of the plan in `doc/design_review.rst`, the loop bring-up in `doc/bringup.rst`, the control logic and the model that are still
+to be built in `doc/logic.rst` and `doc/model.rst`, and each design failure met on the way in
+`doc/failures/`.
