@@ -28,9 +28,10 @@ check: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 # Whole transistor loop at tt, its plots and the results table
+# The plots are made whatever the verdict, and the target then ends with signoff's own status.
 loop: venv netlist
-	signoff sim signoff/towlok.toml loop --corner tt
-	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots
+	signoff sim signoff/towlok.toml loop --corner tt; status=$$?; \
+	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots && exit $$status
 
 # Bring-up: the loop at tt with one block on transistors and the others as stand-ins
 BRINGUP := bias pfd cp vco div2 div8 div4 drv

@@ -1,5 +1,6 @@
 """Closed-loop transient on transistors"""
 
+import functools
 import json
 import os
 import re
@@ -38,6 +39,7 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+@functools.cache
 def includes():
     """Header, bring-up stand-ins (first, so ngspice keeps them), cells and top level."""
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
@@ -218,7 +220,7 @@ def main():
         "preset_band": band,
         "preset_vctrl_v": vctrl,
         "kvco_preset_mhz_per_v": slope / 1e6,
-        "final_vctrl_v": float(np.mean(vectors["v(xtop.vctrl)"][time >= start_window])),
+        "final_vctrl_v": measure.time_average(time, vectors["v(xtop.vctrl)"], start_window, stop_window),
         "sim_ns": stop * 1e9,
         "loop_cpu_s": cpu_loop + cpu_first,
         "bench_wall_s": clock.time() - started,

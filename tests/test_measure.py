@@ -91,3 +91,11 @@ def test_garbled_waveforms_fail():
         measure.crossings(time, bad, 0.5)
     with pytest.raises(measure.MeasureError):
         measure.crossings(time[::-1], np.zeros(11), 0.5)
+
+
+def test_time_average_weights_by_time_not_by_sample():
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.001e-9, 4e-9, 4)])
+    value = np.where(time <= 1e-9, 1.0, 0.0)
+    assert measure.time_average(time, value, 0.0, 4e-9) == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, value, 0.0, 5e-9)

@@ -2,7 +2,6 @@
 
 import numpy as np
 
-REFERENCE_PERIOD = 4e-9
 DIVIDE = 16
 
 
@@ -103,11 +102,16 @@ def duty_pct(time, differential, start, stop):
     return float(np.mean(ratios)) * 100
 
 
+def time_average(time, value, start, stop):
+    """Mean of a waveform over the window, weighted by time."""
+    time, (value,) = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def average_power_mw(time, voltage, current, start, stop):
     """Mean of voltage x current (current delivered by the supply) over the window, in mW."""
     time, (voltage, current) = _checked(time, voltage, current)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("the power window lies outside the run")
-    inside = (time >= start) & (time <= stop)
-    power = voltage[inside] * current[inside]
-    return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0])) * 1e3
+    return time_average(time, voltage * current, start, stop) * 1e3

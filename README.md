@@ -71,7 +71,10 @@ NumPy, SciPy, Matplotlib and pytest.
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
 | `signoff sim signoff/towlok.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
-CI (`.ci/run`) does all of this from a clean clone and prints the open items of `signoff/pending`.
+`make` writes its plots and table to `build/plots` and ends with the status of `signoff sim`,
+which stays non-zero while a row of the loop bench is not measured: today that is
+`model_agreement`, which waits for the model. CI (`.ci/run`) builds everything from a clean clone,
+runs the tests and the whole `signoff run`, and prints the open items of `signoff/pending`.
 
 ## Design
 
