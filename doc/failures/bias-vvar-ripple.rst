@@ -24,3 +24,8 @@ Fix
    a slower vvar at start-up (467 ns to 2 % at ss_hot) and a linear vvar range up to about
    0.5 V (R6 drops 0.375 V, which the mirror must keep above its saturation voltage). The
    output currents still move by 34 %/V at 10 MHz.
+
+Later change
+   The loop later showed vvar drifting under the varactor's rectified current, and the
+   filter was rebuilt: 250 uA into 810 Ohm, 1.5 kOhm in series with a 30 pF shunt ahead of it,
+   and 10 pF on vvar. See the note on vvar's source impedance.

@@ -23,7 +23,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/towlok.toml` on the schematics
+Every figure below comes from the whole `signoff run signoff/towlok.toml` that `.ci/run` made on a
+clean clone on 2026-12-20, on the schematics
 (xschem netlists with the kit's junction areas and estimated wire loads; no layout is extracted
 yet), in ngspice at the three corners: tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). The run ends SIGNOFF OPEN: every
@@ -44,10 +45,11 @@ row that is built is met, and the rows of the parts not built yet stand in `sign
 | differential output swing, 0.5 pF a pin | at least 400 mV pp | 574 | 482 | 589 | loop |
 | duty cycle at the zero crossings | 47 to 53 % | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included | at most 36 mW (tt) | 14.9 | 12.6 | 17.1 | loop |
-| loop bench: simulated time, CPU time of its loop runs | (R12) | 340 ns, 6.2 min | 340 ns, 6.1 min | 340 ns, 6.4 min | loop |
+| loop bench: simulated time, CPU time of its loop runs | (R12) | 340 ns, 6.0 min | 340 ns, 5.9 min | 340 ns, 6.5 min | loop |
 
-The whole run took 14.3 minutes on 8 cores. The planted fault (the error amplifier's inputs
-swapped) was caught by the static phase error rows, at 311 to 322 ps. Not measured yet, and
+CI took 14.5 minutes on 8 cores, pip installs included. Its faults check planted the error amplifier's
+inputs swapped, and the static phase error rows caught it; a `signoff sim` of the patched copy at
+tt read 311 to 322 ps. Not measured yet, and
 open in `signoff/pending`: random jitter, supply jitter, bandwidth, peaking and lock time (the
 model), the reference spur (the spur bench on the drawn pump), the model agreement, and the
 logic's bench, reset test and flow.
