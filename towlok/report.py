@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from towlok import tuning  # noqa: E402
 
+CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
 FIGURES = [
     ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50"),
     ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0"),
@@ -30,9 +31,8 @@ def summaries(run_folder):
     found = sorted(Path(run_folder).glob("**/loop_summary.json"))
     if not found:
         raise SystemExit(f"no loop_summary.json under {run_folder}: run the loop bench first")
-    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
     loaded = [json.loads(path.read_text()) for path in found]
-    return sorted(loaded, key=lambda summary: order.get(summary["corner"], len(order)))
+    return sorted(loaded, key=lambda summary: CORNER_ORDER.get(summary["corner"], len(CORNER_ORDER)))
 
 
 def plot_lock(summary, path):
@@ -53,8 +53,8 @@ def plot_lock(summary, path):
 
 def plot_tuning(run_folder, path):
     """Each band's range over vctrl 0.4-0.8 V at every corner that the vco bench ran."""
-    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
-    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"), key=lambda log: order.get(log.parent.name, len(order)))
+    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"),
+                  key=lambda log: CORNER_ORDER.get(log.parent.name, len(CORNER_ORDER)))
     if not logs:
         print(f"no vco bench runs under {run_folder}: no tuning plot")
         return
