@@ -53,6 +53,7 @@ C {lab_pin.sym} -20 -760 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 20 -730 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 20 -760 0 1 {name=l24 lab=vdd}
 T {20x: tail near 1 mA, sets swing and vctrl load} 60 -780 0 0 0.2 0.2 {}
+T {no capacitor on pbias: 40 pF to vdd saves 21 fs rms of 61 fs above 8 MHz (tt)} 60 -740 0 0 0.2 0.2 {}
 T {cross-coupled core} 300 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M7 l=0.13u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l25 lab=tail}

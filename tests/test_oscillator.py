@@ -1,0 +1,254 @@
+"""Oscillator model inputs on signals and tables with known answers"""
+
+import numpy as np
+import pytest
+
+from towlok import oscillator
+
+
+def sine(frequency, stop=10e-9, step=2e-12, amplitude=0.5):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+# Frequency count
+
+def test_count_gives_the_known_frequency():
+    time, differential = sine(3.97e9)
+    assert oscillator.count_frequency(time, differential, 2e-9, 7e-9) == pytest.approx(3.97e9, rel=1e-5)
+
+
+def test_count_sees_a_frequency_change_inside_the_run():
+    time = np.arange(0, 20e-9, 2e-12)
+    phase = np.where(time < 10e-9, 4.0e9 * time, 4.0e9 * 10e-9 + 3.8e9 * (time - 10e-9))
+    differential = np.sin(2 * np.pi * phase)
+    assert oscillator.count_frequency(time, differential, 2e-9, 8e-9) == pytest.approx(4.0e9, rel=1e-5)
+    assert oscillator.count_frequency(time, differential, 12e-9, 19e-9) == pytest.approx(3.8e9, rel=1e-5)
+
+
+def test_count_fails_on_a_dead_oscillator_or_a_window_outside_the_run():
+    time, differential = sine(4e9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.count_frequency(time, np.zeros_like(time), 2e-9, 7e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.count_frequency(time, differential, 8e-9, 12e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.count_frequency(time, differential, 2e-9, 2.5e-9)
+
+
+# Sweep plan
+
+def test_gray_order_flips_one_bit_between_neighbours():
+    order = oscillator.gray_order(range(16))
+    assert sorted(order) == list(range(16))
+    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(order[:-1], order[1:]))
+
+
+def test_plan_rises_then_falls_and_counts_at_the_end_of_each_dwell():
+    points = oscillator.plan([3, 2], [0.4, 0.6])
+    assert [(band, value) for band, value, _, _ in points] == [(3, 0.4), (3, 0.6), (2, 0.6), (2, 0.4)]
+    ends = [end for *_, end in points]
+    dwell = [oscillator.FIRST_DWELL, oscillator.STEP_DWELL, oscillator.BAND_DWELL, oscillator.STEP_DWELL]
+    assert np.allclose(ends, np.cumsum(dwell))
+    assert all(end - start == pytest.approx(oscillator.WINDOW) for _, _, start, end in points)
+
+
+def test_sources_hold_each_point_until_its_window_ends():
+    points = oscillator.plan([1, 2], [0.5])
+    text = oscillator.sources(points, 1.2)
+    bit0 = next(line for line in text.splitlines() if line.startswith("vband0"))
+    bit1 = next(line for line in text.splitlines() if line.startswith("vband1"))
+    # Gray order puts band 1 first; band 2 follows at the end of its dwell
+    assert "pwl(0.000000e+00 1.2 2.600000e-08 1.2 2.610000e-08 0" in bit0
+    assert "pwl(0.000000e+00 0 2.600000e-08 0 2.610000e-08 1.2" in bit1
+
+
+@pytest.mark.parametrize("bands, vctrls", [([3], []), ([], [0.6]), ([3], [0.6, 0.5]), ([3], [0.6, 0.6]),
+                                           ([16], [0.6]), ([-1], [0.6]), ([3], [1.5])])
+def test_plan_refuses_garbled_input(bands, vctrls):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.plan(bands, vctrls)
+
+
+# Varactor charge
+
+def test_step_charge_ignores_the_ripple_current():
+    time = np.arange(0, 20e-9, 1e-12)
+    differential = np.sin(2 * np.pi * 4e9 * time)
+    ripple = 1e-3 * np.sin(2 * np.pi * 8e9 * time)
+    pulse = np.where((time > 10e-9) & (time < 11e-9), 42e-15 / 1e-9, 0.0)
+    charge = oscillator.step_charge(time, differential, ripple + pulse, (4e-9, 9e-9), (13e-9, 18e-9))
+    assert charge == pytest.approx(42e-15, rel=2e-3)
+
+
+# Pushing
+
+def test_sensitivities_come_out_of_mixed_states():
+    truth = np.array([5e6, -300e6, 80e6])
+    moves = np.array([[0.03, 0.001, 0.0], [0.03, 0.021, 0.0005], [0.03, 0.019, 0.012]])
+    base = np.array([3.9e9, 1.2, 0.2, 0.47])
+    rows = [base] + [base + np.concatenate(([move @ truth], move)) for move in moves]
+    found = oscillator.solve_sensitivity(rows)
+    assert [found["vdd"], found["vvar"], found["ib"]] == pytest.approx(truth, rel=1e-6)
+
+
+def test_sensitivity_refuses_a_step_that_moved_nothing_or_a_short_table():
+    rows = np.array([[3.9e9, 1.2, 0.2, 0.47], [3.91e9, 1.23, 0.2, 0.47], [3.92e9, 1.23, 0.2, 0.47],
+                     [3.93e9, 1.23, 0.2, 0.48]])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.solve_sensitivity(rows)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.solve_sensitivity(rows[:3])
+    rows[2, 2] = np.nan
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.solve_sensitivity(rows)
+
+
+def test_pushing_adds_the_paths_with_their_phases():
+    total, parts = oscillator.combine_pushing({"vdd": 3e6, "vvar": -100e6, "ib": 1e8},
+                                              {"vvar": 0.04j, "ib": 0.0 + 0j})
+    assert total == pytest.approx(5e6)
+    assert parts == pytest.approx({"vdd": 3e6, "vvar": 4e6, "ib": 0.0})
+    total, _ = oscillator.combine_pushing({"vdd": 3e6, "vvar": -100e6, "ib": 1e8}, {"vvar": -0.03, "ib": 0.0 + 0j})
+    assert total == pytest.approx(6e6)
+
+
+# Impulse sensitivity
+
+def kicked_edges(frequency, kicks, steps, stop):
+    """Rising edges of an oscillator whose phase jumps by steps (rad) at the kicks."""
+    time = np.arange(0, stop, 0.1e-12)
+    phase = frequency * time
+    for when, step in zip(kicks, steps):
+        phase = phase + np.where(time >= when, step / (2 * np.pi), 0.0)
+    count = np.floor(phase)
+    index = np.nonzero(np.diff(count) > 0)[0]
+    return time[index] + (count[index + 1] - phase[index]) / frequency
+
+
+def test_kick_response_reads_known_phase_steps():
+    frequency = 3.9e9
+    kicks = oscillator.kick_times(1 / frequency, 5e-9)[:10]
+    truth = 0.02 * np.cos(2 * np.pi * np.arange(10) / 10) + 0.005
+    edges = kicked_edges(frequency, kicks, truth, kicks[-1] + 4e-9)
+    phases, steps = oscillator.kick_response(edges, kicks, settle=1.2e-9)
+    assert steps == pytest.approx(truth, abs=2e-4)
+    # Each kick's phase in its cycle carries the steps of the kicks before it
+    expected = (kicks * frequency + np.concatenate(([0], np.cumsum(truth)[:-1])) / (2 * np.pi)) % 1.0
+    assert phases == pytest.approx(expected, abs=1e-4)
+
+
+def test_a_phase_advance_reads_positive_and_a_delay_negative():
+    frequency = 4e9
+    kicks = oscillator.kick_times(1 / frequency, 5e-9)[:4]
+    edges = kicked_edges(frequency, kicks, [0.03, -0.03, 0.01, -0.01], kicks[-1] + 4e-9)
+    _, steps = oscillator.kick_response(edges, kicks, settle=1.2e-9)
+    assert steps == pytest.approx([0.03, -0.03, 0.01, -0.01], abs=2e-4)
+
+
+def test_kicks_sweep_one_cycle():
+    period = 1 / 4.1e9
+    times = oscillator.kick_times(period, 10e-9)
+    fractions = np.sort(((times - 10e-9) / period) % 1.0)
+    assert np.allclose(np.diff(fractions), 1 / oscillator.KICKS, atol=1e-9)
+
+
+def test_kick_source_carries_the_charge():
+    line = oscillator.kick_source([1e-9, 2e-9], 10e-15)
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    time, current = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(current, time) == pytest.approx(20e-15, rel=1e-6)
+    assert line.startswith("iisf tank_n tank_p")
+
+
+def test_fourier_fit_gives_gamma_dc_and_rms():
+    phases = (np.arange(32) * 0.37) % 1.0
+    values = 0.2 + np.cos(2 * np.pi * phases) + 0.3 * np.sin(4 * np.pi * phases)
+    coefficients = oscillator.fourier_fit(phases, values)
+    dc, rms = oscillator.isf_summary(coefficients)
+    assert dc == pytest.approx(0.2, abs=1e-9)
+    assert rms == pytest.approx(np.sqrt(0.04 + 0.5 + 0.045), rel=1e-9)
+    assert oscillator.fourier_value(coefficients, [0.25]) == pytest.approx([0.2 + 0.0 + 0.0], abs=1e-9)
+
+
+def test_fourier_fit_refuses_too_few_or_broken_samples():
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.fourier_fit([0.1, 0.2, 0.3], [1, 2, 3])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.fourier_fit(np.linspace(0, 1, 20), [np.nan] * 20)
+
+
+# Phase noise arithmetic
+
+def test_hajimiri_formula_against_a_hand_figure():
+    # Gamma_rms 0.5, 1e-22 A^2/Hz, q_max 0.4 pC, 1 MHz: 2.5e-23 / (2 x 1.6e-25 x 3.948e13) = -117.04 dBc/Hz
+    assert 10 * np.log10(oscillator.hajimiri(0.25 * 1e-22, 0.4e-12, 1e6)) == pytest.approx(-117.04, abs=0.01)
+    assert 10 * np.log10(oscillator.hajimiri(0.25 * 1e-22, 0.4e-12, 10e6)) == pytest.approx(-137.04, abs=0.01)
+
+
+def test_phase_noise_combines_tank_and_modulation():
+    frequency = [1e3, 1e11]
+    tank = {point: (frequency, [1e-22, 1e-22]) for point in range(4)}
+    bias = {"vvar": (frequency, [1e-16, 1e-16]), "tail": (frequency, [1e-20, 1e-20]), "tail_per_ib": 0.01}
+    sensitivity = {"vvar": 1e8, "ib": -3e5}
+    coefficients = np.array([0.0, 0.0, 1.0])
+    parts = oscillator.phase_noise([1e6], 4e9, coefficients, 0.4e-12, tank, 0.0, sensitivity, bias)
+    # Gamma = sin, mean of sin^2 over four points is 1/2; FM: 1e16 x 1e-16 / (2 x 1e12)
+    assert parts["tank_white"][0] == pytest.approx(0.5 * 1e-22 / (2 * 0.16e-24 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert parts["vvar"][0] == pytest.approx(0.5e-12, rel=1e-9)
+    assert parts["tank_flicker"][0] == 0
+    # Tail: -3e5 Hz/V over 0.01 A/V is -3e7 Hz/A, and 9e14 x 1e-20 / (2 x 1e12)
+    assert parts["tail"][0] == pytest.approx(4.5e-18, rel=1e-9)
+
+
+def test_log_interpolation_of_a_flicker_spectrum():
+    frequency = [1e3, 1e5, 1e7]
+    psd = [1e-18, 1e-20, 1e-22]
+    assert oscillator.log_interpolate(frequency, psd, [1e4])[0] == pytest.approx(1e-19, rel=1e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.log_interpolate(frequency, psd, [1e8])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.log_interpolate(frequency, [1e-18, 0, 1e-22], [1e4])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.log_interpolate([1e5, 1e3, 1e7], psd, [1e4])
+
+
+def test_coil_noise_matches_its_parallel_resistance():
+    elements = oscillator.coil_elements((oscillator.COIL_PATH).read_text())
+    # 4.1 Ohm with 50.27 Ohm of reactance, and 2 x (300 Ohm + 60 fF) across the substrate
+    by_hand = 4 * 1.380649e-23 * 300.15 * (4.1 / (4.1 ** 2 + 50.265 ** 2) + 600 / (600 ** 2 + 1326.3 ** 2))
+    assert oscillator.coil_noise(elements, 4e9, 27) == pytest.approx(by_hand, rel=2e-3)
+    assert oscillator.coil_noise(elements, 4e9, 327) == pytest.approx(by_hand * 600.15 / 300.15, rel=2e-3)
+
+
+def test_coil_model_and_values_must_parse():
+    assert oscillator.spice_number("2n") == pytest.approx(2e-9)
+    assert oscillator.spice_number("60f") == pytest.approx(60e-15)
+    assert oscillator.spice_number("1meg") == pytest.approx(1e6)
+    assert oscillator.spice_number("4.1") == pytest.approx(4.1)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.spice_number("two")
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.coil_elements("Lseries la mid 2n\nRseries mid lb 4.1\n")
+
+
+def test_flicker_excess_goes_up_through_gamma_dc():
+    frequency = [1e3, 1e5, 1e7, 4e9, 1e11]
+    tank = {point: (frequency, [1e-22 + 1e-15 / f for f in frequency]) for point in range(4)}
+    bias = {"vvar": (frequency, [1e-40] * 5), "tail": (frequency, [1e-40] * 5), "tail_per_ib": 1.0}
+    coefficients = np.array([0.1, 1.0, 0.0])
+    parts = oscillator.phase_noise([1e5], 4e9, coefficients, 0.4e-12, tank, 0.0, {"vvar": 0, "ib": 0}, bias)
+    # Excess over the white floor at 100 kHz is 1e-20 A^2/Hz, Gamma_dc 0.1
+    assert parts["tank_flicker"][0] == pytest.approx(0.01 * 1e-20 / (2 * 0.16e-24 * (2 * np.pi * 1e5) ** 2), rel=1e-3)
+
+
+def test_probe_copy_reads_the_tail_current():
+    netlist = ".subckt vco a b\nXM6 tail pbias vdd vdd sg13_lv_pmos w=10u\nXM7 outp outn tail vdd x\n.ends\n"
+    cell = oscillator.probed_oscillator(netlist)
+    assert cell.startswith(".subckt vco_probe a b")
+    assert "XM6 tail_sense pbias vdd" in cell
+    assert "vtail_sense tail_sense tail 0" in cell
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.probed_oscillator(netlist.replace("XM6 tail pbias", "XM6 foot pbias"))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.probed_oscillator("* no cell\n")

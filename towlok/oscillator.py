@@ -1,0 +1,640 @@
+"""Oscillator inputs of the model"""
+
+import functools
+import os
+import re
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from towlok import measure, raw, spice
+
+BANDS = 16
+COIL_PATH = spice.ROOT / "spice/coil.spice"
+
+# Every (band, vctrl) point is held in turn within one transient, bands in Gray order so that
+# one bank bit flips at a time, and vctrl rising in one band and falling in the next. A point is
+# counted over the last 5 ns of its dwell: 26 ns for the first (start-up and vvar), 12 ns after
+# a band change and 16 ns after a 0.1 V step of vcp. The varactor's coupled nodes return to vvar
+# through the bias cell's filter, and shorter dwells left errors of 0.5 to 2 MHz (band 8, tt).
+FIRST_DWELL = 26e-9
+BAND_DWELL = 12e-9
+STEP_DWELL = 16e-9
+WINDOW = 5e-9
+EDGE = 0.1e-9
+MAX_STEP = 5e-12
+LEAST_CYCLES = 8
+
+
+class OscillatorError(ValueError):
+    pass
+
+
+def neighbours(controls, supply="vsupply vdd 0 {vdd}", oscillator_supply="vdd", through_filter=True, coil=True):
+    """The oscillator with its bias, filter, coil, divider and driver, each with its real load.
+
+    div8 is its input capacitance here: the real div8 moved no band by more than 10 kHz at tt
+    and cost 40 % more CPU time.
+    """
+    filter_line = "xlf vcp vctrl 0 lf" if through_filter else ""
+    coil_lines = "xcoil tank_p tank_n 0 coil\nikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)" if coil else ""
+    return f"""{supply}
+ven en 0 {{vdd}}
+{controls}
+{filter_line}
+xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
+xloadcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n {oscillator_supply} 0 vco
+{coil_lines}
+xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
+cdiv8 clk_2g 0 31f
+xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
+cpadp outp 0 0.5p
+cpadn outn 0 0.5p
+"""
+
+
+def band_bits(band):
+    if not 0 <= band < BANDS:
+        raise OscillatorError(f"band {band} lies outside 0 to {BANDS - 1}")
+    return [band >> bit & 1 for bit in range(4)]
+
+
+def gray_order(bands):
+    """The bands sorted by their Gray code, so that neighbours differ in one bit where they can."""
+    bands = sorted(set(int(band) for band in bands))
+    for band in bands:
+        band_bits(band)
+    rank = {}
+    for position in range(BANDS):
+        rank[position ^ (position >> 1)] = position
+    return sorted(bands, key=rank.__getitem__)
+
+
+def plan(bands, vctrls):
+    """The (band, vctrl) points in the order they are held, with each point's counting window."""
+    levels, bands = [float(value) for value in vctrls], [int(band) for band in bands]
+    if not levels or not bands:
+        raise OscillatorError("no band or no control voltage to measure")
+    if any(not 0.0 <= value <= 1.3 for value in levels) or np.any(np.diff(levels) <= 0):
+        raise OscillatorError(f"control voltages must rise within 0 to 1.3 V: {levels}")
+    points, end = [], 0.0
+    for position, band in enumerate(gray_order(bands)):
+        for index, value in enumerate(levels if position % 2 == 0 else levels[::-1]):
+            end += FIRST_DWELL if not points else (BAND_DWELL if index == 0 else STEP_DWELL)
+            points.append((band, value, end - WINDOW, end))
+    return points
+
+
+def sources(points, level):
+    """PWL sources of vcp and of the four band bits that hold each point over its dwell."""
+    vcp, bits = [(0.0, points[0][1])], [[(0.0, level * on)] for on in band_bits(points[0][0])]
+    for (_, value, _, end), (band, next_value, _, _) in zip(points[:-1], points[1:]):
+        vcp += [(end, vcp[-1][1]), (end + EDGE, next_value)]
+        for bit, on in enumerate(band_bits(band)):
+            bits[bit] += [(end, bits[bit][-1][1]), (end + EDGE, level * on)]
+    stop = points[-1][3]
+    lines = [f"vcp vcp 0 {pwl(vcp + [(stop, vcp[-1][1])])}"]
+    lines += [f"vband{bit} band{bit} 0 {pwl(wave + [(stop, wave[-1][1])])}" for bit, wave in enumerate(bits)]
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.6e} {value:.6g}" for when, value in points) + ")"
+
+
+def count_frequency(time, differential, start, stop, least=LEAST_CYCLES):
+    """Whole cycles between the first and last rising zero crossing in the window, over their span."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1] + 1e-15:
+        raise OscillatorError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    inside = (time >= start - MAX_STEP * 2) & (time <= stop + MAX_STEP * 2)
+    edges = measure.crossings(time[inside], np.asarray(differential, dtype=float)[inside], 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least + 1:
+        raise OscillatorError(f"{max(len(edges) - 1, 0)} cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                              f"{least} needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def band_table(bands, vctrls):
+    """{band: {"vctrl": [...], "freq_hz": [...]}} from one transient through the real filter from a held vcp."""
+    points = plan(bands, vctrls)
+    stop = points[-1][3]
+    deck = f"""* oscillator band table
+{spice.header()}
+{neighbours(sources(points, spice.vdd()))}
+.control
+set num_threads=1
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write band_table.raw v(tank_p) v(tank_n)
+.endc
+.end
+"""
+    started = clock.time()
+    _, cpu = spice.run("band_table", deck)
+
+    # Count every point in its window
+    vectors = raw.transient(spice.folder() / "band_table.raw")
+    differential = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+    found = {}
+    for band, value, start, end in points:
+        found[(band, value)] = count_frequency(vectors["time"], differential, start, end)
+    table = {}
+    for band in sorted({band for band, *_ in points}):
+        levels = sorted(value for other, value, *_ in points if other == band)
+        table[band] = {"vctrl": levels, "freq_hz": [found[(band, value)] for value in levels]}
+    print(f"band table: {len(table)} bands x {len(vctrls)} control voltages, {stop * 1e9:.0f} ns, "
+          f"CPU {cpu:.1f} s ({cpu / len(points):.2f} s a point), wall {clock.time() - started:.1f} s", flush=True)
+    return table
+
+
+# ---- Model inputs at the band and vctrl where the loop will lock
+
+RIPPLE_HZ = 10e6
+BOLTZMANN = 1.380649e-23
+KICKS = 24
+KICK_CHARGE = 10e-15
+KICK_SPACING_CYCLES = 10
+BIAS_POINTS = 16
+HARMONICS = 3
+NOISE_START_HZ = 1e3
+NOISE_STOP_HZ = 1e10
+
+
+def band_sources(band):
+    return spice.code_sources("band", band)
+
+
+def c_vctrl(band, vctrl):
+    """Varactor load on vctrl (F): charge over whole cycles against a 0.1 V step centred on vctrl."""
+    low, high = vctrl - 0.05, vctrl + 0.05
+    step_at = FIRST_DWELL
+    stop = step_at + STEP_DWELL
+    controls = f"vctrl vctrl 0 pwl(0 {low:.6g} {step_at:.6e} {low:.6g} {step_at + EDGE:.6e} {high:.6g} {stop:.6e} {high:.6g})\n"
+    controls += band_sources(band)
+    deck = f"""* varactor load on vctrl
+{spice.header()}
+{neighbours(controls, through_filter=False)}
+.control
+set num_threads=1
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write c_vctrl.raw v(tank_p) v(tank_n) i(vctrl)
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.transient("c_vctrl", deck)
+    capacitance = step_charge(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], -vectors["i(vctrl)"],
+                              (step_at - WINDOW, step_at), (stop - WINDOW, stop)) / (high - low)
+    if not 0 < capacitance < 10e-12:
+        raise OscillatorError(f"varactor load {capacitance * 1e15:.1f} fF is no measurement")
+    print(f"c_vctrl: band {band}, vctrl {vctrl:.3f} V: {capacitance * 1e15:.1f} fF, CPU {cpu:.1f} s", flush=True)
+    return capacitance
+
+
+def step_charge(time, differential, current, before, after):
+    """Charge delivered between two windows, each averaged over its whole tank cycles.
+
+    The varactor draws a ripple current at twice the tank frequency, so the charge is averaged
+    over whole cycles on each side of the step rather than read at two instants.
+    """
+    time = np.asarray(time, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    means = []
+    for start, stop in (before, after):
+        edges = measure.crossings(time, differential, 0.0)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 3:
+            raise OscillatorError(f"fewer than two tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        means.append(measure.time_average(time, charge, edges[0], edges[-1]))
+    return means[1] - means[0]
+
+
+def static_pushing(band, vctrl):
+    """Frequency sensitivity (Hz/V) to the oscillator's own supply, to vvar and to its ib node.
+
+    The phase noise and the ripple both need it, so one run serves each corner, band and vctrl.
+    """
+    return dict(_static_pushing(int(band), float(vctrl), spice.corner(), spice.vdd(), spice.temperature()))
+
+
+@functools.cache
+def _static_pushing(band, vctrl, corner, rail, temperature):
+    """Sensitivities and the frequency before the steps.
+
+    vctrl is held at the pin. The oscillator's supply is stepped by 30 mV, then about 25 uA is
+    pushed into vvar and 5 uA into ib, each through a 40 kOhm rppd from a stepped source, and
+    each state is held 16 ns. The three sensitivities solve the frequency change of each state
+    against the measured means of the three nodes, as vvar keeps creeping on its filter.
+    """
+    ends = [FIRST_DWELL + index * STEP_DWELL for index in range(4)]
+    stop = ends[-1]
+
+    def stepped(name, node, base, delta, when):
+        return (f"{name} {node} 0 pwl(0 {base:.6g} {when:.6e} {base:.6g} {when + EDGE:.6e} {base + delta:.6g} "
+                f"{stop:.6e} {base + delta:.6g})")
+
+    controls = "\n".join([
+        f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
+        stepped("vsupply_osc", "vdd_osc", rail, 0.03, ends[0]),
+        stepped("vinject_var", "inject_var", 0.2, 1.0, ends[1]),
+        "xinject_var inject_var vvar 0 rppd w=0.5e-6 l=80e-6 b=0 m=1",
+        stepped("vinject_ib", "inject_ib", 0.45, 0.2, ends[2]),
+        "xinject_ib inject_ib ib_vco 0 rppd w=0.5e-6 l=80e-6 b=0 m=1"])
+    deck = f"""* oscillator pushing, static
+{spice.header()}
+{neighbours(controls, oscillator_supply="vdd_osc", through_filter=False)}
+.control
+set num_threads=1
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write static_pushing.raw v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.transient("static_pushing", deck)
+    time, differential = vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"]
+    rows = []
+    for end in ends:
+        start = end - WINDOW
+        rows.append([count_frequency(time, differential, start, end)]
+                    + [measure.time_average(time, vectors[f"v({node})"], start, end) for node in ("vdd_osc", "vvar", "ib_vco")])
+    sensitivity = solve_sensitivity(np.array(rows))
+    sensitivity["frequency_hz"] = rows[0][0]
+    print(f"static pushing: band {band}, vctrl {vctrl:.3f} V: vdd {sensitivity['vdd'] / 1e6:.2f}, "
+          f"vvar {sensitivity['vvar'] / 1e6:.1f}, ib {sensitivity['ib'] / 1e6:.1f} MHz/V, CPU {cpu:.1f} s", flush=True)
+    return tuple(sensitivity.items())
+
+
+def solve_sensitivity(rows):
+    """dF/dV for each node from states [frequency, vdd, vvar, ib], each state moving one more node."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.shape != (4, 4) or not np.all(np.isfinite(rows)):
+        raise OscillatorError(f"pushing needs four finite states of four values, not {rows.shape}")
+    changes = rows[1:] - rows[0]
+    moves = changes[:, 1:]
+    if np.any(np.abs(np.diag(moves)) < 1e-4):
+        raise OscillatorError(f"a step moved its node by less than 0.1 mV: {np.diag(moves)}")
+    solved = np.linalg.solve(moves, changes[:, 0])
+    return dict(zip(("vdd", "vvar", "ib"), (float(value) for value in solved)))
+
+
+def rail_transfer(band, vctrl):
+    """Complex ripple of vvar and of the ib node per volt of 10 MHz on the shared rail (AC, bias point)."""
+    controls = f"vctrl vctrl 0 {vctrl:.6g}\n" + band_sources(band)
+    deck = f"""* rail ripple into vvar and ib
+{spice.header()}
+{neighbours(controls, supply="vsupply vdd 0 dc {vdd} ac 1", through_filter=False)}
+.control
+set num_threads=1
+ac lin 1 {RIPPLE_HZ:.6e} {RIPPLE_HZ:.6e}
+let vvar_re = real(v(vvar))
+let vvar_im = imag(v(vvar))
+let ib_re = real(v(ib_vco))
+let ib_im = imag(v(ib_vco))
+echo vvar_re = $&vvar_re
+echo vvar_im = $&vvar_im
+echo ib_re = $&ib_re
+echo ib_im = $&ib_im
+.endc
+.end
+"""
+    text, _ = spice.run("rail_transfer", deck)
+    found = spice.printed(text, ["vvar_re", "vvar_im", "ib_re", "ib_im"])
+    return {"vvar": complex(found["vvar_re"], found["vvar_im"]), "ib": complex(found["ib_re"], found["ib_im"])}
+
+
+def combine_pushing(sensitivity, transfer):
+    """Pushing by rail ripple (Hz/V): each path alone, and all together with their phases."""
+    paths = {"vdd": sensitivity["vdd"] + 0j, "vvar": sensitivity["vvar"] * transfer["vvar"],
+             "ib": sensitivity["ib"] * transfer["ib"]}
+    return abs(sum(paths.values())), {name: abs(value) for name, value in paths.items()}
+
+
+def ripple(band, vctrl):
+    """{"vco_hz_per_v", "vco_parts": {"vdd", "vvar", "ib"}}: pushing by 10 MHz ripple on the shared rail.
+
+    The frequency's static sensitivities come from a transient, and the ripple that reaches vvar
+    and ib from an AC run of the bias point, because the bias cell filters vvar with a 70 ns time
+    constant that a transient would need several hundred ns to settle. The tank follows its own
+    supply, vvar and ib within a few ns, so the static sensitivities hold at 10 MHz. A 330 ns
+    transient with 20 mV peak to peak on the shared rail read 12 to 13 % less at tt and ss_hot, so the
+    sum errs high.
+    """
+    total, parts = combine_pushing(static_pushing(band, vctrl), rail_transfer(band, vctrl))
+    print(f"ripple: band {band}, vctrl {vctrl:.3f} V: {total / 1e6:.2f} MHz/V in all "
+          f"(vdd {parts['vdd'] / 1e6:.2f}, vvar {parts['vvar'] / 1e6:.2f}, ib {parts['ib'] / 1e6:.2f})", flush=True)
+    return {"vco_hz_per_v": total, "vco_parts": parts}
+
+
+# ---- Phase noise estimate
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (2n, 60f, 4.1, 1meg)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text.strip().lower())
+    if not match:
+        raise OscillatorError(f"{text!r} is not a SPICE value")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def coil_elements(text):
+    """Series L and R, oxide C and substrate R of the coil's pi model."""
+    found = {}
+    for name in ("Lseries", "Rseries", "Coxa", "Rsuba"):
+        match = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+(\S+)\s*$", text)
+        if not match:
+            raise OscillatorError(f"the coil model has no {name}")
+        found[name] = spice_number(match.group(1))
+    return found
+
+
+def coil_noise(elements, frequency, temperature_c):
+    """Current noise (A^2/Hz) across the coil's terminals at a frequency, from its real admittance."""
+    omega = 2 * np.pi * frequency
+    series = 1 / (elements["Rseries"] + 1j * omega * elements["Lseries"])
+    substrate = 1 / (2 * (elements["Rsuba"] + 1 / (1j * omega * elements["Coxa"])))
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * (series + substrate).real
+
+
+def line_at(edges, when):
+    """Cycle count of a straight line through rising-edge times, evaluated at an instant."""
+    if len(edges) < 3:
+        raise OscillatorError(f"{len(edges)} edges cannot fix a phase")
+    slope, intercept = np.polyfit(edges, np.arange(len(edges)), 1)
+    return slope * when + intercept, slope
+
+
+def kick_response(edges, kicks, settle):
+    """Phase (cycles) of each kick in the tank's cycle, and the phase step (rad) that it left.
+
+    The edges between kicks are fitted with straight lines, the line before a kick from the end
+    of the previous kick's settling, and the step is the difference of the two lines at the kick.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    phases, steps = [], []
+    for index, when in enumerate(kicks):
+        start = kicks[index - 1] + settle if index else when - (kicks[1] - kicks[0]) + settle
+        stop = kicks[index + 1] if index + 1 < len(kicks) else np.inf
+        before = edges[(edges >= start) & (edges < when)]
+        after = edges[(edges >= when + settle) & (edges < stop)]
+        count_before, _ = line_at(before, when)
+        # Number the edges after the kick on from those before it
+        count_after, _ = line_at(after, when)
+        offset = np.count_nonzero((edges >= before[0]) & (edges < after[0]))
+        count_after += offset
+        phases.append(count_before % 1.0)
+        steps.append(2 * np.pi * (count_after - count_before))
+    return np.array(phases), np.array(steps)
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients [c0, a1, b1, ...] of c0 + sum(a_k cos k phi + b_k sin k phi), phases in cycles."""
+    phases, values = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    if len(phases) < 2 * harmonics + 3 or not np.all(np.isfinite(values)):
+        raise OscillatorError(f"{len(phases)} finite samples cannot fit {harmonics} harmonics")
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * phases), np.sin(2 * np.pi * k * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.array(columns).T, values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    value = np.full_like(phases, coefficients[0])
+    for k in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * k - 1] * np.cos(2 * np.pi * k * phases) + coefficients[2 * k] * np.sin(2 * np.pi * k * phases)
+    return value
+
+
+def isf_summary(coefficients):
+    """Gamma_dc and Gamma_rms of an ISF given by its Fourier coefficients."""
+    dc = coefficients[0]
+    return float(dc), float(np.sqrt(dc ** 2 + np.sum(np.asarray(coefficients[1:]) ** 2) / 2))
+
+
+def hajimiri(weighted_noise, q_max, offset):
+    """L (linear, 1/Hz) = Gamma_rms^2 (i_n^2/df) / (2 q_max^2 dw^2), weighted_noise = Gamma_rms^2 i_n^2/df."""
+    omega = 2 * np.pi * np.asarray(offset, dtype=float)
+    return np.asarray(weighted_noise) / (2 * q_max ** 2 * omega ** 2)
+
+
+def log_interpolate(frequency, psd, at):
+    """PSD at other frequencies, straight in log-log; outside the sweep is refused."""
+    frequency, psd, at = (np.asarray(value, dtype=float) for value in (frequency, psd, at))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(psd <= 0) or not np.all(np.isfinite(psd)):
+        raise OscillatorError("a noise spectrum needs rising frequencies and positive finite values")
+    if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
+        raise OscillatorError("a frequency lies outside the noise sweep")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(psd)))
+
+
+def kick_times(period, first):
+    """Kicks KICK_SPACING_CYCLES cycles and 1/KICKS of a cycle apart, so that they sweep one cycle."""
+    spacing = (KICK_SPACING_CYCLES + 1 / KICKS) * period
+    return first + spacing * np.arange(KICKS)
+
+
+def kick_source(times, charge, rise=2e-12, flat=8e-12):
+    level = charge / (flat + rise)
+    points = ["0 0"]
+    for when in times:
+        points += [f"{when:.6e} 0", f"{when + rise:.6e} {level:.6g}", f"{when + rise + flat:.6e} {level:.6g}",
+                   f"{when + 2 * rise + flat:.6e} 0"]
+    return "iisf tank_n tank_p pwl(" + " ".join(points) + ")"
+
+
+def isf(band, vctrl, frequency):
+    """Kicks across the tank: ISF Fourier coefficients, q_max (C) and one cycle of both tank nodes."""
+    period = 1 / frequency
+    times = kick_times(period, FIRST_DWELL + 1e-9)
+    stop = times[-1] + KICK_SPACING_CYCLES * period
+    controls = f"vctrl vctrl 0 {vctrl:.6g}\n{band_sources(band)}\n{kick_source(times, KICK_CHARGE)}"
+    deck = f"""* oscillator impulse sensitivity
+{spice.header()}
+{neighbours(controls, through_filter=False)}
+.control
+set num_threads=1
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write isf.raw v(tank_p) v(tank_n)
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.transient("isf", deck)
+    time, positive, negative = vectors["time"], vectors["v(tank_p)"], vectors["v(tank_n)"]
+    differential = positive - negative
+    edges = measure.crossings(time, differential, 0.0)
+
+    # One clean cycle ahead of the kicks gives the swing and the bias points
+    clean = edges[(edges > FIRST_DWELL - 2e-9) & (edges < times[0])]
+    if len(clean) < 3:
+        raise OscillatorError("no clean cycle ahead of the kicks")
+    start, end = clean[-2], clean[-1]
+    inside = (time >= start) & (time <= end)
+    amplitude = (differential[inside].max() - differential[inside].min()) / 2
+    q_max = amplitude / ((2 * np.pi * frequency) ** 2 * coil_elements(COIL_PATH.read_text())["Lseries"])
+    sample = start + (end - start) * np.arange(BIAS_POINTS) / BIAS_POINTS
+    cycle = {"phase": np.arange(BIAS_POINTS) / BIAS_POINTS, "tank_p": np.interp(sample, time, positive),
+             "tank_n": np.interp(sample, time, negative)}
+
+    phases, steps = kick_response(edges, times, settle=1.2e-9)
+    coefficients = fourier_fit(phases, steps * q_max / KICK_CHARGE)
+    dc, rms = isf_summary(coefficients)
+    print(f"isf: band {band}, vctrl {vctrl:.3f} V: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}, "
+          f"q_max {q_max * 1e15:.0f} fC, {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC, CPU {cpu:.1f} s", flush=True)
+    return coefficients, q_max, cycle
+
+
+def noise_spectra(name, deck):
+    """Run a deck of noise analyses that writes NAME_K.raw files; {K: (frequency, V^2/Hz)}."""
+    _, cpu = spice.run(name, deck)
+    spectra = {}
+    for path in sorted(spice.folder().glob(f"{name}_*.raw")):
+        plots = [vectors for plot, vectors in raw.read(path) if "noise spectral density" in plot.lower()]
+        if not plots or "onoise_spectrum" not in plots[-1]:
+            raise OscillatorError(f"{path.name} holds no output noise spectrum")
+        spectra[int(path.stem.rsplit("_", 1)[1])] = (plots[-1]["frequency"], plots[-1]["onoise_spectrum"] ** 2)
+    return spectra, cpu
+
+
+def noise_sweep(output, source):
+    return f"noise {output} {source} dec 5 {NOISE_START_HZ:.3e} {NOISE_STOP_HZ:.3e}"
+
+
+def tank_noise(band, vctrl, cycle):
+    """Differential current noise into the held tank at each bias point of the cycle: {K: (f, A^2/Hz)}."""
+    for stale in spice.folder().glob("tank_noise_*.raw"):
+        stale.unlink()
+    controls = "\n".join([f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
+                          f"vhold_p tank_p 0 dc {cycle['tank_p'][0]:.6g} ac 1", f"vhold_n tank_n 0 {cycle['tank_n'][0]:.6g}",
+                          "hsense_p sense_p 0 vhold_p 0.5", "hsense_n sense_n 0 vhold_n 0.5"])
+    lines = []
+    for index in range(BIAS_POINTS):
+        lines += [f"alter vhold_p dc = {cycle['tank_p'][index]:.6g}", f"alter vhold_n dc = {cycle['tank_n'][index]:.6g}",
+                  noise_sweep("v(sense_p,sense_n)", "vhold_p"), f"setplot noise{2 * index + 1}",
+                  f"write tank_noise_{index}.raw onoise_spectrum"]
+    deck = f"""* tank noise at the bias points of one cycle
+{spice.header()}
+{neighbours(controls, through_filter=False, coil=False)}
+.control
+set num_threads=1
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    spectra, cpu = noise_spectra("tank_noise", deck)
+    if sorted(spectra) != list(range(BIAS_POINTS)):
+        raise OscillatorError(f"tank noise came back for bias points {sorted(spectra)}")
+    print(f"tank noise: {BIAS_POINTS} bias points, CPU {cpu:.1f} s", flush=True)
+    return spectra
+
+
+def probed_oscillator(netlist):
+    """A copy of the oscillator cell, vco_probe, whose tail current is read by a 0 V source."""
+    start, end = netlist.find(".subckt vco "), None
+    if start >= 0:
+        end = netlist.find(".ends", start)
+    if start < 0 or end < 0:
+        raise OscillatorError("the netlist holds no oscillator cell")
+    cell, count = re.subn(r"(?mi)^(xm6\s+)tail(\s+pbias\s)", r"\1tail_sense\2", netlist[start:end])
+    if count != 1:
+        raise OscillatorError(f"the oscillator's tail device M6 (tail, pbias) was found {count} times")
+    cell = cell.replace(".subckt vco ", ".subckt vco_probe ", 1)
+    return cell + "vtail_sense tail_sense tail 0\nhtail_sense tail_current 0 vtail_sense 1\n.ends vco_probe\n"
+
+
+def bias_noise(band, vctrl, cycle):
+    """Noise of vvar (V^2/Hz) and of the tail current (A^2/Hz), and the tail's current per volt of ib.
+
+    The tank is held at its mean, because a free tank sits at its balanced operating point,
+    whose negative resistance makes a small-signal analysis ring at the tank frequency.
+    """
+    for stale in spice.folder().glob("bias_noise_*.raw"):
+        stale.unlink()
+    controls = "\n".join([f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
+                          f"vhold_p tank_p 0 {np.mean(cycle['tank_p']):.6g}", f"vhold_n tank_n 0 {np.mean(cycle['tank_n']):.6g}",
+                          "iinject 0 ib_vco dc 0 ac 1"])
+    circuit = neighbours(controls, supply="vsupply vdd 0 dc {vdd} ac 1", through_filter=False, coil=False)
+    circuit = circuit.replace(" 0 vco\n", " 0 vco_probe\n")
+    deck = f"""* vvar and tail current noise
+{spice.header()}
+{probed_oscillator(Path(os.environ["SIGNOFF_NETLIST"]).read_text())}
+{circuit}
+.control
+set num_threads=1
+{noise_sweep("v(vvar)", "vsupply")}
+setplot noise1
+write bias_noise_0.raw onoise_spectrum
+{noise_sweep("v(xvco.tail_current)", "vsupply")}
+setplot noise3
+write bias_noise_1.raw onoise_spectrum
+ac lin 1 1e3 1e3
+let tail_per_ib = real(v(xvco.tail_current))/real(v(ib_vco))
+echo tail_per_ib = $&tail_per_ib
+.endc
+.end
+"""
+    spectra, _ = noise_spectra("bias_noise", deck)
+    if sorted(spectra) != [0, 1]:
+        raise OscillatorError("vvar or tail noise is missing")
+    text = (spice.folder() / "bias_noise.log").read_text()
+    tail_per_ib = spice.printed(text, ["tail_per_ib"])["tail_per_ib"]
+    if not tail_per_ib > 0:
+        raise OscillatorError(f"the tail current does not follow ib: {tail_per_ib} A/V")
+    return {"vvar": spectra[0], "tail": spectra[1], "tail_per_ib": tail_per_ib}
+
+
+def phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias):
+    """Each part of L (linear, 1/Hz) at the offsets: the tank's white and flicker noise through the
+    ISF, and the frequency modulation by the noise of vvar and of the tail current."""
+    offsets = np.asarray(offsets, dtype=float)
+    points = sorted(tank)
+    gamma = fourier_value(coefficients, np.arange(len(points)) / len(points))
+    white = [log_interpolate(*tank[point], [frequency])[0] + coil for point in points]
+    parts = {"tank_white": hajimiri(np.mean(gamma ** 2 * np.array(white)), q_max, offsets)}
+
+    # Flicker: the excess over white near the carrier, up-converted by Gamma_dc
+    excess = np.mean([np.clip(log_interpolate(*tank[point], offsets) - (white[index] - coil), 0, None)
+                      for index, point in enumerate(points)], axis=0)
+    parts["tank_flicker"] = hajimiri(coefficients[0] ** 2 * excess, q_max, offsets)
+
+    # Frequency modulation by the noise of vvar and of the tail current
+    parts["vvar"] = sensitivity["vvar"] ** 2 * log_interpolate(*bias["vvar"], offsets) / (2 * offsets ** 2)
+    per_ampere = sensitivity["ib"] / bias["tail_per_ib"]
+    parts["tail"] = per_ampere ** 2 * log_interpolate(*bias["tail"], offsets) / (2 * offsets ** 2)
+    return parts
+
+
+def vco_pn(band, vctrl, offsets=None):
+    """Free-running phase noise {"offset_hz", "dbc_hz"} at the band and vctrl where the loop locks.
+
+    This is an estimate, since ngspice devices are silent in transient and ngspice has no
+    periodic noise analysis. The impulse sensitivity function comes from 24 small differential
+    charge kicks spread over one cycle in one transient. The noise current into the tank comes
+    from .noise with the tank held at 16 bias points of the cycle (flicker included, default
+    sparse solver, as KLU breaks .noise), and the coil's own noise from its pi model. The white
+    part follows L = 10 log(Gamma_rms^2 (i_n^2/df) / (2 q_max^2 dw^2)) with Gamma weighted by the
+    noise at each bias point, and the 1/f^3 part uses Gamma_dc. The noise of vvar and of the
+    tail current (bias, mirror and tail device) is added as frequency modulation through the
+    measured static sensitivities. The tank's low-frequency excess and the tail path can both
+    carry the tail's flicker, so the sum errs high.
+    """
+    offsets = np.logspace(3, 9, 25) if offsets is None else np.asarray(offsets, dtype=float)
+    sensitivity = static_pushing(band, vctrl)
+    frequency = sensitivity["frequency_hz"]
+    coefficients, q_max, cycle = isf(band, vctrl, frequency)
+    tank = tank_noise(band, vctrl, cycle)
+    coil = coil_noise(coil_elements(COIL_PATH.read_text()), frequency, spice.temperature())
+    bias = bias_noise(band, vctrl, cycle)
+    parts = phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias)
+
+    # Scale to 4 GHz from the band's own frequency
+    dbc = 10 * np.log10(sum(parts.values())) + 20 * np.log10(4e9 / frequency)
+    print(f"vco_pn: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e9:.4f} GHz, dBc/Hz at 4 GHz:", flush=True)
+    for index in range(0, len(offsets), 4):
+        shares = ", ".join(f"{name} {10 * np.log10(part[index]):.1f}" if part[index] > 0 else f"{name} none"
+                           for name, part in parts.items())
+        print(f"  {offsets[index]:8.0e} Hz: {dbc[index]:7.1f} ({shares})", flush=True)
+    return {"offset_hz": [float(value) for value in offsets], "dbc_hz": [float(value) for value in dbc]}
