@@ -1,0 +1,171 @@
+"""Expected answers and result tally of the logic bench"""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+from towlok import logic_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("logic_run", ROOT / "benches/logic/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def table_code(band, residual):
+    """A trim table in which a swapped band and residual read another code."""
+    return (band + 5 * (residual + 4)) % 16
+
+
+def linear_params(base_hz=3.7e9, step_hz=42.5e6, kvco=-360e6):
+    grid = [0.3, 0.6, 0.9]
+    oscillator = {str(band): {"vctrl": grid, "freq_hz": [base_hz + band * step_hz + kvco * (v - 0.6) for v in grid]}
+                  for band in range(16)}
+    entry = {"oscillator": oscillator, "icp_a": {str(code): 150e-6 + 18e-6 * code for code in range(16)},
+             "c_vctrl": 0.4e-12, "r1": 4.95e3, "c1": 79e-12, "c2": 2e-12, "r3": 1.89e3, "c3": 0.28e-12}
+    codes = [[table_code(band, residual) for residual in range(-4, 5)] for band in range(16)]
+    return {"corners": {"tt": entry}, "trim": {"residual_min": -4, "residual_max": 4, "codes": codes}}
+
+
+def write_json(tmp_path, data):
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# Counts
+
+def test_count_at_target_and_one_count_off():
+    assert logic_bench.exact_count(4e9) == pytest.approx(256)
+    assert logic_bench.exact_count(4e9 - 15.625e6) == pytest.approx(255)
+    assert logic_bench.exact_count(2e9) == pytest.approx(128)
+
+
+def test_count_range():
+    assert logic_bench.count_range(255.6) == (255, 256)
+    assert logic_bench.count_range(256.0) == (255, 257)
+    assert logic_bench.count_fits(258, 257.62)
+    assert not logic_bench.count_fits(259, 257.62)
+    assert not logic_bench.count_fits(256, 257.62)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearest_band_on_either_side(reverse):
+    below = {5: 252.84, 6: 255.6, 7: 258.36}
+    above = {6: 253.67, 7: 256.4, 8: 259.13}
+    for counts, answer in ((below, [6]), (above, [7])):
+        if reverse:
+            counts = dict(reversed(list(counts.items())))
+        assert logic_bench.acceptable_bands(counts) == answer
+
+
+def test_bands_that_quantisation_cannot_separate():
+    assert logic_bench.acceptable_bands({7: 254.9, 8: 257.62}) == [7, 8]
+    assert logic_bench.acceptable_bands({0: 230.0, 15: 290.0}) == [0]
+    assert logic_bench.acceptable_bands({0: 290.0, 15: 230.0}) == [15]
+
+
+# Trim table
+
+def test_trim_code_reads_band_then_residual():
+    trim = linear_params()["trim"]
+    assert logic_bench.trim_code(trim, 3, -2) == 13
+    assert logic_bench.trim_code(trim, 2, 3) == 5
+    assert logic_bench.trim_code(trim, 1, -9) == logic_bench.trim_code(trim, 1, -4)
+    assert logic_bench.trim_code(trim, 1, 9) == logic_bench.trim_code(trim, 1, 4)
+
+
+def test_codes_for_both_measurable_counts():
+    trim = linear_params()["trim"]
+    assert logic_bench.acceptable_codes(trim, 1, 257.3) == [10, 15]
+    assert logic_bench.acceptable_codes(trim, 1, 240.5) == [1]
+
+
+# Calibration
+
+def test_calibration_and_frequency(tmp_path):
+    calibration = logic_bench.read_calibration(write_json(tmp_path, linear_params()))
+    params = logic_bench.corner_params(calibration, "tt")
+    assert logic_bench.frequency(params, 2) == pytest.approx(3.785e9)
+    assert logic_bench.frequency(params, 2, 0.9) == pytest.approx(3.785e9 - 108e6)
+    assert logic_bench.frequency(logic_bench.scaled(params, 2.0), 2) == pytest.approx(7.57e9)
+    counts = logic_bench.band_counts(params)
+    assert counts[7] == pytest.approx(logic_bench.exact_count(3.9975e9))
+
+
+def test_calibration_faults_raise(tmp_path):
+    data = linear_params()
+    data["trim"]["codes"] = data["trim"]["codes"][:15]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_calibration(write_json(tmp_path, data))
+
+    data = linear_params()
+    del data["corners"]["tt"]["r1"]
+    calibration = logic_bench.read_calibration(write_json(tmp_path, data))
+    with pytest.raises(KeyError):
+        logic_bench.corner_params(calibration, "tt")
+    with pytest.raises(KeyError):
+        logic_bench.corner_params(calibration, "ss_hot")
+
+    data = linear_params()
+    del data["corners"]["tt"]["oscillator"]["15"]
+    calibration = logic_bench.read_calibration(write_json(tmp_path, data))
+    with pytest.raises(KeyError):
+        logic_bench.corner_params(calibration, "tt")
+
+
+# Printed figures and the tally of results
+
+def test_figure():
+    assert logic_bench.figure("reset test: start\nreset_unknown = 3\n", "reset_unknown") == 3
+    for text in ("", "reset_unknown = x", "reset_unknown = -1", "reset_unknown = 1\nreset_unknown = 1"):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.figure(text, "reset_unknown")
+
+
+def results_file(tmp_path, lines):
+    path = tmp_path / "results.jsonl"
+    path.write_text("".join(line if isinstance(line, str) else json.dumps(line) + "\n" for line in lines))
+    return path
+
+
+def test_tally_counts_failed_checks(tmp_path):
+    run = load_runner()
+    path = results_file(tmp_path, [
+        {"plan": ["first", "second"]},
+        {"case": "first", "check": "a", "passed": True},
+        {"case": "first", "check": "b", "passed": False},
+        {"case": "first", "end": True},
+        {"case": "second", "check": "a", "passed": False},
+        {"case": "second", "check": "b", "passed": False},
+        {"case": "second", "check": "c", "passed": True},
+        {"case": "second", "end": True},
+    ])
+    plan, checks, failed = run.tally(path)
+    assert plan == ["first", "second"]
+    assert checks == {"first": 2, "second": 3}
+    assert failed == {"first": 1, "second": 2}
+
+
+@pytest.mark.parametrize("lines", [
+    [{"plan": ["first"]}, {"case": "first", "check": "a", "passed": True}],
+    [{"plan": ["first"]}, {"case": "first", "end": True}],
+    [{"case": "first", "check": "a", "passed": True}, {"case": "first", "end": True}],
+    [{"plan": ["first"]}, "not json\n", {"case": "first", "end": True}],
+])
+def test_tally_refuses_incomplete_results(tmp_path, lines):
+    run = load_runner()
+    with pytest.raises(run.BenchFailure):
+        run.tally(results_file(tmp_path, lines))
+
+
+def test_tally_refuses_a_missing_file(tmp_path):
+    run = load_runner()
+    with pytest.raises(run.BenchFailure):
+        run.tally(tmp_path / "results.jsonl")
