@@ -208,17 +208,18 @@ C {lab_pin.sym} 420 1470 0 1 {name=l149 lab=fourth_stack3}
 C {lab_pin.sym} 420 1530 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l151 lab=fourth_eval}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M_twist1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M_twist1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 820 1530 0 1 {name=l154 lab=twist}
+C {lab_pin.sym} 820 1530 0 1 {name=l154 lab=twist_stack}
 C {lab_pin.sym} 780 1500 0 0 {name=l155 lab=q4}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=vdd}
-T {closes the Johnson ring, minimum load on q4} 860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_twist2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {and-or-invert twist, twist = not(q4 or (q1 and fourth_latch)); 1u over 0.6u keeps the count's twist rise near the old 0.6u inverter} 860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_twist2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l157 lab=twist}
 C {lab_pin.sym} 1220 1530 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1180 1500 0 0 {name=l159 lab=q4}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=vss}
+T {0.6u: twist carries the gate's extra drains, 0.3u lost the count above 3 GHz at ss_hot} 1260 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=M_buffer1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 1620 1530 0 1 {name=l162 lab=fb}
@@ -234,7 +235,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C1 model=cparasitic C=6f spiceprefi
 C {lab_pin.sym} 0 1720 0 1 {name=l169 lab=in}
 C {lab_pin.sym} 0 1780 0 1 {name=l170 lab=vss}
 T {clock to four flops} 60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 400 1720 0 1 {name=l171 lab=q1}
 C {lab_pin.sym} 400 1780 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1750 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
@@ -249,3 +250,31 @@ C {lab_pin.sym} 1600 1780 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 1750 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 1720 0 1 {name=l179 lab=twist}
 C {lab_pin.sym} 2000 1780 0 1 {name=l180 lab=vss}
+T {q1 wire also runs to the twist gate} 460 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M_twist3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l181 lab=twist_stack}
+C {lab_pin.sym} 20 2030 0 1 {name=l182 lab=twist}
+C {lab_pin.sym} -20 2000 0 0 {name=l183 lab=q1}
+C {lab_pin.sym} 20 2000 0 1 {name=l184 lab=vdd}
+T {0.6u: light load on q1} 60 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=M_twist4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=l185 lab=twist_stack}
+C {lab_pin.sym} 420 2030 0 1 {name=l186 lab=twist}
+C {lab_pin.sym} 380 2000 0 0 {name=l187 lab=fourth_latch}
+C {lab_pin.sym} 420 2000 0 1 {name=l188 lab=vdd}
+T {0.6u: a wider device loads fourth_latch and fights the fold, which then missed at ss_hot; fourth_latch is not q3 while the clock is low} 460 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M_twist5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 1 {name=l189 lab=twist}
+C {lab_pin.sym} 820 2030 0 1 {name=l190 lab=twist_series}
+C {lab_pin.sym} 780 2000 0 0 {name=l191 lab=q1}
+C {lab_pin.sym} 820 2000 0 1 {name=l192 lab=vss}
+T {1u pair: the fold must act within half a clock, and still does at 3 GHz at ss_hot} 860 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M_twist6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l193 lab=twist_series}
+C {lab_pin.sym} 1220 2030 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 1180 2000 0 0 {name=l195 lab=fourth_latch}
+C {lab_pin.sym} 1220 2000 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 1970 0 1 {name=l197 lab=fourth_latch}
+C {lab_pin.sym} 1600 2030 0 1 {name=l198 lab=vss}
+T {fourth_latch wire to the twist gate} 1660 1940 0 0 0.2 0.2 {}

@@ -16,13 +16,13 @@ C {iopin.sym} 400 -400 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M_replica_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ref_flop}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ref}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ref_clock2g}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {1.5u/2u/2u: copy of the div8 q2 output stage} 60 -60 0 0 0.2 0.2 {}
+T {1.5u/2u/2u: copy of the div8 q2 output stage, clocked by the converter replica as div8 is} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M_replica_clock l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=ref_flop}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=ref_stack}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=ref}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=ref_clock2g}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {clocked nmos, as in div8} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M_replica_eval l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -273,3 +273,81 @@ C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C_reset model=cparasitic C=3f spice
 C {lab_pin.sym} 0 1970 0 1 {name=l187 lab=reset_n}
 C {lab_pin.sym} 0 2030 0 1 {name=l188 lab=vss}
 T {reset line to both flops} 60 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2250 0 0 {name=M_converter_a_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 20 2280 0 1 {name=l190 lab=ref_a}
+C {lab_pin.sym} -20 2250 0 0 {name=l191 lab=ref}
+C {lab_pin.sym} 20 2250 0 1 {name=l192 lab=vdd}
+T {1u/0.5u: stands in for the div2 latch that feeds the converter, and turns the ref edge to the converter's polarity} 60 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M_converter_a_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2220 0 1 {name=l193 lab=ref_a}
+C {lab_pin.sym} 420 2280 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 380 2250 0 0 {name=l195 lab=ref}
+C {lab_pin.sym} 420 2250 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 2250 0 0 {name=C_converter_a model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 2220 0 1 {name=l197 lab=ref_a}
+C {lab_pin.sym} 800 2280 0 1 {name=l198 lab=vss}
+T {short wire} 860 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2250 0 0 {name=M_converter_b_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1220 2280 0 1 {name=l200 lab=ref_co}
+C {lab_pin.sym} 1180 2250 0 0 {name=l201 lab=ref_ci}
+C {lab_pin.sym} 1220 2250 0 1 {name=l202 lab=vdd}
+T {3u/1.5u: copy of the converter's first inverter} 1260 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M_converter_b_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2220 0 1 {name=l203 lab=ref_co}
+C {lab_pin.sym} 1620 2280 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 1580 2250 0 0 {name=l205 lab=ref_ci}
+C {lab_pin.sym} 1620 2250 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 2250 0 0 {name=C_converter_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 2220 0 1 {name=l207 lab=ref_co}
+C {lab_pin.sym} 2000 2280 0 1 {name=l208 lab=vss}
+T {copy of the co wire} 2060 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2500 0 0 {name=R_converter_edge w=0.5e-6 l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2470 0 1 {name=l300 lab=ref_a}
+C {lab_pin.sym} 0 2530 0 1 {name=l301 lab=ref_ci}
+T {16u rppd and 4u cmim give ref_ci a slow edge like the converter's ac-coupled input; sized so both paths move alike with the rail at tt, ss_hot and ff_cold} 60 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2750 0 0 {name=C_converter_edge model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2720 0 1 {name=l303 lab=ref_ci}
+C {lab_pin.sym} 2000 2780 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=M_converter_c_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2470 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 420 2530 0 1 {name=l212 lab=ref_cx}
+C {lab_pin.sym} 380 2500 0 0 {name=l213 lab=ref_co}
+C {lab_pin.sym} 420 2500 0 1 {name=l214 lab=vdd}
+T {3u/1.5u: copy of the converter's gain stage} 460 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M_converter_c_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2470 0 1 {name=l215 lab=ref_cx}
+C {lab_pin.sym} 820 2530 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 780 2500 0 0 {name=l217 lab=ref_co}
+C {lab_pin.sym} 820 2500 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=C_converter_c model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2470 0 1 {name=l219 lab=ref_cx}
+C {lab_pin.sym} 1200 2530 0 1 {name=l220 lab=vss}
+T {copy of the cx wire} 1260 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2500 0 0 {name=M_converter_d_p l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2470 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 1620 2530 0 1 {name=l222 lab=ref_clock2g}
+C {lab_pin.sym} 1580 2500 0 0 {name=l223 lab=ref_cx}
+C {lab_pin.sym} 1620 2500 0 1 {name=l224 lab=vdd}
+T {6u/3u: copy of the converter's output inverter} 1660 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2500 0 0 {name=M_converter_d_n l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2470 0 1 {name=l225 lab=ref_clock2g}
+C {lab_pin.sym} 2020 2530 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1980 2500 0 0 {name=l227 lab=ref_cx}
+C {lab_pin.sym} 2020 2500 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2750 0 0 {name=C_converter_d model=cparasitic C=11f spiceprefix=X}
+C {lab_pin.sym} 0 2720 0 1 {name=l229 lab=ref_clock2g}
+C {lab_pin.sym} 0 2780 0 1 {name=l230 lab=vss}
+T {copy of the div2 out and div8 in wires} 60 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2750 0 0 {name=M_clock_load_p l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2720 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 420 2780 0 1 {name=l232 lab=vdd}
+C {lab_pin.sym} 380 2750 0 0 {name=l233 lab=ref_clock2g}
+C {lab_pin.sym} 420 2750 0 1 {name=l234 lab=vdd}
+T {6.5u/8u: the div8 clock gates less the replica flop's own 1.5u/2u} 460 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2750 0 0 {name=M_clock_load_n l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2720 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 820 2780 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 780 2750 0 0 {name=l237 lab=ref_clock2g}
+C {lab_pin.sym} 820 2750 0 1 {name=l238 lab=vss}

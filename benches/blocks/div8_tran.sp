@@ -7,11 +7,14 @@ vsupply vdd 0 {vdd}
 vss vss 0 0
 vclock clock_source 0 pulse(0 {vdd} 0.2n 40p 40p 2.1e-10 5e-10)
 rclock clock_source in 200
-vreset rst 0 pwl(0 {vdd} 2.48n {vdd} 2.52n 0 46.48n 0 46.52n {vdd})
+vreset rst 0 pwl(0 {vdd} 3.98n {vdd} 4.02n 0 46.48n 0 46.52n {vdd})
 
 * divider and its load
 xdiv in rst fb vdd vss div8
 cload fb 0 15f
+
+* Start outside the count and hold reset for exactly 8 clock edges, the shortest the logic gives
+.ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0
 
 .tran 10p 60n
 
@@ -30,7 +33,7 @@ meas tran fb_rise2 when v(fb)=$&half rise=2 from=reset_low
 meas tran fb_rise10 when v(fb)=$&half rise=10 from=reset_low
 meas tran fb_fall10 when v(fb)=$&half fall=10 from=reset_low
 meas tran fb_rise11 when v(fb)=$&half rise=11 from=reset_low
-meas tran held_fb_max max v(fb) from=1n to=2.5n
+meas tran held_fb_max max v(fb) from=2.5n to=4n
 meas tran low_fb_max max v(fb) from='fb_fall10+50p' to='fb_rise11-50p'
 let clock_power_trace = -v(clock_source) * i(vclock)
 meas tran clock_power avg clock_power_trace from=20n to=44n

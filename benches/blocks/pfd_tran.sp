@@ -37,10 +37,21 @@ set nomoreprogress
 let supply = @vsupply[dc]
 let half = supply/2
 
+* Find the reference time that puts the replica's edge on fb's, ahead of the matched input inverters
+echo "pfd: finding the reference lead"
+run
+meas tran fb_edge when v(fb)=$&half rise=1 from=11n
+meas tran replica_edge when v(xpfd.ref_late)=$&half rise=1 from=11n
+let lead = fb_edge - replica_edge
+let lead_ps = lead * 1e12
+print lead_ps
+set lead = "$&lead"
+destroy all
+
 * Step the offset, named m for ref early and p for ref late
-echo "pfd: transfer, offset = ref - fb"
+echo "pfd: transfer, offset = ref - fb at the matched points"
 foreach offset_ps -300 -200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200 300
-  let offset_value = $offset_ps * 1e-12
+  let offset_value = $offset_ps * 1e-12 + $lead
   alterparam offset = $&offset_value
   reset
   run
@@ -62,7 +73,7 @@ foreach offset_ps -300 -200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200 300
 end
 
 echo "pfd: reset pulse, crossing, current, delays at zero offset"
-alterparam offset = 0
+alterparam offset = $lead
 reset
 run
 meas tran reference_edge when v(ref)=$&half rise=3

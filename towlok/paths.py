@@ -1,0 +1,370 @@
+"""Supply sensitivity and jitter of the detector's paths and the driver"""
+
+import math
+
+from towlok import spice
+
+STEP = 0.05
+TANK_HZ = 4e9
+TANK_COMMON = 0.575
+TANK_AMPLITUDE = 0.25
+NOISE_START = 1e7
+NOISE_STOP = 1e11
+PATHS = ("ref", "fb", "drv")
+
+# Stages of each path: output node, held input nodes, edge direction of the output.
+# "trip" is swept until the output sits at half the rail, "balanced" holds a differential
+# input at its free operating point's mean, and a number shifts a node from that point (V).
+# The reference replica's rppd and cmim edge is held at its driver's rail: its noise is the
+# resistor's, and it turns into timing on the slow edge at ref_ci.
+STAGES = {
+    "ref": [
+        ("xpfd.ref_a", {"ref": "trip"}, "fall"),
+        ("xpfd.ref_ci", {"xpfd.ref_a": 0.0}, "fall"),
+        ("xpfd.ref_co", {"xpfd.ref_ci": "trip"}, "rise"),
+        ("xpfd.ref_cx", {"xpfd.ref_co": "trip"}, "fall"),
+        ("xpfd.ref_clock2g", {"xpfd.ref_cx": "trip"}, "rise"),
+        ("xpfd.ref_flop", {"xpfd.ref_clock2g": "trip"}, "fall"),
+        ("xpfd.ref_late", {"xpfd.ref_flop": "trip"}, "rise"),
+        ("xpfd.ref_clock_n", {"xpfd.ref_late": "trip"}, "fall"),
+    ],
+    "fb": [
+        ("xdiv2.sp,xdiv2.sn", {"xdiv2.mp,xdiv2.mn": "balanced", "xdiv2.ckn": TANK_AMPLITUDE, "xdiv2.ckp": -TANK_AMPLITUDE}, "rise"),
+        ("xdiv2.co", {"xdiv2.ci": "trip"}, "rise"),
+        ("xdiv2.cx", {"xdiv2.co": "trip"}, "fall"),
+        ("clk_2g", {"xdiv2.cx": "trip"}, "rise"),
+        ("fb", {"xdiv8.q2": "trip"}, "rise"),
+        ("xpfd.fb_clock_n", {"fb": "trip"}, "fall"),
+    ],
+    "drv": [
+        ("xdrv.ap,xdrv.an", {"xdrv.gn,xdrv.gp": "balanced"}, "rise"),
+        ("xdrv.bp,xdrv.bn", {"xdrv.an,xdrv.ap": "balanced"}, "rise"),
+        ("outp,outn", {"xdrv.bn,xdrv.bp": "balanced"}, "rise"),
+    ],
+}
+
+# div8's q2 falls through its clocked stack with the pull-up off, so it has no static switching
+# point; the detector's reference replica copies that stage, and its figure stands in for it.
+DYNAMIC_STAND_IN = {"fb": ("ref", "xpfd.ref_flop")}
+
+# fb path's ac-coupled converter input (xdiv2.ci) is taken as noiseless: the latch's noise on
+# sp and sn is counted, and the 38 um rppd feedback resistor's share is left out.
+
+
+class PathError(ValueError):
+    pass
+
+
+def slope(delay_low, delay_high, supply_low, supply_high):
+    """Delay change per volt of the rail from delays at two supplies."""
+    if not supply_high > supply_low:
+        raise PathError(f"supplies {supply_low} and {supply_high} are not in rising order")
+    return (delay_high - delay_low) / (supply_high - supply_low)
+
+
+def folded(shift, period):
+    """A time shift folded into half a period either side of zero."""
+    if period <= 0:
+        raise PathError("the period must be positive")
+    return shift - period * round(shift / period)
+
+
+def edge_jitter(noise_v2, slope_v_per_s):
+    """rms timing error of one edge from the integrated noise at its switching point and its slope."""
+    if noise_v2 < 0 or not math.isfinite(noise_v2):
+        raise PathError(f"integrated noise {noise_v2} V^2 is not a power")
+    if slope_v_per_s == 0 or not math.isfinite(slope_v_per_s):
+        raise PathError(f"edge slope {slope_v_per_s} V/s cannot scale noise to time")
+    return math.sqrt(noise_v2) / abs(slope_v_per_s)
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def _probe(node):
+    """ngspice vector of a node or a differential pair of nodes."""
+    return f"v({node})"
+
+
+def circuit(path, supply):
+    """The path's cells with their real neighbours, on a rail of the given voltage."""
+    # Keep the reference's driver at the corner's rail: the ripple is on the IP's own rail
+    nominal = spice.vdd()
+    pump_switches = "cup up 0 10f\ncupb upb 0 10f\ncdn dn 0 10f\ncdnb dnb 0 10f"
+    tank = (f"vtank_p tank_p_source 0 sin({TANK_COMMON} {TANK_AMPLITUDE} {TANK_HZ:.6g} 0 0 0)\n"
+            f"vtank_n tank_n_source 0 sin({TANK_COMMON} {-TANK_AMPLITUDE} {TANK_HZ:.6g} 0 0 0)\n"
+            "rtank_p tank_p_source tank_p 50\nrtank_n tank_n_source tank_n 50")
+    bias = (f"ven_bias en_bias 0 {supply}\n"
+            "xbias en_bias ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias")
+    if path == "ref":
+        return f"""vsupply vdd 0 {supply}
+vreference reference_source 0 pulse(0 {nominal} 1n 40p 40p 1.96n 4n)
+rreference reference_source ref 200
+* fb from its own driver, so that the detector resets every cycle
+vfeedback feedback_source 0 pulse(0 {nominal} 1.05n 40p 40p 1.96n 4n)
+rfeedback feedback_source fb 200
+ven en 0 {supply}
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+{pump_switches}"""
+    if path == "fb":
+        return f"""vsupply vdd 0 {supply}
+{bias}
+{tank}
+xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
+vdiv_rst div_rst 0 pwl(0 {supply} 1.98n {supply} 2.02n 0)
+xdiv8 clk_2g div_rst fb vdd 0 div8
+vreference reference_source 0 pulse(0 {nominal} 1n 40p 40p 1.96n 4n)
+rreference reference_source ref 200
+ven en 0 {supply}
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+{pump_switches}
+.ic v(xdiv2.mp)={0.9 * supply:.4f} v(xdiv2.mn)={0.65 * supply:.4f}"""
+    if path == "drv":
+        return f"""vsupply vdd 0 {supply}
+{bias}
+{tank}
+xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
+cpadp outp 0 0.5p
+cpadn outn 0 0.5p"""
+    raise PathError(f"unknown path {path}")
+
+
+# Edge of each path whose time is taken: the last stage's output
+TIMED = {"ref": ("xpfd.ref_clock_n", "fall"), "fb": ("xpfd.fb_clock_n", "fall"), "drv": ("outp,outn", "rise")}
+STOP = {"ref": 6.5e-9, "fb": 6.5e-9, "drv": 4.5e-9}
+MEASURE_FROM = {"ref": 5e-9, "fb": 2e-9, "drv": 3e-9}
+PERIOD = {"ref": 4e-9, "fb": 1 / TANK_HZ, "drv": 1 / TANK_HZ}
+
+
+def _difference(node):
+    """Expression for a node, or for the difference of a pair, that meas can take."""
+    if "," in node:
+        positive, negative = node.split(",")
+        return f"v({positive}) - v({negative})"
+    return f"v({node})"
+
+
+def _level(node, supply):
+    return 0.0 if "," in node else supply / 2
+
+
+def _slope_lines(path, supply):
+    """Measures of each stage's output slope between 40 and 60 % of its swing."""
+    lines = []
+    for index, (node, _, direction) in enumerate(STAGES[path]):
+        if "," in node:
+            lines += [f"let stage{index} = {_difference(node)}",
+                      f"meas tran swing{index} pp stage{index} from={MEASURE_FROM[path]}",
+                      f"let high{index} = swing{index} * 0.1",
+                      f"let low{index} = -swing{index} * 0.1"]
+        else:
+            lines += [f"let stage{index} = v({node})",
+                      f"let high{index} = {0.6 * supply:.5f}",
+                      f"let low{index} = {0.4 * supply:.5f}"]
+        first, second = ("low", "high") if direction == "rise" else ("high", "low")
+        lines += [f"meas tran first{index} when stage{index}=$&{first}{index} {direction}=1 from={MEASURE_FROM[path]}",
+                  f"let search{index} = first{index} - 20e-12",
+                  f"meas tran second{index} when stage{index}=$&{second}{index} {direction}=1 from=search{index}",
+                  f"let slope{index} = (high{index} - low{index}) / (second{index} - first{index})",
+                  f'echo "slope_{index} = $&slope{index}"']
+    return "\n".join(lines)
+
+
+def delay_deck(path, supply, name):
+    """Transient that prints the path's edge time and every stage's slope."""
+    node, direction = TIMED[path]
+    level = _level(node, supply)
+    if path == "ref":
+        reference = f"meas tran start when v(ref)={spice.vdd() / 2} rise=1 from={MEASURE_FROM[path]}\n"
+    else:
+        reference = "let start = 0\n"
+    return f"""* {path} path delay at {supply:.4f} V
+{spice.header()}
+{circuit(path, supply)}
+.option method=trap
+.control
+set num_threads=1
+tran 1p {STOP[path]:.4g} 0 4p
+{reference}let timed = {_difference(node)}
+meas tran edge when timed={level} {direction}=1 from={MEASURE_FROM[path]}
+let delay = edge - start
+echo "edge_time = $&delay"
+{_slope_lines(path, supply)}
+.endc
+.end
+"""
+
+
+_measured = {}
+
+
+def _transients(path):
+    """Edge times and stage slopes at the rail 50 mV either side of the corner's value."""
+    key = (path, spice.vdd(), str(spice.folder()))
+    if key not in _measured:
+        runs = []
+        for tag, supply in (("low", spice.vdd() - STEP), ("high", spice.vdd() + STEP)):
+            name = f"path_{path}_delay_{tag}"
+            text, _ = spice.run(name, delay_deck(path, supply, name))
+            names = ["edge_time"] + [f"slope_{index}" for index in range(len(STAGES[path]))]
+            runs.append((supply, spice.printed(text, names)))
+        _measured[key] = runs
+    return _measured[key]
+
+
+def delay_per_volt(paths=PATHS):
+    """{path: delay change per volt of the shared rail (s/V)}; negative when the edge comes earlier."""
+    result = {}
+    for path in paths:
+        (low, first), (high, second) = _transients(path)
+        shift = folded(second["edge_time"] - first["edge_time"], PERIOD[path])
+        result[path] = slope(first["edge_time"], first["edge_time"] + shift, low, high)
+    return result
+
+
+def slopes(path):
+    """Output slope (V/s) of each stage at its switching point, the mean of the two rails' runs."""
+    (_, first), (_, second) = _transients(path)
+    return [(first[f"slope_{index}"] + second[f"slope_{index}"]) / 2 for index in range(len(STAGES[path]))]
+
+
+def _free_nodes(forced):
+    return [node for nodes, value in forced.items() if value != "trip" for node in nodes.split(",")]
+
+
+def _forcing(forced, supply, free):
+    """Sources that hold a stage's inputs, and the name of the one at the switching point."""
+    lines, held = [], None
+    for index, (nodes, value) in enumerate(forced.items()):
+        name = f"vforce{index}"
+        if value == "trip":
+            lines.append(f"{name} {nodes} 0 dc {supply / 2:.4f} ac 1")
+            held = name
+        elif value == "balanced":
+            positive, negative = nodes.split(",")
+            common = (free[positive] + free[negative]) / 2
+            lines += [f"{name} {positive} 0 dc {common:.5f} ac 1", f"{name}_pair {negative} {positive} 0"]
+            held = held or name
+        else:
+            lines.append(f"{name} {nodes} 0 dc {free[nodes] + value:.5f} ac 1")
+            held = held or name
+    if held is None:
+        raise PathError(f"a stage held by {forced} has no input at its switching point")
+    return lines, held
+
+
+def operating_point_deck(path, nodes):
+    """Operating point of the free circuit at the listed nodes."""
+    prints = "\n".join(f'let level{index} = v({node})\necho "level_{index} = $&level{index}"'
+                        for index, node in enumerate(nodes))
+    return f"""* {path} path operating point
+{spice.header()}
+{circuit(path, spice.vdd())}
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+def noise_deck(path, index, free=None):
+    """Integrated output noise (V^2) of one stage held at its switching point by noiseless sources."""
+    supply = spice.vdd()
+    node, forced, _ = STAGES[path][index]
+    lines, held = _forcing(forced, supply, free or {})
+    find = ""
+    if "trip" in forced.values():
+        find = (f"dc {held} {0.38 * supply:.4f} {0.62 * supply:.4f} 0.002\n"
+                f"meas dc trip when {_probe(node)}={supply / 2:.4f} cross=1\n"
+                f"alter {held} dc = $&trip\n")
+    forcing = "\n".join(lines)
+    return f"""* {path} path stage {index} noise at its switching point
+{spice.header()}
+{circuit(path, supply)}
+{forcing}
+.control
+set num_threads=1
+set sqrnoise
+{find}op
+noise {_probe(node)} {held} dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
+setplot noise2
+echo "output_noise = $&onoise_total"
+.endc
+.end
+"""
+
+
+def stage_noise(path, index):
+    """Integrated output noise (V^2) of one stage at its switching point."""
+    _, forced, _ = STAGES[path][index]
+    free = {}
+    nodes = _free_nodes(forced)
+    if nodes:
+        text, _ = spice.run(f"path_{path}_point_{index}", operating_point_deck(path, nodes))
+        levels = spice.printed(text, [f"level_{number}" for number in range(len(nodes))])
+        free = {node: levels[f"level_{number}"] for number, node in enumerate(nodes)}
+    text, _ = spice.run(f"path_{path}_noise_{index}", noise_deck(path, index, free))
+    return spice.printed(text, ["output_noise"])["output_noise"]
+
+
+def jitter(paths=PATHS):
+    """{path: rms timing jitter per edge (s)}, white, from every stage's noise and slope.
+
+    An estimate: each stage's output noise at its switching point, integrated from NOISE_START
+    to NOISE_STOP with its input held by a noiseless source, over the slope of its edge; the
+    stages add in power. It counts the whole noise bandwidth, so it errs high for slow stages."""
+    result = {}
+    for path in paths:
+        parts = [edge_jitter(stage_noise(path, index), slope_value)
+                 for index, slope_value in enumerate(slopes(path))]
+        if path in DYNAMIC_STAND_IN:
+            source, node = DYNAMIC_STAND_IN[path]
+            index = [stage[0] for stage in STAGES[source]].index(node)
+            parts.append(edge_jitter(stage_noise(source, index), slopes(source)[index]))
+        result[path] = root_sum_square(parts)
+    return result
+
+
+def delays_and_jitter():
+    """Every figure of the three paths at the corner that signoff passes in."""
+    return {"delay_s_per_v": delay_per_volt(), "jitter_s": jitter()}
+
+
+def ref_delay_s_per_v():
+    return delay_per_volt(["ref"])["ref"]
+
+
+def fb_delay_s_per_v():
+    return delay_per_volt(["fb"])["fb"]
+
+
+def drv_delay_s_per_v():
+    return delay_per_volt(["drv"])["drv"]
+
+
+def ref_path_jitter_s():
+    return jitter(["ref"])["ref"]
+
+
+def fb_path_jitter_s():
+    return jitter(["fb"])["fb"]
+
+
+def drv_jitter_s():
+    return jitter(["drv"])["drv"]
+
+
+def main():
+    delays = delay_per_volt()
+    for path in PATHS:
+        print(f"{path}_delay_ps_per_100mv = {delays[path] * 0.1 * 1e12:.4g}")
+    print(f"fb_minus_ref_ps_per_100mv = {(delays['fb'] - delays['ref']) * 0.1 * 1e12:.4g}")
+    for path, value in jitter().items():
+        print(f"{path}_jitter_fs = {value * 1e15:.4g}")
+
+
+if __name__ == "__main__":
+    main()
