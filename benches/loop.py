@@ -1,29 +1,28 @@
 """Closed-loop transient on transistors"""
 
-import functools
+import argparse
 import json
-import os
-import re
-import resource
-import subprocess
 import sys
 import time as clock
+import traceback
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from towlok import measure, raw  # noqa: E402
+from towlok import measure, preset, spice, standins as standin_library  # noqa: E402
 
-TARGET_HZ = 4.0e9
-BAND_STEP_HZ = 45e6
 PUMP_CODE = 8
+PERIOD = 4e-9
 RELEASE = 20e-9
-SETTLE = 320e-9
+SETTLE = 1.0e-6
 STEP = 200e-12
 WINDOW_CYCLES = 20
+DRIFT_CYCLES = 10
+# The search starts here, and the first trial point uses this gain until two points are measured
+FIRST_BAND = 8
+FIRST_VCTRL = 0.6
+KVCO_GUESS = -360e6
 # The replica's output and the fb pin: the two points ahead of the detector's matched input inverters
 PROBES = {
     "reference": "v(xtop.xpfd.ref_late)",
@@ -31,135 +30,131 @@ PROBES = {
 }
 
 
-def folder():
-    return Path(os.environ["SIGNOFF_DIR"])
+def arguments():
+    parser = argparse.ArgumentParser(description="whole transistor loop at the corner that signoff sets")
+    parser.add_argument("--standin", default="",
+                        help="cells replaced by their behavioural stand-ins, with commas between them (bring-up only)")
+    return parser.parse_args()
 
 
-def vdd():
-    return float(os.environ["SIGNOFF_VDD"])
-
-
-@functools.cache
-def includes():
-    """Header, bring-up stand-ins (first, so ngspice keeps them), cells and top level."""
-    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-    standins = [name for name in os.environ.get("TOWLOK_STANDIN", "").split(",") if name]
-    if standins:
-        lines.append(f'.include "{chosen_standins(standins)}"')
-    lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    lines.append(f'.include "{ROOT}/spice/towlok_analog.spice"')
-    return "\n".join(lines), standins
-
-
-def chosen_standins(names):
+def standin_file(names):
     """Write the named stand-ins, and only those, into the run folder."""
-    text = (ROOT / "benches/standin/standins.spice").read_text()
-    found = {name.lower(): block for block, name in re.findall(r"(?ims)^(\.subckt\s+(\w+)\b.*?^\.ends\b[^\n]*)", text)}
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise SystemExit(f"no stand-in for {', '.join(missing)}")
-    path = folder() / "standins.spice"
-    path.write_text("* bring-up stand-ins\n" + "\n\n".join(found[name.lower()] for name in names) + "\n")
+    path = spice.folder() / "standins.spice"
+    path.write_text(standin_library.select(names))
     return path
 
 
-def code_sources(prefix, code, bits=4):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{{vdd() if code >> bit & 1 else 0}}}" for bit in range(bits))
-
-
-def simulate(name, deck):
-    """Run one deck in the run folder; fail on any ngspice error."""
-    path = folder() / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = clock.time()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    errors = [line for line in text.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode != 0 or errors:
-        raise SystemExit(f"ngspice failed in {name}: {errors[:3] or done.returncode}; see {folder() / (name + '.log')}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return raw.transient(folder() / f"{name}.raw"), cpu, clock.time() - started
-
-
-def oscillator_frequency(band, vctrl):
-    """Frequency of the oscillator with its real loads at one band and control voltage."""
-    text, _ = includes()
-    deck = f"""* oscillator preset search
-{text}
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-* Hold the pump side of the real filter, so vctrl carries the varactor's own ripple as in the loop
-vcp vcp 0 {vctrl}
-xlf vcp vctrl 0 lf
-{code_sources('band', band)}
-xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
-xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
+def oscillator_loads():
+    return """xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xcoil tank_p tank_n 0 coil
 xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
 xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
 cpadp outp 0 0.5p
-cpadn outn 0 0.5p
+cpadn outn 0 0.5p"""
+
+
+def oscillator_frequency(header, band, vctrl):
+    """Frequency of the oscillator with its real loads at one band and control voltage."""
+    name = f"osc_{band}_{round(vctrl * 1000)}"
+    deck = f"""* oscillator preset search
+{header}
+vsupply vdd 0 {spice.vdd()}
+ven en 0 {spice.vdd()}
+* Hold the pump side of the real filter, so vctrl carries the varactor's own ripple as in the loop
+vcp vcp 0 {vctrl:.4f}
+xlf vcp vctrl 0 lf
+{spice.code_sources('band', band)}
+xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
+{oscillator_loads()}
 * Kick the tank off its balanced operating point
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
+.option method=trap klu
 .control
 set num_threads=1
+save v(tank_p) v(tank_n)
 tran 1p 30n 0 5p
-write osc_{band}_{int(vctrl * 1000)}.raw v(tank_p) v(tank_n)
+write {name}.raw v(tank_p) v(tank_n)
 .endc
 .end
 """
-    vectors, _, _ = simulate(f"osc_{band}_{int(vctrl * 1000)}", deck)
+    vectors, _, _ = spice.transient(name, deck)
     edges = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
     # Count after the varactor bias has taken up the tank's rectified current
-    edges = edges[edges > 18e-9]
-    if len(edges) < 10:
-        raise SystemExit(f"the oscillator gave {len(edges)} cycles at band {band}, vctrl {vctrl}")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return measure.oscillator_frequency(edges, after=18e-9)
 
 
-def preset():
-    """The band and the control voltage at which the oscillator runs at the target."""
-    band = 8
-    for _ in range(4):
-        low, high = oscillator_frequency(band, 0.5), oscillator_frequency(band, 0.7)
-        slope = (high - low) / 0.2
-        vctrl = 0.5 + (TARGET_HZ - low) / slope
-        print(f"band {band}: {low / 1e9:.4f} GHz at 0.5 V, {high / 1e9:.4f} GHz at 0.7 V, target at {vctrl:.3f} V", flush=True)
-        if 0.45 <= vctrl <= 0.75:
-            # Refine once by the secant through the nearer end, since Kvco is curved
-            trial = round(vctrl, 3)
-            middle = oscillator_frequency(band, trial)
-            near, f_near = (0.5, low) if abs(trial - 0.5) < abs(trial - 0.7) else (0.7, high)
-            slope = (middle - f_near) / (trial - near)
-            vctrl = trial + (TARGET_HZ - middle) / slope
-            print(f"band {band}: {middle / 1e9:.5f} GHz at {trial:.3f} V, target at {vctrl:.4f} V", flush=True)
-            return band, vctrl, slope
-        middle = (low + high) / 2
-        move = int(np.clip(round((TARGET_HZ - middle) / BAND_STEP_HZ), -4, 4)) or int(np.sign(TARGET_HZ - middle))
-        band = int(np.clip(band + move, 0, 15))
-    raise SystemExit("no band reaches the target within vctrl 0.45-0.75 V")
+def varactor_capacitance(header, band, vctrl):
+    """Capacitance on vctrl from the charge taken over a 100 mV step, averaged over whole cycles."""
+    low, high = vctrl - 0.05, vctrl + 0.05
+    deck = f"""* varactor load on vctrl
+{header}
+vsupply vdd 0 {spice.vdd()}
+ven en 0 {spice.vdd()}
+vvctrl vctrl 0 pwl(0 {low:.4f} 16n {low:.4f} 17n {high:.4f})
+{spice.code_sources('band', band)}
+xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
+{oscillator_loads()}
+ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
+.option method=trap klu
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) i(vvctrl)
+tran 1p 32n 0 5p
+write varactor.raw v(tank_p) v(tank_n) i(vvctrl)
+.endc
+.end
+"""
+    vectors, _, _ = spice.transient("varactor", deck)
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
+    # The source delivers the current, so the current into vctrl is minus its branch current
+    return measure.step_capacitance(time, -vectors["i(vvctrl)"], edges, (10e-9, 16e-9), (26e-9, 32e-9), high - low)
 
 
-def loop_deck(name, band, vctrl, reference_delay, stop):
-    text, _ = includes()
+def search(header):
+    """The band, the control voltage at which the oscillator runs at the target, and the band's measured points."""
+    band = FIRST_BAND
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        frequency = oscillator_frequency(header, band, FIRST_VCTRL)
+        guess = FIRST_VCTRL + (preset.TARGET_HZ - frequency) / KVCO_GUESS
+        print(f"band {band}: {frequency / 1e9:.4f} GHz at {FIRST_VCTRL} V, target near {guess:.3f} V", flush=True)
+        if 0.45 <= guess <= 0.75:
+            break
+        band = preset.next_band(band, frequency)
+    else:
+        raise SystemExit("no band reaches the target within vctrl 0.45-0.75 V")
+
+    # Keep the two points 50 mV apart at least, so the secant's slope is not noise
+    trial = round(guess, 3)
+    if abs(trial - FIRST_VCTRL) < 0.05:
+        trial = FIRST_VCTRL + (0.05 if trial >= FIRST_VCTRL else -0.05)
+    trial_frequency = oscillator_frequency(header, band, trial)
+    points = sorted([(FIRST_VCTRL, frequency), (trial, trial_frequency)])
+    vctrl, slope = preset.line_crossing(*points)
+    print(f"band {band}: {trial_frequency / 1e9:.5f} GHz at {trial:.3f} V, target at {vctrl:.4f} V", flush=True)
+    return band, vctrl, slope, points
+
+
+def loop_deck(name, header, band, vctrl, reference_delay, stop):
     release = f"{RELEASE:.6e}"
+    released = f"{RELEASE + 40e-12:.6e}"
+    # Keep only what is written, since storing every node slows the long run
+    saved = f"{PROBES['reference']} {PROBES['feedback']} v(xtop.tank_p) v(xtop.tank_n) v(outp) v(outn) v(xtop.vctrl) v(vdd) i(vsupply)"
     return f"""* whole transistor loop
-{text}
-vsupply vdd 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.6e} 40p 40p 1.96n 4n)
+{header}
+vsupply vdd 0 {spice.vdd()}
+vref ref_source 0 pulse(0 {spice.vdd()} {reference_delay:.6e} 40p 40p 1.96n {PERIOD:.6e})
 rref ref_source ref_in 100
-{code_sources('band', band)}
-{code_sources('icp', PUMP_CODE)}
-ven_bias en_bias 0 {{vdd}}
-ven_vco en_vco 0 {{vdd}}
+{spice.code_sources('band', band)}
+{spice.code_sources('icp', PUMP_CODE)}
+ven_bias en_bias 0 {spice.vdd()}
+ven_vco en_vco 0 {spice.vdd()}
 vpreset preset 0 0
 vclk_rst clk_rst 0 0
-vpfd_en pfd_en 0 pwl(0 0 {release} 0 {RELEASE + 40e-12:.6e} {{vdd}})
-vdiv_rst div_rst 0 pwl(0 {{vdd}} {release} {{vdd}} {RELEASE + 40e-12:.6e} 0)
+vpfd_en pfd_en 0 pwl(0 0 {release} 0 {released} {spice.vdd()})
+vdiv_rst div_rst 0 pwl(0 {spice.vdd()} {release} {spice.vdd()} {released} 0)
 xtop vdd 0 ref_in outp outn clk_logic fb band3 band2 band1 band0 icp3 icp2 icp1 icp0
 + en_bias en_vco pfd_en div_rst clk_rst preset towlok_analog
 cpadp outp 0 0.5p
@@ -167,10 +162,13 @@ cpadn outn 0 0.5p
 cclk clk_logic 0 20f
 .ic v(xtop.vcp)={vctrl:.4f} v(xtop.vctrl)={vctrl:.4f} v(xtop.xlf.zero)={vctrl:.4f}
 ikick 0 xtop.tank_p pulse(0 1m 0.2n 20p 20p 100p)
+* KLU takes a fifth off the 1 us run; it would break .noise, which this deck does not run
+.option method=trap klu
 .control
 set num_threads=1
+save {saved}
 tran 1p {stop:.6e} 0 5p
-write {name}.raw {PROBES['reference']} {PROBES['feedback']} v(xtop.tank_p) v(xtop.tank_n) v(outp) v(outn) v(xtop.vctrl) v(vdd) i(vsupply)
+write {name}.raw {saved}
 rusage
 .endc
 .end
@@ -178,32 +176,59 @@ rusage
 
 
 def edges(vectors, probe):
-    return measure.crossings(vectors["time"], vectors[PROBES[probe]], vdd() / 2)
+    return measure.crossings(vectors["time"], vectors[PROBES[probe]], spice.vdd() / 2)
+
+
+def block_parameters(header, band, vctrl, points):
+    """Model parameters from this run's own measurements at the corner."""
+    from towlok import pump, trim
+
+    filter_values = trim.filter_values()
+    # Take the pump current at the loop's own vcp
+    current = pump.icp_per_code([PUMP_CODE], vcp=round(vctrl, 3))
+    capacitance = varactor_capacitance(header, band, vctrl)
+    print(f"model inputs: icp {current[PUMP_CODE] * 1e6:.1f} uA, c_vctrl {capacitance * 1e15:.0f} fF, "
+          + ", ".join(f"{key} {value:.4g}" for key, value in filter_values.items()), flush=True)
+    return {
+        "corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd(),
+        "oscillator": {band: {"vctrl": [v for v, _ in points], "freq_hz": [f for _, f in points]}},
+        "icp_a": {PUMP_CODE: current[PUMP_CODE]},
+        "c_vctrl": capacitance,
+        **{key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
+    }
 
 
 def main():
-    os.chdir(folder())
-    _, standins = includes()
-    if standins:
-        print(f"bring-up stand-ins: {', '.join(standins)}", flush=True)
+    options = arguments()
     started = clock.time()
-    band, vctrl, slope = preset()
+    standins = standin_library.parse(options.standin)
+    extra = [standin_file(standins)] if standins else []
+    header = spice.header(extra)
+    print(f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
+
+    # Preset band and control voltage
+    band, vctrl, slope, points = search(header)
 
     # Place a reference edge the step ahead of the first feedback edge
-    vectors, cpu_first, _ = simulate("loop_probe", loop_deck("loop_probe", band, vctrl, 1e-9, RELEASE + 6e-9))
+    vectors, cpu_first, _ = spice.transient("loop_probe", loop_deck("loop_probe", header, band, vctrl, 1e-9, RELEASE + 6e-9))
     first = edges(vectors, "feedback")
     first = first[first > RELEASE]
     if len(first) == 0:
         raise SystemExit("no feedback edge within 6 ns of the divider's release")
-    reference_path = (edges(vectors, "reference")[0] - 1e-9) % 4e-9
-    reference_delay = (first[0] - STEP - reference_path) % 4e-9
+    reference_path = (edges(vectors, "reference")[0] - 1e-9) % PERIOD
+    reference_delay = preset.reference_delay(first[0], reference_path, STEP, PERIOD)
 
+    # Whole loop
     stop = RELEASE + SETTLE
-    vectors, cpu_loop, wall_loop = simulate("loop", loop_deck("loop", band, vctrl, reference_delay, stop))
+    print(f"loop run: {stop * 1e9:.0f} ns", flush=True)
+    vectors, cpu_loop, wall_loop = spice.transient("loop", loop_deck("loop", header, band, vctrl, reference_delay, stop))
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
     tank = measure.crossings(time, vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+
+    # Keep reference edges with a feedback edge on either side inside the run
+    reference = reference[reference < stop - PERIOD / 2]
     window = measure.last_reference_edges(reference, WINDOW_CYCLES)
     start_window, stop_window = window[0], window[-1]
     output = vectors["v(outp)"] - vectors["v(outn)"]
@@ -212,27 +237,52 @@ def main():
 
     figures = {
         "lock_error_ps": measure.lock_error_ps(reference, feedback, WINDOW_CYCLES),
+        "drift_ps": measure.drift_ps(reference, feedback, DRIFT_CYCLES),
         "count_error": measure.count_error(reference, tank, WINDOW_CYCLES),
         "swing_mvpp": measure.swing_mvpp(time, output, start_window, stop_window),
         "duty_pct": measure.duty_pct(time, output, start_window, stop_window),
         "power_mw": measure.average_power_mw(time, vectors["v(vdd)"], -vectors["i(vsupply)"], start_window, stop_window),
-        "initial_step_ps": abs(offsets[0]) * 1e12,
+        # Signed, so a step of the wrong sign fails its row
+        "initial_step_ps": offsets[0] * 1e12,
+        "standin_blocks": len(standins),
         "preset_band": band,
         "preset_vctrl_v": vctrl,
         "kvco_preset_mhz_per_v": slope / 1e6,
         "final_vctrl_v": measure.time_average(time, vectors["v(xtop.vctrl)"], start_window, stop_window),
         "sim_ns": stop * 1e9,
         "loop_cpu_s": cpu_loop + cpu_first,
-        "bench_wall_s": clock.time() - started,
     }
-    sample = np.arange(0, stop, 1e-9)
-    summary = {"corner": os.environ.get("SIGNOFF_CORNER"), "standins": standins, "figures": figures,
+    middles, averages = measure.cycle_averages(time, vectors["v(xtop.vctrl)"], reference)
+    summary = {"corner": spice.corner(), "standins": standins, "figures": figures,
                "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
-               "vctrl": [[float(t), float(v)] for t, v in zip(sample, np.interp(sample, time, vectors["v(xtop.vctrl)"]))]}
-    (folder() / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
-    print(f"loop run: {stop * 1e9:.0f} ns simulated in {wall_loop / 60:.1f} min ({cpu_loop:.0f} s CPU)")
+               "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)]}
+    print(f"loop run: {stop * 1e9:.0f} ns simulated in {wall_loop / 60:.1f} min ({cpu_loop:.0f} s CPU)", flush=True)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Model against the transistor loop, for the same step from the same preset
+    # A failure here leaves model_error_pct unprinted, so its row fails, while the loop's own rows are still judged.
+    try:
+        from towlok import model
+
+        if "vco" in (name.lower() for name in standins):
+            raise measure.MeasureError("the stand-in oscillator puts no varactor on vctrl, and the model needs its capacitance")
+        params = block_parameters(header, band, vctrl, points)
+        response = model.step_response(params, band, PUMP_CODE, vctrl, offsets[0], len(offsets))
+        figures["model_error_pct"] = measure.model_error_pct(offsets, response, offsets[0])
+    except Exception as failure:
+        # Keep the traceback out of the log, where its source lines would read as figures
+        (spice.folder() / "model_error.txt").write_text(traceback.format_exc())
+        print(f"model_error_pct not measured: {type(failure).__name__}: {failure} (traceback in model_error.txt)",
+              flush=True)
+    else:
+        summary["model_ps"] = [[float(t), float(o) * 1e12] for t, o in zip(after_release, response)]
+        summary["model_params"] = params
+        print(f"model_error_pct = {figures['model_error_pct']:.6g}", flush=True)
+
+    figures["loop_minutes"] = (clock.time() - started) / 60
+    print(f"loop_minutes = {figures['loop_minutes']:.3g}", flush=True)
+    (spice.folder() / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
 
 if __name__ == "__main__":

@@ -56,9 +56,10 @@ def test_too_few_reference_edges_fail():
         measure.lock_error_ps(np.arange(30) * 4e-9, np.array([]))
 
 
-def test_swing_is_the_smallest_cycle():
+@pytest.mark.parametrize("first, second", [(0.30, 0.25), (0.25, 0.30)])
+def test_swing_is_the_smallest_cycle_in_either_order(first, second):
     time = np.linspace(0, 5e-9, 50001)
-    amplitude = np.where(time < 2.5e-9, 0.30, 0.25)
+    amplitude = np.where(time < 2.5e-9, first, second)
     differential = amplitude * np.sin(2 * np.pi * 4e9 * time)
     assert measure.swing_mvpp(time, differential, 0.1e-9, 4.9e-9) == pytest.approx(500, rel=2e-3)
 
@@ -68,6 +69,15 @@ def test_duty_of_a_known_clock_and_its_inverse():
     clock = square(time, 0.25e-9, 0.01e-9, duty=0.45, edge=5e-12) - 0.6
     assert measure.duty_pct(time, clock, 1e-9, 9e-9) == pytest.approx(45, abs=0.1)
     assert measure.duty_pct(time, -clock, 1e-9, 9e-9) == pytest.approx(55, abs=0.1)
+
+
+@pytest.mark.parametrize("early, late, worst", [(0.45, 0.54, 45), (0.54, 0.45, 45), (0.46, 0.55, 55), (0.55, 0.46, 55)])
+def test_duty_is_the_cycle_farthest_from_half(early, late, worst):
+    time = np.linspace(0, 10e-9, 200001)
+    first = square(time, 0.25e-9, 0.01e-9, duty=early, edge=5e-12)
+    second = square(time, 0.25e-9, 0.01e-9, duty=late, edge=5e-12)
+    clock = np.where(time < 5.01e-9, first, second) - 0.6
+    assert measure.duty_pct(time, clock, 1e-9, 9e-9) == pytest.approx(worst, abs=0.1)
 
 
 def test_power_of_a_steady_load_and_a_window_outside():
@@ -99,3 +109,124 @@ def test_time_average_weights_by_time_not_by_sample():
     assert measure.time_average(time, value, 0.0, 4e-9) == pytest.approx(0.25, abs=0.01)
     with pytest.raises(measure.MeasureError):
         measure.time_average(time, value, 0.0, 5e-9)
+
+
+def locked_edges(count, offset, slope=0.0):
+    """Reference edges every 4 ns and feedback edges offset from them, the offset moving by slope a cycle."""
+    reference = np.arange(count) * 4e-9 + 1e-9
+    return reference, reference + offset + slope * np.arange(count)
+
+
+@pytest.mark.parametrize("slope", [0.5e-12, -0.5e-12])
+def test_drift_of_a_creeping_offset_in_either_direction(slope):
+    reference, feedback = locked_edges(60, 20e-12, slope)
+    assert measure.drift_ps(reference, feedback) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_drift_ignores_a_steady_offset_and_the_start():
+    reference, feedback = locked_edges(60, -30e-12)
+    feedback[:20] += 150e-12
+    assert measure.drift_ps(reference, feedback) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_an_open_loop_off_frequency_fails_drift_but_not_lock_error():
+    # Run 2.75 MHz above 4 GHz, with the offset passing zero in the middle of the last 20 cycles
+    reference = np.arange(260) * 4e-9 + 1e-9
+    feedback = reference - (np.arange(260) - 249.5) * 4e-9 * 2.75e6 / 4e9
+    assert measure.lock_error_ps(reference, feedback) < 50
+    assert measure.drift_ps(reference, feedback) == pytest.approx(27.5, rel=1e-3)
+
+
+def test_drift_needs_twenty_reference_edges():
+    reference, feedback = locked_edges(19, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_ps(reference, feedback)
+
+
+def test_oscillator_frequency_from_whole_cycles():
+    edges = np.arange(200) * 0.25e-9 + 0.03e-9
+    assert measure.oscillator_frequency(edges, after=18e-9) == pytest.approx(4.0e9, rel=1e-9)
+    assert measure.oscillator_frequency(edges * 2, after=18e-9) == pytest.approx(2.0e9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.oscillator_frequency(edges, after=48e-9)
+
+
+def test_cycle_averages_remove_the_ripple():
+    time = np.linspace(0, 40e-9, 400001)
+    value = 0.6 + 0.001 * time / 40e-9 + 0.02 * np.sin(2 * np.pi * 4e9 * time)
+    edges = np.arange(11) * 4e-9
+    middles, averages = measure.cycle_averages(time, value, edges)
+    assert middles == pytest.approx(np.arange(10) * 4e-9 + 2e-9)
+    assert averages == pytest.approx(0.6 + 0.001 * middles / 40e-9, abs=1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_averages(time, value, [50e-9])
+
+
+def second_order_response(bandwidth_hz, cycles=250, step=200e-12, damping=0.9):
+    """Phase error after a step of a type-2 loop, one sample a reference cycle."""
+    natural = 2 * np.pi * bandwidth_hz / 2.0
+    time = np.arange(cycles) * 4e-9
+    damped = natural * np.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * natural * time)
+    return step * decay * (np.cos(damped * time) - damping * natural / damped * np.sin(damped * time))
+
+
+def test_model_error_is_zero_for_the_same_response():
+    response = second_order_response(8e6)
+    assert measure.model_error_pct(response, response.copy(), 200e-12) == pytest.approx(0, abs=1e-9)
+    assert measure.model_error_pct(response, response + 2e-12, 200e-12) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_model_error_catches_a_bandwidth_off_by_two(factor):
+    measured, model = second_order_response(8e6), second_order_response(8e6 * factor)
+    assert measure.model_error_pct(measured, model, 200e-12) > 20
+    assert measure.model_error_pct(model, measured, 200e-12) > 20
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, -30e-12), (-30e-12, 10e-12)])
+def test_model_error_picks_the_largest_gap_in_either_order(first, second):
+    measured = np.zeros(50)
+    model = np.zeros(50)
+    model[5], model[40] = first, second
+    assert measure.model_error_pct(measured, model, -200e-12) == pytest.approx(15.0)
+
+
+def test_model_error_refuses_garbled_input():
+    response = second_order_response(8e6)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(response, response[:-1], 200e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([], [], 200e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(response, response, 0.0)
+    broken = response.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(response, broken, 200e-12)
+
+
+def varactor_step(capacitance=0.4e-12, ripple=1e-3):
+    """Current into a node stepped from 0.55 to 0.65 V between 16 and 17 ns, with ripple at 8 GHz."""
+    time = np.linspace(0, 32e-9, 320001)
+    slope = np.where((time > 16e-9) & (time < 17e-9), 0.1 / 1e-9, 0.0)
+    current = capacitance * slope + ripple * np.sin(2 * np.pi * 8e9 * time + 0.3)
+    edges = np.arange(128) * 0.25e-9 + 0.07e-9
+    return time, current, edges
+
+
+def test_step_capacitance_of_a_known_node():
+    time, current, edges = varactor_step()
+    found = measure.step_capacitance(time, current, edges, (10e-9, 16e-9), (26e-9, 32e-9), 0.1)
+    assert found == pytest.approx(0.4e-12, rel=0.01)
+    # Swapped windows or a falling step give the opposite sign
+    assert measure.step_capacitance(time, current, edges, (26e-9, 32e-9), (10e-9, 16e-9), 0.1) == pytest.approx(-found)
+    assert measure.step_capacitance(time, -current, edges, (10e-9, 16e-9), (26e-9, 32e-9), -0.1) == pytest.approx(found)
+
+
+def test_step_capacitance_needs_whole_cycles_and_a_step():
+    time, current, edges = varactor_step()
+    with pytest.raises(measure.MeasureError):
+        measure.step_capacitance(time, current, edges[:30], (10e-9, 16e-9), (26e-9, 32e-9), 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_capacitance(time, current, edges, (10e-9, 16e-9), (26e-9, 32e-9), 0.0)

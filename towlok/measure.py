@@ -60,11 +60,27 @@ def lock_error_ps(reference_edges, feedback_edges, cycles=20):
     return float(np.max(np.abs(phase_offsets(window, feedback_edges)))) * 1e12
 
 
+def drift_ps(reference_edges, feedback_edges, cycles=10):
+    """|Mean offset over the last cycles reference edges - mean over the cycles before them|, in ps."""
+    window = last_reference_edges(reference_edges, 2 * cycles - 1)
+    offsets = phase_offsets(window, feedback_edges)
+    return abs(float(np.mean(offsets[cycles:]) - np.mean(offsets[:cycles]))) * 1e12
+
+
 def count_error(reference_edges, oscillator_edges, cycles=20, divide=DIVIDE):
     """|oscillator rising edges in the last cycles reference cycles - divide x cycles|."""
     window = last_reference_edges(reference_edges, cycles)
     inside = np.count_nonzero((oscillator_edges >= window[0]) & (oscillator_edges < window[-1]))
     return abs(inside - divide * cycles)
+
+
+def oscillator_frequency(edges, after, least=10):
+    """Mean frequency from the rising edges after a time; at least `least` whole cycles."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > after]
+    if len(edges) < least + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} oscillator cycles after {after * 1e9:.1f} ns, {least} needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def cycle_edges(time, differential, start, stop):
@@ -90,7 +106,7 @@ def swing_mvpp(time, differential, start, stop):
 
 
 def duty_pct(time, differential, start, stop):
-    """Mean high time over period at the differential zero crossings, in %."""
+    """High time over period of the cycle farthest from 50 %, at the differential zero crossings, in %."""
     rising = cycle_edges(time, differential, start, stop)
     falling = crossings(time, differential, 0.0, rising=False)
     ratios = []
@@ -99,7 +115,8 @@ def duty_pct(time, differential, start, stop):
         if len(fall) != 1:
             raise MeasureError("an output cycle without exactly one falling crossing")
         ratios.append((fall[0] - first) / (second - first))
-    return float(np.mean(ratios)) * 100
+    ratios = np.array(ratios)
+    return float(ratios[np.argmax(np.abs(ratios - 0.5))]) * 100
 
 
 def time_average(time, value, start, stop):
@@ -115,3 +132,57 @@ def average_power_mw(time, voltage, current, start, stop):
     """Mean of voltage x current (current delivered by the supply) over the window, in mW."""
     time, (voltage, current) = _checked(time, voltage, current)
     return time_average(time, voltage * current, start, stop) * 1e3
+
+
+def running_integral(time, value):
+    """Trapezoidal integral of a checked waveform from its first point to each point."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+
+
+def cycle_averages(time, value, edges):
+    """Mean of a waveform over each interval between successive edges, at the interval's middle."""
+    time, (value,) = _checked(time, value)
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= time[0]) & (edges <= time[-1])]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges inside the run")
+    middles = (edges[:-1] + edges[1:]) / 2
+    # Integrate once, then difference at the edges
+    at_edges = np.interp(edges, time, running_integral(time, value))
+    return middles, np.diff(at_edges) / np.diff(edges)
+
+
+def model_error_pct(measured, model, step):
+    """Largest |measured - model| over a step response, in % of the step."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or len(measured) == 0:
+        raise MeasureError("no measured offsets")
+    if model.shape != measured.shape:
+        raise MeasureError(f"{len(model)} model offsets against {len(measured)} measured")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("an offset is nan or inf")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError("the step is zero or not finite")
+    return float(np.max(np.abs(measured - model)) / abs(step)) * 100
+
+
+def step_capacitance(time, current, edges, before, after, step_v, least=10):
+    """Capacitance from the charge that a node took over a voltage step (F).
+
+    The charge is averaged over whole oscillator cycles inside the window before the step and the
+    one after it, because the varactor's ripple current at twice the frequency swamps a plain
+    integral. The current flows into the node.
+    """
+    time, (current,) = _checked(time, current)
+    if step_v == 0 or not np.isfinite(step_v):
+        raise MeasureError("the voltage step is zero or not finite")
+    charge = running_integral(time, current)
+    edges = np.asarray(edges, dtype=float)
+    levels = []
+    for start, stop in (before, after):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < least + 1:
+            raise MeasureError(f"{max(len(inside) - 1, 0)} whole cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        levels.append(time_average(time, charge, inside[0], inside[-1]))
+    return (levels[1] - levels[0]) / step_v

@@ -14,16 +14,20 @@ from towlok import tuning  # noqa: E402
 CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
 FIGURES = [
     ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50"),
+    ("drift_ps", "Drift of the mean offset, last 10 against the 10 before", "ps", "max 2"),
     ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0"),
     ("swing_mvpp", "Differential output swing", "mV pp", "min 400"),
-    ("duty_pct", "Duty cycle at the zero crossings", "%", "47 to 53"),
+    ("duty_pct", "Duty cycle at the zero crossings, worst cycle", "%", "47 to 53"),
     ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)"),
-    ("initial_step_ps", "Phase step at the divider's release", "ps", ""),
+    ("initial_step_ps", "Phase step at the divider's release", "ps", "min 150"),
+    ("model_error_pct", "Largest gap between model and transistor loop", "% of step", "max 20"),
+    ("standin_blocks", "Blocks replaced by stand-ins", "", "max 0"),
     ("preset_band", "Preset band", "", ""),
     ("preset_vctrl_v", "Preset control voltage", "V", ""),
     ("final_vctrl_v", "Control voltage in lock", "V", ""),
     ("sim_ns", "Simulated time", "ns", ""),
     ("loop_cpu_s", "CPU time of the loop runs", "s", ""),
+    ("loop_minutes", "Wall time of the whole bench", "min", ""),
 ]
 
 
@@ -39,11 +43,15 @@ def plot_lock(summary, path):
     figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     phase = list(zip(*summary["phase_ps"]))
     vctrl = list(zip(*summary["vctrl"]))
-    phase_axis.plot([t * 1e9 for t in phase[0]], phase[1], ".-", markersize=3)
+    phase_axis.plot([t * 1e9 for t in phase[0]], phase[1], ".-", markersize=3, label="transistors")
+    if summary.get("model_ps"):
+        model = list(zip(*summary["model_ps"]))
+        phase_axis.plot([t * 1e9 for t in model[0]], model[1], "-", color="C1", lw=1, label="model")
+        phase_axis.legend(fontsize=8)
     phase_axis.axhspan(-50, 50, color="0.9")
     phase_axis.set_ylabel("fb - ref (ps)")
     vctrl_axis.plot([t * 1e9 for t in vctrl[0]], vctrl[1])
-    vctrl_axis.set_ylabel("vctrl (V)")
+    vctrl_axis.set_ylabel("vctrl, cycle mean (V)")
     vctrl_axis.set_xlabel("time (ns)")
     phase_axis.set_title(f"Transistor loop at {summary['corner']}: 200 ps step (schematic, ngspice)", fontsize=10)
     figure.tight_layout()
