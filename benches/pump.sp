@@ -78,9 +78,12 @@ let slope = mean((offsets - mean_offset) * (charges - mean_charge)) / mean((offs
 let zero = mean_offset - mean_charge / slope
 let static_phase_error = abs(zero) * 1e12
 let pump_slope = abs(slope) * 1e6
+let signed_slope = slope * 1e6
 echo "fb minus reference (s): $&offsets"
 echo "net charge (C): $&charges"
 echo "static_phase_error_ps = $&static_phase_error"
 echo "charge_slope_ua = $&pump_slope"
+* Negative in the loop's sense: a later fb gives a longer up pulse, which drives the pump's down
+echo "charge_slope_signed_ua = $&signed_slope"
 .endc
 .end

@@ -9,16 +9,22 @@ from pathlib import Path
 
 import pytest
 
+from towlok import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+class DeckError(RuntimeError):
+    pass
 
 
 def run_deck(folder, deck, **parameters):
     """Run a sign-off deck on the ideal stand-ins at tt; return its printed figures."""
     if shutil.which("ngspice") is None or not MODELS.is_dir():
         pytest.fail("ngspice or the kit's models are missing")
-    values = {"pump_current": 300e-6, "pump_up_scale": 1.0, "pump_leak": 0.0} | parameters
+    values = {"pump_current": 300e-6, "pump_up_scale": 1.0, "pump_leak": 0.0, "pump_code_step": 0.0} | parameters
     header = [
         f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
         f".lib {MODELS}/models/cornerRES.lib res_typ",
@@ -33,6 +39,11 @@ def run_deck(folder, deck, **parameters):
     shutil.copy(MODELS / ".spiceinit", folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"PDK": "ihp-sg13g2"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = spice.errors_in(log)
+    if done.returncode != 0 or errors:
+        raise DeckError(f"ngspice failed on {deck} (status {done.returncode}): {errors[:3]}; see {folder / 'run.log'}")
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
@@ -41,6 +52,8 @@ def test_static_phase_error_of_a_known_leak(tmp_path, leak):
     figures = run_deck(tmp_path, "pump.sp", pump_leak=leak)
     assert figures["static_phase_error_ps"] == pytest.approx(abs(leak) * 4e-9 / 300e-6 * 1e12, abs=1.0)
     assert figures["charge_slope_ua"] == pytest.approx(300, rel=0.02)
+    # A later fb lengthens the detector's up pulse, which drives the pump's down
+    assert figures["charge_slope_signed_ua"] == pytest.approx(-300, rel=0.02)
 
 
 def test_static_phase_error_scales_with_the_leak(tmp_path):
@@ -50,9 +63,18 @@ def test_static_phase_error_scales_with_the_leak(tmp_path):
 
 
 def test_a_dead_pump_gives_no_number(tmp_path):
-    figures = run_deck(tmp_path, "pump.sp", pump_current=0.0)
+    try:
+        figures = run_deck(tmp_path, "pump.sp", pump_current=0.0)
+    except DeckError:
+        return
     value = figures.get("static_phase_error_ps", math.nan)
     assert not math.isfinite(value)
+
+
+@pytest.mark.parametrize("deck", ["pump.sp", "pump_match.sp"])
+def test_an_ngspice_error_fails(tmp_path, deck):
+    with pytest.raises(DeckError):
+        run_deck(tmp_path, deck, pump_current="{undefined_parameter}")
 
 
 @pytest.mark.parametrize("scale", [1.05, 0.95])

@@ -268,11 +268,11 @@ C {lab_pin.sym} 1220 1000 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNTG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l181 lab=vcp}
 C {lab_pin.sym} 1480 1000 0 0 {name=l182 lab=preset}
-C {lab_pin.sym} 1520 1030 0 1 {name=l183 lab=vmid}
+C {lab_pin.sym} 1520 1030 0 1 {name=l183 lab=pre}
 C {lab_pin.sym} 1520 1000 0 1 {name=l184 lab=vss}
-T {pulls the filter to vmid} 1540 930 0 0 0.2 0.2 {}
+T {preset gate, from the buffer} 1540 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPTG l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l185 lab=vmid}
+C {lab_pin.sym} 1820 970 0 1 {name=l185 lab=pre}
 C {lab_pin.sym} 1780 1000 0 0 {name=l186 lab=presetb}
 C {lab_pin.sym} 1820 1030 0 1 {name=l187 lab=vcp}
 C {lab_pin.sym} 1820 1000 0 1 {name=l188 lab=vdd}
@@ -336,3 +336,99 @@ C {sg13g2_pr/cap_cpara.sym} 2000 1900 0 0 {name=CW11 model=cparasitic C=5f spice
 C {lab_pin.sym} 2000 1870 0 1 {name=l223 lab=nb}
 C {lab_pin.sym} 2000 1930 0 1 {name=l224 lab=vss}
 T {wire loads, estimated} 0 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l225 lab=nbp}
+C {lab_pin.sym} -20 1200 0 0 {name=l226 lab=preset}
+C {lab_pin.sym} 20 1230 0 1 {name=l227 lab=nb}
+C {lab_pin.sym} 20 1200 0 1 {name=l228 lab=vss}
+T {buffer bias only while preset is high} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNBG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l229 lab=nbp}
+C {lab_pin.sym} 280 1200 0 0 {name=l230 lab=presetb}
+C {lab_pin.sym} 320 1230 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 320 1200 0 1 {name=l232 lab=vss}
+T {pulls nbp down, minimum size} 340 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNBT l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l233 lab=bt}
+C {lab_pin.sym} 580 1200 0 0 {name=l234 lab=nbp}
+C {lab_pin.sym} 620 1230 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 620 1200 0 1 {name=l236 lab=vss}
+T {50 uA tail} 640 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNBI1 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 1 {name=l237 lab=bd}
+C {lab_pin.sym} 880 1200 0 0 {name=l238 lab=vcp}
+C {lab_pin.sym} 920 1230 0 1 {name=l239 lab=bt}
+C {lab_pin.sym} 920 1200 0 1 {name=l240 lab=vss}
+T {senses vcp, so the preset gate is inside the loop} 940 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNBI2 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l241 lab=bo}
+C {lab_pin.sym} 1180 1200 0 0 {name=l242 lab=vmid}
+C {lab_pin.sym} 1220 1230 0 1 {name=l243 lab=bt}
+C {lab_pin.sym} 1220 1200 0 1 {name=l244 lab=vss}
+T {pair with MNBI1, vmid input} 1240 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MPBL1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1480 1200 0 0 {name=l246 lab=bd}
+C {lab_pin.sym} 1520 1230 0 1 {name=l247 lab=bd}
+C {lab_pin.sym} 1520 1200 0 1 {name=l248 lab=vdd}
+T {long loads for gain} 1540 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPBL2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1780 1200 0 0 {name=l250 lab=bd}
+C {lab_pin.sym} 1820 1230 0 1 {name=l251 lab=bo}
+C {lab_pin.sym} 1820 1200 0 1 {name=l252 lab=vdd}
+T {matches MPBL1} 1840 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MPBD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 2080 1200 0 0 {name=l254 lab=kb}
+C {lab_pin.sym} 2120 1230 0 1 {name=l255 lab=bo}
+C {lab_pin.sym} 2120 1200 0 1 {name=l256 lab=vdd}
+T {output off unless preset is high and nbp carries bias} 2140 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPBO l=0.26u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l258 lab=bo}
+C {lab_pin.sym} 20 1430 0 1 {name=l259 lab=pre}
+C {lab_pin.sym} 20 1400 0 1 {name=l260 lab=vdd}
+T {sources the 120 uA that C1 takes through R1 from cold} 40 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MNBO l=0.5u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l261 lab=pre}
+C {lab_pin.sym} 280 1400 0 0 {name=l262 lab=nbp}
+C {lab_pin.sym} 320 1430 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 320 1400 0 1 {name=l264 lab=vss}
+T {100 uA, pulls down a filter left above vmid} 340 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 1 {name=l265 lab=bo}
+C {lab_pin.sym} 600 1430 0 1 {name=l266 lab=pre}
+T {Miller, 1 pF: about 10 MHz with the 2 pF on vcp} 640 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 1900 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2200 1870 0 1 {name=l267 lab=pre}
+C {lab_pin.sym} 2200 1930 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1900 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1870 0 1 {name=l269 lab=nbp}
+C {lab_pin.sym} 2400 1930 0 1 {name=l270 lab=vss}
+T {Preset buffer: a two-stage amplifier that holds vcp at vmid through the preset gate. It draws no current while preset is low.} 0 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MNBK l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=l271 lab=k}
+C {lab_pin.sym} 880 1400 0 0 {name=l272 lab=nbp}
+C {lab_pin.sym} 920 1430 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 920 1400 0 1 {name=l274 lab=vss}
+T {about 12 uA once nbp is up} 940 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPBK l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 1180 1400 0 0 {name=l276 lab=vss}
+C {lab_pin.sym} 1220 1430 0 1 {name=l277 lab=k}
+C {lab_pin.sym} 1220 1400 0 1 {name=l278 lab=vdd}
+T {weak pull-up, about 1 uA} 1240 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MPBIV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 1480 1400 0 0 {name=l280 lab=k}
+C {lab_pin.sym} 1520 1430 0 1 {name=l281 lab=kb}
+C {lab_pin.sym} 1520 1400 0 1 {name=l282 lab=vdd}
+T {minimum inverter} 1540 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNBIV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=l283 lab=kb}
+C {lab_pin.sym} 1780 1400 0 0 {name=l284 lab=k}
+C {lab_pin.sym} 1820 1430 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 1820 1400 0 1 {name=l286 lab=vss}
+T {minimum inverter} 1840 1330 0 0 0.2 0.2 {}
+T {The output stage is held off until the bias runs, so an unbiased first stage cannot pull vcp to vdd at power-up.} 0 2030 0 0 0.25 0.25 {}

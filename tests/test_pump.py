@@ -1,0 +1,206 @@
+"""Pump measurements for the model, on known answers."""
+
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from towlok import measure, pump, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    """A tt corner whose cells are the ideal pump and the bias stand-in; returns a function that sets parameters."""
+    if shutil.which("ngspice") is None or not MODELS.is_dir():
+        pytest.fail("ngspice or the kit's models are missing")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{CASES / "pump_standins.spice"}"\n'
+                       f'.include "{ROOT / "benches/standin/standins.spice"}"\n')
+    shutil.copy(MODELS / ".spiceinit", tmp_path)
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_TEMP", "27"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+
+    def parameters(**values):
+        values = {"pump_current": 300e-6, "pump_up_scale": 1.0, "pump_leak": 0.0, "pump_code_step": 0.0} | values
+        header = tmp_path / "header.spice"
+        header.write_text("\n".join([
+            f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
+            f".lib {MODELS}/models/cornerRES.lib res_typ",
+            f".lib {MODELS}/models/cornerCAP.lib cap_typ",
+            ".temp 27", ".param vdd=1.2",
+            *(f".param {name}={value}" for name, value in values.items())]) + "\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    return parameters
+
+
+@pytest.fixture
+def printed_run(tmp_path, monkeypatch):
+    """Replace ngspice by a log text; returns a function that sets the text."""
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
+                        ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+
+    def use(text):
+        monkeypatch.setattr(spice, "run", lambda name, deck, where=None: (text, 0.0))
+    return use
+
+
+# Current per code
+
+def test_current_per_code_of_an_ideal_pump(corner):
+    corner(pump_current=150e-6, pump_code_step=20e-6, pump_up_scale=1.1)
+    found = pump.icp_per_code(codes=[0, 1, 8, 15])
+    for code in (0, 1, 8, 15):
+        expected = (150e-6 + 20e-6 * code) * (1 + 1.1) / 2
+        assert found[code] == pytest.approx(expected, rel=2e-3)
+
+
+def test_current_per_code_ignores_a_leak(corner):
+    corner(pump_leak=5e-6)
+    assert pump.icp_per_code(codes=[8])[8] == pytest.approx(300e-6, rel=2e-3)
+
+
+def test_current_is_the_mean_of_up_and_down(printed_run):
+    printed_run("up_3 = 3.0e-4\ndown_3 = 3.2e-4\nup_9 = 4.2e-4\ndown_9 = 4.0e-4\n")
+    assert pump.icp_per_code(codes=[9, 3]) == pytest.approx({3: 3.1e-4, 9: 4.1e-4})
+
+
+@pytest.mark.parametrize("text", ["up_3 = 3.0e-4\n", "up_3 = 3.0e-4\ndown_3 = lots\n",
+                                  "up_3 = 3.0e-4\ndown_3 = -3.0e-4\n", "up_3 = nan\ndown_3 = 3.0e-4\n"])
+def test_a_missing_or_garbled_current_fails(printed_run, text):
+    printed_run(text)
+    with pytest.raises((spice.SimulationError, pump.PumpError)):
+        pump.icp_per_code(codes=[3])
+
+
+def test_codes_outside_the_range_fail(printed_run):
+    printed_run("")
+    with pytest.raises(pump.PumpError):
+        pump.icp_per_code(codes=[16])
+
+
+# Cold start arithmetic
+
+def start_waveforms(vctrl_tau, amplitude_delay, en_time=100e-9, stop=1.2e-6):
+    """vctrl settling from 0 to 0.6 V with one time constant, and a 4 GHz tank whose
+    amplitude steps from 1 mV to 0.3 V over a 1 ns ramp after a delay."""
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - en_time, 0, None)
+    vctrl = 0.6 * (1 - np.exp(-after / vctrl_tau))
+    grow = np.clip((time - en_time - amplitude_delay) / 1e-9, 0, 1)
+    amplitude = 1e-3 + (0.3 - 1e-3) * grow
+    return time, vctrl, amplitude * np.sin(2 * np.pi * 4e9 * time)
+
+
+def test_envelope_of_a_sine():
+    time = np.arange(0, 20e-9, 5e-12)
+    starts, peaks = pump.envelope(time, 0.25 * np.sin(2 * np.pi * 4e9 * time))
+    assert peaks == pytest.approx(0.25, rel=0.01)
+    assert starts[1] - starts[0] == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("tau, delay", [(50e-9, 400e-9), (100e-9, 100e-9)])
+def test_startup_takes_the_later_of_vctrl_and_amplitude(tau, delay):
+    found = pump.settling_times(*start_waveforms(tau, delay, en_time=100e-9), en_time=100e-9)
+    assert found["vctrl_s"] == pytest.approx(tau * math.log(0.6 / 0.010), rel=0.01)
+    # The amplitude passes 90 % at 0.9 of its ramp, within one envelope window
+    assert found["amplitude_s"] == pytest.approx(delay + 0.9e-9, abs=0.6e-9)
+    assert found["startup_s"] == max(found["vctrl_s"], found["amplitude_s"])
+    assert found["vctrl_final"] == pytest.approx(0.6, abs=1e-4)
+    assert found["amplitude_final"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_ripple_on_vctrl_is_averaged_out():
+    time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=100e-9)
+    rippled = vctrl + 0.02 * np.sin(2 * np.pi * 8e9 * time)
+    found = pump.settling_times(time, rippled, tank, en_time=100e-9)
+    assert found["vctrl_s"] == pytest.approx(50e-9 * math.log(0.6 / 0.010), abs=1e-9)
+
+
+def test_window_means_of_a_ramp():
+    time = np.linspace(0, 10e-9, 2001)
+    starts, means = pump.window_means(time, time * 1e9, window=1e-9)
+    assert means[:5] == pytest.approx(starts[:5] * 1e9 + 0.5, abs=1e-6)
+
+
+def test_startup_counts_from_en():
+    early = pump.settling_times(*start_waveforms(50e-9, 300e-9, en_time=100e-9), en_time=100e-9)
+    late = pump.settling_times(*start_waveforms(50e-9, 300e-9, en_time=200e-9), en_time=200e-9)
+    assert late["startup_s"] == pytest.approx(early["startup_s"], abs=1e-9)
+
+
+def test_a_dead_oscillator_fails():
+    time, vctrl, _ = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, 1e-3 * np.sin(2 * np.pi * 4e9 * time))
+
+
+def test_an_unsettled_vctrl_fails():
+    time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl + 0.05 * np.sin(2 * np.pi * 10e6 * time), tank)
+
+
+def test_a_garbled_waveform_fails():
+    time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
+    vctrl[1000] = math.nan
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, tank)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl[:-5], tank)
+
+
+# Model inputs from printed figures
+
+def test_on_time_from_the_two_charges():
+    # 150 ps and 170 ps at 300 uA
+    assert pump.on_seconds(45e-15, 51e-15, 300e-6) == pytest.approx(160e-12)
+    assert pump.on_seconds(51e-15, 45e-15, 300e-6) == pytest.approx(160e-12)
+
+
+@pytest.mark.parametrize("up, down, current", [(-45e-15, 45e-15, 3e-4), (45e-15, math.nan, 3e-4),
+                                               (45e-15, 45e-15, 0.0), (1e-18, 1e-18, 3e-4), (1e-12, 1e-12, 3e-4)])
+def test_an_implausible_on_time_fails(up, down, current):
+    with pytest.raises(pump.PumpError):
+        pump.on_seconds(up, down, current)
+
+
+def test_offset_slope_keeps_its_sign():
+    # 0.6 fC more net charge over 60 mV at 300 uA is +2 ps over 60 mV
+    assert pump.offset_slope(-0.3e-15, 0.3e-15, 0.06, 300e-6) == pytest.approx(2e-12 / 0.06)
+    assert pump.offset_slope(0.3e-15, -0.3e-15, 0.06, 300e-6) == pytest.approx(-2e-12 / 0.06)
+
+
+@pytest.mark.parametrize("low, high, span, current", [(math.nan, 0.0, 0.06, 3e-4), (0.0, 0.0, 0.0, 3e-4),
+                                                       (0.0, 0.0, 0.06, -3e-4)])
+def test_a_garbled_offset_fails(low, high, span, current):
+    with pytest.raises(pump.PumpError):
+        pump.offset_slope(low, high, span, current)
+
+
+def noise_text(frequencies, values):
+    return "".join(f" {f:.6e}\t{v:.6e}\n" for f, v in zip(frequencies, values))
+
+
+def test_noise_table_reads_every_point():
+    frequencies = np.logspace(3, 9, 61)
+    table = pump.noise_table(noise_text(frequencies, 1e-22 * (1 + 1e5 / frequencies)))
+    assert table["freq_hz"] == pytest.approx(list(frequencies))
+    assert table["psd"][0] == pytest.approx(1e-22 * 101, rel=1e-5)
+    assert table["psd"][-1] == pytest.approx(1e-22, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", " 1e3\t1e-22\n 1e9\n", " 1e3\t1e-22\n 1e9\tnoise\n", " 1e3\t1e-22\n 1e8\t1e-22\n",
+                                  " 1e4\t1e-22\n 1e9\t1e-22\n", " 1e9\t1e-22\n 1e3\t1e-22\n", " 1e3\t-1e-22\n 1e9\t1e-22\n"])
+def test_a_missing_or_garbled_noise_table_fails(text):
+    with pytest.raises(pump.PumpError):
+        pump.noise_table(text)

@@ -41,6 +41,7 @@ A full set takes about three minutes at one corner, most of it in `pfd_tran` and
 | bias_pin.sp | spread of every output current with the pins held from 0.3 V to 0.8 V |
 | bias_start.sp | settling of every output to 2 % after en rises at 300 ns, vmid settling from the supply ramp, leakage with en low |
 | cp_icp.sp | pump current up and down at codes 0, 8 and 15 over vcp 0.4 to 0.8 V, each switch on alone, and the supply current, at the corner's supply and the other two supplies of the range |
+| cp_preset.sp | vctrl settling through the preset buffer from a discharged filter, its offset from vmid, the supply current with preset high and low, and the current that the idle pump drives into vcp at 0.4 and 0.8 V with preset low |
 | cp_ideal_drive.sp | static phase error of the pump alone, driven by ideal pulses of equal width |
 | cp_clean_fb.sp | static phase error of detector, pump and bias with a clean 40 ps fb edge in place of the divider |
 | div2_load.sp | capacitance and parallel resistance on inp at 4 GHz, driven differentially |
@@ -48,13 +49,19 @@ A full set takes about three minutes at one corner, most of it in `pfd_tran` and
 | div2_supply.sp | output edge shift for +100 mV of supply |
 | div2_tran.sp | period, duty, rise and fall times, supply current, output levels and CML swing at 4 GHz into 10 fF |
 | div4_tran.sp | output held during reset, input edge that gives the first output edge and its delay, ratio, duty and supply current at a 250 MHz reference |
-| div8_tran.sp | fb held in reset and after a second reset, first fb edge and its delay, ratio, duty, supply current and clock drive current at 2 GHz |
+| div8_tran.sp | fb held by a reset of exactly 8 clock edges from a state outside the count, fb held after a second reset, first fb edge and its delay, ratio, duty, supply current and clock drive current at 2 GHz |
 | div8_fmax.sp | ratio and duty with the clock stepped from 2.0 GHz to 4.0 GHz |
 | drv_load.sp | capacitance and parallel resistance on inp at 4 GHz, driven differentially |
 | drv_supply.sp | output crossing shift for +100 mV of supply |
 | drv_tran.sp | differential swing, duty, supply current, tail bias current and output common mode at 4 GHz into 0.5 pF per pin |
-| pfd_tran.sp | up, dn and net pulse width against the ref to fb offset, then at zero offset the reset pulse, the crossing of each output with its complement, the path delays, the pin skew and the current, then the outputs with en low |
+| pfd_tran.sp | the reference lead that aligns the two paths (`lead_ps`), up, dn and net pulse width against the ref to fb offset at the matched points, then at zero offset the reset pulse, the crossing of each output with its complement, the path delays, the pin skew and the current, then the outputs with en low |
 | pfd_supply.sp | ref and fb path delays at the corner's supply and 50 mV either side, and their change per 100 mV |
+
+The detector's reference path carries a replica of div2's converter, which these decks do not
+place in front of div8. `pfd_tran` therefore first finds the reference time that puts the
+replica's edge (`ref_late`) on fb, and steps its offsets from there, so that zero offset is zero
+phase at the detector's matched points. `pfd_supply` prints each path's own delay from its
+source; the comparison of the two paths with the real converter is made by `towlok/paths.py`.
 
 `div8_fmax` is most useful at the slow corners (ss_hot, ss_cold), where it finds the highest clock that
 still gives a ratio of 8.
