@@ -47,25 +47,29 @@ C {lab_pin.sym} -220 -760 0 0 {name=l18 lab=en}
 C {lab_pin.sym} -180 -730 0 1 {name=l19 lab=pbias}
 C {lab_pin.sym} -180 -760 0 1 {name=l20 lab=vdd}
 T {pulls tail gate up when en low} -140 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -800 -700 0 0 {name=C5 model=cap_cmim w=81e-6 l=81e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} -800 -730 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} -800 -670 0 1 {name=l180 lab=pbias}
+T {20 pF: tail gate follows vdd at 10 MHz and ib ripple is filtered; 40 pF would double the start of pbias} -760 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -760 0 0 {name=M6 l=0.5u w=10u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -790 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 -760 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 20 -730 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 20 -760 0 1 {name=l24 lab=vdd}
 T {20x: tail near 1 mA, sets swing and vctrl load} 60 -780 0 0 0.2 0.2 {}
-T {no capacitor on pbias: 40 pF to vdd saves 21 fs rms of 61 fs above 8 MHz (tt)} 60 -740 0 0 0.2 0.2 {}
 T {cross-coupled core} 300 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M7 l=0.13u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 280 -600 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 320 -570 0 1 {name=l27 lab=outp}
-C {lab_pin.sym} 320 -600 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 320 -600 0 1 {name=l28 lab=tail}
 T {wide: low Vsg at 1.14 V} 360 -620 0 0 0.2 0.2 {}
+T {own n-well on tail: with the well on vdd the drain junctions pushed 20 MHz/V} 360 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M8 l=0.13u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 580 -600 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} 620 -570 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 620 -600 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 620 -600 0 1 {name=l32 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -450 0 0 {name=M9 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 280 -450 0 0 {name=l34 lab=outn}
@@ -280,3 +284,7 @@ C {lab_pin.sym} 1200 -220 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 -250 0 0 {name=C59 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1300 -280 0 1 {name=l177 lab=bankon3}
 C {lab_pin.sym} 1300 -220 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=C60 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 1400 -280 0 1 {name=l181 lab=tail}
+C {lab_pin.sym} 1400 -220 0 1 {name=l182 lab=vss}
+T {n-well of M7, M8 to substrate} 1440 -270 0 0 0.2 0.2 {}
