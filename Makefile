@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop bringup plots clean
+.PHONY: all netlist venv check loop bringup plots logic clean trim crossings
 
 all: loop
 
@@ -33,17 +33,50 @@ loop: venv netlist
 	signoff sim signoff/towlok.toml loop --corner tt; status=$$?; \
 	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots && exit $$status
 
-# Bring-up: the loop at tt with one block on transistors and the others as stand-ins
+# Bring-up: the loop at tt with every block as a stand-in ("none"), then with one block on transistors
+# and the others as stand-ins. The stand-ins are named on the bench's command line by the bring-up
+# configuration, never through the sign-off one.
 BRINGUP := bias pfd cp vco div2 div8 div4 drv
 bringup: venv netlist
 	@mkdir -p build/bringup
-	@for block in $(BRINGUP); do \
+	@for block in none $(BRINGUP); do \
 	  others=$$(echo $(BRINGUP) | tr ' ' '\n' | grep -vx $$block | paste -sd, -); \
 	  echo "loop at tt with $$block on transistors"; \
-	  TOWLOK_STANDIN=$$others signoff sim signoff/towlok.toml loop --corner tt -j 1 \
+	  signoff sim bringup/towlok.toml loop --corner tt -j 1 -D standin=$$others \
 	    --out build/bringup/$$block > build/bringup/$$block.log 2>&1 & \
 	done; wait
-	@for block in $(BRINGUP); do echo "== $$block"; grep "^loop tt" build/bringup/$$block.log || echo "no result, see build/bringup/$$block.log"; done
+	@for block in none $(BRINGUP); do echo "== $$block"; grep "^loop tt" build/bringup/$$block.log || echo "no result, see build/bringup/$$block.log"; done
+
+# Pump-trim table: the calibrate bench at the three corners, then the table
+# Each corner takes about 15 minutes of one core; TRIM_JOBS=3 runs them side by side.
+TRIM_CORNERS := tt ss_hot ff_cold
+TRIM_JOBS ?= 1
+trim: venv netlist
+	printf '%s\n' $(TRIM_CORNERS) | xargs -P $(TRIM_JOBS) -I{} \
+	  signoff sim calibrate/calibrate.toml calibrate --corner {} -j 1 --out build/trim/{}
+	$(PYTHON) -m towlok.trim combine build/trim
+
+# Crossing corners, outside CI: the short benches through signoff, then every block deck
+# The target ends with a failure while any crossing case is open.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_JOBS ?= 4
+crossings: venv netlist
+	@mkdir -p build/crossings
+	signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out build/crossings/signoff \
+	  > build/crossings/signoff.log 2>&1; tail -3 build/crossings/signoff.log
+	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(CROSSING_JOBS) -I{} \
+	  sh -c 'echo "block decks at {}"; benches/blocks/run {} benches/blocks/*.sp > build/crossings/blocks_{}.log 2>&1; true'
+	$(PYTHON) -m towlok.crossings build/crossings
+
+# Logic synthesis with the kit's standard cells
+# The run fails on a latch, an unmapped cell or a blackbox. TRIM_INCLUDE names the folder that holds
+# trim_table.svh.
+LOGIC_RTL := rtl/towlok_pkg.sv rtl/towlok_fb_domain.sv rtl/towlok_logic.sv
+TRIM_INCLUDE ?= rtl
+logic: $(LOGIC_RTL) $(TRIM_INCLUDE)/trim_table.svh rtl/synth.tcl
+	@mkdir -p build/logic
+	LOGIC_RTL="$(LOGIC_RTL)" TRIM_INCLUDE=$(TRIM_INCLUDE) yosys -q -l build/logic/yosys.log -c rtl/synth.tcl
+	@awk '/ cells$$/ {print "logic cells = " $$1} /Chip area/ {print "logic area um2 = " $$NF}' build/logic/stat.txt
 
 # Plots and table from the last whole sign-off run, for the README
 plots: venv

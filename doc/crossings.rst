@@ -1,0 +1,240 @@
+Crossing corners
+================
+
+CI judges Towlok at three corners, where process, supply, temperature and the passives move
+together: tt, ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
+best-case passives). The specification's ranges also allow corners where they move apart, and
+each block's shortest bench is run once at these crossings before the corners count as closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Resistors and capacitors
+     - Temperature (C)
+     - Supply (V)
+   * - ss_cold
+     - ss
+     - wcs
+     - -40
+     - 1.14
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 125
+     - 1.14
+   * - ss_bcs
+     - ss
+     - bcs
+     - 27
+     - 1.2
+   * - ff_wcs
+     - ff
+     - wcs
+     - 27
+     - 1.2
+
+Running the crossings
+---------------------
+
+Run ``make crossings``. It runs ``signoff run crossings/crossings.toml``, which holds the four
+crossings in its own limits file (``crossings/crossings.limits.toml``, not locked) with the same
+rows and limits as ``signoff/towlok.toml`` for the benches it runs: vco, pump, pump_match and
+div8_states. It then runs every deck of ``benches/blocks/`` at each crossing through
+``benches/blocks/run``, and ``towlok/crossings.py`` collects the verdicts and the block figures.
+At most ``CROSSING_JOBS`` (default 4) simulations run at once. The target ends with a failure
+while any row is missed or any deck fails.
+
+The results land in ``build/crossings/``: ``signoff/`` holds the sign-off report and every run's
+deck and log, ``blocks_CORNER.log`` the block runner's output, and ``blocks.rst`` the block
+figures as one table per deck. The block runner writes its own run folders to
+``build/blocks/CORNER/``.
+
+Note that this configuration is never run by CI, and that its verdict is a record, not a sign-off.
+
+Results
+-------
+
+Every figure below is from the schematics (xschem netlists with the kit's junction areas and
+estimated wire loads, no layout extracted) in ngspice-45.
+
+First pass
+~~~~~~~~~~
+
+Run on 2026-12-20 from 12:45 to 13:04, ``signoff run crossings/crossings.toml -j 4`` and the block
+decks, on the netlists of 12:44. The cp and div8 cells were taken as they stood in the working tree
+then, while they were being changed, and every other cell as committed. The sign-off verdict was
+FAIL, on the static phase error. div8_states was added afterwards and run on its own on
+2026-12-20 from 14:07 (``signoff sim crossings/crossings.toml div8_states``, div8 and pfd netlists
+of 13:49 and 13:23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - range_low (GHz)
+     - at most 3.92
+     - 3.521
+     - 3.687
+     - 3.755
+     - 3.486
+   * - range_high (GHz)
+     - at least 4.08
+     - 4.386
+     - 4.368
+     - 4.517
+     - 4.269
+   * - band_overlap (steps)
+     - at least 0.25
+     - 1.52
+     - 0.63
+     - 1.34
+     - 1.00
+   * - static_phase_error_corners (ps), vctrl 0.4 / 0.6 / 0.8 V
+     - at most 20
+     - 19.8 / no value / **28.6**
+     - 10.1 / 13.1 / **22.7**
+     - 18.9 / **21.8** / **24.6**
+     - 1.1 / 4.6 / 10.4
+   * - pump_current_match (%), worst of vctrl 0.4 / 0.6 / 0.8 V
+     - at most 2
+     - 0.10
+     - 0.94
+     - 0.17
+     - 0.18
+   * - div8_join (2 GHz cycles)
+     - at most 8
+     - 3
+     - 3
+     - 3
+     - 3
+
+The oscillator covers the range at every crossing. At ff_hot_low its gain is much lower than
+elsewhere: Kvco at vctrl 0.6 V (band 8) is -161 MHz/V, and a band spans only 64 to 88 MHz over
+0.4 to 0.8 V, against about 140 MHz at the CI corners. Kvco at 0.6 V is -426 MHz/V at ss_cold,
+-303 MHz/V at ss_bcs and -313 MHz/V at ff_wcs. No row at the crossings judges the gain, but
+even code 15 (1.44 times the nominal current) leaves Icp Kvco R1 about 34 % low at ff_hot_low,
+where the bandwidth would fall below the specification's 8 MHz -30 %.
+
+The pump bench misses 20 ps at three crossings. At ss_cold and vctrl 0.6 V the bench gave no
+value, because ngspice found no operating point (its log names the bias cell's node
+``xbias.pgate``). The block decks split the error at vctrl 0.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (static phase error, ps)
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - cp_ideal_drive (pump alone, ideal pulses)
+     - 8.4
+     - 2.3
+     - 9.9
+     - 6.9
+   * - cp_clean_fb (detector, pump and bias, clean fb edge)
+     - 11.4
+     - 9.0
+     - 12.7
+     - 1.5
+   * - pump bench (with the real divide-by-8 fb edge)
+     - no value
+     - 13.1
+     - 21.8
+     - 4.6
+
+Every block deck ran at every crossing. These figures are the closest to a limit:
+
+- div8_fmax counts 9 in place of 8 from a 3.2 GHz clock at ss_cold and from 3.8 GHz at ss_bcs.
+  At the 2 GHz operating point the ratio is 8 at every crossing.
+- div2_tran has a duty cycle of 54.1 % at ss_cold (50.6 to 50.8 % elsewhere).
+- cp_icp keeps up and down within 1.01 % at codes 0, 8 and 15 over vcp 0.4 to 0.8 V (worst:
+  ff_hot_low, code 8, vcp 0.8 V, 1.14 V).
+- drv_tran gives a differential swing of 564 to 612 mV pp into 0.5 pF per pin.
+
+Second pass
+~~~~~~~~~~~
+
+Run on 2026-12-20 from 15:00 with ``make crossings CROSSING_JOBS=4``, on the netlists of cp
+(14:21), vco (14:48), div8 (13:49) and pfd (13:23), the other cells as committed, and
+``benches/pump.sp`` as it stood in the working tree at 15:00. The sign-off verdict was FAIL,
+because two pump runs at ss_cold gave no value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - range_low (GHz)
+     - at most 3.92
+     - 3.520
+     - 3.668
+     - 3.744
+     - 3.477
+   * - range_high (GHz)
+     - at least 4.08
+     - 4.369
+     - 4.333
+     - 4.494
+     - 4.243
+   * - band_overlap (steps)
+     - at least 0.25
+     - 1.45
+     - 0.63
+     - 1.31
+     - 0.98
+   * - static_phase_error_corners (ps), vctrl 0.4 / 0.6 / 0.8 V
+     - at most 20
+     - no value / no value / 11.1
+     - 2.6 / 2.0 / 5.5
+     - 9.6 / **20.5** / 7.1
+     - 4.9 / 2.7 / 1.6
+   * - pump_current_match (%), worst of vctrl 0.4 / 0.6 / 0.8 V
+     - at most 2
+     - 0.06
+     - 0.83
+     - 0.25
+     - 0.22
+   * - div8_join (2 GHz cycles)
+     - at most 8
+     - 3
+     - 3
+     - 3
+     - 3
+
+The pump bench improved at ff_hot_low and ff_wcs, and at ss_bcs it misses 20 ps at vctrl 0.6 V
+alone, by 0.5 ps, above both of its neighbours (9.6 and 7.1 ps). At ss_cold ngspice found no
+operating point at vctrl 0.4 and 0.6 V (its log names node ``ref``). Kvco at vctrl 0.6 V is
+-404 MHz/V at ss_cold, -154 MHz/V at ff_hot_low, -296 MHz/V at ss_bcs and -310 MHz/V at ff_wcs,
+so the oscillator's low gain at ff_hot_low remains. The block decks of this pass were still
+running when this page was written, and their figures are not recorded here.
+
+Open cases
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Block
+     - Case
+   * - ss_bcs
+     - pfd, cp, div8
+     - Static phase error 20.5 ps at vctrl 0.6 V, nominal devices (second pass)
+   * - ss_cold
+     - pump bench (bias, cp)
+     - No operating point at vctrl 0.4 and 0.6 V (second pass), so the row has no value there
+   * - ff_hot_low
+     - vco
+     - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth
