@@ -156,7 +156,8 @@ def startup(stop=650e-9):
     codes = "\n".join(f"vicp{bit} icp{bit} 0 {rise if NOMINAL_CODE >> bit & 1 else 0}" for bit in range(4))
     deck = f"""* Cold start of bias, oscillator and preset filter
 {spice.header()}
-.option method=trap
+* The run follows an envelope, not a frequency, so 25 steps a cycle do; KLU takes a fifth off too
+.option method=trap klu
 vsupply vdd 0 {rise}
 ven en 0 {enable}
 vpreset preset 0 {rise}
@@ -186,7 +187,7 @@ ikick 0 tank_p pulse(0 1u {EN_TIME} 20p 20p 60p 10n)
 .control
 set num_threads=1
 save v(vctrl) v(tank_p) v(tank_n)
-tran 5p {stop} 0 5p uic
+tran 10p {stop} 0 10p uic
 write startup.raw v(vctrl) v(tank_p) v(tank_n)
 .endc
 .end

@@ -61,87 +61,95 @@ The plots are made from the same run by `make plots` (`towlok/report.py`).
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice (45 or later), xschem, Python 3.11 or later,
-and `signoff`, the sign-off command installed on this machine: the project needs it, and only its
-verdict SIGNOFF PASS is signed off. The first `make` builds a Python environment in `.venv` with
-NumPy, SciPy, Matplotlib and pytest.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice (45 or later), xschem, Icarus Verilog 13
+(`iverilog`, `vvp`), Yosys with `read_slang`, Python 3.11 or later, and `signoff`, the sign-off
+command installed on this machine: the project needs it, and only its verdict SIGNOFF PASS is signed
+off. The first `make` builds a Python environment in `.venv` with NumPy, SciPy, Matplotlib, pytest
+and cocotb 2.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, runs the whole transistor loop at tt, and writes its plots and results table |
-| `make check` | netlists the cells and runs the tests of the measurement and loop code |
+| `make check` | netlists the cells and runs the tests of the measurement, model and logic code |
+| `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
+| `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
+| `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
+| `make bringup` | runs the loop at tt with stand-ins, one block on transistors at a time (`bringup/towlok.toml`) |
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
 | `signoff sim signoff/towlok.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
-`make` writes its plots and table to `build/plots` and ends with the status of `signoff sim`,
-which stays non-zero while a row of the loop bench is not measured: today that is
-`model_agreement`, which waits for the model. CI (`.ci/run`) builds everything from a clean clone,
-runs the tests and the whole `signoff run`, and prints the open items of `signoff/pending`.
+`make` writes its plots and table to `build/plots` and ends with the status of `signoff sim`. CI
+(`.ci/run`) builds everything from a clean clone, runs the tests and the logic's synthesis, runs the
+whole `signoff run`, prints the minutes of each step, and prints the open items of `signoff/pending`.
 
 ## Design
 
 Each leaf cell is an xschem schematic in `xschem/`, netlisted into `build/netlist/`. The top level
 `spice/towlok_analog.spice` wires them, with the coil model `spice/coil.spice` outside every cell.
+The control logic is SystemVerilog in `rtl/`.
 
 | cell | function |
 |---|---|
 | bias | beta multiplier with start-up, 1/R currents for the pump and driver, vmid and the varactor bias vvar |
-| pfd | TSPC phase-frequency detector with a reset delay, and a replica of the fb path's output stage in the reference path |
-| cp | charge pump whose error amplifier holds an always-on replica branch at vcp, with cascode mirrors and a 4-bit current code |
+| pfd | TSPC phase-frequency detector with a reset delay, and a replica of the fb path's converter, output stage and buffer in the reference path |
+| cp | charge pump whose error amplifier holds an always-on replica branch at vcp, with cascode mirrors, a 4-bit current code and a preset buffer of vmid |
 | lf | third-order passive filter of rppd and cap_cmim |
 | vco | NMOS-PMOS cross-coupled LC oscillator, PMOS tail, 4-bit cmim bank, MOS varactor coupled through cmim |
 | div2 | CML divide-by-2 with a CML-to-CMOS converter |
-| div8 | TSPC divide-by-8 to 250 MHz, with reset |
+| div8 | TSPC divide-by-8 to 250 MHz with a self-correcting twist, with reset |
 | div4 | TSPC divide-by-4 of the reference, clocking the logic at 62.5 MHz |
 | drv | CML pre-driver and output stage with rppd loads, tail from the 1/R current |
-
-The loop values below are the schematic's; the figures come from the whole run above at tt.
-
-| quantity | value |
-|---|---|
-| reference, divide ratio, output | 250 MHz, 16, 4.000 GHz |
-| pump current at code 8 | 291 uA (code 0 is half of it, code 15 1.44 times) |
-| oscillator gain at vctrl 0.6 V | -362 MHz/V; the gates of the varactor are on vctrl, so the detector's up drives the pump's down |
-| filter | R1 4.95 kOhm, C1 79 pF, C2 2.0 pF, R3 1.89 kOhm, C3 0.28 pF drawn plus 0.42 pF of varactor |
-| loop bandwidth and peaking | 8.07 MHz and 0.73 dB, calculated by `towlok.loop` from the figures above (not yet the model's rows) |
-| coil | 2 nH differential, Q 10 at 4 GHz, pi model |
-| oscillator tail | 1 mA, mirrored from the bias |
-| varactor bias vvar | 0.20 V, 250 uA into 810 Ohm |
+| logic (`rtl/`) | sequencer, binary band search on a Gray fb counter, pump trim from a generated table, lock and loss of lock on the summed count, reference watchdog, registers |
 
 The coil is 2 nH rather than the 1 nH first planned, so 1 mA of tail gives a 0.28 V single-ended
-swing at tt; 3 mA with 1 nH would double the varactor's load on vctrl for the same Kvco.
+swing at tt; 3 mA with 1 nH would double the varactor's load on vctrl for the same Kvco. The
+cross-coupled PMOS sit in their own n-well on the tail node, and 20 pF from the tail's gate to vdd
+holds its gate-source voltage against rail ripple, so the oscillator's supply pushing stays within
+the budget of 20 MHz/V at every corner.
 
 The error amplifier of the pump holds the middle node of an always-on replica branch (a replica
 up source, two switches held on and a replica down source) at vcp by driving the gate of the up
 current mirror. The up current then equals the down current at the output's own voltage, over
 0.4 to 0.8 V and over the supply. The output switches sit below the cascodes, and each steers its
 source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
-node sees only its own branch.
+node sees only its own branch. While `preset` is high, a two-stage amplifier in the pump holds vcp
+at vmid through the preset gate, and it draws nothing once `preset` falls.
 
 The ports of `towlok_analog` are the supply, `ref_in`, `outp`/`outn`, `clk_logic`, `fb`, and the
-controls that the logic will drive: `band[3:0]`, `icp[3:0]`, `en_bias`, `en_vco`, `pfd_en`,
-`div_rst`, `clk_rst` and `preset`.
+controls that the logic drives: `band[3:0]`, `icp[3:0]`, `en_bias`, `en_vco`, `pfd_en`, `div_rst`,
+`clk_rst` and `preset`. The logic's ports, registers and sequences are in `doc/logic.rst`. In the
+transistor loop bench the controls still come from DC sources set to the logic's start-closed
+entry; the logic joins that run through d_cosim later.
 
 ## Benches
 
 | bench | what it runs |
 |---|---|
-| `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as the oscillator's real neighbours; `towlok/tuning.py` turns the band table into range and overlap |
+| `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, each counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved around the fb edge and the net pump charge per cycle is fitted against the offset, whose zero is the static phase error |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
-| `benches/loop.py` | the whole transistor loop, described below |
+| `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
+| `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
+| `benches/loop.py` | the whole transistor loop, described below, then the model's response to the same step |
+| `benches/logic/run.py` | the logic in Icarus under cocotb, closed around the model at each corner's calibration, and the reset test |
 | `benches/blocks/` | each cell's own decks, run at any corner by `benches/blocks/run` |
 | `benches/standin/` | behavioural stand-ins of the cells, used only to bring the loop up (`make bringup`) |
 
-The loop bench first finds its band and control voltage from short runs of the oscillator with
-its real loads and filter, then presets the codes and the filter voltages, starts the whole loop
-and releases div8's reset 20 ns later. A short run finds where the first fb edge falls, and the
-reference is placed 200 ps ahead of it, so the loop starts from a 200 ps phase step. The lock
-error is the largest offset between the replica's reference edge and the fb edge over the last
-20 reference cycles of a 340 ns run, the two points ahead of the detector's matched input
-inverters. The count error counts the oscillator's cycles over the same 80 ns.
+The loop bench finds its band and control voltage from two short runs of the oscillator with its
+real loads and filter. It then presets the codes and filter voltages, starts the whole loop and
+releases div8's reset 20 ns later. A short run finds the first fb edge, and the reference is placed
+200 ps ahead of it (row `initial_step`, at least 150 ps, signed). The run goes on 1 us after the
+release. The lock error is the largest offset between the replica's reference edge and the fb edge
+over the last 20 reference cycles. The drift (row `lock_drift`, at most 2 ps) is the change of the
+mean offset between the last 10 of those cycles and the 10 before. The count error counts the
+oscillator's cycles over the same 80 ns, and the duty cycle is that of the output cycle farthest from
+50 %. The same bench then measures the pump current at code 8, the filter and the varactor's load at
+the corner, runs the model's response to the same step from the same preset, and prints the largest
+gap in % of the step (`model_agreement`). It prints how many blocks were stand-ins (row
+`standin_blocks`, at most 0); stand-ins are used only by `bringup/towlok.toml`.
 
 Measurement code lives in `towlok/` and is tested in `tests/`. Design documents are in `doc/`:
-the review of the plan in `doc/design_review.rst`, the loop bring-up in `doc/bringup.rst`, the control logic and the model that are still
-to be built in `doc/logic.rst` and `doc/model.rst`, and each design failure met on the way in
-`doc/failures/`.
+the review of the plan and of the first loop in `doc/design_review.rst`, the logic in
+`doc/logic.rst`, the model in `doc/model.rst`, the pump trim in `doc/trim.rst`, the crossing corners
+in `doc/crossings.rst`, the loop bring-up in `doc/bringup.rst`, and each design failure met on the
+way in `doc/failures/`.
