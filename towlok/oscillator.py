@@ -21,7 +21,6 @@ COIL_PATH = spice.ROOT / "spice/coil.spice"
 FIRST_DWELL = 26e-9
 BAND_DWELL = 12e-9
 STEP_DWELL = 16e-9
-IB_DWELL = 150e-9
 WINDOW = 5e-9
 EDGE = 0.1e-9
 MAX_STEP = 5e-12
@@ -225,13 +224,15 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
     """Sensitivities and the frequency before the steps.
 
     vctrl is held at the pin. The oscillator's supply is stepped by 30 mV, then about 25 uA is
-    pushed into vvar and 5 uA into ib, each through a 40 kOhm rppd from a stepped source. Each
-    state is held 16 ns, but the ib state 150 ns, because the tail gate's 20 pF to vdd follows ib
-    with a time constant near 40 ns. The three sensitivities solve the frequency change of each
-    state against the measured means of the three nodes, as vvar keeps creeping on its filter.
+    pushed into vvar and 5 uA into ib, each through a 40 kOhm rppd from a stepped source, and
+    each state is held 16 ns. The three sensitivities solve the frequency change of each state
+    against the measured means of the three nodes, as vvar keeps creeping on its filter.
+
+    The tail gate's 20 pF to vdd follows ib with a time constant near 40 ns, so the 16 ns step
+    sees about a third of the DC sensitivity to ib. That is close to what 10 MHz ripple sees, but
+    it reads the tail's noise low below a few MHz, inside the loop's bandwidth.
     """
-    ends = [FIRST_DWELL + index * STEP_DWELL for index in range(3)]
-    ends.append(ends[-1] + IB_DWELL)
+    ends = [FIRST_DWELL + index * STEP_DWELL for index in range(4)]
     stop = ends[-1]
 
     def stepped(name, node, base, delta, when):

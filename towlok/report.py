@@ -1,6 +1,7 @@
 """Plots and results table from the loop bench's runs"""
 
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -85,6 +86,17 @@ def plot_tuning(run_folder, path):
     print(f"wrote {path}")
 
 
+def copy_phase_noise(run_folder, plot_folder):
+    """Copy the model bench's phase noise by source at tt, where the jitter row is judged."""
+    plots = sorted(Path(run_folder).glob("**/spec/model/tt/phase_noise.png"))
+    if not plots:
+        print(f"no model bench run at tt under {run_folder}: no phase-noise plot")
+        return
+    path = plot_folder / "phase_noise_tt.png"
+    shutil.copyfile(plots[0], path)
+    print(f"wrote {path}")
+
+
 def table(found):
     corners = [summary["corner"] for summary in found]
     lines = ["| figure | unit | limit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
@@ -106,6 +118,7 @@ def main():
         plot_lock(summary, path)
         print(f"wrote {path}")
     plot_tuning(run_folder, plot_folder / "tuning.png")
+    copy_phase_noise(run_folder, plot_folder)
     text = table(found)
     (run_folder / "results.md").write_text(text + "\n")
     print(text)
