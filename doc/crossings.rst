@@ -217,8 +217,11 @@ The pump bench improved at ff_hot_low and ff_wcs, and at ss_bcs it misses 20 ps 
 alone, by 0.5 ps, above both of its neighbours (9.6 and 7.1 ps). At ss_cold ngspice found no
 operating point at vctrl 0.4 and 0.6 V (its log names node ``ref``). Kvco at vctrl 0.6 V is
 -404 MHz/V at ss_cold, -154 MHz/V at ff_hot_low, -296 MHz/V at ss_bcs and -310 MHz/V at ff_wcs,
-so the oscillator's low gain at ff_hot_low remains. The block decks of this pass were still
-running when this page was written, and their figures are not recorded here.
+so the oscillator's low gain at ff_hot_low remains. In the block decks of this pass
+(``build/crossings/blocks_CORNER.log``), every deck from bias_dc to pfd_supply ran at all four
+crossings with no failure. The last deck, pfd_tran, was stopped before it finished at every
+crossing, so it has no second-pass figure, and the other block figures of this pass are not
+copied here.
 
 Open cases
 ----------
