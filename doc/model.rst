@@ -33,9 +33,9 @@ gain above 0 dB.
 The half-period delay is an approximation of the detector's sampling. The exact sampled loop,
 the one that ``PhaseLoop`` steps, has the same gain without the delay, and its step response is
 the continuous one taken half a cycle later. The bench prints the sampled loop's figures as
-``bw_sampled_mhz`` and ``peaking_sampled_db`` beside the rows. In the model bench at tt on the
-schematics the delay adds about 6 % of bandwidth (8.03 against 7.56 MHz) and 0.06 dB of peaking,
-so the rows err towards more peaking.
+``bw_sampled_mhz`` and ``peaking_sampled_db`` beside the rows. In the model bench of the CI run
+of 2026-12-20 at tt (schematics) the delay adds about 6 % of bandwidth (8.01 against 7.55 MHz)
+and 0.07 dB of peaking, so the rows err towards more peaking.
 
 Time-domain loop
 ----------------

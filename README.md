@@ -24,38 +24,58 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/towlok.toml` that `.ci/run` made on a
-clean clone on 2026-12-20, on the schematics
-(xschem netlists with the kit's junction areas and estimated wire loads; no layout is extracted
-yet), in ngspice at the three corners: tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case
-passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). The run ends SIGNOFF OPEN: every
-row that is built is met, and the rows of the parts not built yet stand in `signoff/pending`.
+clean clone on 2026-12-20 from 15:59, on the schematics (xschem netlists with the kit's junction
+areas and estimated wire loads; no layout is extracted yet), in ngspice at the three corners: tt
+(1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
+best-case passives). Figures marked model come from the phase-domain model on block measurements
+of the same run; random jitter is an estimate. The run ends SIGNOFF OPEN: the rows that are not met
+and the parts not built yet stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.92 GHz | 3.613 | 3.526 | 3.693 | vco |
-| highest frequency of band 15 | at least 4.08 GHz | 4.395 | 4.354 | 4.408 | vco |
-| smallest overlap of adjacent bands | at least 0.25 steps | 1.29 | 1.14 | 1.29 | vco |
-| Kvco at vctrl 0.6 V, band nearest 4 GHz | (350 MHz/V planned) | -362 | -389 | -331 | vco |
-| varactor capacitance on vctrl | (part of C3, 0.7 pF) | 417 fF | 400 fF | 462 fF | vco |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V (worst) | at most 20 ps | 1.07 | 2.15 | 2.30 | pump |
-| static phase error, 10 mismatch samples at tt, vctrl 0.4/0.6/0.8 V (worst of 30) | at most 20 ps | 12.5 | | | pump |
-| up/down current mismatch, vctrl 0.4/0.6/0.8 V (worst) | at most 2 % (project row) | 0.19 | 0.06 | 0.16 | pump_match |
-| lock error, last 20 reference cycles | at most 50 ps | 11.2 | 10.3 | 17.2 | loop |
-| count error, last 20 reference cycles | 0 cycles | 0 | 0 | 0 | loop |
-| differential output swing, 0.5 pF a pin | at least 400 mV pp | 574 | 482 | 589 | loop |
-| duty cycle at the zero crossings | 47 to 53 % | 50.0 | 50.0 | 50.0 | loop |
-| power in lock, driver included | at most 36 mW (tt) | 14.9 | 12.6 | 17.1 | loop |
-| loop bench: simulated time, CPU time of its loop runs | (R12) | 340 ns, 6.0 min | 340 ns, 5.9 min | 340 ns, 6.5 min | loop |
+| lowest frequency of band 0 (GHz) | at most 3.92 | 3.603 | 3.520 | 3.677 | vco |
+| highest frequency of band 15 (GHz) | at least 4.08 | 4.370 | 4.334 | 4.375 | vco |
+| smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
+| Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
+| varactor capacitance on vctrl (fF) | (part of C3) | 420 | 403 | 463 | vco |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.14 | 2.03 | 2.35 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | **21.19** (missed, pending) | | | pump |
+| up/down current mismatch, worst (%) | at most 2 (project row) | 0.19 | 0.06 | 0.16 | pump_match |
+| div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.389 | | | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.45 | 2.49 | 2.76 | model |
+| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.01 | 8.04 | 6.58 | model |
+| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.83 | 0.91 | model |
+| cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
+| band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 7 | 8, 0, 9 | model |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 507 | 279 | model |
+| lock error, last 20 reference cycles (ps) | at most 50 | 0.31 | 2.08 | 0.86 | loop |
+| count error, last 20 reference cycles | 0 | 0 | 0 | 0 | loop |
+| drift of the mean offset (ps) | at most 2 (project row) | 0.25 | 0.17 | 0.18 | loop |
+| phase step at the release (ps) | at least 150 (project row) | 200.8 | 204.2 | 200.0 | loop |
+| model against the transistor loop, largest gap (% of step) | at most 20 | 7.0 | 6.3 | 3.9 | loop |
+| differential output swing, 0.5 pF a pin (mV pp) | at least 400 | 577 | 489 | 591 | loop |
+| duty cycle of the worst output cycle (%) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
+| power in lock, driver included (mW) | at most 36 (tt) | 14.9 | 12.6 | 17.1 | loop |
+| blocks as stand-ins | 0 (project row) | 0 | 0 | 0 | loop |
+| loop bench minutes (1020 ns simulated) | (R12) | 31.2 | 29.1 | 32.0 | loop |
+| logic bench failed checks, closed around the model | 0 | 0 of 129 | | | logic |
+| logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-CI took 14.5 minutes on 8 cores, pip installs included. Its faults check planted the error amplifier's
-inputs swapped, and the static phase error rows caught it; a `signoff sim` of the patched copy at
-tt read 311 to 322 ps. Not measured yet, and
-open in `signoff/pending`: random jitter, supply jitter, bandwidth, peaking and lock time (the
-model), the reference spur (the spur bench on the drawn pump), the model agreement, and the
-logic's bench, reset test and flow.
+The logic synthesises to 1174 cells and 18041 um2 on the kit's standard cells at the typical
+Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
+each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner.
+
+CI ran `make check` (289 tests) and `make logic` in about a minute after its pip installs, and
+the spec check of `signoff run` in 46 minutes on 8 cores, most of it the loop bench's three
+corners side by side (29 to 32 minutes each). That passes the 30 minutes that CI aims at, and
+the loop passes the 30 minutes a corner after which the specification's two-run fallback would
+serve; both stand in `signoff/pending` (r12-loop-time), as do the mismatch run's 21.19 ps at tt,
+the reference spur, the flow rows, the crossing cases and the parts not built yet. The faults check (amplifier_swap, r1_tenth, band_search_side, div8_plain_twist) was still running when this page was written.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
+![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
 The plots are made from the same run by `make plots` (`towlok/report.py`).
 
