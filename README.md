@@ -71,7 +71,7 @@ the spec check of `signoff run` in 46 minutes on 8 cores, most of it the loop be
 corners side by side (29 to 32 minutes each). That passes the 30 minutes that CI aims at, and
 the loop passes the 30 minutes a corner after which the specification's two-run fallback would
 serve; both stand in `signoff/pending` (r12-loop-time), as do the mismatch run's 21.19 ps at tt,
-the reference spur, the flow rows, the crossing cases and the parts not built yet. The faults check (amplifier_swap, r1_tenth, band_search_side, div8_plain_twist) was still running when this page was written.
+the reference spur, the flow rows, the crossing cases and the parts not built yet. In that run's faults check the swapped amplifier inputs and the band search's wrong side were caught, and the div8 twist fault gave no figure, so it counts as not caught and stands in `signoff/pending`; the R1 fault was still running when this page was written.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
