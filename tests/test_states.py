@@ -32,19 +32,23 @@ def test_late_join_is_counted_from_the_start():
     assert states.join_cycle(sequence) == 3
 
 
-def test_second_cycle_never_joins():
-    with pytest.raises(states.StatesError):
-        states.join_cycle(repeat(SECOND_CYCLE, 33))
+def test_second_cycle_reads_the_whole_run():
+    assert states.join_cycle(repeat(SECOND_CYCLE, 33)) == 33
 
 
 def test_divide_by_four_is_not_a_join():
-    with pytest.raises(states.StatesError):
-        states.join_cycle(repeat([1, 1, 0, 0], 33))
+    assert states.join_cycle(repeat([1, 1, 0, 0], 33)) == 33
 
 
 def test_too_short_a_tail_is_not_a_join():
-    with pytest.raises(states.StatesError):
-        states.join_cycle(repeat(SECOND_CYCLE, 20) + repeat(COUNT, 13))
+    assert states.join_cycle(repeat(SECOND_CYCLE, 20) + repeat(COUNT, 13)) == 33
+
+
+def test_ring_left_in_its_second_cycle_fails_the_row():
+    sequences = {state: repeat(COUNT, 33) for state in range(16)}
+    sequences[0] = repeat(SECOND_CYCLE, 33)
+    joins, worst = states.join_cycles(log_text(sequences))
+    assert joins[0] == worst == 33
 
 
 def test_worst_state_is_found_in_either_order():

@@ -51,7 +51,8 @@ def bits(levels, low=0.25, high=0.75):
 def join_cycle(sequence, ratio=RATIO):
     """First cycle from which fb repeats ratio/2 high and ratio/2 low to the end of the run.
 
-    Two whole periods of the pattern must follow, or the divider has not joined within the run."""
+    Two whole periods of the pattern must follow. A ring that has not joined by then gets the run's
+    length, so its figure fails any limit shorter than the run instead of going unprinted."""
     best = None
     for phase in range(ratio):
         ideal = [1 if (index + phase) % ratio < ratio // 2 else 0 for index in range(len(sequence))]
@@ -61,8 +62,7 @@ def join_cycle(sequence, ratio=RATIO):
         if len(sequence) - start >= 2 * ratio and (best is None or start < best):
             best = start
     if best is None:
-        raise StatesError(f"fb never settles to one high and one low run in {ratio} cycles: "
-                          + "".join(map(str, sequence)))
+        return len(sequence)
     return best
 
 
@@ -71,9 +71,13 @@ def join_cycles(text, states=STATES, ratio=RATIO):
     joins = {}
     for state, levels in samples(text, states).items():
         try:
-            joins[state] = join_cycle(bits(levels), ratio)
+            sequence = bits(levels)
         except StatesError as error:
             raise StatesError(f"state {state}: {error}") from None
+        joins[state] = join_cycle(sequence, ratio)
+        if joins[state] == len(sequence):
+            print(f"state {state} never joins the count within {len(sequence)} cycles: "
+                  + "".join(map(str, sequence)), flush=True)
     return joins, max(joins.values())
 
 
