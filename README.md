@@ -94,6 +94,7 @@ and cocotb 2.
 | `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
 | `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
+| `make drift` | runs the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model's drift case between them (lock at one end, ramp to the other, relock on and off), outside CI (`doc/model.rst`) |
 | `make bringup` | runs the loop at tt with stand-ins, one block on transistors at a time (`bringup/towlok.toml`) |
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
 | `signoff sim signoff/towlok.toml BENCH --corner tt` | runs one bench at one corner while you design |
