@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop bringup plots logic clean trim crossings
+.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift
 
 all: loop
 
@@ -32,6 +32,12 @@ check: venv netlist
 loop: venv netlist
 	signoff sim signoff/towlok.toml loop --corner tt; status=$$?; \
 	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots && exit $$status
+
+# Whole transistor loop for 1 us at tt, outside CI, with its plots and table
+# It takes about half an hour of one core; sign-off runs the settling and transistor runs instead.
+loop-full: venv netlist
+	signoff sim longruns/towlok.toml loop --corner tt -j 1 --out build/longruns; status=$$?; \
+	$(PYTHON) -m towlok.report build/longruns build/longruns/plots && exit $$status
 
 # Bring-up: the loop at tt with every block as a stand-in ("none"), then with one block on transistors
 # and the others as stand-ins. The stand-ins are named on the bench's command line by the bring-up
@@ -67,6 +73,18 @@ crossings: venv netlist
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(CROSSING_JOBS) -I{} \
 	  sh -c 'echo "block decks at {}"; benches/blocks/run {} benches/blocks/*.sp > build/crossings/blocks_{}.log 2>&1; true'
 	$(PYTHON) -m towlok.crossings build/crossings
+
+# Drift case, outside CI: the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model locks
+# at one end and ramps to the other, both ways. Each corner takes about 8 minutes of one core;
+# DRIFT_JOBS=2 runs them side by side. DRIFT_BENCH=calibrate takes the band curves of the calibrate
+# bench instead (0.3 to 0.9 V, about 10 minutes a corner).
+DRIFT_BENCH ?= vco
+DRIFT_JOBS ?= 1
+drift: venv netlist
+	printf '%s\n' tt_cold tt_hot | xargs -P $(DRIFT_JOBS) -I{} \
+	  signoff sim drift/drift.toml $(DRIFT_BENCH) --corner {} -j 1 --out build/drift/$(DRIFT_BENCH)_{}
+	$(PYTHON) -m towlok.drift build/drift/$(DRIFT_BENCH)_tt_cold/spec/$(DRIFT_BENCH)/tt_cold \
+	  build/drift/$(DRIFT_BENCH)_tt_hot/spec/$(DRIFT_BENCH)/tt_hot --out build/drift/$(DRIFT_BENCH)
 
 # Logic synthesis with the kit's standard cells
 # The run fails on a latch, an unmapped cell or a blackbox. TRIM_INCLUDE names the folder that holds

@@ -7,18 +7,36 @@ import time as clock
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from towlok import measure, preset, spice, standins as standin_library  # noqa: E402
+from towlok import fallback, measure, preset, spice, standins as standin_library  # noqa: E402
 
 PUMP_CODE = 8
 PERIOD = 4e-9
 RELEASE = 20e-9
+# The two runs release div8 later, so that the oscillator's slow bias nodes have moved less of their
+# way by the transistor run, and the probe counts the free-running oscillator just before the release
+LATE_RELEASE = 40e-9
+FREE_RUN = 14e-9
 SETTLE = 1.0e-6
 STEP = 200e-12
+# The transistor run starts in lock with fb this much later than the settling run's lock offset.
+# It stands well clear of the static phase error, the 1 ps scatter of the offsets and the few ps
+# that the oscillator's own drift adds over the run, and stays far inside the detector's linear
+# range, so the pump's correction reads to a few percent.
+LOCK_STEP = 60e-12
+# The count row's window is the last 20 reference cycles. The run gives the pump 13 cycles before
+# that window, because the step's own correction moves fb by about a third of an oscillator cycle,
+# which can put one edge more or less into a window that holds it.
+LOCK_CYCLES = 33
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
+# KLU takes a fifth off the transistor runs, but it stops the stand-ins' XSPICE bridges with a time
+# step too small, so main() drops it for bring-up
+SOLVER = ".option method=trap klu"
 # The search starts here, and the first trial point uses this gain until two points are measured
 FIRST_BAND = 8
 FIRST_VCTRL = 0.6
@@ -28,12 +46,18 @@ PROBES = {
     "reference": "v(xtop.xpfd.ref_late)",
     "feedback": "v(fb)",
 }
+SETTLING_PROBES = {
+    "reference": "v(xpfd.ref_late)",
+    "feedback": "v(fb)",
+}
 
 
 def arguments():
     parser = argparse.ArgumentParser(description="whole transistor loop at the corner that signoff sets")
     parser.add_argument("--standin", default="",
                         help="cells replaced by their behavioural stand-ins, with commas between them (bring-up only)")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor loop for 1 us instead of the settling and transistor runs")
     return parser.parse_args()
 
 
@@ -68,7 +92,7 @@ xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 * Kick the tank off its balanced operating point
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-.option method=trap klu
+{SOLVER}
 .control
 set num_threads=1
 save v(tank_p) v(tank_n)
@@ -95,7 +119,7 @@ vvctrl vctrl 0 pwl(0 {low:.4f} 16n {low:.4f} 17n {high:.4f})
 xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-.option method=trap klu
+{SOLVER}
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) i(vvctrl)
@@ -137,9 +161,10 @@ def search(header):
     return band, vctrl, slope, points
 
 
-def loop_deck(name, header, band, vctrl, reference_delay, stop):
-    release = f"{RELEASE:.6e}"
-    released = f"{RELEASE + 40e-12:.6e}"
+def loop_deck(name, header, band, start, reference_delay, stop, release=RELEASE):
+    """The whole transistor loop, its filter started at the voltages in start (vcp, zero, vctrl)."""
+    released = f"{release + 40e-12:.6e}"
+    release = f"{release:.6e}"
     # Keep only what is written, since storing every node slows the long run
     saved = f"{PROBES['reference']} {PROBES['feedback']} v(xtop.tank_p) v(xtop.tank_n) v(outp) v(outn) v(xtop.vctrl) v(vdd) i(vsupply)"
     return f"""* whole transistor loop
@@ -160,10 +185,10 @@ xtop vdd 0 ref_in outp outn clk_logic fb band3 band2 band1 band0 icp3 icp2 icp1 
 cpadp outp 0 0.5p
 cpadn outn 0 0.5p
 cclk clk_logic 0 20f
-.ic v(xtop.vcp)={vctrl:.4f} v(xtop.vctrl)={vctrl:.4f} v(xtop.xlf.zero)={vctrl:.4f}
+.ic v(xtop.vcp)={start['vcp']:.5f} v(xtop.vctrl)={start['vctrl']:.5f} v(xtop.xlf.zero)={start['zero']:.5f}
 ikick 0 xtop.tank_p pulse(0 1m 0.2n 20p 20p 100p)
-* KLU takes a fifth off the 1 us run; it would break .noise, which this deck does not run
-.option method=trap klu
+* KLU would break .noise, which this deck does not run
+{SOLVER}
 .control
 set num_threads=1
 save {saved}
@@ -175,53 +200,103 @@ rusage
 """
 
 
-def edges(vectors, probe):
-    return measure.crossings(vectors["time"], vectors[PROBES[probe]], spice.vdd() / 2)
+def settling_deck(name, header, start, model_line, reference_delay, stop):
+    """Bias, detector, pump, filter and div4 on transistors around the behavioural oscillator and dividers."""
+    release = f"{LATE_RELEASE:.6e}"
+    released = f"{LATE_RELEASE + 40e-12:.6e}"
+    saved = f"{SETTLING_PROBES['reference']} {SETTLING_PROBES['feedback']} v(vcp) v(vctrl) v(xlf.zero)"
+    return f"""* loop settling run
+{header}
+.include "{ROOT}/benches/loop_model.spice"
+vsupply vdd 0 {spice.vdd()}
+vref ref_source 0 pulse(0 {spice.vdd()} {reference_delay:.6e} 40p 40p 1.96n {PERIOD:.6e})
+rref ref_source ref_in 100
+{spice.code_sources('icp', PUMP_CODE)}
+ven_bias en_bias 0 {spice.vdd()}
+vpreset preset 0 0
+vclk_rst clk_rst 0 0
+vpfd_en pfd_en 0 pwl(0 0 {release} 0 {released} {spice.vdd()})
+xbias en_bias ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
+xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
+xlf vcp vctrl 0 lf
+xdiv4 ref_in clk_rst clk_logic vdd 0 div4
+cclk clk_logic 0 20f
+{model_line}
+.ic v(vcp)={start['vcp']:.5f} v(vctrl)={start['vctrl']:.5f} v(xlf.zero)={start['zero']:.5f}
+{SOLVER}
+.control
+set num_threads=1
+save {saved}
+* The fb edges carry no breakpoints, so a 20 ps step keeps them to about a picosecond of a 5 ps run
+tran 1p {stop:.6e} 0 20p
+write {name}.raw {saved}
+rusage
+.endc
+.end
+"""
 
 
-def block_parameters(header, band, vctrl, points):
+def edges(vectors, probe, probes=PROBES):
+    return measure.crossings(vectors["time"], vectors[probes[probe]], spice.vdd() / 2)
+
+
+def block_parameters(header, band, vctrl, points, capacitance=None):
     """Model parameters from this run's own measurements at the corner."""
     from towlok import pump, trim
 
     filter_values = trim.filter_values()
     # Take the pump current at the loop's own vcp
     current = pump.icp_per_code([PUMP_CODE], vcp=round(vctrl, 3))
-    capacitance = varactor_capacitance(header, band, vctrl)
+    if capacitance is None:
+        capacitance = varactor_capacitance(header, band, vctrl)
     print(f"model inputs: icp {current[PUMP_CODE] * 1e6:.1f} uA, c_vctrl {capacitance * 1e15:.0f} fF, "
           + ", ".join(f"{key} {value:.4g}" for key, value in filter_values.items()), flush=True)
+    table = points if isinstance(points, dict) else {"vctrl": [v for v, _ in points], "freq_hz": [f for _, f in points]}
     return {
         "corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd(),
-        "oscillator": {band: {"vctrl": [v for v, _ in points], "freq_hz": [f for _, f in points]}},
+        "oscillator": {band: table},
         "icp_a": {PUMP_CODE: current[PUMP_CODE]},
         "c_vctrl": capacitance,
         **{key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
     }
 
 
-def main():
-    options = arguments()
-    started = clock.time()
-    standins = standin_library.parse(options.standin)
-    extra = [standin_file(standins)] if standins else []
-    header = spice.header(extra)
-    print(f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
-
-    # Preset band and control voltage
-    band, vctrl, slope, points = search(header)
-
-    # Place a reference edge the step ahead of the first feedback edge
-    vectors, cpu_first, _ = spice.transient("loop_probe", loop_deck("loop_probe", header, band, vctrl, 1e-9, RELEASE + 6e-9))
+def probe(header, band, vctrl, release=RELEASE):
+    """A short run of the whole loop: the first fb edge after the release, and the reference path's delay."""
+    start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
+    vectors, cpu, _ = spice.transient("loop_probe", loop_deck("loop_probe", header, band, start, 1e-9, release + 6e-9,
+                                                              release))
     first = edges(vectors, "feedback")
-    first = first[first > RELEASE]
+    first = first[first > release]
     if len(first) == 0:
         raise SystemExit("no feedback edge within 6 ns of the divider's release")
     reference_path = (edges(vectors, "reference")[0] - 1e-9) % PERIOD
-    reference_delay = preset.reference_delay(first[0], reference_path, STEP, PERIOD)
+    return vectors, first[0], reference_path, cpu
+
+
+def report(figures, keys):
+    for key in keys:
+        print(f"{key} = {figures[key]:.6g}", flush=True)
+
+
+def model_failed(failure):
+    # Keep the traceback out of the log, where its source lines would read as figures
+    (spice.folder() / "model_error.txt").write_text(traceback.format_exc())
+    print(f"model_error_pct not measured: {type(failure).__name__}: {failure} (traceback in model_error.txt)",
+          flush=True)
+
+
+def full_loop(header, standins, band, vctrl, slope, points):
+    """The whole transistor loop for 1 us after the release, then the model's response to the same step."""
+    _, first, reference_path, cpu_first = probe(header, band, vctrl)
+    reference_delay = preset.reference_delay(first, reference_path, STEP, PERIOD)
 
     # Whole loop
     stop = RELEASE + SETTLE
     print(f"loop run: {stop * 1e9:.0f} ns", flush=True)
-    vectors, cpu_loop, wall_loop = spice.transient("loop", loop_deck("loop", header, band, vctrl, reference_delay, stop))
+    start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
+    vectors, cpu_loop, wall_loop = spice.transient("loop", loop_deck("loop", header, band, start, reference_delay, stop))
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
@@ -257,8 +332,7 @@ def main():
                "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
                "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)]}
     print(f"loop run: {stop * 1e9:.0f} ns simulated in {wall_loop / 60:.1f} min ({cpu_loop:.0f} s CPU)", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    report(figures, figures)
 
     # Model against the transistor loop, for the same step from the same preset
     # A failure here leaves model_error_pct unprinted, so its row fails, while the loop's own rows are still judged.
@@ -271,14 +345,184 @@ def main():
         response = model.step_response(params, band, PUMP_CODE, vctrl, offsets[0], len(offsets))
         figures["model_error_pct"] = measure.model_error_pct(offsets, response, offsets[0])
     except Exception as failure:
-        # Keep the traceback out of the log, where its source lines would read as figures
-        (spice.folder() / "model_error.txt").write_text(traceback.format_exc())
-        print(f"model_error_pct not measured: {type(failure).__name__}: {failure} (traceback in model_error.txt)",
-              flush=True)
+        model_failed(failure)
     else:
         summary["model_ps"] = [[float(t), float(o) * 1e12] for t, o in zip(after_release, response)]
         summary["model_params"] = params
         print(f"model_error_pct = {figures['model_error_pct']:.6g}", flush=True)
+    return figures, summary
+
+
+def settling_run(header, band, vctrl, points, capacitance):
+    """The 200 ps step from the preset with the behavioural oscillator and dividers, fitted at the corner."""
+    started = clock.time()
+    vectors, first, reference_path, cpu_first = probe(header, band, vctrl, LATE_RELEASE)
+    edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], LATE_RELEASE, spice.vdd())
+    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    free_running = measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    fit = fallback.curve(points, vctrl)
+    model_line = fallback.instance(fit, capacitance, edge, spice.vdd())
+    print(f"fitted model: f {fit['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V, slope {fit['slope'] / 1e6:.1f} MHz/V, "
+          f"bend {fit['bend'] / 1e6:.0f} MHz/V2, c_vctrl {capacitance * 1e15:.0f} fF, first fb edge "
+          f"{edge['first'] * 1e9:.4f} ns, rise {edge['rise'] * 1e12:.1f} ps, duty {edge['duty'] * 100:.1f} %, "
+          f"transistor oscillator {free_running / 1e9:.5f} GHz before the release", flush=True)
+
+    reference_delay = preset.reference_delay(first, reference_path, STEP, PERIOD)
+    stop = LATE_RELEASE + SETTLE
+    start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
+    vectors, cpu, _ = spice.transient("settling", settling_deck("settling", header, start, model_line,
+                                                                reference_delay, stop))
+    time = vectors["time"]
+    reference = edges(vectors, "reference", SETTLING_PROBES)
+    feedback = edges(vectors, "feedback", SETTLING_PROBES)
+    reference = reference[reference < stop - PERIOD / 2]
+    after_release = reference[reference > LATE_RELEASE]
+    offsets = measure.phase_offsets(after_release, feedback)
+    window = measure.last_reference_edges(reference, WINDOW_CYCLES)
+    lock = measure.last_reference_edges(reference, DRIFT_CYCLES)
+    final = {node: measure.time_average(time, vectors[f"v({name})"], lock[0], lock[-1])
+             for node, name in (("vcp", "vcp"), ("zero", "xlf.zero"), ("vctrl", "vctrl"))}
+
+    figures = {
+        "lock_error_ps": measure.lock_error_ps(reference, feedback, WINDOW_CYCLES),
+        "drift_ps": measure.drift_ps(reference, feedback, DRIFT_CYCLES),
+        # Signed, so a step of the wrong sign fails its row
+        "initial_step_ps": offsets[0] * 1e12,
+        "settling_lock_offset_ps": float(np.mean(offsets[-DRIFT_CYCLES:])) * 1e12,
+        "settling_final_vctrl_v": final["vctrl"],
+        "settling_final_vcp_v": final["vcp"],
+        "settling_sim_ns": stop * 1e9,
+        "settling_cpu_s": cpu + cpu_first,
+        "settling_minutes": (clock.time() - started) / 60,
+    }
+    middles, averages = measure.cycle_averages(time, vectors["v(vctrl)"], reference)
+    run = {"name": "settling run", "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
+           "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)],
+           "fit": {**fit, "c_vctrl": capacitance, **edge}, "window_ns": [window[0] * 1e9, window[-1] * 1e9],
+           "free_running_hz": free_running}
+    return figures, run, offsets, final, first, reference_path, fit, free_running
+
+
+def transistor_run(header, band, start, lock_offset, first, reference_path):
+    """Every block on transistors, started in lock with fb LOCK_STEP late, for LOCK_CYCLES after the release."""
+    started = clock.time()
+    reference_delay = preset.reference_delay(first, reference_path, lock_offset + LOCK_STEP, PERIOD)
+    stop = LATE_RELEASE + LOCK_CYCLES * PERIOD + 1e-9
+    vectors, cpu, _ = spice.transient("transistor", loop_deck("transistor", header, band, start, reference_delay, stop,
+                                                              LATE_RELEASE))
+    time = vectors["time"]
+    reference = edges(vectors, "reference")
+    feedback = edges(vectors, "feedback")
+    tank = measure.crossings(time, vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    reference = reference[reference < stop - PERIOD / 2]
+    after_release = reference[reference > LATE_RELEASE]
+    if len(after_release) < WINDOW_CYCLES + 1:
+        raise SystemExit(f"the transistor run holds {len(after_release)} reference edges after the release, "
+                         f"{WINDOW_CYCLES + 1} needed")
+    window = measure.last_reference_edges(after_release, WINDOW_CYCLES)
+    start_window, stop_window = window[0], window[-1]
+    output = vectors["v(outp)"] - vectors["v(outn)"]
+    offsets = measure.phase_offsets(after_release, feedback)
+
+    figures = {
+        "count_error": measure.count_error(after_release, tank, WINDOW_CYCLES),
+        "swing_mvpp": measure.swing_mvpp(time, output, start_window, stop_window),
+        "duty_pct": measure.duty_pct(time, output, start_window, stop_window),
+        "power_mw": measure.average_power_mw(time, vectors["v(vdd)"], -vectors["i(vsupply)"], start_window, stop_window),
+        "standin_blocks": 0,
+        "transistor_step_ps": (offsets[0] - lock_offset) * 1e12,
+        "transistor_last_offset_ps": offsets[-1] * 1e12,
+        "transistor_sim_ns": stop * 1e9,
+        "transistor_cpu_s": cpu,
+        "transistor_minutes": (clock.time() - started) / 60,
+    }
+    middles, averages = measure.cycle_averages(time, vectors["v(xtop.vctrl)"], reference)
+    run = {"name": "transistor run", "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
+           "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)],
+           "start": start, "lock_offset_ps": lock_offset * 1e12}
+    return figures, run, offsets, after_release
+
+
+def two_runs(header, band, vctrl, slope, points):
+    """The settling run and the transistor run started in lock, then the model against both."""
+    from towlok import model
+
+    # Third point of the band's curve and the varactor's load
+    third = fallback.third_vctrl(points, vctrl)
+    frequency = oscillator_frequency(header, band, third)
+    print(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V", flush=True)
+    points = sorted(points + [(third, frequency)])
+    capacitance = varactor_capacitance(header, band, vctrl)
+
+    # Settling run
+    settling, settling_summary, settling_offsets, final, first, reference_path, fit, free_running = \
+        settling_run(header, band, vctrl, points, capacitance)
+    print("settling run: bias, pfd, cp, lf and div4 on transistors, oscillator, div2 and div8 behavioural "
+          f"(fitted at {spice.corner()}), 200 ps step from the preset, {settling['settling_sim_ns']:.0f} ns", flush=True)
+    report(settling, settling)
+
+    # Transistor run from the settling run's lock
+    # The transistor oscillator, counted just before the release, runs off the fitted curve because its
+    # bias nodes settle over hundreds of nanoseconds. The start voltages take that gap out.
+    lock_offset = settling["settling_lock_offset_ps"] * 1e-12
+    start, gap = fallback.lock_start(final, fit, free_running, vctrl)
+    transistor, transistor_summary, transistor_offsets, after_release = \
+        transistor_run(header, band, start, lock_offset, first, reference_path)
+    transistor["transistor_start_vcp_v"] = start["vcp"]
+    transistor["free_running_gap_mhz"] = gap / 1e6
+    print(f"transistor run: every block on transistors, started in lock with fb {LOCK_STEP * 1e12:.0f} ps late, "
+          f"{transistor['transistor_sim_ns']:.0f} ns", flush=True)
+    report(transistor, transistor)
+    figures = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_preset_mhz_per_v": slope / 1e6,
+               **settling, **transistor}
+    summary = {"corner": spice.corner(), "standins": [], "figures": figures,
+               "runs": {"settling": settling_summary, "transistor": transistor_summary}}
+
+    # Model against both runs
+    # A failure here leaves the model's figures unprinted, so their rows fail, while the runs' own rows are still judged.
+    try:
+        low, high = points[0][0], points[-1][0]
+        params = block_parameters(header, band, vctrl, fallback.oscillator_table(fit, low, high), capacitance)
+        response = model.step_response(params, band, PUMP_CODE, vctrl, settling_offsets[0], len(settling_offsets))
+        settling_error = measure.model_error_pct(settling_offsets, response, settling_offsets[0])
+        relative = transistor_offsets - lock_offset
+        own = model.step_response(params, band, PUMP_CODE, final["vctrl"], relative[0], len(relative))
+        transistor_error = measure.model_error_pct(relative, own, relative[0])
+        correction = measure.correction_ratio(transistor_offsets, lock_offset, own)
+    except Exception as failure:
+        model_failed(failure)
+    else:
+        figures.update({"model_error_settling_pct": settling_error, "model_error_transistor_pct": transistor_error,
+                        "model_error_pct": max(settling_error, transistor_error), "correction_ratio": correction})
+        settling_summary["model_ps"] = [[t, float(o) * 1e12] for (t, _), o in zip(settling_summary["phase_ps"], response)]
+        transistor_summary["model_ps"] = [[float(t), float(o + lock_offset) * 1e12] for t, o in zip(after_release, own)]
+        summary["model_params"] = params
+        print("model: the phase-domain model on this bench's block measurements, against each run's own step", flush=True)
+        report(figures, ["model_error_settling_pct", "model_error_transistor_pct", "model_error_pct",
+                                  "correction_ratio"])
+    return figures, summary
+
+
+def main():
+    options = arguments()
+    started = clock.time()
+    standins = standin_library.parse(options.standin)
+    if standins and not options.full:
+        raise SystemExit("stand-ins are for bring-up, which runs the whole loop: add --full")
+    extra = [standin_file(standins)] if standins else []
+    if standins:
+        global SOLVER
+        SOLVER = ".option method=trap"
+    header = spice.header(extra)
+    print(f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
+
+    # Preset band and control voltage
+    band, vctrl, slope, points = search(header)
+
+    if options.full:
+        figures, summary = full_loop(header, standins, band, vctrl, slope, points)
+    else:
+        figures, summary = two_runs(header, band, vctrl, slope, points)
 
     figures["loop_minutes"] = (clock.time() - started) / 60
     print(f"loop_minutes = {figures['loop_minutes']:.3g}", flush=True)

@@ -3,6 +3,7 @@
 import json
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,50 +20,94 @@ SOURCE_NAMES = {"vco": "oscillator", "pump": "pump current", "r1": "R1", "r3": "
 
 
 def step(text):
-    print(f"model {spice.corner()}: {text}", flush=True)
+    spice.say(f"model {spice.corner()}: {text}")
 
 
-def gather(logic):
-    """Model parameters from the block benches at this corner."""
-    params = {"corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd()}
+class Parts:
+    """Wall time of each part of the bench; the ngspice CPU time of its runs comes from spice.ledger."""
 
-    # Measure the loop filter
-    step("loop filter")
-    params.update(trim.filter_values())
+    def __init__(self):
+        self.wall = {}
+
+    def run(self, name, function, *arguments):
+        spice.part(name)
+        step(f"{name} starts")
+        started = clock.time()
+        result = function(*arguments)
+        self.wall[name] = clock.time() - started
+        step(f"{name} done in {self.wall[name] / 60:.2f} min")
+        return result
+
+    def report(self, path):
+        path.write_text(json.dumps([{"part": part, "run": name, "cpu_s": cpu, "wall_s": wall}
+                                    for part, name, cpu, wall in spice.ledger], indent=1) + "\n")
+        runs = spice.ledger_by_part()
+        for name in self.wall:
+            count, cpu, _ = runs.get(name, (0, 0.0, 0.0))
+            counted = f"ngspice CPU {cpu / 60:.2f} min in {count} runs" if count else "ngspice CPU not counted"
+            spice.say(f"part {name}: wall {self.wall[name] / 60:.2f} min, {counted}")
+        total = sum(cpu for _, cpu, _ in runs.values())
+        spice.say(f"parts together: ngspice CPU {total / 60:.2f} min in {sum(count for count, _, _ in runs.values())} "
+                  f"runs, at most {spice.JOBS} at once")
+
+
+def oscillator_inputs(parts, params, logic):
+    """Band table, the kept band's curve, the varactor load, phase noise and pushing."""
+    found = {}
 
     # Measure every band at the preset, then the whole curve of the band that the search keeps
-    step("oscillator bands at the preset")
-    params["oscillator"] = curves(oscillator.band_table(range(16), [model.PRESET_V]))
-    band = model.band_search(params, model.logic_constants(logic))["band"]
-    step(f"oscillator curve of band {band}")
-    params["oscillator"].update(curves(oscillator.band_table([band], BAND_VCTRL)))
+    found["oscillator"] = parts.run("oscillator bands", lambda: curves(
+        oscillator.band_table(range(16), [model.PRESET_V], name="band_table")))
+    band = model.band_search(dict(params, **found), model.logic_constants(logic))["band"]
+    found["oscillator"].update(parts.run("oscillator curve", lambda: curves(
+        oscillator.band_table([band], BAND_VCTRL, name="band_curve"))))
 
     # Measure the varactor load, phase noise and pushing where that band locks
-    vctrl = model.lock_vctrl(params, band)
+    vctrl = model.lock_vctrl(found, band)
+    frequency = float(model.frequency_at(model.oscillator_curve(found, band), vctrl))
     step(f"varactor load, phase noise and pushing at band {band}, vctrl {vctrl:.3f} V")
-    params["c_vctrl"] = float(oscillator.c_vctrl(band, vctrl))
-    params["vco_pn"] = oscillator.vco_pn(band, vctrl)
-    pushing = oscillator.ripple(band, vctrl)
+    capacitance, found["vco_pn"] = spice.in_parallel(lambda task: task(), [
+        lambda: parts.run("varactor load", oscillator.c_vctrl, band, vctrl),
+        lambda: parts.run("oscillator phase noise", oscillator.vco_pn, band, vctrl, frequency)])
+    found["c_vctrl"] = float(capacitance)
+    found["pushing"] = parts.run("oscillator pushing", oscillator.ripple, band, vctrl)
+    return found
 
-    # Measure the pump
-    step("pump current, noise and on-time")
-    params["icp_a"] = {int(code): float(value) for code, value in pump.icp_per_code().items()}
-    params["pump_noise_a2_hz"] = pump.noise()
-    params["pump_on_s"] = float(pump.on_time())
-    pump_offset = float(pump.offset_per_volt())
 
-    # Measure the reference, fb and driver paths
-    step("reference, fb and driver paths")
-    jitter = paths.jitter()
-    delays = paths.delay_per_volt()
+def pump_inputs():
+    return {"icp_a": {int(code): float(value) for code, value in pump.icp_per_code().items()},
+            "pump_noise_a2_hz": pump.noise(), "pump_on_s": float(pump.on_time()),
+            "pump_offset": float(pump.offset_per_volt())}
+
+
+def path_inputs():
+    return {"jitter": paths.jitter(), "delays": paths.delay_per_volt()}
+
+
+def gather(logic, parts):
+    """Model parameters from the block benches at this corner, at most spice.JOBS ngspice runs at once."""
+    params = {"corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd()}
+    params.update(parts.run("loop filter", trim.filter_values))
+
+    # Start the long cold start first, then the oscillator's chain, the pump and the paths beside it
+    with ThreadPoolExecutor(4) as pool:
+        cold = pool.submit(parts.run, "cold start", pump.startup)
+        oscillator_part = pool.submit(oscillator_inputs, parts, params, logic)
+        pump_part = pool.submit(parts.run, "pump", pump_inputs)
+        path_part = pool.submit(parts.run, "paths", path_inputs)
+        found, pumped, timing = oscillator_part.result(), pump_part.result(), path_part.result()
+        startup = cold.result()
+
+    # Assemble the parameters
+    pushing = found.pop("pushing")
+    params.update(found)
+    params.update({key: pumped[key] for key in ("icp_a", "pump_noise_a2_hz", "pump_on_s")})
+    jitter, delays = timing["jitter"], timing["delays"]
     params.update(ref_path_jitter_s=jitter["ref"], fb_path_jitter_s=jitter["fb"], drv_jitter_s=jitter["drv"])
     params["ripple"] = {"vco_hz_per_v": pushing["vco_hz_per_v"], "vco_parts": pushing["vco_parts"],
                         "fb_delay_s_per_v": delays["fb"], "ref_delay_s_per_v": delays["ref"],
-                        "pump_offset_s_per_v": pump_offset, "drv_delay_s_per_v": delays["drv"]}
-
-    # Start the bias, oscillator and preset filter from cold
-    step("cold start")
-    params["startup_s"] = float(pump.startup())
+                        "pump_offset_s_per_v": pumped["pump_offset"], "drv_delay_s_per_v": delays["drv"]}
+    params["startup_s"] = float(startup)
     return params
 
 
@@ -99,7 +144,8 @@ def main():
     started = clock.time()
     folder = spice.folder()
     logic = logic_params.read(ROOT / "rtl/towlok_pkg.sv")
-    params = gather(logic)
+    parts = Parts()
+    params = gather(logic, parts)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # Run the model on the corner's parameters
@@ -120,6 +166,7 @@ def main():
 
     # Print the rows first, then every part
     figures["model_minutes"] = (clock.time() - started) / 60
+    parts.report(folder / "run_times.json")
     if failure:
         print(f"lock_time_us not measured: {failure}", flush=True)
     for name in ROWS + tuple(sorted(set(figures) - set(ROWS))):

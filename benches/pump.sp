@@ -40,42 +40,41 @@ cvvar vvar 0 1p
 set num_threads=1
 * Vectors made before the first analysis outlive each destroy
 let half = @vsupply[dc] / 2
-let offsets = vector(3)
-let charges = vector(3)
+let offsets = vector(2)
+let charges = vector(2)
 let index = 0
 
-* Find the offset of fb against the replica's reference edge
-tran 2p 18n 0 5p
-meas tran tfb when v(fb)=$&half rise=1 td=14n
-meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=13n
+* Find the offset of fb's first edge against the replica's first reference edge
+tran 2p 5.5n 0 5p
+meas tran tfb when v(fb)=$&half rise=1 td=3.4n
+meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=0.5n
 let lead = tfb - tref
-let start = tfb - 1n
-let stop = tfb + 3n
-set fb_edge = "$&tfb"
+let finish = tfb + 15.2n
 set lead = "$&lead"
-set start = "$&start"
-set stop = "$&stop"
+set finish = "$&finish"
 destroy all
 
-* Move the reference around the fb edge and keep each cycle's net charge
-foreach step -30e-12 0 30e-12
+* Move the reference 30 ps either side of fb and keep the fourth cycle's net charge
+* The net charge still differs by up to 0.5 fC between the second, third and fourth cycles, so every point keeps the fourth.
+foreach step -30e-12 30e-12
   let moved = $lead + $step
   alterparam shift = $&moved
   reset
-  tran 2p $stop 0 5p
-  meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=$start
-  meas tran charge integ i(vvcp) from=$start to=$stop
-  let offsets[index] = $fb_edge - tref
+  tran 2p $finish 0 5p
+  meas tran tfb when v(fb)=$&half rise=1 td=14n
+  let start = tfb - 1n
+  let stop = tfb + 3n
+  meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=$&start
+  meas tran charge integ i(vvcp) from=$&start to=$&stop
+  let offsets[index] = tfb - tref
   let charges[index] = charge
   let index = index + 1
   destroy all
 end
 
-* Fit the charge against the offset and solve for zero charge
-let mean_offset = mean(offsets)
-let mean_charge = mean(charges)
-let slope = mean((offsets - mean_offset) * (charges - mean_charge)) / mean((offsets - mean_offset) * (offsets - mean_offset))
-let zero = mean_offset - mean_charge / slope
+* Solve the line through both points for zero charge
+let slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+let zero = offsets[0] - charges[0] / slope
 let static_phase_error = abs(zero) * 1e12
 let pump_slope = abs(slope) * 1e6
 let signed_slope = slope * 1e6

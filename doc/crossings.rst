@@ -223,6 +223,18 @@ crossings with no failure. The last deck, pfd_tran, was stopped before it finish
 crossing, so it has no second-pass figure, and the other block figures of this pass are not
 copied here.
 
+Pump after the longer down mirror
+---------------------------------
+
+The down mirror (MNDN, MNOUT, MNREP) went to twice its width and length to narrow the mismatch
+spread at tt (failure note on the mismatch spread), and the pump bench was shortened to two
+offsets in its fourth cycle. ``signoff sim crossings/crossings.toml pump`` then read, with nominal
+devices on the schematics, 16.0, 21.8 and 13.7 ps at ss_cold and 14.8, 23.9 and 8.6 ps at ss_bcs
+(vctrl 0.4, 0.6 and 0.8 V). ss_cold now has an operating point at every vctrl, and the old pump
+still fails at 0.6 V on the new deck, so that is a change in how the solver converges, not a fix.
+At ss_bcs the old pump reads 20.7 ps at 0.6 V on the new deck, so the longer mirror adds 3.2 ps
+there. The cause of the error at the slow crossings is open.
+
 Open cases
 ----------
 
@@ -234,10 +246,10 @@ Open cases
      - Case
    * - ss_bcs
      - pfd, cp, div8
-     - Static phase error 20.5 ps at vctrl 0.6 V, nominal devices (second pass)
+     - Static phase error 23.9 ps at vctrl 0.6 V, nominal devices (after the longer down mirror)
    * - ss_cold
-     - pump bench (bias, cp)
-     - No operating point at vctrl 0.4 and 0.6 V (second pass), so the row has no value there
+     - pfd, cp, div8
+     - Static phase error 21.8 ps at vctrl 0.6 V, nominal devices (after the longer down mirror)
    * - ff_hot_low
      - vco
      - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth

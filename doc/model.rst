@@ -181,12 +181,84 @@ Every key is required. A missing key raises ``KeyError``, and a malformed one ra
      - the corner that sign-off passes in
      - ``towlok.spice``
 
+Block measurements
+------------------
+
+Most block measurements are short runs of one cell with its real neighbours, and their
+docstrings say how each figure is read. Two need more words.
+
+The oscillator's phase noise takes the noise of vvar and of the tail current as frequency
+modulation. The sensitivity to the tail current (Hz/A) comes from ``tail_pushing``, which
+injects about 24 uA at the tail device's drain, where its noise enters, through an 80 kOhm
+rppd. The frequency follows that current within a few ns, and vvar's creep over the step is
+taken out with vvar's own sensitivity. The pushing run (``static_pushing``) still steps ib for
+the ripple, but its 16 ns step reaches the tail through the tail gate's 20 pF only in part, so
+it would read the tail's noise about ten times too low.
+
+The cold start (``towlok.pump.startup``) starts the bias, the oscillator with its coil and
+loads, and the pump with preset asserted into the filter, all from 0 V, with ``en`` rising at
+50 ns. Kicks of 1 uA every 10 ns stand in for the noise that starts a real tank. It runs as two
+transients:
+
+1. The bias phase runs with steps of up to 200 ps until the tail gate (``xvco.pbias``) has
+   moved 70 % of its way from the rail to its settled level, which an operating point with
+   everything on gives. The tail then carries almost no current and the tank rests. The bench
+   fails if the tank swings more than 5 mV in the last 20 ns of this phase.
+2. Every node voltage at that instant is handed to a second run as ``.ic``, which runs with
+   10 ps steps (25 a cycle) to 650 ns. The tank's two sides start at their mean, because the
+   coil's current cannot be handed over and a held difference would kick the tank far harder
+   than the 1 uA kicks do.
+
+The start-up time is the later of two instants counted from ``en``: vctrl staying within 10 mV
+of its final value, and the tank's amplitude staying above 90 % of its final value, both finals
+taken over the last 50 ns. The second run keeps its 10 ps limit, because single runs at tt with
+steps of up to 50 ps or 200 ps, left to the truncation error, stopped with "timestep too small"
+near 450 ns. A pause and resume of ngspice, to end the run once the amplitude is flat, failed
+the same way at its first resume at ff_cold.
+
 Run time
 --------
 
-A corner takes about 17 to 18 minutes of CPU on a loaded machine. The cold start of
-``towlok.pump.startup`` takes about 10 of them, the band table at the preset about 2, and the
-model itself a few seconds. The bench's ``minutes`` is 30.
+The bench runs its ngspice jobs side by side, at most three at once (``TOWLOK_JOBS``), each
+with ``set num_threads=1``. The cold start goes first, and the oscillator's chain (band table,
+curve, then the varactor load, pushing, impulse sensitivity and noise runs), the pump and the
+paths share the other two places. Each run's CPU and wall time is written to
+``run_times.json`` in the run folder, and the bench prints each part's minutes.
+
+The cold start takes longest at every corner, because its second run follows the oscillator
+with 10 ps steps from the handover to 650 ns. At ff_cold the tail gate reaches the handover
+level earliest (213 ns), so that run is the longest. The table gives the runs of
+``signoff sim signoff/towlok.toml model --corner CORNER -j 1`` on the schematics, one corner at
+a time, on this 8-core machine while other benches kept its load average near 7 to 9, and
+the CI run of 2026-12-20 before the bench ran its jobs side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Bench (min, wall)
+     - ngspice CPU (min)
+     - Cold start CPU (min)
+     - CI run before (min, wall)
+   * - tt
+     - 7.2
+     - 15.2
+     - 6.8
+     - 16.3
+   * - ss_hot
+     - 5.0
+     - 12.4
+     - 4.6
+     - 15.0
+   * - ff_cold
+     - 7.8
+     - 15.4
+     - 7.7
+     - 17.8
+
+CPU times grow with the machine's load, so the same bench reads less on a quiet machine. The
+bench's ``minutes`` is 20.
 
 Tests
 -----
@@ -196,3 +268,184 @@ peaking and step response, a proportional loop's exact decay, the continuous loo
 step, the sign of the oscillator curve, the jitter of a flat spectrum, the density of sampled
 edge jitter, the noise limits in and out of band, the supply jitter of a known pushing, the
 logic's timing for a known band table, and failure on every missing or malformed input.
+
+Drift after lock
+----------------
+
+A loop that locks at one end of the temperature range must hold lock while the tank drifts to
+the other end. The search leaves vctrl where the chosen band crosses 4.000 GHz, and the drift
+must fit into what is left of that band's control range. When it does not, vctrl runs to a rail,
+the logic flags a loss of lock and, unless ``no_relock`` is set, searches again.
+
+You run the case with::
+
+    make drift DRIFT_JOBS=2
+
+It runs the oscillator bench (``benches/vco.sp`` with ``towlok.tuning``) at tt and 1.2 V at
+-40 C and 125 C (corners ``tt_cold`` and ``tt_hot`` of ``drift/drift.toml``), about 8 minutes of
+one core each, and then ``towlok/drift.py``, which takes under a minute. It prints the cases,
+the loop's bandwidth at both ends and the margin of every band that locks, and writes
+``drift.json`` and ``drift.png`` to ``build/drift/vco``. With ``DRIFT_BENCH=calibrate`` the same
+target takes the band curves of the calibrate bench (0.3 to 0.9 V in steps of 0.1 V) and writes
+to ``build/drift/calibrate``.
+
+How the case runs
+~~~~~~~~~~~~~~~~~
+
+``towlok/drift.py`` replays the logic's sequence as the cold start above does, with the same
+constants, and then keeps the windows running:
+
+1. Cold start, search, trim and close at the start temperature, with fb 0.5 ns late at the
+   release. The code comes from the committed trim table.
+2. From 10 us after the first lock, the temperature ramps to the other end at 165 K/ms and then
+   holds for 50 us. In every reference cycle each band's curve is interpolated linearly between
+   the two tables at the temperature of that cycle.
+3. The windows run back to back under the logic's lock and loss rules. After a loss with relock
+   on, the sequencer waits, searches and closes again at the temperature of that moment, which
+   is held for the search (about 5 us, under 1 K). With relock off the loop stays closed.
+
+The ramp covers the whole range in 1 ms, faster than a die can warm, so the loop's tracking lag
+is the largest the part can see. Even so, the largest frequency error in lock during the ramp
+was 33 kHz, so any slower ramp gives the same vctrl at each temperature.
+
+The oscillator bench measures each band at 0.4 and 0.8 V only, the range over which the pump's
+rows are judged. The model joins the two points with a line and holds the frequency at the end
+values outside them, so a loop whose target leaves that range runs vctrl to a rail (0 V or vdd
+in the model). The calibrate bench's curves show what this leaves out (see below).
+
+The pump and filter are those of the committed calibration at its tt corner (27 C), held over the
+ramp: the current of every code, R1, C1, C2, R3, C3 and the varactor's load. They set how the loop
+settles and its bandwidth, not where vctrl sits in lock.
+
+Each direction runs with the band from the search and with the band that has the least reserve
+left at the end temperature, each with relock on and off. The second band is set as with
+``manual_band`` and the band override at the restart, as after a search that went wrong, and
+``manual_band`` is taken as cleared before the ramp, so that a relock searches.
+
+Results
+~~~~~~~
+
+The figures below are model figures on schematic block measurements. They come from
+``make drift`` on 2026-12-20 (finished at 19:18), with the oscillator bench at tt, 1.2 V, -40
+and 125 C and the pump and filter of the calibration at tt. A band's shift is taken at its lock
+vctrl. The reserve left is how far the band could still move, in the direction of the drift, at
+the end temperature before its lock vctrl leaves 0.4 to 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - band (residual, code)
+     - vctrl in lock (V)
+     - shift (MHz)
+     - reserve left (MHz)
+     - relock on
+     - relock off
+   * - -40 to 125 C
+     - 9 from the search (0, 9)
+     - 0.6335 to 0.5464
+     - -20.9
+     - 35.2
+     - no loss
+     - no loss
+   * - 125 to -40 C
+     - 9 from the search (-1, 8)
+     - 0.5464 to 0.6335
+     - +27.2
+     - 52.1
+     - no loss
+     - no loss
+   * - -40 to 125 C
+     - 8 set by hand (-2, 10)
+     - 0.4954, leaves the range at 90.3 C
+     - -30.1
+     - -7.7
+     - loss at 98.9 C, search at 99.1 C picks band 9, lock 8.1 us after the loss, vctrl ends at
+       0.5464 V
+     - loss at 98.9 C, vctrl ends at 0 V, 7.72 MHz low at 125 C
+   * - 125 to -40 C
+     - 10 set by hand (+2, 11)
+     - 0.7352 to 0.7793
+     - +14.1
+     - 6.6
+     - no loss
+     - no loss
+
+.. image:: plots/drift.png
+
+In the band from the search the loop holds lock both ways, and vctrl ends where the other
+table's band crosses 4.000 GHz, within 0.1 mV. The vctrl move is not the shift over one Kvco,
+because the band's slope between the bench's two points falls from 313 MHz/V at -40 C to
+240 MHz/V at 125 C.
+
+Band 8 set by hand leaves its range at 90.3 C, and the logic flags the loss at 98.9 C, once the
+phase has slipped by more than two fb cycles. Until then the output was up to 1.9 MHz off with
+``lock`` still asserted. With relock on, the new search restores lock in the band the search
+would have chosen. With relock off, a loop that is off by less than about 7.8 MHz (half a count
+a window) passes the lock test again after each loss, because two windows sum to within one
+count. In this case ``lock`` was asserted in 76 % of the windows after the first loss, with 25
+losses, and only the sticky loss bit shows that the loop has run off.
+
+The calibrate bench's curves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-point table is a poor guide to the curve's middle at 125 C, where the varactor's steep
+region has moved down in vctrl. The calibrate bench at the same two corners measures 0.3 to
+0.9 V. Its runs were made on 2026-12-20 (finished at 18:54 and 19:07) by the ``signoff sim``
+commands of ``make drift DRIFT_BENCH=calibrate``, followed by its ``towlok.drift`` step.
+Its curves tune on beyond 0.4 and 0.8 V, by 16 to 26 MHz down to 0.3 V and 5 to 9 MHz up to
+0.9 V in bands 8 to 10. On them the model finds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - band (residual, code)
+     - vctrl in lock (V)
+     - shift (MHz)
+     - reserve left (MHz)
+     - bandwidth (MHz)
+     - peaking (dB)
+   * - -40 to 125 C
+     - 9 from the search (+1, 10)
+     - 0.6352 to 0.5161
+     - -35.4
+     - 63.0
+     - 9.60 to 8.41
+     - 0.89 to 0.75
+   * - 125 to -40 C
+     - 10 from the search (+1, 8)
+     - 0.6834 to 0.7838
+     - +28.0
+     - 13.0
+     - **4.62** to 5.60
+     - 0.95 to 0.85
+   * - -40 to 125 C
+     - 8 set by hand (-2, 10)
+     - 0.5135 to 0.3771
+     - -42.5
+     - 19.2
+     - 8.89 to 6.21
+     - 0.79 to 0.81
+
+No case loses lock on these curves, because band 8 still reaches 4.000 GHz at 0.377 V. Note that
+vctrl then sits below 0.4 V, where the pump's rows are not judged. The search at 125 C picks band
+10 here (band 9 at 0.6 V is 28 MHz low on this curve, against 13 MHz on the two-point line), and
+its lock at 0.683 V lies where the curve has flattened to -217 MHz/V. With code 8 the bandwidth is
+then 4.62 MHz, below the specification's lower limit of 5.6 MHz. The tt corner at 125 C is not
+one of the sign-off corners, and the failure note "Oscillator gain low at tt and 125 C after a
+search there" records the case. Here Kvco is the slope of the curve's segment at the lock vctrl,
+and the bandwidth and peaking are those of the loop gain above with that Kvco.
+
+What the case leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only tt at 1.2 V was run. The tank's move between the two temperatures is taken as linear, and
+the pump and filter as those of 27 C. The calibrate runs at -40 and 125 C give 296 and 291 uA at
+code 8 and R1 of 4909 and 5045 Ohm, against 291 uA and 4951 Ohm used. The relock's preset, the
+divider and the detector are those of the model, and no transistor run of a drift was made.
+
+``tests/test_drift.py`` holds the drift code to known answers on made-up tables: a shift inside
+the range moves vctrl by the shift over Kvco in both directions, a shift beyond it loses lock at
+the expected temperature and relocks in the expected band, vctrl ends at the rail on the side of
+the drift with relock off, and a missing or garbled bench run fails.

@@ -104,6 +104,21 @@ def test_sensitivity_refuses_a_step_that_moved_nothing_or_a_short_table():
         oscillator.solve_sensitivity(rows)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_sensitivity_takes_out_the_creep_of_vvar(sign):
+    # 24 uA moves the frequency by -0.8 MHz, while vvar creeps 1.8 mV at 376 MHz/V
+    states = [[3.9960e9, 0.2106, 0.9e-6], [3.9960e9 + sign * (-0.8e6) + 376e6 * 1.8e-3, 0.2124, 0.9e-6 + sign * 24e-6]]
+    assert oscillator.tail_sensitivity(states, 376e6) == pytest.approx(-0.8e6 / 24e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("states", [[[3.996e9, 0.21, 0.0], [3.995e9, 0.21, 0.5e-6]],
+                                    [[3.996e9, 0.21, 0.0], [np.nan, 0.21, 24e-6]],
+                                    [[3.996e9, 0.21, 0.0]]])
+def test_tail_sensitivity_refuses_a_step_that_injected_nothing_or_garbled_states(states):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tail_sensitivity(states, 376e6)
+
+
 def test_pushing_adds_the_paths_with_their_phases():
     total, parts = oscillator.combine_pushing({"vdd": 3e6, "vvar": -100e6, "ib": 1e8},
                                               {"vvar": 0.04j, "ib": 0.0 + 0j})
@@ -189,15 +204,15 @@ def test_hajimiri_formula_against_a_hand_figure():
 def test_phase_noise_combines_tank_and_modulation():
     frequency = [1e3, 1e11]
     tank = {point: (frequency, [1e-22, 1e-22]) for point in range(4)}
-    bias = {"vvar": (frequency, [1e-16, 1e-16]), "tail": (frequency, [1e-20, 1e-20]), "tail_per_ib": 0.01}
-    sensitivity = {"vvar": 1e8, "ib": -3e5}
+    bias = {"vvar": (frequency, [1e-16, 1e-16]), "tail": (frequency, [1e-20, 1e-20])}
+    sensitivity = {"vvar": 1e8, "ib": -3e5, "tail": -3e7}
     coefficients = np.array([0.0, 0.0, 1.0])
     parts = oscillator.phase_noise([1e6], 4e9, coefficients, 0.4e-12, tank, 0.0, sensitivity, bias)
     # Gamma = sin, mean of sin^2 over four points is 1/2; FM: 1e16 x 1e-16 / (2 x 1e12)
     assert parts["tank_white"][0] == pytest.approx(0.5 * 1e-22 / (2 * 0.16e-24 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
     assert parts["vvar"][0] == pytest.approx(0.5e-12, rel=1e-9)
     assert parts["tank_flicker"][0] == 0
-    # Tail: -3e5 Hz/V over 0.01 A/V is -3e7 Hz/A, and 9e14 x 1e-20 / (2 x 1e12)
+    # Tail: (-3e7 Hz/A)^2 x 1e-20 / (2 x 1e12), not read through ib
     assert parts["tail"][0] == pytest.approx(4.5e-18, rel=1e-9)
 
 
@@ -235,11 +250,23 @@ def test_coil_model_and_values_must_parse():
 def test_flicker_excess_goes_up_through_gamma_dc():
     frequency = [1e3, 1e5, 1e7, 4e9, 1e11]
     tank = {point: (frequency, [1e-22 + 1e-15 / f for f in frequency]) for point in range(4)}
-    bias = {"vvar": (frequency, [1e-40] * 5), "tail": (frequency, [1e-40] * 5), "tail_per_ib": 1.0}
+    bias = {"vvar": (frequency, [1e-40] * 5), "tail": (frequency, [1e-40] * 5)}
     coefficients = np.array([0.1, 1.0, 0.0])
-    parts = oscillator.phase_noise([1e5], 4e9, coefficients, 0.4e-12, tank, 0.0, {"vvar": 0, "ib": 0}, bias)
+    parts = oscillator.phase_noise([1e5], 4e9, coefficients, 0.4e-12, tank, 0.0, {"vvar": 0, "ib": 0, "tail": 0}, bias)
     # Excess over the white floor at 100 kHz is 1e-20 A^2/Hz, Gamma_dc 0.1
     assert parts["tank_flicker"][0] == pytest.approx(0.01 * 1e-20 / (2 * 0.16e-24 * (2 * np.pi * 1e5) ** 2), rel=1e-3)
+
+
+def test_tail_port_copy_brings_out_the_tail_node():
+    netlist = ".subckt vco a b\nXM6 tail pbias vdd vdd sg13_lv_pmos w=10u\nXM7 outp outn tail vdd x\n.ends\n"
+    cell = oscillator.tail_port_oscillator(netlist)
+    assert cell.splitlines()[0] == ".subckt vco_tail a b tail"
+    assert "XM6 tail pbias vdd vdd sg13_lv_pmos w=10u" in cell
+    assert cell.rstrip().endswith(".ends vco_tail")
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tail_port_oscillator(netlist.replace("XM6 tail pbias", "XM6 foot pbias"))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.tail_port_oscillator("* no cell\n")
 
 
 def test_probe_copy_reads_the_tail_current():

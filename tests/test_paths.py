@@ -61,7 +61,7 @@ def test_delay_per_volt_keeps_sign_and_folds(corner, monkeypatch):
         if "ref path" in deck:
             return f"edge_time = {100e-12 - 160e-12 * (supply - 1.2)}\n" + slope_lines(deck), 0.0
         return f"edge_time = {1e-9 + (250e-12 + 3e-12) * (supply > 1.2)}\n" + slope_lines(deck), 0.0
-    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "launch", fake_run)
     found = paths.delay_per_volt(["ref", "fb"])
     assert found["ref"] == pytest.approx(-160e-12)
     assert found["fb"] == pytest.approx(3e-12 / 0.1)
@@ -69,7 +69,7 @@ def test_delay_per_volt_keeps_sign_and_folds(corner, monkeypatch):
 
 @pytest.mark.parametrize("log", ["edge_time = 1.0x-10\n", "edge = 1e-10\n", ""])
 def test_delay_with_garbled_or_missing_line_fails(corner, monkeypatch, log):
-    monkeypatch.setattr(spice, "run", lambda name, deck, where=None: (log, 0.0))
+    monkeypatch.setattr(spice, "launch", lambda name, deck, where=None: (log, 0.0))
     with pytest.raises(spice.SimulationError):
         paths.delay_per_volt(["ref"])
 
@@ -82,7 +82,7 @@ def test_path_jitter_adds_stages_and_the_dynamic_stand_in(corner, monkeypatch):
             count = len(re.findall(r"echo \"level_", deck))
             return "".join(f"level_{index} = 0.6\n" for index in range(count)), 0.0
         return "output_noise = 4e-6\n", 0.0
-    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "launch", fake_run)
     found = paths.jitter(["ref", "fb"])
     ref_stages = [2e-3 / (2e10 * (index + 1)) for index in range(len(paths.STAGES["ref"]))]
     fb_stages = [2e-3 / (2e10 * (index + 1)) for index in range(len(paths.STAGES["fb"]))]
@@ -97,6 +97,6 @@ def test_noise_with_a_missing_line_fails(corner, monkeypatch):
         if "_delay_" in name:
             return "edge_time = 1e-10\nslope_0 = 1e10\nslope_1 = 1e10\n", 0.0
         return "output_noise = 1e-6\n", 0.0
-    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "launch", fake_run)
     with pytest.raises(spice.SimulationError):
         paths.jitter(["ref"])

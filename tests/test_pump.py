@@ -50,7 +50,7 @@ def printed_run(tmp_path, monkeypatch):
         monkeypatch.setenv(name, str(value))
 
     def use(text):
-        monkeypatch.setattr(spice, "run", lambda name, deck, where=None: (text, 0.0))
+        monkeypatch.setattr(spice, "launch", lambda name, deck, where=None: (text, 0.0))
     return use
 
 
@@ -204,3 +204,59 @@ def test_noise_table_reads_every_point():
 def test_a_missing_or_garbled_noise_table_fails(text):
     with pytest.raises(pump.PumpError):
         pump.noise_table(text)
+
+
+# Cold start handed over from the bias phase
+
+def bias_state(tank_p=0.40, tank_n=0.30):
+    state = {f"v(node{index})": 0.01 * index for index in range(12)}
+    state.update({"v(tank_p)": tank_p, "v(tank_n)": tank_n, "v(xvco.pbias)": 0.7, "v(vdd)": 1.2, "v(band3)": 1.2,
+                  "v(xcoil.mid)": 0.4, "v(n.xvco.xm1.nsg13_lv_nmos#gp)": 0.3, "i(vsupply)": -1e-3})
+    return state
+
+
+def test_handover_keeps_every_plain_node_and_rests_the_tank():
+    lines = pump.initial_conditions(bias_state()).splitlines()
+    assert ".ic v(xvco.pbias)=0.7" in lines
+    assert ".ic v(node11)=0.11" in lines
+    assert ".ic v(tank_p)=0.35" in lines and ".ic v(tank_n)=0.35" in lines
+    assert not [line for line in lines if "vdd" in line or "band3" in line or "xcoil" in line or "#" in line]
+    assert len(lines) == 15
+
+
+@pytest.mark.parametrize("state", [dict(bias_state(), **{"v(node3)": math.nan}),
+                                   {"v(tank_p)": 0.4, "v(tank_n)": 0.3, "v(vctrl)": 0.6}])
+def test_a_broken_or_empty_handover_fails(state):
+    with pytest.raises(pump.PumpError):
+        pump.initial_conditions(state)
+
+
+def test_handover_level_lies_part_way_to_the_settled_gate():
+    assert pump.handover_level(1.2, 0.6) == pytest.approx(1.2 - pump.TAIL_SHARE * 0.6)
+    assert pump.handover_level(1.2, 0.4) < pump.handover_level(1.2, 0.8)
+    with pytest.raises(pump.PumpError):
+        pump.handover_level(1.2, 1.3)
+
+
+def test_joined_runs_continue_in_time():
+    first = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "v(vctrl)": np.array([0.0, 0.1, 0.2, 0.3]),
+             "v(tank_p)": np.zeros(4), "v(tank_n)": np.zeros(4)}
+    second = {"time": np.array([0.0, 0.5e-9, 1e-9]), "v(vctrl)": np.array([0.31, 0.32, 0.33]),
+              "v(tank_p)": np.ones(3), "v(tank_n)": np.zeros(3)}
+    vectors = pump.joined(first, second, 3e-9)
+    assert vectors["time"] == pytest.approx([0.0, 1e-9, 2e-9, 3e-9, 3.5e-9, 4e-9])
+    assert vectors["v(vctrl)"] == pytest.approx([0.0, 0.1, 0.2, 0.31, 0.32, 0.33])
+    with pytest.raises(pump.PumpError):
+        pump.joined({"time": first["time"]}, second, 3e-9)
+
+
+def test_a_tank_that_already_swings_at_the_handover_fails():
+    time = np.arange(0, 100e-9, 0.2e-9)
+    ringing = 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+    assert pump.quiet_until(time, ringing, 100e-9) <= 1e-3
+    growing = ringing + np.where(time > 90e-9, 0.02, 0.0)
+    with pytest.raises(pump.PumpError):
+        pump.quiet_until(time, growing, 100e-9)
+    with pytest.raises(pump.PumpError):
+        pump.quiet_until(time, ringing, 300e-9)
+

@@ -186,3 +186,27 @@ def step_capacitance(time, current, edges, before, after, step_v, least=10):
             raise MeasureError(f"{max(len(inside) - 1, 0)} whole cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
         levels.append(time_average(time, charge, inside[0], inside[-1]))
     return (levels[1] - levels[0]) / step_v
+
+
+def correction_ratio(offsets, lock_offset, model):
+    """Part of a phase step that the loop removed over its cycles, against the part that the model removed.
+
+    offsets are the loop's fb - ref at each reference edge, starting with the step, and lock_offset
+    the offset that the loop holds in lock. model is the model's response to the same step about
+    that lock, over the same edges. A loop that moves the wrong way gives a negative ratio.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasureError("a correction needs at least two offsets")
+    if model.shape != offsets.shape:
+        raise MeasureError(f"{len(model)} model offsets against {len(offsets)} measured")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(model)) and np.isfinite(lock_offset)):
+        raise MeasureError("an offset is nan or inf")
+    step = offsets[0] - lock_offset
+    if step == 0 or abs(model[0] - step) > 1e-3 * abs(step):
+        raise MeasureError("the model's response does not start from the loop's own step")
+    predicted = (model[0] - model[-1]) / model[0]
+    if abs(predicted) < 0.05:
+        raise MeasureError("the model removes under 5 % of the step over these cycles")
+    return float((offsets[0] - offsets[-1]) / step / predicted)

@@ -118,35 +118,34 @@ def count_frequency(time, differential, start, stop, least=LEAST_CYCLES):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def band_table(bands, vctrls):
+def band_table(bands, vctrls, name="band_table"):
     """{band: {"vctrl": [...], "freq_hz": [...]}} from one transient through the real filter from a held vcp."""
     points = plan(bands, vctrls)
     stop = points[-1][3]
     deck = f"""* oscillator band table
 {spice.header()}
+.option klu
 {neighbours(sources(points, spice.vdd()))}
 .control
 set num_threads=1
+save v(tank_p) v(tank_n)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-write band_table.raw v(tank_p) v(tank_n)
+write {name}.raw v(tank_p) v(tank_n)
 .endc
 .end
 """
-    started = clock.time()
-    _, cpu = spice.run("band_table", deck)
+    vectors, cpu, wall = spice.launch_transient(name, deck)
 
     # Count every point in its window
-    vectors = raw.transient(spice.folder() / "band_table.raw")
     differential = vectors["v(tank_p)"] - vectors["v(tank_n)"]
-    found = {}
-    for band, value, start, end in points:
-        found[(band, value)] = count_frequency(vectors["time"], differential, start, end)
+    found = {(band, value): count_frequency(vectors["time"], differential, start, end)
+             for band, value, start, end in points}
     table = {}
     for band in sorted({band for band, *_ in points}):
         levels = sorted(value for other, value, *_ in points if other == band)
         table[band] = {"vctrl": levels, "freq_hz": [found[(band, value)] for value in levels]}
-    print(f"band table: {len(table)} bands x {len(vctrls)} control voltages, {stop * 1e9:.0f} ns, "
-          f"CPU {cpu:.1f} s ({cpu / len(points):.2f} s a point), wall {clock.time() - started:.1f} s", flush=True)
+    spice.say(f"band table: {len(table)} bands x {len(vctrls)} control voltages, {stop * 1e9:.0f} ns, "
+              f"CPU {cpu:.1f} s ({cpu / len(points):.2f} s a point), wall {wall:.1f} s")
     return table
 
 
@@ -176,20 +175,22 @@ def c_vctrl(band, vctrl):
     controls += band_sources(band)
     deck = f"""* varactor load on vctrl
 {spice.header()}
+.option klu
 {neighbours(controls, through_filter=False)}
 .control
 set num_threads=1
+save v(tank_p) v(tank_n) i(vctrl)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 write c_vctrl.raw v(tank_p) v(tank_n) i(vctrl)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.transient("c_vctrl", deck)
+    vectors, cpu, _ = spice.launch_transient("c_vctrl", deck)
     capacitance = step_charge(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], -vectors["i(vctrl)"],
                               (step_at - WINDOW, step_at), (stop - WINDOW, stop)) / (high - low)
     if not 0 < capacitance < 10e-12:
         raise OscillatorError(f"varactor load {capacitance * 1e15:.1f} fF is no measurement")
-    print(f"c_vctrl: band {band}, vctrl {vctrl:.3f} V: {capacitance * 1e15:.1f} fF, CPU {cpu:.1f} s", flush=True)
+    spice.say(f"c_vctrl: band {band}, vctrl {vctrl:.3f} V: {capacitance * 1e15:.1f} fF, CPU {cpu:.1f} s")
     return capacitance
 
 
@@ -230,7 +231,7 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
 
     The tail gate's 20 pF to vdd follows ib with a time constant near 40 ns, so the 16 ns step
     sees about a third of the DC sensitivity to ib. That is close to what 10 MHz ripple sees, but
-    it reads the tail's noise low below a few MHz, inside the loop's bandwidth.
+    it would read the tail's own noise low, so that noise goes through tail_pushing instead.
     """
     ends = [FIRST_DWELL + index * STEP_DWELL for index in range(4)]
     stop = ends[-1]
@@ -248,26 +249,96 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
         "xinject_ib inject_ib ib_vco 0 rppd w=0.5e-6 l=80e-6 b=0 m=1"])
     deck = f"""* oscillator pushing, static
 {spice.header()}
+.option klu
 {neighbours(controls, oscillator_supply="vdd_osc", through_filter=False)}
 .control
 set num_threads=1
+save v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 write static_pushing.raw v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.transient("static_pushing", deck)
+    vectors, cpu, _ = spice.launch_transient("static_pushing", deck)
     time, differential = vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"]
     rows = []
     for end in ends:
-        start = end - WINDOW
+        start, end = end - WINDOW, min(end, time[-1])
         rows.append([count_frequency(time, differential, start, end)]
                     + [measure.time_average(time, vectors[f"v({node})"], start, end) for node in ("vdd_osc", "vvar", "ib_vco")])
     sensitivity = solve_sensitivity(np.array(rows))
     sensitivity["frequency_hz"] = rows[0][0]
-    print(f"static pushing: band {band}, vctrl {vctrl:.3f} V: vdd {sensitivity['vdd'] / 1e6:.2f}, "
-          f"vvar {sensitivity['vvar'] / 1e6:.1f}, ib {sensitivity['ib'] / 1e6:.1f} MHz/V, CPU {cpu:.1f} s", flush=True)
+    spice.say(f"static pushing: band {band}, vctrl {vctrl:.3f} V: vdd {sensitivity['vdd'] / 1e6:.2f}, "
+              f"vvar {sensitivity['vvar'] / 1e6:.1f}, ib {sensitivity['ib'] / 1e6:.1f} MHz/V, CPU {cpu:.1f} s")
     return tuple(sensitivity.items())
+
+
+def tail_pushing(band, vctrl, vvar_hz_per_v):
+    """Frequency change per ampere of tail current (Hz/A), injected at the tail device's drain.
+
+    The tail's own noise enters there, so no gate filter stands between it and the frequency,
+    which follows within a few ns. About 24 uA goes in through an 80 kOhm rppd from a source
+    stepped after the first dwell, and each state is counted over its last 5 ns. vvar's creep
+    over the step is taken out with its sensitivity from the pushing run.
+    """
+    stop = FIRST_DWELL + STEP_DWELL
+    controls = "\n".join([
+        f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
+        f"vinject_tail inject_tail 0 pwl(0 0.8 {FIRST_DWELL:.6e} 0.8 {FIRST_DWELL + EDGE:.6e} 2.8 {stop:.6e} 2.8)",
+        "xinject_tail inject_tail oscillator_tail 0 rppd w=0.5e-6 l=160e-6 b=0 m=1"])
+    circuit = neighbours(controls, through_filter=False).replace(" 0 vco\n", " 0 oscillator_tail vco_tail\n")
+    deck = f"""* oscillator pushing by the tail current
+{spice.header()}
+{tail_port_oscillator(Path(os.environ["SIGNOFF_NETLIST"]).read_text())}
+.option klu
+{circuit}
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write tail_pushing.raw v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.launch_transient("tail_pushing", deck)
+    time, differential = vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"]
+
+    # The source's own current is negative while it pushes current into the tail node
+    states = []
+    for end in (FIRST_DWELL, min(stop, time[-1])):
+        start = end - WINDOW
+        states.append([count_frequency(time, differential, start, end),
+                       measure.time_average(time, vectors["v(vvar)"], start, end),
+                       -measure.time_average(time, vectors["i(vinject_tail)"], start, end)])
+    sensitivity = tail_sensitivity(states, vvar_hz_per_v)
+    spice.say(f"tail pushing: band {band}, vctrl {vctrl:.3f} V: {sensitivity / 1e9:.2f} MHz/mA "
+              f"for {(states[1][2] - states[0][2]) * 1e6:.1f} uA, CPU {cpu:.1f} s")
+    return sensitivity
+
+
+def tail_sensitivity(states, vvar_hz_per_v):
+    """Hz/A from two states [frequency, vvar, injected current], vvar's share of the change taken out."""
+    states = np.asarray(states, dtype=float)
+    if states.shape != (2, 3) or not np.all(np.isfinite(states)) or not np.isfinite(vvar_hz_per_v):
+        raise OscillatorError(f"the tail step needs two finite states of three values, not {states.shape}")
+    frequency, vvar, current = states[1] - states[0]
+    if abs(current) < 1e-6:
+        raise OscillatorError(f"the tail step injected {current * 1e6:.2f} uA, less than 1 uA")
+    return float((frequency - vvar_hz_per_v * vvar) / current)
+
+
+def tail_port_oscillator(netlist):
+    """A copy of the oscillator cell, vco_tail, with its tail node brought out as a last port."""
+    start, end = netlist.find(".subckt vco "), None
+    if start >= 0:
+        end = netlist.find(".ends", start)
+    if start < 0 or end < 0:
+        raise OscillatorError("the netlist holds no oscillator cell")
+    cell = netlist[start:end]
+    if not re.search(r"(?mi)^xm6\s+tail\s+pbias\s", cell):
+        raise OscillatorError("the oscillator's tail device M6 (tail, pbias) is missing")
+    header, body = cell.split("\n", 1)
+    return header.replace(".subckt vco ", ".subckt vco_tail ", 1) + " tail\n" + body + ".ends vco_tail\n"
 
 
 def solve_sensitivity(rows):
@@ -303,7 +374,7 @@ echo ib_im = $&ib_im
 .endc
 .end
 """
-    text, _ = spice.run("rail_transfer", deck)
+    text, _ = spice.launch("rail_transfer", deck)
     found = spice.printed(text, ["vvar_re", "vvar_im", "ib_re", "ib_im"])
     return {"vvar": complex(found["vvar_re"], found["vvar_im"]), "ib": complex(found["ib_re"], found["ib_im"])}
 
@@ -326,8 +397,8 @@ def ripple(band, vctrl):
     sum errs high.
     """
     total, parts = combine_pushing(static_pushing(band, vctrl), rail_transfer(band, vctrl))
-    print(f"ripple: band {band}, vctrl {vctrl:.3f} V: {total / 1e6:.2f} MHz/V in all "
-          f"(vdd {parts['vdd'] / 1e6:.2f}, vvar {parts['vvar'] / 1e6:.2f}, ib {parts['ib'] / 1e6:.2f})", flush=True)
+    spice.say(f"ripple: band {band}, vctrl {vctrl:.3f} V: {total / 1e6:.2f} MHz/V in all "
+              f"(vdd {parts['vdd'] / 1e6:.2f}, vvar {parts['vvar'] / 1e6:.2f}, ib {parts['ib'] / 1e6:.2f})")
     return {"vco_hz_per_v": total, "vco_parts": parts}
 
 
@@ -451,30 +522,37 @@ def kick_source(times, charge, rise=2e-12, flat=8e-12):
 
 
 def isf(band, vctrl, frequency):
-    """Kicks across the tank: ISF Fourier coefficients, q_max (C) and one cycle of both tank nodes."""
+    """Kicks across the tank: ISF Fourier coefficients, q_max (C), one cycle of both tank nodes, and the
+    tank's own frequency ahead of the kicks.
+
+    frequency only spaces the kicks, so the value that the band table gives at vctrl will do.
+    """
     period = 1 / frequency
     times = kick_times(period, FIRST_DWELL + 1e-9)
     stop = times[-1] + KICK_SPACING_CYCLES * period
     controls = f"vctrl vctrl 0 {vctrl:.6g}\n{band_sources(band)}\n{kick_source(times, KICK_CHARGE)}"
     deck = f"""* oscillator impulse sensitivity
 {spice.header()}
+.option klu
 {neighbours(controls, through_filter=False)}
 .control
 set num_threads=1
+save v(tank_p) v(tank_n)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 write isf.raw v(tank_p) v(tank_n)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.transient("isf", deck)
+    vectors, cpu, _ = spice.launch_transient("isf", deck)
     time, positive, negative = vectors["time"], vectors["v(tank_p)"], vectors["v(tank_n)"]
     differential = positive - negative
     edges = measure.crossings(time, differential, 0.0)
 
-    # One clean cycle ahead of the kicks gives the swing and the bias points
+    # Clean cycles ahead of the kicks give the frequency, the swing and the bias points
     clean = edges[(edges > FIRST_DWELL - 2e-9) & (edges < times[0])]
     if len(clean) < 3:
         raise OscillatorError("no clean cycle ahead of the kicks")
+    frequency = count_frequency(time, differential, FIRST_DWELL - 2e-9, times[0])
     start, end = clean[-2], clean[-1]
     inside = (time >= start) & (time <= end)
     amplitude = (differential[inside].max() - differential[inside].min()) / 2
@@ -486,14 +564,14 @@ write isf.raw v(tank_p) v(tank_n)
     phases, steps = kick_response(edges, times, settle=1.2e-9)
     coefficients = fourier_fit(phases, steps * q_max / KICK_CHARGE)
     dc, rms = isf_summary(coefficients)
-    print(f"isf: band {band}, vctrl {vctrl:.3f} V: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}, "
-          f"q_max {q_max * 1e15:.0f} fC, {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC, CPU {cpu:.1f} s", flush=True)
-    return coefficients, q_max, cycle
+    spice.say(f"isf: band {band}, vctrl {vctrl:.3f} V: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}, "
+              f"q_max {q_max * 1e15:.0f} fC, {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC, CPU {cpu:.1f} s")
+    return coefficients, q_max, cycle, frequency
 
 
 def noise_spectra(name, deck):
     """Run a deck of noise analyses that writes NAME_K.raw files; {K: (frequency, V^2/Hz)}."""
-    _, cpu = spice.run(name, deck)
+    _, cpu = spice.launch(name, deck)
     spectra = {}
     for path in sorted(spice.folder().glob(f"{name}_*.raw")):
         plots = [vectors for plot, vectors in raw.read(path) if "noise spectral density" in plot.lower()]
@@ -531,7 +609,7 @@ set num_threads=1
     spectra, cpu = noise_spectra("tank_noise", deck)
     if sorted(spectra) != list(range(BIAS_POINTS)):
         raise OscillatorError(f"tank noise came back for bias points {sorted(spectra)}")
-    print(f"tank noise: {BIAS_POINTS} bias points, CPU {cpu:.1f} s", flush=True)
+    spice.say(f"tank noise: {BIAS_POINTS} bias points, CPU {cpu:.1f} s")
     return spectra
 
 
@@ -550,7 +628,7 @@ def probed_oscillator(netlist):
 
 
 def bias_noise(band, vctrl, cycle):
-    """Noise of vvar (V^2/Hz) and of the tail current (A^2/Hz), and the tail's current per volt of ib.
+    """Noise of vvar (V^2/Hz) and of the tail current (A^2/Hz).
 
     The tank is held at its mean, because a free tank sits at its balanced operating point,
     whose negative resistance makes a small-signal analysis ring at the tank frequency.
@@ -574,20 +652,13 @@ write bias_noise_0.raw onoise_spectrum
 {noise_sweep("v(xvco.tail_current)", "vsupply")}
 setplot noise3
 write bias_noise_1.raw onoise_spectrum
-ac lin 1 1e3 1e3
-let tail_per_ib = real(v(xvco.tail_current))/real(v(ib_vco))
-echo tail_per_ib = $&tail_per_ib
 .endc
 .end
 """
     spectra, _ = noise_spectra("bias_noise", deck)
     if sorted(spectra) != [0, 1]:
         raise OscillatorError("vvar or tail noise is missing")
-    text = (spice.folder() / "bias_noise.log").read_text()
-    tail_per_ib = spice.printed(text, ["tail_per_ib"])["tail_per_ib"]
-    if not tail_per_ib > 0:
-        raise OscillatorError(f"the tail current does not follow ib: {tail_per_ib} A/V")
-    return {"vvar": spectra[0], "tail": spectra[1], "tail_per_ib": tail_per_ib}
+    return {"vvar": spectra[0], "tail": spectra[1]}
 
 
 def phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias):
@@ -606,13 +677,15 @@ def phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity
 
     # Frequency modulation by the noise of vvar and of the tail current
     parts["vvar"] = sensitivity["vvar"] ** 2 * log_interpolate(*bias["vvar"], offsets) / (2 * offsets ** 2)
-    per_ampere = sensitivity["ib"] / bias["tail_per_ib"]
-    parts["tail"] = per_ampere ** 2 * log_interpolate(*bias["tail"], offsets) / (2 * offsets ** 2)
+    parts["tail"] = sensitivity["tail"] ** 2 * log_interpolate(*bias["tail"], offsets) / (2 * offsets ** 2)
     return parts
 
 
-def vco_pn(band, vctrl, offsets=None):
+def vco_pn(band, vctrl, frequency, offsets=None):
     """Free-running phase noise {"offset_hz", "dbc_hz"} at the band and vctrl where the loop locks.
+
+    frequency is the band table's figure at vctrl, which spaces the kicks. The pushing, kick and
+    noise runs go side by side.
 
     This is an estimate, since ngspice devices are silent in transient and ngspice has no
     periodic noise analysis. The impulse sensitivity function comes from 24 small differential
@@ -622,23 +695,25 @@ def vco_pn(band, vctrl, offsets=None):
     part follows L = 10 log(Gamma_rms^2 (i_n^2/df) / (2 q_max^2 dw^2)) with Gamma weighted by the
     noise at each bias point, and the 1/f^3 part uses Gamma_dc. The noise of vvar and of the
     tail current (bias, mirror and tail device) is added as frequency modulation through the
-    measured static sensitivities. The tank's low-frequency excess and the tail path can both
-    carry the tail's flicker, so the sum errs high.
+    measured static sensitivities, the tail's in Hz/A from current injected at its drain. The
+    tank's low-frequency excess and the tail path can both carry the tail's flicker, so the sum
+    errs high.
     """
     offsets = np.logspace(3, 9, 25) if offsets is None else np.asarray(offsets, dtype=float)
-    sensitivity = static_pushing(band, vctrl)
+    sensitivity, (coefficients, q_max, cycle, _) = spice.in_parallel(
+        lambda task: task(), [lambda: static_pushing(band, vctrl), lambda: isf(band, vctrl, frequency)])
     frequency = sensitivity["frequency_hz"]
-    coefficients, q_max, cycle = isf(band, vctrl, frequency)
-    tank = tank_noise(band, vctrl, cycle)
+    tank, bias, sensitivity["tail"] = spice.in_parallel(lambda task: task(), [
+        lambda: tank_noise(band, vctrl, cycle), lambda: bias_noise(band, vctrl, cycle),
+        lambda: tail_pushing(band, vctrl, sensitivity["vvar"])])
     coil = coil_noise(coil_elements(COIL_PATH.read_text()), frequency, spice.temperature())
-    bias = bias_noise(band, vctrl, cycle)
     parts = phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias)
 
     # Scale to 4 GHz from the band's own frequency
     dbc = 10 * np.log10(sum(parts.values())) + 20 * np.log10(4e9 / frequency)
-    print(f"vco_pn: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e9:.4f} GHz, dBc/Hz at 4 GHz:", flush=True)
+    spice.say(f"vco_pn: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e9:.4f} GHz, dBc/Hz at 4 GHz:")
     for index in range(0, len(offsets), 4):
         shares = ", ".join(f"{name} {10 * np.log10(part[index]):.1f}" if part[index] > 0 else f"{name} none"
                            for name, part in parts.items())
-        print(f"  {offsets[index]:8.0e} Hz: {dbc[index]:7.1f} ({shares})", flush=True)
+        spice.say(f"  {offsets[index]:8.0e} Hz: {dbc[index]:7.1f} ({shares})")
     return {"offset_hz": [float(value) for value in offsets], "dbc_hz": [float(value) for value in dbc]}

@@ -206,7 +206,7 @@ def _transients(path):
         runs = []
         for tag, supply in (("low", spice.vdd() - STEP), ("high", spice.vdd() + STEP)):
             name = f"path_{path}_delay_{tag}"
-            text, _ = spice.run(name, delay_deck(path, supply, name))
+            text, _ = spice.launch(name, delay_deck(path, supply, name))
             names = ["edge_time"] + [f"slope_{index}" for index in range(len(STAGES[path]))]
             runs.append((supply, spice.printed(text, names)))
         _measured[key] = runs
@@ -303,10 +303,10 @@ def stage_noise(path, index):
     free = {}
     nodes = _free_nodes(forced)
     if nodes:
-        text, _ = spice.run(f"path_{path}_point_{index}", operating_point_deck(path, nodes))
+        text, _ = spice.launch(f"path_{path}_point_{index}", operating_point_deck(path, nodes))
         levels = spice.printed(text, [f"level_{number}" for number in range(len(nodes))])
         free = {node: levels[f"level_{number}"] for number, node in enumerate(nodes)}
-    text, _ = spice.run(f"path_{path}_noise_{index}", noise_deck(path, index, free))
+    text, _ = spice.launch(f"path_{path}_noise_{index}", noise_deck(path, index, free))
     return spice.printed(text, ["output_noise"])["output_noise"]
 
 

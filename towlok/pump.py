@@ -16,6 +16,11 @@ FINAL_WINDOW = 50e-9
 ENVELOPE_WINDOW = 0.5e-9
 PERIOD = 4e-9
 CYCLES = 3
+KICK_PERIOD = 10e-9
+TAIL_SHARE = 0.7
+BIAS_STEP = 200e-12
+QUIET_WINDOW = 20e-9
+QUIET_LIMIT = 5e-3
 RAIL_STEP = 0.03
 NOISE_START = 1e3
 NOISE_STOP = 1e9
@@ -52,15 +57,19 @@ def icp_per_code(codes=CODES, vcp=0.6):
     supply = spice.vdd()
 
     # One operating point per switch and code, all in one run
+    # The figures are kept in variables and echoed after the last operating point, because
+    # ngspice's gmin-stepping notes can land inside a line echoed between two analyses.
     steps = []
+    names = [f"{side}_{code}" for code in codes for side in ("up", "down")]
     for code in codes:
         steps += [
             code_levels(code, supply),
             f"alter vup dc = {supply}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {supply}",
-            "op", "let up = i(vvcp)", f'echo "up_{code} = $&up"', "destroy all",
+            "op", "let up = i(vvcp)", f'set up_{code} = "$&up"', "destroy all",
             "alter vup dc = 0", f"alter vupb dc = {supply}", f"alter vdn dc = {supply}", "alter vdnb dc = 0",
-            "op", "let down = -i(vvcp)", f'echo "down_{code} = $&down"', "destroy all",
+            "op", "let down = -i(vvcp)", f'set down_{code} = "$&down"', "destroy all",
         ]
+    steps += [f'echo "{name} = ${name}"' for name in names]
     deck = f"""* Pump current per code
 {spice.header()}
 vsupply vdd 0 {supply}
@@ -81,8 +90,7 @@ set num_threads=1
 .endc
 .end
 """
-    text, _ = spice.run("pump_icp", deck)
-    names = [f"{side}_{code}" for code in codes for side in ("up", "down")]
+    text, _ = spice.launch("pump_icp", deck)
     found = spice.printed(text, names)
     return {code: (positive(found, f"up_{code}") + positive(found, f"down_{code}")) / 2 for code in codes}
 
@@ -147,22 +155,9 @@ def settling_times(time, vctrl, differential, en_time=EN_TIME, final_window=FINA
     return found
 
 
-def startup(stop=650e-9):
-    """Cold start: seconds from en rising until vctrl and the oscillator's amplitude have settled."""
-    supply = spice.vdd()
-    rise = f"pwl(0 0 20n {supply})"
-    enable = f"pwl(0 0 {EN_TIME} 0 {EN_TIME + 50e-12} {supply})"
-    levels = "\n".join(f"vband{bit} band{bit} 0 {rise if START_BAND >> bit & 1 else 0}" for bit in range(4))
-    codes = "\n".join(f"vicp{bit} icp{bit} 0 {rise if NOMINAL_CODE >> bit & 1 else 0}" for bit in range(4))
-    deck = f"""* Cold start of bias, oscillator and preset filter
-{spice.header()}
-* The run follows an envelope, not a frequency, so 25 steps a cycle do; KLU takes a fifth off too
-.option method=trap klu
-vsupply vdd 0 {rise}
-ven en 0 {enable}
-vpreset preset 0 {rise}
-{levels}
-{codes}
+def cold_start_circuit(sources, kick_delay):
+    """Bias, detector, pump, filter and oscillator with the cells it drives, as in the cold start."""
+    return f"""{sources}
 
 * Detector held reset by pfd_en, as the logic holds it during the start
 vref ref_in 0 0
@@ -183,20 +178,149 @@ cpadp outp 0 0.5p
 cpadn outn 0 0.5p
 
 * Small kicks every 10 ns stand in for the noise that starts a real tank
-ikick 0 tank_p pulse(0 1u {EN_TIME} 20p 20p 60p 10n)
+ikick 0 tank_p pulse(0 1u {kick_delay:.6e} 20p 20p 60p {KICK_PERIOD:.6e})"""
+
+
+def control_sources(supply, rail, enable):
+    """Supply, enable, preset and the start codes (band 8, pump code 8), with the given rail and enable levels."""
+    lines = [f"vsupply vdd 0 {rail}", f"ven en 0 {enable}", f"vpreset preset 0 {rail}"]
+    lines += [f"vband{bit} band{bit} 0 {rail if START_BAND >> bit & 1 else 0}" for bit in range(4)]
+    lines += [f"vicp{bit} icp{bit} 0 {rail if NOMINAL_CODE >> bit & 1 else 0}" for bit in range(4)]
+    return "\n".join(lines)
+
+
+def biased_tail_gate():
+    """The tail gate's level (V) with everything on and settled, from an operating point."""
+    supply = spice.vdd()
+    deck = f"""* Tail gate with the bias settled
+{spice.header()}
+{cold_start_circuit(control_sources(supply, supply, supply), 0.0)}
+.control
+set num_threads=1
+op
+let gate = v(xvco.pbias)
+echo "tail_gate = $&gate"
+.endc
+.end
+"""
+    text, _ = spice.launch("startup_bias_point", deck)
+    gate = spice.printed(text, ["tail_gate"])["tail_gate"]
+    if not 0.1 < gate < supply - 0.15:
+        raise PumpError(f"the tail gate settles at {gate:.3f} V, so the bias point holds no tail current")
+    return gate
+
+
+def handover_level(supply, gate):
+    """Tail gate level at which the bias phase hands over: the gate has moved TAIL_SHARE of its way from the rail."""
+    if not 0 < gate < supply:
+        raise PumpError(f"a tail gate at {gate} V lies outside the rail")
+    return supply - TAIL_SHARE * (supply - gate)
+
+
+def initial_conditions(state, tank=("tank_p", "tank_n")):
+    """.ic lines for every node that the bias phase left, the tank's two sides at their mean.
+
+    Device-internal nodes, the nodes that sources drive and the coil's inner node are left for the
+    operating point to solve. The tank starts at rest, because the coil's current cannot be handed over
+    and a held difference would start it with far more than a kick's charge.
+    """
+    driven = {"vdd", "en", "preset", "ref_in", "fb", "pfd_en"} | {f"band{bit}" for bit in range(4)} \
+        | {f"icp{bit}" for bit in range(4)}
+    lines = []
+    middle = (state[f"v({tank[0]})"] + state[f"v({tank[1]})"]) / 2
+    for name, value in state.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in driven or node.startswith("xcoil."):
+            continue
+        if not math.isfinite(value):
+            raise PumpError(f"node {node} ends the bias phase at {value}")
+        lines.append(f".ic v({node})={middle if node in tank else value:.9g}")
+    if len(lines) < 10:
+        raise PumpError(f"the bias phase left {len(lines)} nodes to hand over")
+    return "\n".join(lines)
+
+
+def joined(first, second, handover):
+    """One waveform from the bias phase up to the handover and the oscillator's run after it."""
+    names = ("time", "v(vctrl)", "v(tank_p)", "v(tank_n)")
+    for vectors in (first, second):
+        missing = [name for name in names if name not in vectors]
+        if missing:
+            raise PumpError(f"the cold start's run holds no {missing[0]}")
+    keep = first["time"] < handover
+    return {name: np.concatenate([first[name][keep], second[name] + (handover if name == "time" else 0.0)])
+            for name in names}
+
+
+def quiet_until(time, differential, stop, window=QUIET_WINDOW, limit=QUIET_LIMIT):
+    """Fail unless the tank's swing stays below limit over the window before stop."""
+    time, differential = np.asarray(time, dtype=float), np.asarray(differential, dtype=float)
+    inside = (time >= stop - window) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PumpError("the bias phase holds no samples before its handover")
+    swing = float(np.max(np.abs(differential[inside])))
+    if swing > limit:
+        raise PumpError(f"the tank already swings {swing * 1e3:.1f} mV at the handover, so the oscillator started "
+                        "in the coarse bias phase")
+    return swing
+
+
+def startup(stop=650e-9):
+    """Cold start: seconds from en rising until vctrl and the oscillator's amplitude have settled.
+
+    The bias phase runs with coarse steps until the tail gate has moved TAIL_SHARE of its way, where the
+    tail still carries almost no current; every node is then handed to a run with 25 steps a cycle.
+    """
+    supply = spice.vdd()
+    level = handover_level(supply, biased_tail_gate())
+
+    # Run the bias phase from en low until the tail gate reaches the handover level
+    rise = f"pwl(0 0 20n {supply})"
+    enable = f"pwl(0 0 {EN_TIME} 0 {EN_TIME + 50e-12} {supply})"
+    deck = f"""* Cold start, bias phase
+{spice.header()}
+.option method=trap klu
+{cold_start_circuit(control_sources(supply, rise, enable), EN_TIME)}
+.control
+set num_threads=1
+stop when time gt {EN_TIME:.6e} when v(xvco.pbias) lt {level:.6f}
+tran {BIAS_STEP:.3e} {stop:.6e} 0 {BIAS_STEP:.3e} uic
+write startup_bias.raw
+.endc
+.end
+"""
+    first, cpu_first, _ = spice.launch_transient("startup_bias", deck)
+    handover = float(first["time"][-1])
+    if not EN_TIME < handover < stop - FINAL_WINDOW:
+        raise PumpError(f"the bias phase handed over at {handover * 1e9:.1f} ns")
+    quiet_until(first["time"], first["v(tank_p)"] - first["v(tank_n)"], handover)
+    state = {name: float(vector[-1]) for name, vector in first.items() if name != "time"}
+
+    # Run the oscillator's start from the handed-over state, kicks on the same 10 ns grid
+    kick_delay = (EN_TIME - handover) % KICK_PERIOD
+    deck = f"""* Cold start, oscillator
+{spice.header()}
+* The run follows an envelope, not a frequency, so 25 steps a cycle do
+.option method=trap klu
+{cold_start_circuit(control_sources(supply, supply, supply), kick_delay)}
+{initial_conditions(state)}
 .control
 set num_threads=1
 save v(vctrl) v(tank_p) v(tank_n)
-tran 10p {stop} 0 10p uic
+tran 10p {stop - handover:.6e} 0 10p
 write startup.raw v(vctrl) v(tank_p) v(tank_n)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.transient("startup", deck)
+    second, cpu_second, _ = spice.launch_transient("startup", deck)
+    vectors = joined(first, second, handover)
     found = settling_times(vectors["time"], vectors["v(vctrl)"], vectors["v(tank_p)"] - vectors["v(tank_n)"])
-    print(f"startup: vctrl within {VCTRL_BAND * 1e3:.0f} mV of {found['vctrl_final']:.4f} V after "
-          f"{found['vctrl_s'] * 1e9:.1f} ns, amplitude above {AMPLITUDE_SHARE:.0%} of "
-          f"{found['amplitude_final'] * 1e3:.0f} mV after {found['amplitude_s'] * 1e9:.1f} ns, {cpu:.0f} s CPU", flush=True)
+    spice.say(f"startup: handed over at {handover * 1e9:.1f} ns (tail gate {level:.3f} V); vctrl within "
+              f"{VCTRL_BAND * 1e3:.0f} mV of {found['vctrl_final']:.4f} V after {found['vctrl_s'] * 1e9:.1f} ns, "
+              f"amplitude above {AMPLITUDE_SHARE:.0%} of {found['amplitude_final'] * 1e3:.0f} mV after "
+              f"{found['amplitude_s'] * 1e9:.1f} ns, CPU {cpu_first:.0f} + {cpu_second:.0f} s")
     return found["startup_s"]
 
 
@@ -268,7 +392,7 @@ echo "down_charge = $&vdown_charge"
 .endc
 .end
 """
-    text, _ = spice.run("pump_on", deck)
+    text, _ = spice.launch("pump_on", deck)
     found = spice.printed(text, ["up_charge", "down_charge"])
     up, down = found["up_charge"], -found["down_charge"]
     return on_seconds(up, down, current)
@@ -320,7 +444,7 @@ set num_threads=1
 .endc
 .end
 """
-    text, _ = spice.run("pump_rail", deck)
+    text, _ = spice.launch("pump_rail", deck)
     found = spice.printed(text, ["low_charge", "high_charge"])
     return offset_slope(found["low_charge"], found["high_charge"], 2 * RAIL_STEP, current)
 
@@ -364,7 +488,7 @@ wrdata pump_noise.txt psd
 .endc
 .end
 """
-    spice.run("pump_noise", deck)
+    spice.launch("pump_noise", deck)
     return noise_table((spice.folder() / "pump_noise.txt").read_text())
 
 

@@ -13,22 +13,35 @@ import matplotlib.pyplot as plt  # noqa: E402
 from towlok import tuning  # noqa: E402
 
 CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+# Each figure with the run that makes it when the bench runs the settling and transistor runs
 FIGURES = [
-    ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50"),
-    ("drift_ps", "Drift of the mean offset, last 10 against the 10 before", "ps", "max 2"),
-    ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0"),
-    ("swing_mvpp", "Differential output swing", "mV pp", "min 400"),
-    ("duty_pct", "Duty cycle at the zero crossings, worst cycle", "%", "47 to 53"),
-    ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)"),
-    ("initial_step_ps", "Phase step at the divider's release", "ps", "min 150"),
-    ("model_error_pct", "Largest gap between model and transistor loop", "% of step", "max 20"),
-    ("standin_blocks", "Blocks replaced by stand-ins", "", "max 0"),
-    ("preset_band", "Preset band", "", ""),
-    ("preset_vctrl_v", "Preset control voltage", "V", ""),
-    ("final_vctrl_v", "Control voltage in lock", "V", ""),
-    ("sim_ns", "Simulated time", "ns", ""),
-    ("loop_cpu_s", "CPU time of the loop runs", "s", ""),
-    ("loop_minutes", "Wall time of the whole bench", "min", ""),
+    ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50", "settling"),
+    ("drift_ps", "Drift of the mean offset, last 10 against the 10 before", "ps", "max 2", "settling"),
+    ("initial_step_ps", "Phase step at the divider's release", "ps", "min 150", "settling"),
+    ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0", "transistor"),
+    ("swing_mvpp", "Differential output swing", "mV pp", "min 400", "transistor"),
+    ("duty_pct", "Duty cycle at the zero crossings, worst cycle", "%", "47 to 53", "transistor"),
+    ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)", "transistor"),
+    ("standin_blocks", "Blocks replaced by stand-ins", "", "max 0", "transistor"),
+    ("transistor_step_ps", "Step from the lock offset at the release", "ps", "", "transistor"),
+    ("free_running_gap_mhz", "Oscillator before the release, off the fitted curve", "MHz", "", "transistor"),
+    ("correction_ratio", "Part of the step removed, against the model's part", "", "0.5 to 1.5", "transistor"),
+    ("model_error_settling_pct", "Gap between model and settling run", "% of step", "", "model"),
+    ("model_error_transistor_pct", "Gap between model and transistor run", "% of step", "", "model"),
+    ("model_error_pct", "Largest gap between model and loop", "% of step", "max 20", "model"),
+    ("preset_band", "Preset band", "", "", "bench"),
+    ("preset_vctrl_v", "Preset control voltage", "V", "", "bench"),
+    ("final_vctrl_v", "Control voltage in lock", "V", "", "whole loop"),
+    ("settling_final_vctrl_v", "Control voltage in lock", "V", "", "settling"),
+    ("sim_ns", "Simulated time", "ns", "", "whole loop"),
+    ("loop_cpu_s", "CPU time of the loop runs", "s", "", "whole loop"),
+    ("settling_sim_ns", "Simulated time", "ns", "", "settling"),
+    ("settling_cpu_s", "CPU time, probe included", "s", "", "settling"),
+    ("settling_minutes", "Wall time, probe included", "min", "", "settling"),
+    ("transistor_sim_ns", "Simulated time", "ns", "", "transistor"),
+    ("transistor_cpu_s", "CPU time", "s", "", "transistor"),
+    ("transistor_minutes", "Wall time", "min", "", "transistor"),
+    ("loop_minutes", "Wall time of the whole bench", "min", "", "bench"),
 ]
 
 
@@ -40,17 +53,21 @@ def summaries(run_folder):
     return sorted(loaded, key=lambda summary: CORNER_ORDER.get(summary["corner"], len(CORNER_ORDER)))
 
 
-def plot_lock(summary, path):
+def phase_trace(axis, run, label):
+    phase = list(zip(*run["phase_ps"]))
+    axis.plot([t * 1e9 for t in phase[0]], phase[1], ".-", markersize=3, label=label)
+    if run.get("model_ps"):
+        model = list(zip(*run["model_ps"]))
+        axis.plot([t * 1e9 for t in model[0]], model[1], "-", color="C1", lw=1, label="model")
+    axis.legend(fontsize=8)
+    axis.set_ylabel("fb - ref (ps)")
+
+
+def plot_whole_loop(summary, path):
     figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    phase = list(zip(*summary["phase_ps"]))
-    vctrl = list(zip(*summary["vctrl"]))
-    phase_axis.plot([t * 1e9 for t in phase[0]], phase[1], ".-", markersize=3, label="transistors")
-    if summary.get("model_ps"):
-        model = list(zip(*summary["model_ps"]))
-        phase_axis.plot([t * 1e9 for t in model[0]], model[1], "-", color="C1", lw=1, label="model")
-        phase_axis.legend(fontsize=8)
+    phase_trace(phase_axis, summary, "transistors")
     phase_axis.axhspan(-50, 50, color="0.9")
-    phase_axis.set_ylabel("fb - ref (ps)")
+    vctrl = list(zip(*summary["vctrl"]))
     vctrl_axis.plot([t * 1e9 for t in vctrl[0]], vctrl[1])
     vctrl_axis.set_ylabel("vctrl, cycle mean (V)")
     vctrl_axis.set_xlabel("time (ns)")
@@ -58,6 +75,31 @@ def plot_lock(summary, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def plot_two_runs(summary, path):
+    settling, transistor = summary["runs"]["settling"], summary["runs"]["transistor"]
+    figure, (settling_axis, transistor_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    phase_trace(settling_axis, settling, "settling run")
+    settling_axis.axhspan(-50, 50, color="0.9")
+    settling_axis.set_title(f"Settling run at {summary['corner']}: 200 ps step, behavioural oscillator and dividers "
+                            "fitted at the corner", fontsize=9)
+    phase_trace(transistor_axis, transistor, "transistor run")
+    transistor_axis.axhline(transistor["lock_offset_ps"], color="0.6", lw=0.8, ls="--")
+    transistor_axis.set_title(f"Transistor run at {summary['corner']}: every block on transistors, started in lock",
+                              fontsize=9)
+    transistor_axis.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_lock(summary, path):
+    """The settling and transistor runs, or the whole transistor loop of --full, with the model."""
+    if "runs" in summary:
+        plot_two_runs(summary, path)
+    else:
+        plot_whole_loop(summary, path)
 
 
 def plot_tuning(run_folder, path):
@@ -99,10 +141,17 @@ def copy_phase_noise(run_folder, plot_folder):
 
 def table(found):
     corners = [summary["corner"] for summary in found]
-    lines = ["| figure | unit | limit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
-    for key, words, unit, limit in FIGURES:
+    two_runs = ["runs" in summary for summary in found]
+    if any(two_runs) and not all(two_runs):
+        raise SystemExit("the summaries mix the whole loop with the two runs: rerun every corner alike")
+    lines = ["| figure | run | unit | limit | " + " | ".join(corners) + " |", "|---|---|---|---|" + "---|" * len(corners)]
+    for key, words, unit, limit, run in FIGURES:
         values = [summary["figures"].get(key) for summary in found]
-        lines.append(f"| {words} | {unit} | {limit} | " + " | ".join("" if v is None else f"{v:.4g}" for v in values) + " |")
+        if all(value is None for value in values):
+            continue
+        run = run if all(two_runs) else "whole loop"
+        lines.append(f"| {words} | {run} | {unit} | {limit} | "
+                     + " | ".join("" if v is None else f"{v:.4g}" for v in values) + " |")
     return "\n".join(lines)
 
 

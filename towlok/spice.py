@@ -4,7 +4,10 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from towlok import raw
@@ -87,3 +90,84 @@ def printed(text, names):
         except ValueError:
             raise SimulationError(f"{name} is not a number: {match.group(1)}") from None
     return found
+
+
+# Runs side by side
+# ngspice processes of one bench are held to JOBS at once, each with its own CPU time
+JOBS = int(os.environ.get("TOWLOK_JOBS", "3"))
+_slots = threading.BoundedSemaphore(JOBS)
+_ledger_lock = threading.Lock()
+_part = threading.local()
+ledger = []
+
+
+def part(name):
+    """Name the part of a bench that this thread's runs belong to."""
+    _part.name = name
+
+
+def launch(name, deck, where=None):
+    """Run one deck in batch mode in a free slot; return its log text and the CPU seconds of that ngspice alone.
+
+    Threads may call it side by side. Each run is added to ledger as (part, name, CPU s, wall s).
+    Any ngspice error raises.
+    """
+    where = Path(where or folder())
+    path = where / f"{name}.sp"
+    path.write_text(deck)
+    with _slots:
+        started = clock.time()
+        with open(where / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        wall = clock.time() - started
+    cpu = usage.ru_utime + usage.ru_stime
+    with _ledger_lock:
+        ledger.append((getattr(_part, "name", ""), name, cpu, wall))
+    text = (where / f"{name}.log").read_text()
+    errors = errors_in(text)
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {name}: {errors[:3] or process.returncode}; see {where / (name + '.log')}")
+    return text, cpu
+
+
+def launch_transient(name, deck, where=None):
+    """launch for a deck that writes NAME.raw; return its vectors, CPU seconds and wall seconds."""
+    where = Path(where or folder())
+    started = clock.time()
+    _, cpu = launch(name, deck, where)
+    return raw.transient(where / f"{name}.raw"), cpu, clock.time() - started
+
+
+def ledger_by_part():
+    """{part: (runs, CPU s, wall s of the runs added up)} from the ledger."""
+    totals = {}
+    with _ledger_lock:
+        for name, _, cpu, wall in ledger:
+            runs, cpu_sum, wall_sum = totals.get(name, (0, 0.0, 0.0))
+            totals[name] = (runs + 1, cpu_sum + cpu, wall_sum + wall)
+    return totals
+
+
+def in_parallel(function, items):
+    """function(item) for every item, each in its own thread under this thread's part name; the results in order."""
+    name = getattr(_part, "name", "")
+
+    def named(item):
+        part(name)
+        return function(item)
+
+    items = list(items)
+    if len(items) < 2:
+        return [function(item) for item in items]
+    with ThreadPoolExecutor(len(items)) as pool:
+        return list(pool.map(named, items))
+
+
+def say(text):
+    """Print one progress line whole, even with runs reporting from several threads."""
+    with _ledger_lock:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()

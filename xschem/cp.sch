@@ -94,12 +94,12 @@ C {lab_pin.sym} 1520 170 0 1 {name=l53 lab=nd}
 C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=icp0}
 C {lab_pin.sym} 1520 230 0 1 {name=l55 lab=d0}
 C {lab_pin.sym} 1520 200 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNDN l=0.26u w=1.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNDN l=0.52u w=3.2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l57 lab=xnd}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=nd}
 C {lab_pin.sym} 1820 230 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=l60 lab=vss}
-T {Icp/12} 1840 130 0 0 0.2 0.2 {}
+T {Icp/12, 3.2u/0.52u like MNOUT} 1840 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MNDNS l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 lab=xndc}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=vdd}
@@ -111,12 +111,12 @@ C {lab_pin.sym} 20 370 0 1 {name=l65 lab=nd}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l67 lab=xndc}
 C {lab_pin.sym} 20 400 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNOUT l=0.26u w=1.6u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNOUT l=0.52u w=3.2u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l69 lab=dnm}
 C {lab_pin.sym} 280 400 0 0 {name=l70 lab=nd}
 C {lab_pin.sym} 320 430 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l72 lab=vss}
-T {12 x MNDN} 340 330 0 0 0.2 0.2 {}
+T {12 x MNDN, 0.52u long for matching to MNREP} 340 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNSW l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l73 lab=dno}
 C {lab_pin.sym} 580 400 0 0 {name=l74 lab=dn}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l106 lab=pcaso}
 C {lab_pin.sym} 620 630 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l108 lab=vdd}
 T {equal to MPOUTC, ends on vss} 640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNREP l=0.26u w=1.6u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNREP l=0.52u w=3.2u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l109 lab=dnr}
 C {lab_pin.sym} 880 600 0 0 {name=l110 lab=nd}
 C {lab_pin.sym} 920 630 0 1 {name=l111 lab=vss}

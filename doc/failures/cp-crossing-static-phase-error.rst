@@ -23,6 +23,17 @@ Fix
   gives 2.0 to 5.5 ps at ff_hot_low and 1.6 to 4.9 ps at ff_wcs, 11.1 ps at ss_cold and 0.8 V,
   and 9.6, 20.5 and 7.1 ps at ss_bcs, so 0.6 V at ss_bcs still misses by 0.5 ps.
 
+  With the down mirror at 3.2 um by 0.52 um (the first attempt in "Static phase error over 20 ps in the
+  mismatch run") and the
+  shortened bench, ss_bcs reads 14.8, 23.9 and 8.6 ps. The same bench on the earlier pump reads
+  20.7 ps at ss_bcs and 0.6 V, so the longer mirror adds 3.2 ps there. At ss_cold the bench now
+  finds its operating point at every vctrl and reads 16.0, 21.8 and 13.7 ps, while the earlier
+  pump still stops at vctrl 0.6 V with no operating point. The cause of the error at the slow
+  crossings is still open.
+
 Run
   ``make crossings``, first pass on 2026-12-20 from 12:45 (netlists of 12:44), in
-  ``build/crossings/signoff/spec/pump/`` and ``build/blocks/CORNER/cp_*``.
+  ``build/crossings/signoff/spec/pump/`` and ``build/blocks/CORNER/cp_*``. The later figures are
+  from ``signoff sim crossings/crossings.toml pump --corner ss_bcs`` and ``--corner ss_cold``
+  (``build/spe/cross_ss_bcs``, ``build/spe/cross_ss_cold``) and hand runs of the earlier pump in
+  ``build/spe/hand2/xb_base_*``.

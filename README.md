@@ -94,6 +94,7 @@ and cocotb 2.
 | `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
 | `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
+| `make loop-full` | runs the whole transistor loop for 1 us at tt, outside CI (`longruns/towlok.toml`) |
 | `make drift` | runs the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model's drift case between them (lock at one end, ramp to the other, relock on and off), outside CI (`doc/model.rst`) |
 | `make bringup` | runs the loop at tt with stand-ins, one block on transistors at a time (`bringup/towlok.toml`) |
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
@@ -147,27 +148,39 @@ entry; the logic joins that run through d_cosim later.
 | bench | what it runs |
 |---|---|
 | `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, each counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
-| `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved around the fb edge and the net pump charge per cycle is fitted against the offset, whose zero is the static phase error |
+| `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
 | `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
-| `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
-| `benches/loop.py` | the whole transistor loop, described below, then the model's response to the same step |
+| `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), at most three ngspice runs side by side, then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
+| `benches/loop.py` | the loop's settling run and transistor run, described below, each against the model's response to its own step |
 | `benches/logic/run.py` | the logic in Icarus under cocotb, closed around the model at each corner's calibration, and the reset test |
 | `benches/blocks/` | each cell's own decks, run at any corner by `benches/blocks/run` |
 | `benches/standin/` | behavioural stand-ins of the cells, used only to bring the loop up (`make bringup`) |
 
 The loop bench finds its band and control voltage from two short runs of the oscillator with its
-real loads and filter. It then presets the codes and filter voltages, starts the whole loop and
-releases div8's reset 20 ns later. A short run finds the first fb edge, and the reference is placed
-200 ps ahead of it (row `initial_step`, at least 150 ps, signed). The run goes on 1 us after the
-release. The lock error is the largest offset between the replica's reference edge and the fb edge
-over the last 20 reference cycles. The drift (row `lock_drift`, at most 2 ps) is the change of the
-mean offset between the last 10 of those cycles and the 10 before. The count error counts the
-oscillator's cycles over the same 80 ns, and the duty cycle is that of the output cycle farthest from
-50 %. The same bench then measures the pump current at code 8, the filter and the varactor's load at
-the corner, runs the model's response to the same step from the same preset, and prints the largest
-gap in % of the step (`model_agreement`). It prints how many blocks were stand-ins (row
-`standin_blocks`, at most 0); stand-ins are used only by `bringup/towlok.toml`.
+real loads and filter, and counts a third point 50 mV beyond the preset, so that a parabola through
+the three covers the settling range. A short run of the whole transistor loop, released at 40 ns,
+gives the first fb edge, its rise time and duty cycle, the reference path's delay and the
+free-running frequency over the 14 ns before the release.
+
+The loop is then judged in two runs, as the specification allows where the whole transistor settle
+passes 30 minutes a corner (it took 29 to 32 minutes in CI). The settling run has the bias,
+detector, pump, filter and div4 on transistors around a behavioural oscillator and dividers
+(`benches/loop_model.spice`) fitted at the corner. fb comes from an integrated phase, so no 4 GHz
+waveform is simulated. The run takes the 200 ps step from the preset (row `initial_step`, at least
+150 ps, signed), goes on 1 us past the release, and gives the lock error (the largest offset between
+the replica's reference edge and the fb edge over the last 20 reference cycles) and the drift (row
+`lock_drift`, at most 2 ps, the change of the mean offset between the last 10 of those cycles and
+the 10 before). The transistor run has every block on transistors. It starts from the settling
+run's final filter voltages, moved to take out the free-running gap, with fb 60 ps later than the
+settling run's lock offset, and runs 33 reference cycles. Its last 20 cycles give the count, swing,
+duty cycle (of the output cycle farthest from 50 %), power and stand-in rows. The part of the step
+that the pump removed, against the model's part over the same cycles, is held to 0.5 to 1.5 (row
+`lock_correction`). The model's response is compared with each run's own step, and
+`model_agreement` takes the larger gap. The bench prints each run's name before its figures, with
+their minutes and CPU seconds. `make loop-full` runs the whole 1 us transistor loop at tt outside CI
+(`longruns/towlok.toml`), and bring-up uses the same whole run with stand-ins
+(`bringup/towlok.toml`).
 
 Measurement code lives in `towlok/` and is tested in `tests/`. Design documents are in `doc/`:
 the review of the plan and of the first loop in `doc/design_review.rst`, the logic in
