@@ -1,0 +1,35 @@
+CI: whole run over its 30 minutes
+=================================
+
+Symptom
+-------
+The CI run of 2026-12-20 from 15:59 took about 80 minutes on 8 cores: 46 minutes for the spec
+check and 32 for the faults check. The loop bench took 29 to 32 minutes a corner, the model bench
+15 to 18, and the faults check ran the model bench again for the R1 fault.
+
+Cause
+-----
+The whole transistor loop needs 1.3 to 2 s of CPU a simulated nanosecond, and the specification
+asks for 1 us past the release. The model bench's cold start was one 650 ns transient with 10 ps
+steps. The pump bench ran 39 times at about 2 minutes each. signoff starts the oscillator and pump
+benches first, so the loop bench started 11 to 13 minutes into the spec check.
+
+Attempts
+--------
+1. The loop decks got the KLU solver and save only the vectors that are read (a fifth off the loop
+   transient at tt). CI of 15:59: about 80 minutes.
+2. The loop bench was split into the specification's two runs: a settling run around a
+   behavioural oscillator and dividers fitted at the corner, and 33 reference cycles on
+   transistors started in lock (failure notes on the settling step, the transistor run's drift and
+   count). 12 to 14 minutes a corner side by side at load 8.
+3. The model bench runs up to three ngspice jobs side by side and its cold start in two parts
+   (failure note on the cold-start steps), and the pump bench finds its zero from two offsets in
+   its fourth cycle (36 % shorter, failure note on its second cycle).
+
+Result
+------
+The CI run of 2026-12-20 from 20:41 (clean clone, empty HOME) took about 45 minutes: build and
+tests 1 minute, spec check 29 minutes, faults check 15 minutes. The loop bench took 17 minutes a
+corner and the model bench 9 to 13, with the machine's load near 10 while the three corners of
+each ran beside the pump's mismatch run. The whole run still passes the 30 minutes aimed at and
+stands in the open items as ci-time.

@@ -24,12 +24,15 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/towlok.toml` that `.ci/run` made on a
-clean clone on 2026-12-20 from 15:59, on the schematics (xschem netlists with the kit's junction
+clean clone on 2026-12-20 from 20:41, on the schematics (xschem netlists with the kit's junction
 areas and estimated wire loads; no layout is extracted yet), in ngspice at the three corners: tt
 (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
 best-case passives). Figures marked model come from the phase-domain model on block measurements
-of the same run; random jitter is an estimate. The run ends SIGNOFF OPEN: the rows that are not met
-and the parts not built yet stand in `signoff/pending`.
+of the same run; random jitter is an estimate. The loop is judged in two runs (see Benches):
+figures marked settling come from the settling run around a behavioural oscillator and dividers
+fitted at the corner, and figures marked transistor from the run with every block on transistors.
+The run ends SIGNOFF OPEN: the rows that are not met and the parts not built yet stand in
+`signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -38,40 +41,51 @@ and the parts not built yet stand in `signoff/pending`.
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
 | varactor capacitance on vctrl (fF) | (part of C3) | 420 | 403 | 463 | vco |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.14 | 2.03 | 2.35 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | **21.19** (missed, pending) | | | pump |
-| up/down current mismatch, worst (%) | at most 2 (project row) | 0.19 | 0.06 | 0.16 | pump_match |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 2.58 | 5.03 | 3.64 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 15.56 | | | pump |
+| up/down current mismatch, worst (%) | at most 2 (project row) | 0.18 | 0.32 | 0.15 | pump_match |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.389 | | | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.45 | 2.49 | 2.76 | model |
-| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.01 | 8.04 | 6.58 | model |
-| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.83 | 0.91 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.387 | | | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.50 | 1.97 | 2.64 | model |
+| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.64 | 6.18 | model |
+| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
-| band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 7 | 8, 0, 9 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 507 | 279 | model |
-| lock error, last 20 reference cycles (ps) | at most 50 | 0.31 | 2.08 | 0.86 | loop |
-| count error, last 20 reference cycles | 0 | 0 | 0 | 0 | loop |
-| drift of the mean offset (ps) | at most 2 (project row) | 0.25 | 0.17 | 0.18 | loop |
-| phase step at the release (ps) | at least 150 (project row) | 200.8 | 204.2 | 200.0 | loop |
-| model against the transistor loop, largest gap (% of step) | at most 20 | 7.0 | 6.3 | 3.9 | loop |
-| differential output swing, 0.5 pF a pin (mV pp) | at least 400 | 577 | 489 | 591 | loop |
-| duty cycle of the worst output cycle (%) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
-| power in lock, driver included (mW) | at most 36 (tt) | 14.9 | 12.6 | 17.1 | loop |
-| blocks as stand-ins | 0 (project row) | 0 | 0 | 0 | loop |
-| loop bench minutes (1020 ns simulated) | (R12) | 31.2 | 29.1 | 32.0 | loop |
+| band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | model |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 508 | 279 | model |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 4.39 | 2.56 | 2.53 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.43 | 0.36 | 0.15 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.5 | loop |
+| count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.11 | 1.00 | 1.07 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 17.9 | 11.6 | 10.3 | loop |
+| differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | loop |
+| duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
+| power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 | | | loop |
+| blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | loop |
+| loop bench minutes (settling and transistor runs) | | 17.1 | 17.3 | 17.3 | loop |
+| model bench minutes | | 11.6 | 8.9 | 12.8 | model |
 | logic bench failed checks, closed around the model | 0 | 0 of 129 | | | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-The logic synthesises to 1174 cells and 18041 um2 on the kit's standard cells at the typical
+In the two runs the model's gap is 3.3, 3.0 and 4.2 % of the settling run's 200 ps step and 17.9,
+11.6 and 10.3 % of the transistor run's 60 ps step (tt, ss_hot, ff_cold). The transistor run is
+faster than the model from its first cycle, as if the oscillator ran about 1 MHz fast in the loop
+beyond what the count before the release shows (listed in `signoff/pending` as
+loop-inloop-offset). The last whole 1 us transistor loop, before the two runs replaced it, was the
+CI run of 2026-12-20 from 15:59: lock error 0.31, 2.08 and 0.86 ps, count error 0, model gap 7.0,
+6.3 and 3.9 %, 31.2, 29.1 and 32.0 minutes a corner, on the pump before its down mirror was
+lengthened. `make loop-full` repeats it at tt.
+
+The logic synthesises to 1179 cells and 18049 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
 each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner.
 
-CI ran `make check` (289 tests) and `make logic` in about a minute after its pip installs, and
-the spec check of `signoff run` in 46 minutes on 8 cores, most of it the loop bench's three
-corners side by side (29 to 32 minutes each). That passes the 30 minutes that CI aims at, and
-the loop passes the 30 minutes a corner after which the specification's two-run fallback would
-serve; both stand in `signoff/pending` (r12-loop-time), as do the mismatch run's 21.19 ps at tt,
-the reference spur, the flow rows, the crossing cases and the parts not built yet. In that run's faults check the swapped amplifier inputs and the band search's wrong side were caught, and the div8 twist fault gave no figure, so it counts as not caught and stands in `signoff/pending`; the R1 fault was still running when this page was written.
+CI ran `make check` (365 tests) and `make logic` in about a minute after its pip installs, and
+the spec check of `signoff run` in 29 minutes on 8 cores. signoff starts the oscillator and pump
+benches first (33 and 55 minutes of one core), so the loop bench started 11 minutes in and its
+three corners ran 17 minutes side by side. The faults check followed in 15 minutes and caught
+all four planted faults. The whole CI took about 45 minutes, over the 30 that it aims at
+(pending row ci-time).
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
