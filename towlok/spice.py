@@ -117,8 +117,9 @@ def launch(name, deck, where=None):
     path.write_text(deck)
     with _slots:
         started = clock.time()
-        with open(where / f"{name}.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log, stderr=subprocess.STDOUT,
+        # Keep stderr apart, because its unbuffered notes can land inside a line printed on stdout
+        with open(where / f"{name}.log", "w") as log, open(where / f"{name}.err", "w") as notes:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log, stderr=notes,
                                        stdin=subprocess.DEVNULL)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
@@ -126,7 +127,7 @@ def launch(name, deck, where=None):
     cpu = usage.ru_utime + usage.ru_stime
     with _ledger_lock:
         ledger.append((getattr(_part, "name", ""), name, cpu, wall))
-    text = (where / f"{name}.log").read_text()
+    text = (where / f"{name}.log").read_text() + (where / f"{name}.err").read_text()
     errors = errors_in(text)
     if process.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {name}: {errors[:3] or process.returncode}; see {where / (name + '.log')}")
