@@ -85,7 +85,8 @@ the spec check of `signoff run` in 29 minutes on 8 cores. signoff starts the osc
 benches first (33 and 55 minutes of one core), so the loop bench started 11 minutes in and its
 three corners ran 17 minutes side by side. The faults check followed in 15 minutes and caught
 all four planted faults. The whole CI took about 45 minutes, over the 30 that it aims at
-(pending row ci-time).
+(pending row ci-time). A second CI run from 21:27 on the last commit, with the machine otherwise
+idle, gave the same figures in about 38 minutes (spec check 23, faults 11.5).
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
