@@ -32,6 +32,6 @@ The CI run of 2026-12-20 from 20:41 (clean clone, empty HOME) took about 45 minu
 tests 1 minute, spec check 29 minutes, faults check 15 minutes. The loop bench took 17 minutes a
 corner and the model bench 9 to 13, with the machine's load near 10 while the three corners of
 each ran beside the pump's mismatch run. A second run on a clean clone from 21:27, with the machine
-otherwise idle, took about 38 minutes (spec check 23, faults check 11.5, loop bench 14 minutes a
+otherwise idle, took about 36 minutes (spec check 23, faults check 11.5, loop bench 14 minutes a
 corner, model bench 8 to 10) and gave the same figures. The whole run still passes the 30 minutes
 aimed at and stands in the open items as ci-time.

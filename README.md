@@ -86,7 +86,7 @@ benches first (33 and 55 minutes of one core), so the loop bench started 11 minu
 three corners ran 17 minutes side by side. The faults check followed in 15 minutes and caught
 all four planted faults. The whole CI took about 45 minutes, over the 30 that it aims at
 (pending row ci-time). A second CI run from 21:27 on the last commit, with the machine otherwise
-idle, gave the same figures in about 38 minutes (spec check 23, faults 11.5).
+idle, gave the same figures in about 36 minutes (spec check 23, faults 11.5).
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
