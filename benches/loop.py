@@ -275,6 +275,13 @@ def probe(header, band, vctrl, release=RELEASE):
     return vectors, first[0], reference_path, cpu
 
 
+def traces(time, vctrl, reference, after_release, offsets):
+    """A run's phase offsets (ps) at each reference edge and vctrl averaged over each reference cycle, for the plots."""
+    middles, averages = measure.cycle_averages(time, vctrl, reference)
+    return {"phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
+            "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)]}
+
+
 def report(figures, keys):
     for key in keys:
         print(f"{key} = {figures[key]:.6g}", flush=True)
@@ -327,10 +334,8 @@ def full_loop(header, standins, band, vctrl, slope, points):
         "sim_ns": stop * 1e9,
         "loop_cpu_s": cpu_loop + cpu_first,
     }
-    middles, averages = measure.cycle_averages(time, vectors["v(xtop.vctrl)"], reference)
     summary = {"corner": spice.corner(), "standins": standins, "figures": figures,
-               "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
-               "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)]}
+               **traces(time, vectors["v(xtop.vctrl)"], reference, after_release, offsets)}
     print(f"loop run: {stop * 1e9:.0f} ns simulated in {wall_loop / 60:.1f} min ({cpu_loop:.0f} s CPU)", flush=True)
     report(figures, figures)
 
@@ -395,9 +400,7 @@ def settling_run(header, band, vctrl, points, capacitance):
         "settling_cpu_s": cpu + cpu_first,
         "settling_minutes": (clock.time() - started) / 60,
     }
-    middles, averages = measure.cycle_averages(time, vectors["v(vctrl)"], reference)
-    run = {"name": "settling run", "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
-           "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)],
+    run = {"name": "settling run", **traces(time, vectors["v(vctrl)"], reference, after_release, offsets),
            "fit": {**fit, "c_vctrl": capacitance, **edge}, "window_ns": [window[0] * 1e9, window[-1] * 1e9],
            "free_running_hz": free_running}
     return figures, run, offsets, final, first, reference_path, fit, free_running
@@ -436,9 +439,7 @@ def transistor_run(header, band, start, lock_offset, first, reference_path):
         "transistor_cpu_s": cpu,
         "transistor_minutes": (clock.time() - started) / 60,
     }
-    middles, averages = measure.cycle_averages(time, vectors["v(xtop.vctrl)"], reference)
-    run = {"name": "transistor run", "phase_ps": [[float(t), float(o) * 1e12] for t, o in zip(after_release, offsets)],
-           "vctrl": [[float(t), float(v)] for t, v in zip(middles, averages)],
+    run = {"name": "transistor run", **traces(time, vectors["v(xtop.vctrl)"], reference, after_release, offsets),
            "start": start, "lock_offset_ps": lock_offset * 1e12}
     return figures, run, offsets, after_release
 
