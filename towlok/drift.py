@@ -261,7 +261,7 @@ class DriftCase:
         first_reference = release + max(0.0, -self.close_phase)
         search = self.searches[-1]
 
-        lock_sum, group, group_ok, locked, cycle = 0, 0, True, False, 0
+        rule, cycle = model.LockRule(constants), 0
         number = 0
         while True:
             number += 1
@@ -277,26 +277,10 @@ class DriftCase:
                 edges += 1
                 cycle += 1
             residual = edges - target
-            after = lock_sum + residual
 
             # Apply the lock and loss rules to the summed residual
-            lost = False
-            if locked:
-                if abs(after) > constants["LOSS_LIMIT"]:
-                    locked, lost, lock_sum, group, group_ok = False, True, 0, 0, True
-                else:
-                    lock_sum = after
-            elif group == constants["LOCK_WINDOWS"] - 1:
-                group = 0
-                if group_ok and abs(after) <= constants["LOCK_LIMIT"]:
-                    locked, lock_sum = True, after
-                else:
-                    lock_sum = 0
-                group_ok = True
-            else:
-                group += 1
-                group_ok = group_ok and abs(after) <= constants["LOCK_LIMIT"]
-                lock_sum = after
+            lost = rule.update(residual) == "lost"
+            locked, lock_sum = rule.locked, rule.lock_sum
 
             time = edge * self.period
             temperature = self.ramp.temperature(sample)

@@ -319,6 +319,43 @@ def trim_code(codes, constants, band, residual):
     return codes[band][clamped - constants["RESIDUAL_MIN"]]
 
 
+class LockRule:
+    """The logic's lock and loss rules on the summed window residuals.
+
+    Lock is declared at the end of a group of LOCK_WINDOWS windows whose running sums all stayed
+    within LOCK_LIMIT; the sum is cleared after a failed group. Once locked, a sum beyond LOSS_LIMIT
+    is a loss, which clears the sum and starts a new group.
+    """
+
+    def __init__(self, constants):
+        self.constants = constants
+        self.lock_sum, self.group, self.group_ok, self.locked, self.after = 0, 0, True, False, 0
+
+    def update(self, residual):
+        """Add one window's residual; return "locked", "lost" or None."""
+        constants = self.constants
+        self.after = after = self.lock_sum + residual
+        if self.locked:
+            if abs(after) > constants["LOSS_LIMIT"]:
+                self.lock_sum, self.group, self.group_ok, self.locked = 0, 0, True, False
+                return "lost"
+            self.lock_sum = after
+            return None
+        if self.group == constants["LOCK_WINDOWS"] - 1:
+            self.group = 0
+            locked = self.group_ok and abs(after) <= constants["LOCK_LIMIT"]
+            self.lock_sum = after if locked else 0
+            self.group_ok = True
+            if locked:
+                self.locked = True
+                return "locked"
+            return None
+        self.group += 1
+        self.group_ok = self.group_ok and abs(after) <= constants["LOCK_LIMIT"]
+        self.lock_sum = after
+        return None
+
+
 def track(params, constants, band, code, close_edge, phase_s):
     """Settle with PhaseLoop from the preset, and apply the lock rule to the summed window counts."""
     period = constants["LOGIC_PERIOD_PS"] * 1e-12
@@ -336,7 +373,7 @@ def track(params, constants, band, code, close_edge, phase_s):
             phase_loop.cycle()
         return int(np.count_nonzero(np.asarray(feedback) <= time))
 
-    lock_sum, group, group_ok, locked_at, counts = 0, 0, True, None, []
+    rule, locked_at, counts = LockRule(constants), None, []
     start_sample = 0
     # The first window is longer by the sampling lag, as the divider starts at close
     lag = constants["SAMPLE_DELAY"]
@@ -346,24 +383,14 @@ def track(params, constants, band, code, close_edge, phase_s):
         residual = sample - start_sample - target
         start_sample = sample
         counts.append(residual + target)
-        after = lock_sum + residual
-        if locked_at is not None:
-            if abs(after) > constants["LOSS_LIMIT"]:
-                raise ModelError(f"lock lost in window {number} (sum {after}) after lock at {locked_at * 1e6:.3f} us")
-            lock_sum = after
-            if number >= locked_window + HOLD_WINDOWS:
-                break
-        elif group == constants["LOCK_WINDOWS"] - 1:
-            group = 0
-            if group_ok and abs(after) <= constants["LOCK_LIMIT"]:
-                locked_at, locked_window, lock_sum = edge_time(edge, period), number, after
-            else:
-                lock_sum = 0
-            group_ok = True
-        else:
-            group += 1
-            group_ok = group_ok and abs(after) <= constants["LOCK_LIMIT"]
-            lock_sum = after
+        was_locked = rule.locked
+        event = rule.update(residual)
+        if event == "lost":
+            raise ModelError(f"lock lost in window {number} (sum {rule.after}) after lock at {locked_at * 1e6:.3f} us")
+        if was_locked and number >= locked_window + HOLD_WINDOWS:
+            break
+        if event == "locked":
+            locked_at, locked_window = edge_time(edge, period), number
     if locked_at is None:
         raise ModelError(f"no lock within {TRACK_WINDOWS} windows after close (counts {counts})")
     return {"lock_s": locked_at, "counts": counts, "vctrl": phase_loop.vctrl}
