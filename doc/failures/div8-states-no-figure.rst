@@ -17,5 +17,5 @@ Fix
 ---
 A ring that has not joined by the end of the run gets the run's length (33 cycles) as its join, and
 the bench names the state and its pattern. Unreadable or undecided fb levels still raise. On a
-patched copy at tt the fault read 33 cycles against 8, and the CI runs from 20:41 and 21:27 caught
-it at every corner.
+patched copy at tt the fault read 33 cycles against 8, and the faults checks of the CI runs from 20:41
+and 21:27 caught it.
