@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift
+.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift layout layout-plot
 
 all: loop
 
@@ -109,6 +109,23 @@ build/netlist/%.spice: xschem/%.sch
 	@! grep -n "IS MISSING\|^?" build/netlist/raw/$*.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist/raw/$*.spice > $@
+
+# Pump layout: Magic draws it from the kit's device generators, then EXTBlock is added over the
+# rppd bodies because Magic's GDS leaves it out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cp.gds
+
+build/layout/cp.gds: layout/cp.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^cp: " build/layout/magic.log
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Picture of the pump layout for the design note
+layout-plot: build/layout/cp.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/cp_layout.png
 
 clean:
 	rm -rf build

@@ -302,40 +302,6 @@ C {lab_pin.sym} 1900 1570 0 1 {name=l201 lab=pcaso}
 C {lab_pin.sym} 1900 1630 0 1 {name=l202 lab=vdd}
 T {Switched-off currents are steered at the mirror drains into equal dump cascodes that end on the rails,} 0 1750 0 0 0.25 0.25 {}
 T {so the output cascodes never leave vcp and no dump buffer is needed. The replica node sees the replica only.} 0 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1870 0 1 {name=l203 lab=vpg}
-C {lab_pin.sym} 0 1930 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1900 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1870 0 1 {name=l205 lab=rep}
-C {lab_pin.sym} 200 1930 0 1 {name=l206 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1900 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 1870 0 1 {name=l207 lab=pcas}
-C {lab_pin.sym} 400 1930 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1900 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1870 0 1 {name=l209 lab=ib}
-C {lab_pin.sym} 600 1930 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1900 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1870 0 1 {name=l211 lab=nd}
-C {lab_pin.sym} 800 1930 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1900 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1870 0 1 {name=l213 lab=vpc}
-C {lab_pin.sym} 1000 1930 0 1 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1900 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1870 0 1 {name=l215 lab=dnm}
-C {lab_pin.sym} 1200 1930 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1900 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 1870 0 1 {name=l217 lab=upm}
-C {lab_pin.sym} 1400 1930 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1900 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1870 0 1 {name=l219 lab=dno}
-C {lab_pin.sym} 1600 1930 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1900 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1870 0 1 {name=l221 lab=upo}
-C {lab_pin.sym} 1800 1930 0 1 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1900 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1870 0 1 {name=l223 lab=nb}
-C {lab_pin.sym} 2000 1930 0 1 {name=l224 lab=vss}
-T {wire loads, estimated} 0 1820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l225 lab=nbp}
 C {lab_pin.sym} -20 1200 0 0 {name=l226 lab=preset}
@@ -400,12 +366,6 @@ C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 600 1370 0 1 {name=l265 lab=bo}
 C {lab_pin.sym} 600 1430 0 1 {name=l266 lab=pre}
 T {Miller, 1 pF: about 10 MHz with the 2 pF on vcp} 640 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 1900 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 1870 0 1 {name=l267 lab=pre}
-C {lab_pin.sym} 2200 1930 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1900 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1870 0 1 {name=l269 lab=nbp}
-C {lab_pin.sym} 2400 1930 0 1 {name=l270 lab=vss}
 T {Preset buffer: a two-stage amplifier that holds vcp at vmid through the preset gate. It draws no current while preset is low.} 0 2000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MNBK l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l271 lab=k}
