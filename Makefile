@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift layout layout-plot
+.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift layout layout-plot extract
 
 all: loop
 
@@ -122,6 +122,14 @@ build/layout/cp.gds: layout/cp.tcl layout/extblock.py
 	@grep "^cp: " build/layout/magic.log
 	test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Pump extraction for the loop's benches: Magic's netlist with its equal parallel fingers joined
+# into one device each, which simulates the same and 2.6 times faster
+extract: build/layout/cp_joined.spice
+
+build/layout/cp_joined.spice: build/layout/cp.gds build/netlist/cp.spice towlok/extraction.py | venv
+	signoff extract signoff/cp.toml cp
+	$(PYTHON) -m towlok.extraction build/extracted/cp.spice $@
 
 # Picture of the pump layout for the design note
 layout-plot: build/layout/cp.gds
