@@ -29,13 +29,13 @@ check: venv netlist
 
 # Whole transistor loop at tt, its plots and the results table
 # The plots are made whatever the verdict, and the target then ends with signoff's own status.
-loop: venv netlist
+loop: venv netlist extract
 	signoff sim signoff/towlok.toml loop --corner tt; status=$$?; \
 	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots && exit $$status
 
 # Whole transistor loop for 1 us at tt, outside CI, with its plots and table
 # It takes about half an hour of one core; sign-off runs the settling and transistor runs instead.
-loop-full: venv netlist
+loop-full: venv netlist extract
 	signoff sim longruns/towlok.toml loop --corner tt -j 1 --out build/longruns; status=$$?; \
 	$(PYTHON) -m towlok.report build/longruns build/longruns/plots && exit $$status
 

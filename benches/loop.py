@@ -12,14 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from towlok import fallback, measure, preset, spice, standins as standin_library  # noqa: E402
+from towlok import fallback, loop_runs, measure, preset, spice, standins as standin_library  # noqa: E402
+from towlok.loop_runs import (  # noqa: E402
+    LATE_RELEASE, PERIOD, PROBES, PUMP_CODE, RELEASE, SETTLING_PROBES, edges, loop_deck, oscillator_frequency, probe,
+    search, settling_deck, varactor_capacitance)
 
-PUMP_CODE = 8
-PERIOD = 4e-9
-RELEASE = 20e-9
-# The two runs release div8 later, so that the oscillator's slow bias nodes have moved less of their
-# way by the transistor run, and the probe counts the free-running oscillator just before the release
-LATE_RELEASE = 40e-9
 FREE_RUN = 14e-9
 SETTLE = 1.0e-6
 STEP = 200e-12
@@ -34,22 +31,6 @@ LOCK_STEP = 60e-12
 LOCK_CYCLES = 33
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
-# KLU takes a fifth off the transistor runs, but it stops the stand-ins' XSPICE bridges with a time
-# step too small, so main() drops it for bring-up
-SOLVER = ".option method=trap klu"
-# The search starts here, and the first trial point uses this gain until two points are measured
-FIRST_BAND = 8
-FIRST_VCTRL = 0.6
-KVCO_GUESS = -360e6
-# The replica's output and the fb pin: the two points ahead of the detector's matched input inverters
-PROBES = {
-    "reference": "v(xtop.xpfd.ref_late)",
-    "feedback": "v(fb)",
-}
-SETTLING_PROBES = {
-    "reference": "v(xpfd.ref_late)",
-    "feedback": "v(fb)",
-}
 
 
 def arguments():
@@ -66,179 +47,6 @@ def standin_file(names):
     path = spice.folder() / "standins.spice"
     path.write_text(standin_library.select(names))
     return path
-
-
-def oscillator_loads():
-    return """xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
-xcoil tank_p tank_n 0 coil
-xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
-xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
-cpadp outp 0 0.5p
-cpadn outn 0 0.5p"""
-
-
-def oscillator_frequency(header, band, vctrl):
-    """Frequency of the oscillator with its real loads at one band and control voltage."""
-    name = f"osc_{band}_{round(vctrl * 1000)}"
-    deck = f"""* oscillator preset search
-{header}
-vsupply vdd 0 {spice.vdd()}
-ven en 0 {spice.vdd()}
-* Hold the pump side of the real filter, so vctrl carries the varactor's own ripple as in the loop
-vcp vcp 0 {vctrl:.4f}
-xlf vcp vctrl 0 lf
-{spice.code_sources('band', band)}
-xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
-{oscillator_loads()}
-* Kick the tank off its balanced operating point
-ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-{SOLVER}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n)
-tran 1p 30n 0 5p
-write {name}.raw v(tank_p) v(tank_n)
-.endc
-.end
-"""
-    vectors, _, _ = spice.transient(name, deck)
-    edges = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
-    # Count after the varactor bias has taken up the tank's rectified current
-    return measure.oscillator_frequency(edges, after=18e-9)
-
-
-def varactor_capacitance(header, band, vctrl):
-    """Capacitance on vctrl from the charge taken over a 100 mV step, averaged over whole cycles."""
-    low, high = vctrl - 0.05, vctrl + 0.05
-    deck = f"""* varactor load on vctrl
-{header}
-vsupply vdd 0 {spice.vdd()}
-ven en 0 {spice.vdd()}
-vvctrl vctrl 0 pwl(0 {low:.4f} 16n {low:.4f} 17n {high:.4f})
-{spice.code_sources('band', band)}
-xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
-{oscillator_loads()}
-ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-{SOLVER}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n) i(vvctrl)
-tran 1p 32n 0 5p
-write varactor.raw v(tank_p) v(tank_n) i(vvctrl)
-.endc
-.end
-"""
-    vectors, _, _ = spice.transient("varactor", deck)
-    time = vectors["time"]
-    edges = measure.crossings(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
-    # The source delivers the current, so the current into vctrl is minus its branch current
-    return measure.step_capacitance(time, -vectors["i(vvctrl)"], edges, (10e-9, 16e-9), (26e-9, 32e-9), high - low)
-
-
-def search(header):
-    """The band, the control voltage at which the oscillator runs at the target, and the band's measured points."""
-    band = FIRST_BAND
-    tried = set()
-    while band not in tried:
-        tried.add(band)
-        frequency = oscillator_frequency(header, band, FIRST_VCTRL)
-        guess = FIRST_VCTRL + (preset.TARGET_HZ - frequency) / KVCO_GUESS
-        print(f"band {band}: {frequency / 1e9:.4f} GHz at {FIRST_VCTRL} V, target near {guess:.3f} V", flush=True)
-        if 0.45 <= guess <= 0.75:
-            break
-        band = preset.next_band(band, frequency)
-    else:
-        raise SystemExit("no band reaches the target within vctrl 0.45-0.75 V")
-
-    # Keep the two points 50 mV apart at least, so the secant's slope is not noise
-    trial = round(guess, 3)
-    if abs(trial - FIRST_VCTRL) < 0.05:
-        trial = FIRST_VCTRL + (0.05 if trial >= FIRST_VCTRL else -0.05)
-    trial_frequency = oscillator_frequency(header, band, trial)
-    points = sorted([(FIRST_VCTRL, frequency), (trial, trial_frequency)])
-    vctrl, slope = preset.line_crossing(*points)
-    print(f"band {band}: {trial_frequency / 1e9:.5f} GHz at {trial:.3f} V, target at {vctrl:.4f} V", flush=True)
-    return band, vctrl, slope, points
-
-
-def loop_deck(name, header, band, start, reference_delay, stop, release=RELEASE):
-    """The whole transistor loop, its filter started at the voltages in start (vcp, zero, vctrl)."""
-    released = f"{release + 40e-12:.6e}"
-    release = f"{release:.6e}"
-    # Keep only what is written, since storing every node slows the long run
-    saved = f"{PROBES['reference']} {PROBES['feedback']} v(xtop.tank_p) v(xtop.tank_n) v(outp) v(outn) v(xtop.vctrl) v(vdd) i(vsupply)"
-    return f"""* whole transistor loop
-{header}
-vsupply vdd 0 {spice.vdd()}
-vref ref_source 0 pulse(0 {spice.vdd()} {reference_delay:.6e} 40p 40p 1.96n {PERIOD:.6e})
-rref ref_source ref_in 100
-{spice.code_sources('band', band)}
-{spice.code_sources('icp', PUMP_CODE)}
-ven_bias en_bias 0 {spice.vdd()}
-ven_vco en_vco 0 {spice.vdd()}
-vpreset preset 0 0
-vclk_rst clk_rst 0 0
-vpfd_en pfd_en 0 pwl(0 0 {release} 0 {released} {spice.vdd()})
-vdiv_rst div_rst 0 pwl(0 {spice.vdd()} {release} {spice.vdd()} {released} 0)
-xtop vdd 0 ref_in outp outn clk_logic fb band3 band2 band1 band0 icp3 icp2 icp1 icp0
-+ en_bias en_vco pfd_en div_rst clk_rst preset towlok_analog
-cpadp outp 0 0.5p
-cpadn outn 0 0.5p
-cclk clk_logic 0 20f
-.ic v(xtop.vcp)={start['vcp']:.5f} v(xtop.vctrl)={start['vctrl']:.5f} v(xtop.xlf.zero)={start['zero']:.5f}
-ikick 0 xtop.tank_p pulse(0 1m 0.2n 20p 20p 100p)
-* KLU would break .noise, which this deck does not run
-{SOLVER}
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop:.6e} 0 5p
-write {name}.raw {saved}
-rusage
-.endc
-.end
-"""
-
-
-def settling_deck(name, header, start, model_line, reference_delay, stop):
-    """Bias, detector, pump, filter and div4 on transistors around the behavioural oscillator and dividers."""
-    release = f"{LATE_RELEASE:.6e}"
-    released = f"{LATE_RELEASE + 40e-12:.6e}"
-    saved = f"{SETTLING_PROBES['reference']} {SETTLING_PROBES['feedback']} v(vcp) v(vctrl) v(xlf.zero)"
-    return f"""* loop settling run
-{header}
-.include "{ROOT}/benches/loop_model.spice"
-vsupply vdd 0 {spice.vdd()}
-vref ref_source 0 pulse(0 {spice.vdd()} {reference_delay:.6e} 40p 40p 1.96n {PERIOD:.6e})
-rref ref_source ref_in 100
-{spice.code_sources('icp', PUMP_CODE)}
-ven_bias en_bias 0 {spice.vdd()}
-vpreset preset 0 0
-vclk_rst clk_rst 0 0
-vpfd_en pfd_en 0 pwl(0 0 {release} 0 {released} {spice.vdd()})
-xbias en_bias ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
-xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
-xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
-xlf vcp vctrl 0 lf
-xdiv4 ref_in clk_rst clk_logic vdd 0 div4
-cclk clk_logic 0 20f
-{model_line}
-.ic v(vcp)={start['vcp']:.5f} v(vctrl)={start['vctrl']:.5f} v(xlf.zero)={start['zero']:.5f}
-{SOLVER}
-.control
-set num_threads=1
-save {saved}
-* The fb edges carry no breakpoints, so a 20 ps step keeps them to about a picosecond of a 5 ps run
-tran 1p {stop:.6e} 0 20p
-write {name}.raw {saved}
-rusage
-.endc
-.end
-"""
-
-
-def edges(vectors, probe, probes=PROBES):
-    return measure.crossings(vectors["time"], vectors[probes[probe]], spice.vdd() / 2)
 
 
 def block_parameters(header, band, vctrl, points, capacitance=None):
@@ -260,19 +68,6 @@ def block_parameters(header, band, vctrl, points, capacitance=None):
         "c_vctrl": capacitance,
         **{key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
     }
-
-
-def probe(header, band, vctrl, release=RELEASE):
-    """A short run of the whole loop: the first fb edge after the release, and the reference path's delay."""
-    start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
-    vectors, cpu, _ = spice.transient("loop_probe", loop_deck("loop_probe", header, band, start, 1e-9, release + 6e-9,
-                                                              release))
-    first = edges(vectors, "feedback")
-    first = first[first > release]
-    if len(first) == 0:
-        raise SystemExit("no feedback edge within 6 ns of the divider's release")
-    reference_path = (edges(vectors, "reference")[0] - 1e-9) % PERIOD
-    return vectors, first[0], reference_path, cpu
 
 
 def traces(time, vctrl, reference, after_release, offsets):
@@ -512,8 +307,7 @@ def main():
         raise SystemExit("stand-ins are for bring-up, which runs the whole loop: add --full")
     extra = [standin_file(standins)] if standins else []
     if standins:
-        global SOLVER
-        SOLVER = ".option method=trap"
+        loop_runs.SOLVER = ".option method=trap"
     header = spice.header(extra)
     print(f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
 
