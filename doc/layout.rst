@@ -44,9 +44,9 @@ vertical axis, so that the down and up sides, their switches and the output lie 
    * - 10, small pmos
      - ``MPCC``, ``MPLD1``/``MPLD2``, ``MPINV``, ``MPBL1``/``MPBL2``, ``MPBD``, ``MPBO``, ``MPBK``, ``MPBIV``
    * - 11 to 13, rppd
-     - ``XRIBO``, ``XRPCO``, then ``XRP`` and ``XRN``, drawn straight (``b=0``)
+     - ``XRIBO``, ``XRPCO``, then ``XRP``, ``XRN`` and ``XRZ``, drawn straight (``b=0``)
    * - top, cap_cmim
-     - ``XCIBO``, ``XCPCO``, ``XCC``, ``XCB``
+     - ``XCIBO``, ``XCPCO``, ``XCC``, ``XCG``, ``XCB``
 
 The pmos rows sit in one n-well, tied to vdd by n+ ties in every row. A p+ guard ring on vss
 encloses the whole cell, and the nmos rows carry p+ ties on the same vss, so the cell has one
@@ -113,7 +113,8 @@ Results
 
 The figures below come from the layout of ``make layout``, from
 ``signoff run signoff/cp.toml --only lock,drc,lvs,pex,faults`` and from
-``signoff extract signoff/cp.toml cp`` on 2026-12-20 at 23:55. Capacitances are extracted wiring
+``signoff extract signoff/cp.toml cp`` on 2026-12-21 at 01:59, with the replica compensation
+of ``XCC`` (34 x 34 um), ``XRZ`` and ``XCG``. Capacitances are extracted wiring
 capacitance (``Cw`` in ``build/extracted/cp.spice``), without the junctions, which the device
 lines carry.
 
@@ -127,17 +128,19 @@ lines carry.
    * - LVS against ``build/netlist/cp.spice``
      - match
    * - Cell size
-     - 125.1 x 197.8 um (``cp.area_um2`` = 24738)
+     - 162.0 x 203.0 um (``cp.area_um2`` = 32900)
    * - Wiring capacitance (``cp.wiring_fF``)
-     - 1392 fF
+     - 1508 fF
    * - ``vcp``
      - 127 fF (62 to vss, 27 to ``upo``, 21 to ``dno``)
    * - ``nd``
-     - 101 fF
+     - 100 fF
    * - ``vpg``
-     - 77 fF
+     - 122 fF (47 to vdd, 39 to vss)
    * - ``rep``
-     - 85 fF (16 to ``dnrc``, 16 to ``uprc``)
+     - 76 fF (16 to ``dnrc``, 16 to ``uprc``)
+   * - ``ccz`` (between ``XCC`` and ``XRZ``)
+     - 22 fF
    * - ``pcas``
      - 38 fF
    * - ``ib``

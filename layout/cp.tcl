@@ -189,16 +189,17 @@ lappend rows [list p down {} {} [list \
     [list seg 0.3 10 {vdd k} vss] \
     [list seg 1 0.13 {vdd kb} k]]]
 
-# Resistors, one per row except the two short ones
+# Resistors, one per row except the three short ones
 lappend rows [list r up {} {} [list [list res 96 {ib ibo}]]]
 lappend rows [list r up {} {} [list [list res 96 {pcas pcaso}]]]
-lappend rows [list r up {} {} [list [list res 32 {vpc pcas}] [list res 18 {ib nb}]]]
+lappend rows [list r up {} {} [list [list res 32 {vpc pcas}] [list res 18 {ib nb}] [list res 10 {ccz rep}]]]
 
 # Capacitors: name, size, top plate net, bottom plate net
 set capacitors {
     {CIBO 30 ibo vss}
     {CPCO 30 pcaso vdd}
-    {CC 20 vpg rep}
+    {CC 34 vpg ccz}
+    {CG 20 vpg vdd}
     {CB 26 bo pre}
 }
 
@@ -487,7 +488,7 @@ foreach capacitor $capacitors {
     }
     set cap_x [expr {$cap_x + $size + 3.0}]
 }
-set cap_top [expr {$cap_bottom + 30.6}]
+set cap_top [expr {$cap_bottom + [tcl::mathfunc::max {*}[lmap capacitor $capacitors {lindex $capacitor 1}]] + 0.6}]
 set right_edge [expr {max($right_edge, $cap_x - 3.0)}]
 
 # Supply trunks at both edges

@@ -283,10 +283,20 @@ T {I x R sets the cascode margin} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=RN w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1570 0 1 {name=l191 lab=ib}
 C {lab_pin.sym} 300 1630 0 1 {name=l192 lab=nb}
-C {sg13g2_pr/cap_cmim.sym} 700 1600 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1600 0 0 {name=CC model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1570 0 1 {name=l193 lab=vpg}
-C {lab_pin.sym} 700 1630 0 1 {name=l194 lab=rep}
-T {Miller, amp to replica node} 740 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1630 0 1 {name=l194 lab=ccz}
+T {Miller, amp to replica node, sized with RZ for the phase margin at ss_hot} 740 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1600 0 0 {name=RZ w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1570 0 1 {name=l289 lab=ccz}
+C {lab_pin.sym} 2200 1630 0 1 {name=l290 lab=rep}
+T {About 5.2 kOhm in series with CC. MPREP runs in triode, so its gm is low, and CC alone} 2240 1510 0 0 0.2 0.2 {}
+T {put a right half plane zero near 25 MHz at ss_hot that took all of the phase margin.} 2240 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1800 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1770 0 1 {name=l291 lab=vpg}
+C {lab_pin.sym} 2200 1830 0 1 {name=l292 lab=vdd}
+T {Holds the mirror gate against the switch edges that reach it through the gate-drain} 2240 1710 0 0 0.2 0.2 {}
+T {capacitance of MPOUT, which runs in triode. RZ leaves vpg free above about 20 MHz without it.} 2240 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RIBO w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1570 0 1 {name=l195 lab=ib}
 C {lab_pin.sym} 1000 1630 0 1 {name=l196 lab=ibo}
