@@ -30,6 +30,20 @@ SETTLING_PROBES = {
 }
 
 
+def control(name, saved, stop, step="5p"):
+    """Run the transient with the loop's solver and write only the saved vectors."""
+    return f"""{SOLVER}
+.control
+set num_threads=1
+save {saved}
+tran 1p {stop:.6e} 0 {step}
+write {name}.raw {saved}
+rusage
+.endc
+.end
+"""
+
+
 def oscillator_loads():
     return """xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xcoil tank_p tank_n 0 coil
@@ -54,15 +68,7 @@ xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 * Kick the tank off its balanced operating point
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-{SOLVER}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n)
-tran 1p 30n 0 5p
-write {name}.raw v(tank_p) v(tank_n)
-.endc
-.end
-"""
+{control(name, "v(tank_p) v(tank_n)", 30e-9)}"""
     vectors, _, _ = spice.transient(name, deck)
     edges = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
     # Count after the varactor bias has taken up the tank's rectified current
@@ -81,15 +87,7 @@ vvctrl vctrl 0 pwl(0 {low:.4f} 16n {low:.4f} 17n {high:.4f})
 xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-{SOLVER}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n) i(vvctrl)
-tran 1p 32n 0 5p
-write varactor.raw v(tank_p) v(tank_n) i(vvctrl)
-.endc
-.end
-"""
+{control("varactor", "v(tank_p) v(tank_n) i(vvctrl)", 32e-9)}"""
     vectors, _, _ = spice.transient("varactor", deck)
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
@@ -150,16 +148,7 @@ cclk clk_logic 0 20f
 .ic v(xtop.vcp)={start['vcp']:.5f} v(xtop.vctrl)={start['vctrl']:.5f} v(xtop.xlf.zero)={start['zero']:.5f}
 ikick 0 xtop.tank_p pulse(0 1m 0.2n 20p 20p 100p)
 * KLU would break .noise, which this deck does not run
-{SOLVER}
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop:.6e} 0 5p
-write {name}.raw {saved}
-rusage
-.endc
-.end
-"""
+{control(name, saved, stop)}"""
 
 
 def settling_deck(name, header, start, model_line, reference_delay, stop):
@@ -167,6 +156,7 @@ def settling_deck(name, header, start, model_line, reference_delay, stop):
     release = f"{LATE_RELEASE:.6e}"
     released = f"{LATE_RELEASE + 40e-12:.6e}"
     saved = f"{SETTLING_PROBES['reference']} {SETTLING_PROBES['feedback']} v(vcp) v(vctrl) v(xlf.zero)"
+    # The fb edges carry no breakpoints, so a 20 ps step keeps them to about a picosecond of a 5 ps run
     return f"""* loop settling run
 {header}
 .include "{ROOT}/benches/loop_model.spice"
@@ -186,17 +176,7 @@ xdiv4 ref_in clk_rst clk_logic vdd 0 div4
 cclk clk_logic 0 20f
 {model_line}
 .ic v(vcp)={start['vcp']:.5f} v(vctrl)={start['vctrl']:.5f} v(xlf.zero)={start['zero']:.5f}
-{SOLVER}
-.control
-set num_threads=1
-save {saved}
-* The fb edges carry no breakpoints, so a 20 ps step keeps them to about a picosecond of a 5 ps run
-tran 1p {stop:.6e} 0 20p
-write {name}.raw {saved}
-rusage
-.endc
-.end
-"""
+{control(name, saved, stop, "20p")}"""
 
 
 def edges(vectors, probe, probes=PROBES):
