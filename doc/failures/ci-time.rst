@@ -35,3 +35,14 @@ each ran beside the pump's mismatch run. A second run on a clean clone from 21:2
 otherwise idle, took about 36 minutes (spec check 23, faults check 11.5, loop bench 14 minutes a
 corner, model bench 8 to 10) and gave the same figures. The whole run still passes the 30 minutes
 aimed at and stands in the open items as ci-time.
+
+With the extracted pump
+-----------------------
+Once every bench that holds the pump simulated its extraction, and the spur bench and
+``signoff/cp.toml`` were added, the CI run of 2026-12-21 from 02:11 (clean clone, empty HOME,
+the machine otherwise idle) took 74 minutes: build and tests 2, ``signoff/cp.toml`` 3, the spec
+check of ``signoff/towlok.toml`` 43 and its faults check 22.5. The loop bench took 19 to 24
+minutes a corner, the model bench 12 to 17 and the spur bench 10. The pump's fingers were already
+joined for these runs (failure note on the extracted pump's run time), which had cut a pump bench
+point from 319 to 124 seconds. The faults check grew because the amplifier fault now rebuilds and
+extracts the layout and reruns the pump bench on it.

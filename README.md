@@ -23,9 +23,11 @@ from the busy digital die beside it does not turn into pump mismatch.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/towlok.toml` that `.ci/run` made on a
-clean clone on 2026-12-20 from 20:41, on the schematics (xschem netlists with the kit's junction
-areas and estimated wire loads; no layout is extracted yet), in ngspice at the three corners: tt
+Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 02:11, in ngspice at
+the three corners. The pump is simulated as its extracted layout (capacitance only), and every
+other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
+loads). The corners are tt
 (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
 best-case passives). Figures marked model come from the phase-domain model on block measurements
 of the same run; random jitter is an estimate. The loop is judged in two runs (see Benches):
@@ -41,34 +43,38 @@ The run ends SIGNOFF OPEN: the rows that are not met and the parts not built yet
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
 | varactor capacitance on vctrl (fF) | (part of C3) | 420 | 403 | 463 | vco |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 2.58 | 5.03 | 3.64 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 15.56 | | | pump |
-| up/down current mismatch, worst (%) | at most 2 (project row) | 0.18 | 0.32 | 0.15 | pump_match |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 4.73 | 7.62 | 3.49 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 13.97 | | | pump |
+| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.48 | 6.73 | 3.41 | pump_alone (cp.toml) |
+| up/down current mismatch, worst (%) | at most 2 (project row) | 0.16 | 0.32 | 0.14 | pump_match |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.0 | -78.2 | -79.9 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) | | 165 | 155 | 159 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.387 | | | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.50 | 1.97 | 2.64 | model |
-| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.64 | 6.18 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.394 | | | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.67 | 2.17 | 2.79 | model |
+| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 508 | 279 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 4.39 | 2.56 | 2.53 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.43 | 0.36 | 0.15 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.5 | loop |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 509 | 279 | model |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 3.61 | 2.28 | 1.50 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.13 | 0.13 | 0.08 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.2 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.11 | 1.00 | 1.07 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 17.9 | 11.6 | 10.3 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 1.02 | 1.08 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 14.0 | 13.1 | 11.2 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 | | | loop |
 | blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | loop |
-| loop bench minutes (settling and transistor runs) | | 17.1 | 17.3 | 17.3 | loop |
-| model bench minutes | | 11.6 | 8.9 | 12.8 | model |
+| loop bench minutes (settling and transistor runs) | | 23.3 | 23.7 | 19.2 | loop |
+| spur bench minutes | | 10.3 | 10.6 | 10.4 | spur |
+| model bench minutes | | 15.0 | 11.7 | 17.1 | model |
 | logic bench failed checks, closed around the model | 0 | 0 of 129 | | | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-In the two runs the model's gap is 3.3, 3.0 and 4.2 % of the settling run's 200 ps step and 17.9,
-11.6 and 10.3 % of the transistor run's 60 ps step (tt, ss_hot, ff_cold). The transistor run is
+In the two runs the model's gap is 2.0, 4.4 and 2.7 % of the settling run's 200 ps step and 14.0,
+13.1 and 11.2 % of the transistor run's 60 ps step (tt, ss_hot, ff_cold). The transistor run is
 faster than the model from its first cycle, as if the oscillator ran about 1 MHz fast in the loop
 beyond what the count before the release shows (listed in `signoff/pending` as
 loop-inloop-offset). The last whole 1 us transistor loop, before the two runs replaced it, was the
@@ -76,17 +82,38 @@ CI run of 2026-12-20 from 15:59: lock error 0.31, 2.08 and 0.86 ps, count error 
 6.3 and 3.9 %, 31.2, 29.1 and 32.0 minutes a corner, on the pump before its down mirror was
 lengthened. `make loop-full` repeats it at tt.
 
+The drawn pump measures 162.0 x 203.0 um (32900 um2, `cp.area_um2`) with 1508 fF of extracted
+wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
+(`signoff run signoff/cp.toml`, SIGNOFF PASS, 3 minutes, in the same CI run).
+
+Against the CI run of 2026-12-20 from 20:41, on the schematics with the pump's estimated wire
+loads and before its amplifier was compensated (design review L3), these figures moved. The
+pump's static phase error with nominal devices went from 2.58, 5.03 and 3.64 ps to 4.73, 7.62 and
+3.49 ps (tt, ss_hot, ff_cold), and the worst of the mismatch run from 15.56 to 13.97 ps. Most of
+the nominal change is the extraction, which moved the pump bench at tt and 0.6 V by 4.7 ps toward
+an earlier fb (`signoff sim` on both netlists before the compensation). The lock error went from
+4.39, 2.56 and 2.53 ps to 3.61, 2.28 and 1.50 ps, the drift from 0.43, 0.36 and 0.15 ps to 0.13,
+0.13 and 0.08 ps, the lock correction from 1.11, 1.00 and 1.07 to 1.06, 1.02 and 1.08, and the
+model's gap from 17.9, 11.6 and 10.3 % to 14.0, 13.1 and 11.2 %. The model's supply jitter went
+from 1.50, 1.97 and 2.64 ps pp to 1.67, 2.17 and 2.79, and its random jitter at tt from 0.387 to
+0.394 ps rms. The oscillator's rows, bandwidth, peaking, lock time, swing, duty cycle and power
+moved by 0.01 of their units or less. The reference spur read -72.4, -70.1 and -73.2 dBc on the
+pump's schematic and -79.9, -78.3 and -79.9 dBc on its extraction before the compensation (spur
+bench through `signoff sim`, 2026-12-21 from 00:20), because the extracted pump locks with fb about 10 ps earlier at tt,
+where the ripple is smaller.
+
 The logic synthesises to 1179 cells and 18049 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
 each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner.
 
-CI ran `make check` (365 tests) and `make logic` in about a minute after its pip installs, and
-the spec check of `signoff run` in 29 minutes on 8 cores. signoff starts the oscillator and pump
-benches first (33 and 55 minutes of one core), so the loop bench started 11 minutes in and its
-three corners ran 17 minutes side by side. The faults check followed in 15 minutes and caught
-all four planted faults. The whole CI took about 45 minutes, over the 30 that it aims at
-(pending row ci-time). A second CI run from 21:27 on the last commit, with the machine otherwise
-idle, gave the same figures in about 36 minutes (spec check 23, faults 11.5).
+CI ran `make check` (396 tests), `make logic` and `make extract` in 2 minutes after its pip
+installs, `signoff run signoff/cp.toml` in 3 minutes (SIGNOFF PASS) and `signoff run
+signoff/towlok.toml` in 65 minutes on 8 cores: the spec check in 43 and the faults check in 22.5,
+which caught all four planted faults (the swapped amplifier inputs, drawn into the layout too, read
+35 to 460 ps on the extracted pump). The planted cascode width in the layout is caught by the lvs
+of `signoff/cp.toml`. The whole CI took 74 minutes, against the 30 that it aims at (pending row
+ci-time), because the extracted pump slows the loop, model and pump benches and the spur bench is
+new. The runs of 2026-12-20 on the schematics took 36 to 45 minutes.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
@@ -97,7 +124,8 @@ The plots are made from the same run by `make plots` (`towlok/report.py`).
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice (45 or later), xschem, Icarus Verilog 13
-(`iverilog`, `vvp`), Yosys with `read_slang`, Python 3.11 or later, and `signoff`, the sign-off
+(`iverilog`, `vvp`), Yosys with `read_slang`, Magic and netgen, a Python with the `klayout` module
+named by `$PYTHON_EXE` (for the pump's layout), Python 3.11 or later, and `signoff`, the sign-off
 command installed on this machine: the project needs it, and only its verdict SIGNOFF PASS is signed
 off. The first `make` builds a Python environment in `.venv` with NumPy, SciPy, Matplotlib, pytest
 and cocotb 2.
@@ -106,6 +134,9 @@ and cocotb 2.
 |---|---|
 | `make` | netlists the cells, runs the whole transistor loop at tt, and writes its plots and results table |
 | `make check` | netlists the cells and runs the tests of the measurement, model and logic code |
+| `make layout` | draws the pump in Magic (`layout/cp.tcl`) into `build/layout/cp.gds` |
+| `make extract` | extracts the pump (`signoff extract`) and joins its equal fingers for the loop's benches (`build/layout/cp_joined.spice`) |
+| `make layout-plot` | draws `doc/plots/cp_layout.png` from the pump's GDS |
 | `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
 | `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
@@ -113,11 +144,13 @@ and cocotb 2.
 | `make drift` | runs the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model's drift case between them (lock at one end, ramp to the other, relock on and off), outside CI (`doc/model.rst`) |
 | `make bringup` | runs the loop at tt with stand-ins, one block on transistors at a time (`bringup/towlok.toml`) |
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
+| `signoff run signoff/cp.toml` | judges the drawn pump: DRC, LVS and its own static phase error on Magic's extraction |
 | `signoff sim signoff/towlok.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `make` writes its plots and table to `build/plots` and ends with the status of `signoff sim`. CI
 (`.ci/run`) builds everything from a clean clone, runs the tests and the logic's synthesis, runs the
-whole `signoff run`, prints the minutes of each step, and prints the open items of `signoff/pending`.
+whole `signoff run` on each configuration (`signoff/cp.toml`, then `signoff/towlok.toml`), prints
+the minutes of each step, and prints the open items of `signoff/pending`.
 
 ## Design
 
@@ -138,6 +171,15 @@ The control logic is SystemVerilog in `rtl/`.
 | drv | CML pre-driver and output stage with rppd loads, tail from the 1/R current |
 | logic (`rtl/`) | sequencer, binary band search on a Gray fb counter, pump trim from a generated table, lock and loss of lock on the summed count, reference watchdog, registers |
 
+The pump is drawn in Magic by `layout/cp.tcl`, which places the kit's own device generators and
+draws its wires. Its mirrors are interdigitated and its amplifier's pairs common-centroid, with
+dummies, and vcp runs between grounded wires away from the switch drives (`doc/layout.rst`).
+`signoff/cp.toml` judges the drawing and the pump alone on Magic's extraction. Every bench of
+`signoff/towlok.toml` that holds the pump simulates its extraction (capacitance only), with Magic's
+equal parallel fingers joined into one device each by `towlok/extraction.py`, which simulates the
+same in less than half the time (design review L2). The other cells are still schematics with
+estimated wire loads.
+
 The coil is 2 nH rather than the 1 nH first planned, so 1 mA of tail gives a 0.28 V single-ended
 swing at tt; 3 mA with 1 nH would double the varactor's load on vctrl for the same Kvco. The
 cross-coupled PMOS sit in their own n-well on the tail node, and 20 pF from the tail's gate to vdd
@@ -149,7 +191,9 @@ up source, two switches held on and a replica down source) at vcp by driving the
 current mirror. The up current then equals the down current at the output's own voltage, over
 0.4 to 0.8 V and over the supply. The output switches sit below the cascodes, and each steers its
 source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
-node sees only its own branch. While `preset` is high, a two-stage amplifier in the pump holds vcp
+node sees only its own branch. The amplifier's Miller capacitor has a nulling resistor in series,
+and a second capacitor holds the mirror gate vpg to vdd, because the up mirror runs in triode and
+without them the loop had no phase margin at ss_hot. While `preset` is high, a two-stage amplifier in the pump holds vcp
 at vmid through the preset gate, and it draws nothing once `preset` falls.
 
 The ports of `towlok_analog` are the supply, `ref_in`, `outp`/`outn`, `clk_logic`, `fb`, and the
@@ -164,6 +208,8 @@ entry; the logic joins that run through d_cosim later.
 |---|---|
 | `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, each counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
+| `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through copies of the detector's output stage, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
+| `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 400 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
 | `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
 | `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), at most three ngspice runs side by side, then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
