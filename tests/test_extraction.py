@@ -3,6 +3,7 @@
 import pytest
 
 from towlok import extraction
+from towlok.oscillator import spice_number
 
 NETLIST = """* cp, extracted by Magic
 .subckt cell a b c vss
@@ -32,9 +33,9 @@ def junctions(text, net):
     for drain, _, source, values in devices(text).values():
         count = int(values.get("m", "1"))
         if drain == net:
-            area += extraction.number(values["ad"]) * count
+            area += spice_number(values["ad"]) * count
         if source == net:
-            area += extraction.number(values["as"]) * count
+            area += spice_number(values["as"]) * count
     return area
 
 
@@ -56,14 +57,6 @@ def test_other_lines_are_kept():
     assert "Cw0 a b 1.5e-15" in merged
     assert merged.splitlines()[0] == "* cp, extracted by Magic"
     assert merged.rstrip().splitlines()[-1] == ".ends cell"
-
-
-def test_numbers_with_scales():
-    assert extraction.number("0.5u") == pytest.approx(0.5e-6)
-    assert extraction.number("2.1meg") == pytest.approx(2.1e6)
-    assert extraction.number("3e-15") == pytest.approx(3e-15)
-    with pytest.raises(ValueError):
-        extraction.number("1x")
 
 
 def test_garbled_device_fails():

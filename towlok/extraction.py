@@ -6,16 +6,6 @@ import sys
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos)\s+(.*)$", re.IGNORECASE)
 
 
-def number(text):
-    """A SPICE value with its scale suffix, as a float"""
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-              "f": 1e-15, "a": 1e-18}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
-
-
 def parameters(text):
     pairs = {}
     for item in text.split():
