@@ -13,12 +13,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 from towlok import tuning  # noqa: E402
 
 CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+# A sign-off folder also holds each planted fault's runs (faults/NAME/run/spec/...), which a recursive glob
+# finds first. Every plot and figure is read from the folder's own spec/BENCH/CORNER/ runs and nowhere else.
+SPEC = "spec"
 # Each figure with the run that makes it when the bench runs the settling and transistor runs
 FIGURES = [
     ("lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50", "settling"),
     ("drift_ps", "Drift of the mean offset, last 10 against the 10 before", "ps", "max 2", "settling"),
     ("initial_step_ps", "Phase step at the divider's release", "ps", "min 150", "settling"),
     ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0", "transistor"),
+    ("transistor_lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50", "transistor"),
     ("swing_mvpp", "Differential output swing", "mV pp", "min 400", "transistor"),
     ("duty_pct", "Duty cycle at the zero crossings, worst cycle", "%", "47 to 53", "transistor"),
     ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)", "transistor"),
@@ -45,10 +49,17 @@ FIGURES = [
 ]
 
 
+def spec_runs(run_folder, bench, name):
+    """The named file of every corner's run of a bench in the folder's spec run, tt first."""
+    folder = Path(run_folder) / SPEC / bench
+    found = [path for path in folder.glob(f"*/{name}") if path.is_file()]
+    return sorted(found, key=lambda path: (CORNER_ORDER.get(path.parent.name, len(CORNER_ORDER)), path.parent.name))
+
+
 def summaries(run_folder):
-    found = sorted(Path(run_folder).glob("**/loop_summary.json"))
+    found = spec_runs(run_folder, "loop", "loop_summary.json")
     if not found:
-        raise SystemExit(f"no loop_summary.json under {run_folder}: run the loop bench first")
+        raise SystemExit(f"no {SPEC}/loop/CORNER/loop_summary.json under {run_folder}: run the loop bench first")
     loaded = [json.loads(path.read_text()) for path in found]
     return sorted(loaded, key=lambda summary: CORNER_ORDER.get(summary["corner"], len(CORNER_ORDER)))
 
@@ -71,7 +82,7 @@ def plot_whole_loop(summary, path):
     vctrl_axis.plot([t * 1e9 for t in vctrl[0]], vctrl[1])
     vctrl_axis.set_ylabel("vctrl, cycle mean (V)")
     vctrl_axis.set_xlabel("time (ns)")
-    phase_axis.set_title(f"Transistor loop at {summary['corner']}: 200 ps step (schematic, ngspice)", fontsize=10)
+    phase_axis.set_title(f"Transistor loop at {summary['corner']}: 200 ps step (pump extracted, other cells schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -104,8 +115,7 @@ def plot_lock(summary, path):
 
 def plot_tuning(run_folder, path):
     """Each band's range over vctrl 0.4-0.8 V at every corner that the vco bench ran."""
-    logs = sorted(Path(run_folder).glob("**/spec/vco/*/run.log"),
-                  key=lambda log: CORNER_ORDER.get(log.parent.name, len(CORNER_ORDER)))
+    logs = spec_runs(run_folder, "vco", "run.log")
     if not logs:
         print(f"no vco bench runs under {run_folder}: no tuning plot")
         return
@@ -130,7 +140,7 @@ def plot_tuning(run_folder, path):
 
 def copy_phase_noise(run_folder, plot_folder):
     """Copy the model bench's phase noise by source at tt, where the jitter row is judged."""
-    plots = sorted(Path(run_folder).glob("**/spec/model/tt/phase_noise.png"))
+    plots = [path for path in spec_runs(run_folder, "model", "phase_noise.png") if path.parent.name == "tt"]
     if not plots:
         print(f"no model bench run at tt under {run_folder}: no phase-noise plot")
         return
