@@ -267,7 +267,8 @@ Tests
 peaking and step response, a proportional loop's exact decay, the continuous loop for a small
 step, the sign of the oscillator curve, the jitter of a flat spectrum, the density of sampled
 edge jitter, the noise limits in and out of band, the supply jitter of a known pushing, the
-logic's timing for a known band table, and failure on every missing or malformed input.
+logic's timing for a known band table, a relock's trial of its held band, and failure on every
+missing or malformed input.
 
 Drift after lock
 ----------------
@@ -301,8 +302,11 @@ constants, and then keeps the windows running:
    holds for 50 us. In every reference cycle each band's curve is interpolated linearly between
    the two tables at the temperature of that cycle.
 3. The windows run back to back under the logic's lock and loss rules. After a loss with relock
-   on, the sequencer waits, searches and closes again at the temperature of that moment, which
-   is held for the search (about 5 us, under 1 K). With relock off the loop stays closed.
+   on, the sequencer waits ``RELOCK_HOLD_CYCLES``, tries the band it held, searches if that band
+   counts more than ``HELD_BAND_COUNTS`` off, and closes again. The temperature at the end of the
+   wait is held for the trials (about 6 us, about 1 K). With relock off the loop stays
+   closed. A relock that fails ends the case, because the logic's further tries would count the
+   same table.
 
 The ramp covers the whole range in 1 ms, faster than a die can warm, so the loop's tracking lag
 is the largest the part can see. Even so, the largest frequency error in lock during the ramp
@@ -360,8 +364,8 @@ the end temperature before its lock vctrl leaves 0.4 to 0.8 V.
      - 0.4954, leaves the range at 90.3 C
      - -30.1
      - -7.7
-     - loss at 98.9 C, search at 99.1 C picks band 9, lock 8.1 us after the loss, vctrl ends at
-       0.5464 V
+     - loss at 98.9 C, search at 99.1 C picks band 9, lock 8.1 us after the loss (before the
+       held-band trial, see below), vctrl ends at 0.5464 V
      - loss at 98.9 C, vctrl ends at 0 V, 7.72 MHz low at 125 C
    * - 125 to -40 C
      - 10 set by hand (+2, 11)
@@ -381,10 +385,14 @@ because the band's slope between the bench's two points falls from 313 MHz/V at 
 Band 8 set by hand leaves its range at 90.3 C, and the logic flags the loss at 98.9 C, once the
 phase has slipped by more than two fb cycles. Until then the output was up to 1.9 MHz off with
 ``lock`` still asserted. With relock on, the new search restores lock in the band the search
-would have chosen. With relock off, a loop that is off by less than about 7.8 MHz (half a count
-a window) passes the lock test again after each loss, because two windows sum to within one
-count. In this case ``lock`` was asserted in 76 % of the windows after the first loss, with 25
-losses, and only the sticky loss bit shows that the loop has run off.
+would have chosen. This run predates the relock's wait of ``RELOCK_HOLD_CYCLES`` and its trial of
+the held band (design review E5), and ``make drift`` has not been run since. By the logic's
+timing the same relock now waits 2.048 us instead of 1.024 us, and band 8, about 4 counts low by
+then, costs one more trial, so lock would come about 2.2 us later (10.4 us after the loss). With
+relock off, a loop that is off by less than about 7.8 MHz (half a count a window) passes the lock
+test again after each loss, because two windows sum to within one count. In this case ``lock``
+was asserted in 76 % of the windows after the first loss, with 25 losses, and only the sticky loss
+bit shows that the loop has run off.
 
 The calibrate bench's curves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,5 +455,6 @@ divider and the detector are those of the model, and no transistor run of a drif
 
 ``tests/test_drift.py`` holds the drift code to known answers on made-up tables: a shift inside
 the range moves vctrl by the shift over Kvco in both directions, a shift beyond it loses lock at
-the expected temperature and relocks in the expected band, vctrl ends at the rail on the side of
-the drift with relock off, and a missing or garbled bench run fails.
+the expected temperature and relocks in the expected band after a miss of the held band, with
+the logic's relock timing, vctrl ends at the rail on the side of the drift with relock off, and a
+missing or garbled bench run fails.

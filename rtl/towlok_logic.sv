@@ -26,14 +26,21 @@ module towlok_logic
   `include "trim_table.svh"
 
   localparam int FIRST_WINDOW = WINDOW_CYCLES + SAMPLE_DELAY;
-  localparam int LONGEST_WAIT = STARTUP_CYCLES > FIRST_WINDOW ? STARTUP_CYCLES : FIRST_WINDOW;
+  localparam int START_WAIT = STARTUP_CYCLES > RELOCK_HOLD_CYCLES ? STARTUP_CYCLES : RELOCK_HOLD_CYCLES;
+  localparam int LONGEST_WAIT = START_WAIT > FIRST_WINDOW ? START_WAIT : FIRST_WINDOW;
   localparam int TIMER_BITS = $clog2(LONGEST_WAIT);
   localparam int GROUP_BITS = $clog2(LOCK_WINDOWS + 1);
   localparam int SUM_BITS = COUNT_BITS + GROUP_BITS + 2;
+  localparam int TRY_BITS = RELOCK_TRIES > 1 ? $clog2(RELOCK_TRIES) : 1;
 
   // Refuse a close step too short for the frozen count to reach the sample
   if (DIVIDER_HOLD_CYCLES <= SAMPLE_DELAY) begin : hold_too_short
     $error("DIVIDER_HOLD_CYCLES must exceed SAMPLE_DELAY");
+  end
+
+  // Refuse a relock without a try
+  if (RELOCK_TRIES < 1) begin : no_relock_try
+    $error("RELOCK_TRIES must be at least 1");
   end
 
   typedef logic [TIMER_BITS-1:0] timer_t;
@@ -69,6 +76,7 @@ module towlok_logic
   logic [3:0] icp_override, icp_override_next;
   logic sticky_loss, sticky_loss_next;
   logic sticky_reference, sticky_reference_next;
+  logic sticky_fail, sticky_fail_next;
   logic lock_flag, lock_next;
   logic band_fail_next;
   logic [3:0] band_next, icp_next;
@@ -76,6 +84,11 @@ module towlok_logic
   count_t last_count, last_count_next;
   count_t window_start, window_start_next;
   logic manual_trial, manual_trial_next;
+  logic held_trial, held_trial_next;
+  logic relock, relock_next;
+  logic [3:0] held_band, held_band_next;
+  logic [TRY_BITS-1:0] tries_left, tries_left_next;
+  logic fb_stopped, fb_stopped_next;
   logic [3:0] trial_band, trial_band_next;
   logic [1:0] search_bit, search_bit_next;
   logic [2:0] trial_index, trial_index_next;
@@ -139,7 +152,7 @@ module towlok_logic
   // Register writes
   logic write_control, write_band, write_icp, write_status;
   logic restart_request, closed_entry;
-  logic clear_loss, clear_reference;
+  logic clear_loss, clear_reference, clear_fail;
   logic [7:0] count_low, count_high;
 
   assign write_control = reg_we && reg_addr == 4'd0;
@@ -149,6 +162,7 @@ module towlok_logic
   assign restart_request = write_control && reg_wdata[0];
   assign clear_loss = write_status && reg_wdata[1];
   assign clear_reference = write_status && reg_wdata[3];
+  assign clear_fail = write_status && reg_wdata[4];
 
   assign no_relock_next = write_control ? reg_wdata[1] : no_relock;
   assign manual_band_next = write_control ? reg_wdata[2] : manual_band;
@@ -166,6 +180,9 @@ module towlok_logic
   sum_t spread;
   logic take_best;
   logic start_search;
+  logic start_binary;
+  logic search_failed;
+  logic start_hold;
   logic start_wait;
 
   assign count = sample - window_start;
@@ -187,6 +204,7 @@ module towlok_logic
     timer_next = timer != 0 ? timer - 1'b1 : timer;
     sticky_loss_next = sticky_loss;
     sticky_reference_next = sticky_reference;
+    sticky_fail_next = sticky_fail;
     lock_next = lock_flag;
     band_fail_next = band_fail;
     band_next = band;
@@ -194,6 +212,11 @@ module towlok_logic
     last_count_next = last_count;
     window_start_next = window_start;
     manual_trial_next = manual_trial;
+    held_trial_next = held_trial;
+    relock_next = relock;
+    held_band_next = held_band;
+    tries_left_next = tries_left;
+    fb_stopped_next = fb_stopped;
     trial_band_next = trial_band;
     search_bit_next = search_bit;
     trial_index_next = trial_index;
@@ -206,11 +229,15 @@ module towlok_logic
     group_window_next = group_window;
     group_ok_next = group_ok;
     start_search = 1'b0;
+    start_binary = 1'b0;
+    search_failed = 1'b0;
+    start_hold = 1'b0;
     start_wait = 1'b0;
 
     // Clear sticky bits on a write of 1
     if (clear_loss) sticky_loss_next = 1'b0;
     if (clear_reference) sticky_reference_next = 1'b0;
+    if (clear_fail) sticky_fail_next = 1'b0;
 
     case (state)
       STATE_RESET: begin
@@ -247,11 +274,12 @@ module towlok_logic
             best_residual_next = residual;
             state_next = STATE_TRIM;
           end else if (count == 0) begin
-            state_next = STATE_FAIL;
-            band_fail_next = 1'b1;
+            search_failed = 1'b1;
+          end else if (held_trial) begin
+            if (magnitude(residual) <= sum_t'(HELD_BAND_COUNTS)) state_next = STATE_TRIM;
+            else start_binary = 1'b1;
           end else if (trial_index == 1 && spread < sum_t'(BAND_SPREAD_COUNTS)) begin
-            state_next = STATE_FAIL;
-            band_fail_next = 1'b1;
+            search_failed = 1'b1;
           end else if (search_bit != 0) begin
             search_bit_next = search_bit - 1'b1;
             trial_band_next = search_result | (4'b0001 << (search_bit - 1'b1));
@@ -265,8 +293,7 @@ module towlok_logic
             state_next = STATE_SETTLE;
             timer_next = timer_t'(SETTLE_CYCLES - 1);
           end else if (magnitude(take_best ? residual : best_residual) > sum_t'(BAND_MISS_COUNTS)) begin
-            state_next = STATE_FAIL;
-            band_fail_next = 1'b1;
+            search_failed = 1'b1;
             band_next = take_best ? trial_band : best_band;
           end else begin
             state_next = STATE_TRIM;
@@ -307,7 +334,12 @@ module towlok_logic
               lock_sum_next = '0;
               group_window_next = '0;
               group_ok_next = 1'b1;
-              if (!no_relock) start_wait = 1'b1;
+              if (!no_relock) begin
+                start_hold = 1'b1;
+                relock_next = 1'b1;
+                held_band_next = band;
+                tries_left_next = TRY_BITS'(RELOCK_TRIES - 1);
+              end
             end else begin
               lock_sum_next = sum_after;
             end
@@ -329,6 +361,24 @@ module towlok_logic
         end
       end
 
+      // Count fb in the failure hold
+      // A window without fb followed by one with fb is an oscillator or divider that has started
+      // again, so the hold ends there. A failure with fb counting stays until a restart or reset.
+      STATE_FAIL: begin
+        if (timer == 0) begin
+          last_count_next = count;
+          timer_next = timer_t'(WINDOW_CYCLES - 1);
+          window_start_next = sample;
+          if (count == 0) begin
+            fb_stopped_next = 1'b1;
+          end else if (fb_stopped) begin
+            band_fail_next = 1'b0;
+            tries_left_next = TRY_BITS'(RELOCK_TRIES - 1);
+            start_hold = 1'b1;
+          end
+        end
+      end
+
       default: ;
     endcase
 
@@ -337,7 +387,11 @@ module towlok_logic
     if (reference_event) begin
       lock_next = 1'b0;
       sticky_reference_next = 1'b1;
-      if (state == STATE_SETTLE || state == STATE_COUNT) start_search = 1'b1;
+      if (state == STATE_SETTLE || state == STATE_COUNT) begin
+        start_search = 1'b1;
+        start_binary = 1'b0;
+        search_failed = 1'b0;
+      end
       if (state == STATE_TRACK) begin
         timer_next = timer_t'(WINDOW_CYCLES - 1);
         window_start_next = sample;
@@ -347,12 +401,32 @@ module towlok_logic
       end
     end
 
+    // Retry a relock, or hold with band_fail
+    if (search_failed) begin
+      if (relock && tries_left != 0) begin
+        tries_left_next = tries_left - 1'b1;
+        start_hold = 1'b1;
+      end else begin
+        state_next = STATE_FAIL;
+        timer_next = timer_t'(WINDOW_CYCLES - 1);
+        window_start_next = sample;
+        band_fail_next = 1'b1;
+        sticky_fail_next = 1'b1;
+        fb_stopped_next = count == 0;
+      end
+    end
+
     // Begin the band search
-    if (start_search) begin
+    // A relock tries its held band alone first, and a held band that misses goes on to the
+    // binary search as after reset.
+    if (start_search || start_binary) begin
       state_next = STATE_SETTLE;
       timer_next = timer_t'(SETTLE_CYCLES - 1);
-      manual_trial_next = manual_band;
-      trial_band_next = manual_band ? band_override : 4'(RESET_BAND);
+      manual_trial_next = start_search && manual_band;
+      held_trial_next = start_search && !manual_band && relock;
+      if (manual_trial_next) trial_band_next = band_override;
+      else if (held_trial_next) trial_band_next = held_band;
+      else trial_band_next = 4'(RESET_BAND);
       band_next = trial_band_next;
       icp_next = 4'(RESET_ICP);
       search_bit_next = 2'd3;
@@ -362,10 +436,22 @@ module towlok_logic
       lock_next = 1'b0;
     end
 
+    // Wait before each try of a relock
+    // The wait holds the preset on as well, because a loop that ran off may have left vcp near a
+    // rail, and the preset takes longer than one settle to bring it back to vmid.
+    if (start_hold) begin
+      state_next = STATE_START;
+      timer_next = timer_t'(RELOCK_HOLD_CYCLES - 1);
+      band_next = 4'(RESET_BAND);
+      icp_next = 4'(RESET_ICP);
+      lock_next = 1'b0;
+    end
+
     // Restart by register
     if (restart_request) begin
       lock_next = 1'b0;
       band_fail_next = 1'b0;
+      relock_next = 1'b0;
       if (closed_entry) begin
         state_next = STATE_CLOSE;
         timer_next = timer_t'(DIVIDER_HOLD_CYCLES - 1);
@@ -377,8 +463,6 @@ module towlok_logic
     end
 
     // Return to the start wait
-    // A relock passes through the start wait as well, because a loop that ran off may have left vcp
-    // near a rail, and the preset takes longer than one settle to bring it back to vmid.
     if (start_wait) begin
       state_next = STATE_START;
       timer_next = timer_t'(STARTUP_CYCLES - 1);
@@ -407,6 +491,7 @@ module towlok_logic
       icp_override <= '0;
       sticky_loss <= 1'b0;
       sticky_reference <= 1'b0;
+      sticky_fail <= 1'b0;
       lock_flag <= 1'b0;
       band_fail <= 1'b0;
       band <= 4'(RESET_BAND);
@@ -419,6 +504,11 @@ module towlok_logic
       last_count <= '0;
       window_start <= '0;
       manual_trial <= 1'b0;
+      held_trial <= 1'b0;
+      relock <= 1'b0;
+      held_band <= 4'(RESET_BAND);
+      tries_left <= '0;
+      fb_stopped <= 1'b0;
       trial_band <= 4'(RESET_BAND);
       search_bit <= 2'd3;
       trial_index <= '0;
@@ -441,6 +531,7 @@ module towlok_logic
       icp_override <= icp_override_next;
       sticky_loss <= sticky_loss_next;
       sticky_reference <= sticky_reference_next;
+      sticky_fail <= sticky_fail_next;
       lock_flag <= lock_next;
       band_fail <= band_fail_next;
       band <= band_next;
@@ -453,6 +544,11 @@ module towlok_logic
       last_count <= last_count_next;
       window_start <= window_start_next;
       manual_trial <= manual_trial_next;
+      held_trial <= held_trial_next;
+      relock <= relock_next;
+      held_band <= held_band_next;
+      tries_left <= tries_left_next;
+      fb_stopped <= fb_stopped_next;
       trial_band <= trial_band_next;
       search_bit <= search_bit_next;
       trial_index <= trial_index_next;
@@ -479,7 +575,7 @@ module towlok_logic
       4'd0: reg_rdata = {3'b000, start_closed, manual_icp, manual_band, no_relock, 1'b0};
       4'd1: reg_rdata = {4'b0000, band_override};
       4'd2: reg_rdata = {4'b0000, icp_override};
-      4'd3: reg_rdata = {4'b0000, sticky_reference || reference_lost, band_fail, sticky_loss, lock};
+      4'd3: reg_rdata = {3'b000, sticky_fail, sticky_reference || reference_lost, band_fail, sticky_loss, lock};
       4'd4: reg_rdata = {band, icp};
       4'd5: reg_rdata = count_low;
       4'd6: reg_rdata = count_high;

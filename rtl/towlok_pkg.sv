@@ -38,6 +38,19 @@ package towlok_pkg;
   localparam int LOCK_LIMIT = 1;
   localparam int LOSS_LIMIT = 2;
 
+  // Relock after a loss of lock
+  // Each try of a relock waits 2.048 us with div8 in reset, four times the slowest corner's cold
+  // start (509 ns at ss_hot), so an oscillator or divider that restarts is counting by the first
+  // try. Four tries of 205 cycles each end about 14.2 us after fb stops, so a dead
+  // oscillator still raises band_fail within the 15 us that a cold start has to lock.
+  localparam int RELOCK_HOLD_CYCLES = 128;
+  localparam int RELOCK_TRIES = 4;
+  // A relock keeps the band it held when that band counts within 2 of the target at the preset.
+  // Adjacent bands lie 1.9 to 3.9 counts apart, so a target midway between two keeps its band. A
+  // band read 2 off lies less than 3 off, which the loop reaches by about 0.8 V at tt and ss_hot
+  // and near 0.9 V at ff_cold.
+  localparam int HELD_BAND_COUNTS = 2;
+
   // Reference watchdog in fb cycles
   localparam int WATCHDOG_FB_CYCLES = 32;
 

@@ -80,6 +80,14 @@ def test_warming_past_the_range_loses_lock_and_relocks_in_a_higher_band(inputs):
     assert len(result["searches"]) == 2
 
 
+def test_relock_tries_the_held_band_then_searches(inputs):
+    result, figures = run(inputs, -100e6, True, relock=True)
+    # Band 9 counts over 4 low by the loss, so its own trial misses and four binary trials follow
+    assert result["searches"][1]["trials"] == [9, 8, 12, 10, 11]
+    # Relock wait 128, five trials of 13 + 64, trim 1, hold 4, windows of 66 and 64
+    assert figures["relocks"][0]["lock_after_loss_us"] == pytest.approx((128 + 5 * 77 + 1 + 4 + 66 + 64) * 16e-3)
+
+
 def test_cooling_past_the_range_loses_lock_and_relocks_in_a_lower_band(inputs):
     _, figures = run(inputs, -100e6, False, relock=True)
     assert figures["band"] == 11

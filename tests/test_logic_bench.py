@@ -99,6 +99,18 @@ def test_calibration_and_frequency(tmp_path):
     assert counts[7] == pytest.approx(logic_bench.exact_count(3.9975e9))
 
 
+def test_target_midway_between_two_bands(tmp_path):
+    params = logic_bench.corner_params(logic_bench.read_calibration(write_json(tmp_path, linear_params())), "tt")
+    counts = logic_bench.band_counts(logic_bench.midway(params, 7))
+    # Bands 7 and 8 count 255.84 and 258.56, and the scale keeps their ratio
+    assert counts[7] == pytest.approx(255.84 * 512 / 514.4)
+    assert counts[8] == pytest.approx(258.56 * 512 / 514.4)
+    assert counts[7] + counts[8] == pytest.approx(512)
+    assert logic_bench.acceptable_bands(counts) == [7, 8]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.midway(params, 15)
+
+
 def test_calibration_faults_raise(tmp_path):
     data = linear_params()
     data["trim"]["codes"] = data["trim"]["codes"][:15]
@@ -118,6 +130,33 @@ def test_calibration_faults_raise(tmp_path):
     calibration = logic_bench.read_calibration(write_json(tmp_path, data))
     with pytest.raises(KeyError):
         logic_bench.corner_params(calibration, "tt")
+
+
+# Sampled outputs
+
+def held(*pattern):
+    """Samples from (div_rst, en_vco, count) runs."""
+    return [{"div_rst": div_rst, "en_vco": en_vco} for div_rst, en_vco, count in pattern for _ in range(count)]
+
+
+def test_held_runs_known_answer_in_either_order():
+    samples = held((1, 1, 4), (0, 1, 10), (1, 1, 128), (1, 0, 3), (1, 1, 130))
+    assert logic_bench.held_runs(samples, 64) == [128, 130]
+    assert logic_bench.held_runs(samples[::-1], 64) == [130, 128]
+    assert logic_bench.held_runs(samples, 2) == [4, 128, 130]
+    assert logic_bench.held_runs(held((1, None, 100)), 64) == []
+
+
+def test_held_runs_refuse_a_sample_without_its_outputs():
+    with pytest.raises(KeyError):
+        logic_bench.held_runs([{"div_rst": 1}], 1)
+
+
+def test_edges_of_a_flag():
+    assert logic_bench.edges([0, 1, 1, 0, 0, 1]) == (2, 1)
+    assert logic_bench.edges([1, 0, 1, 1]) == (1, 1)
+    assert logic_bench.edges([0, None, 1, None]) == (1, 1)
+    assert logic_bench.edges([]) == (0, 0)
 
 
 # Printed figures and the tally of results

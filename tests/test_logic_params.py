@@ -49,3 +49,16 @@ def test_package_holds_the_window_and_its_target():
     assert values["TARGET_COUNT"] == 256
     assert values["RESIDUAL_MIN"] == -values["RESIDUAL_MAX"] == -4
     assert values["STARTUP_CYCLES"] * values["LOGIC_PERIOD_PS"] > 700e3
+
+
+def test_relock_tries_end_within_the_lock_time():
+    values = logic_params.read()
+    period = values["LOGIC_PERIOD_PS"] * 1e-12
+    # A window to see the loss, then every try's wait, settle and count with fb dead
+    detection = values["WINDOW_CYCLES"] + values["SAMPLE_DELAY"]
+    each = values["RELOCK_HOLD_CYCLES"] + values["SETTLE_CYCLES"] + values["WINDOW_CYCLES"]
+    assert values["RELOCK_TRIES"] >= 2
+    assert (detection + values["RELOCK_TRIES"] * each) * period < 15e-6
+    # The wait covers the slowest corner's cold start four times over
+    assert values["RELOCK_HOLD_CYCLES"] * period >= 4 * 509e-9
+    assert values["HELD_BAND_COUNTS"] < values["BAND_MISS_COUNTS"]

@@ -160,7 +160,8 @@ def test_second_order_step_matches_its_closed_form():
 
 LOGIC = dict(LOGIC_PERIOD_PS=16000, WINDOW_CYCLES=64, TARGET_COUNT=256, STARTUP_CYCLES=64, SETTLE_CYCLES=13,
              DIVIDER_HOLD_CYCLES=4, RESET_BAND=8, BAND_MISS_COUNTS=4, BAND_SPREAD_COUNTS=4, RESIDUAL_MIN=-4,
-             RESIDUAL_MAX=4, LOCK_WINDOWS=2, LOCK_LIMIT=1, LOSS_LIMIT=2, SAMPLE_DELAY=2)
+             RESIDUAL_MAX=4, LOCK_WINDOWS=2, LOCK_LIMIT=1, LOSS_LIMIT=2, SAMPLE_DELAY=2, RELOCK_HOLD_CYCLES=128,
+             HELD_BAND_COUNTS=2)
 CODES = [[8] * 9 for _ in range(16)]
 
 
@@ -280,6 +281,44 @@ def test_search_keeps_the_first_of_two_equal_misses():
     result = model.lock_time(params, LOGIC, CODES)
     assert [(trial["band"], trial["count"]) for trial in result["trials"]][::3] == [(8, 258), (7, 254)]
     assert (result["band"], result["residual"]) == (8, 2)
+
+
+# Relock search
+
+def moved(offset_counts, held=10):
+    """The test table moved so that the held band counts 256 + offset_counts at the preset."""
+    params = noisy()
+    shift = offset_counts * 15.625e6 - (held - 8) * 45e6
+    for curve in params["oscillator"].values():
+        curve["freq_hz"] = [f + shift for f in curve["freq_hz"]]
+    return params
+
+
+@pytest.mark.parametrize("offset, residual", [(2.2, 2), (-2.2, -2)])
+def test_relock_keeps_the_held_band_within_two_counts(offset, residual):
+    result = model.band_search(moved(offset), model.logic_constants(LOGIC), held=10)
+    assert [trial["band"] for trial in result["trials"]] == [10]
+    assert (result["band"], result["residual"]) == (10, residual)
+    # Relock wait 128, then one trial of 13 + 64, counted from two edges before the loss
+    assert result["edge"] == 2 + 128 + 77
+
+
+@pytest.mark.parametrize("offset, band", [(2.8, 9), (-2.8, 11)])
+def test_relock_searches_as_after_reset_when_the_held_band_misses(offset, band):
+    constants = model.logic_constants(LOGIC)
+    result = model.band_search(moved(offset), constants, held=10)
+    bands = [trial["band"] for trial in result["trials"]]
+    assert bands[:2] == [10, 8] and len(bands) == 5
+    assert abs(result["trials"][0]["count"] - 256) == 3
+    assert result["band"] == band == model.band_search(moved(offset), constants)["band"]
+    assert result["edge"] == 2 + 128 + 5 * 77
+
+
+def test_relock_of_a_dead_band_fails():
+    params = moved(0.0)
+    params["oscillator"][10]["freq_hz"] = [1.0] * len(params["oscillator"][10]["freq_hz"])
+    with pytest.raises(model.ModelError, match="no fb edge in band 10"):
+        model.band_search(params, model.logic_constants(LOGIC), held=10)
 
 
 def test_slow_start_up_fails_lock_time():

@@ -222,23 +222,27 @@ class DriftCase:
         return dict(self.pump, oscillator=self.table.oscillator(temperature))
 
     def run(self):
-        offset = 0
+        offset, held = 0, None
         while True:
             # Search and trim at the temperature the search starts at
-            start = (offset + 2 + self.constants["STARTUP_CYCLES"]) * self.period
+            wait = self.constants["STARTUP_CYCLES" if held is None else "RELOCK_HOLD_CYCLES"]
+            start = (offset + 2 + wait) * self.period
             temperature = self.ramp.temperature(start)
             try:
                 if self.first_band is not None and not self.searches:
                     search = manual_trial(self.params(temperature), self.constants, self.first_band)
                 else:
-                    search = model.band_search(self.params(temperature), self.constants)
+                    search = model.band_search(self.params(temperature), self.constants, held=held)
             except model.ModelError as error:
+                # The logic would try a failed relock again after each wait, on a table that has
+                # not moved in that time, so the first failure ends the case.
                 self.searches.append({"time_s": start, "temperature_c": temperature, "failed": str(error)})
                 return self.result()
             code = model.trim_code(self.codes, self.constants, search["band"], search["residual"])
             close_edge = offset + search["edge"] + 1 + self.constants["DIVIDER_HOLD_CYCLES"]
             self.searches.append({"time_s": start, "temperature_c": temperature, "band": search["band"],
                                   "residual": search["residual"], "code": code,
+                                  "trials": [trial["band"] for trial in search["trials"]],
                                   "close_s": close_edge * self.period, "lock_s": None})
 
             # Track until the run ends or lock is lost with relock allowed
@@ -247,9 +251,9 @@ class DriftCase:
                 return self.result()
             if len(self.searches) >= SEARCH_LIMIT:
                 raise DriftError(f"{SEARCH_LIMIT} searches without holding lock")
-            # The logic leaves the loss edge for the start wait, so the next search starts a
-            # whole wait later, as after reset.
-            offset = loss_edge - 1
+            # The relock's wait starts at the loss edge, as the start-up wait starts two edges
+            # after reset, and the relock tries the band it held first.
+            offset, held = loss_edge - 2, search["band"]
 
     def track(self, band, code, close_edge):
         """Windows after a close; the loss edge when lock is lost and relock is allowed, else None."""

@@ -62,6 +62,14 @@ def scaled(params, factor):
     return dict(params, oscillator=oscillator)
 
 
+def midway(params, band):
+    """The same parameters scaled so that 256 lies midway between the counts of band and band + 1."""
+    counts = band_counts(params)
+    if band + 1 not in counts:
+        raise BenchError(f"band {band} has no band above it")
+    return scaled(params, 2 * TARGET_COUNT / (counts[band] + counts[band + 1]))
+
+
 def frequency(params, band, vctrl=VMID):
     return float(model.frequency_at(model.oscillator_curve(params, band), vctrl))
 
@@ -109,6 +117,28 @@ def trim_code(trim, band, residual):
 def acceptable_codes(trim, band, exact):
     low, high = count_range(exact)
     return sorted({trim_code(trim, band, count - TARGET_COUNT) for count in range(low, high + 1)})
+
+
+# Sampled outputs
+
+def held_runs(samples, shortest):
+    """Lengths of the runs of samples with div8 held in reset and the oscillator on, of at least shortest."""
+    runs, length = [], 0
+    for sample in samples:
+        if sample["div_rst"] == 1 and sample["en_vco"] == 1:
+            length += 1
+            continue
+        runs.append(length)
+        length = 0
+    return [run for run in runs + [length] if run >= shortest]
+
+
+def edges(levels):
+    """Rises and falls of a sampled flag; an unknown sample counts as low."""
+    high = [level == 1 for level in levels]
+    rises = sum(1 for before, after in zip(high, high[1:]) if after and not before)
+    falls = sum(1 for before, after in zip(high, high[1:]) if before and not after)
+    return rises, falls
 
 
 # Printed figures

@@ -224,7 +224,8 @@ def step_response(params, band, code, vctrl, step_s, cycles):
 
 LOGIC_NAMES = ("LOGIC_PERIOD_PS", "WINDOW_CYCLES", "TARGET_COUNT", "STARTUP_CYCLES", "SETTLE_CYCLES",
                "DIVIDER_HOLD_CYCLES", "RESET_BAND", "BAND_MISS_COUNTS", "BAND_SPREAD_COUNTS",
-               "RESIDUAL_MIN", "RESIDUAL_MAX", "LOCK_WINDOWS", "LOCK_LIMIT", "LOSS_LIMIT", "SAMPLE_DELAY")
+               "RESIDUAL_MIN", "RESIDUAL_MAX", "LOCK_WINDOWS", "LOCK_LIMIT", "LOSS_LIMIT", "SAMPLE_DELAY",
+               "RELOCK_HOLD_CYCLES", "HELD_BAND_COUNTS")
 CLOSE_PHASES = (-3.5e-9, -2.5e-9, -1.5e-9, -0.5e-9, 0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9)
 TRACK_WINDOWS = 16
 HOLD_WINDOWS = 2
@@ -269,23 +270,41 @@ class OpenCounter:
         return math.floor(phase + 1e-9)
 
 
-def band_search(params, constants):
-    """The sequencer's search on the band table at the preset; returns the chosen band and the edge it ends on."""
+def band_search(params, constants, held=None):
+    """The sequencer's search on the band table at the preset; returns the chosen band and the edge it ends on.
+
+    With held, the search is a relock's. It waits RELOCK_HOLD_CYCLES instead of the start-up wait,
+    tries the held band alone and keeps it within HELD_BAND_COUNTS, and else searches as after reset.
+    """
     period = constants["LOGIC_PERIOD_PS"] * 1e-12
     window, target, lag = constants["WINDOW_CYCLES"], constants["TARGET_COUNT"], constants["SAMPLE_DELAY"]
     counter = OpenCounter(params, period)
+    trials = []
 
-    # Reset release takes two edges, the start-up wait follows
-    edge = 2 + constants["STARTUP_CYCLES"]
-    trial, bit = constants["RESET_BAND"], 3
-    counter.run(edge, trial)
-    trials, best, first_count, band0_measured = [], None, None, False
-    while True:
+    def trial_count(edge, trial):
+        """Set a trial band at edge; its window's count and the edge that the window ends on."""
+        counter.run(edge, trial)
         start = edge + constants["SETTLE_CYCLES"]
-        edge = start + window
-        count = counter.edges((edge - lag) * period) - counter.edges((start - lag) * period)
-        residual = count - target
+        end = start + window
+        count = counter.edges((end - lag) * period) - counter.edges((start - lag) * period)
         trials.append({"band": trial, "count": count})
+        if count == 0:
+            raise ModelError(f"band search: no fb edge in band {trial}")
+        return count, end
+
+    # Reset release takes two edges, the start-up wait or the relock's wait follows
+    edge = 2 + constants["STARTUP_CYCLES" if held is None else "RELOCK_HOLD_CYCLES"]
+    if held is not None:
+        count, edge = trial_count(edge, held)
+        if abs(count - target) <= constants["HELD_BAND_COUNTS"]:
+            return {"band": held, "residual": count - target, "trials": trials, "edge": edge}
+
+    trial, bit = constants["RESET_BAND"], 3
+    best, first_count, band0_measured, number = None, None, False, 0
+    while True:
+        count, edge = trial_count(edge, trial)
+        residual = count - target
+        number += 1
         if trial == 0:
             band0_measured = True
         if first_count is None:
@@ -296,9 +315,7 @@ def band_search(params, constants):
         cleared = trial & ~(1 << bit)
         result = cleared if count > target else trial
 
-        if count == 0:
-            raise ModelError(f"band search: no fb edge in band {trial}")
-        if len(trials) == 2:
+        if number == 2:
             spread = count - first_count if trial & 8 else first_count - count
             if spread < constants["BAND_SPREAD_COUNTS"]:
                 raise ModelError(f"band search: counts moved by {spread} between the first two trials")
@@ -311,7 +328,6 @@ def band_search(params, constants):
             raise ModelError(f"band search fails: band {best[0]} misses {target} by {best[1]} counts")
         else:
             return {"band": best[0], "residual": best[1], "trials": trials, "edge": edge}
-        counter.run(edge, trial)
 
 
 def trim_code(codes, constants, band, residual):

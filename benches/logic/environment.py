@@ -20,7 +20,7 @@ RESET_OUTPUTS = {"band": 8, "icp": 8, "en_bias": 0, "en_vco": 0, "pfd_en": 0, "d
 
 CONTROL, BAND_OVERRIDE, ICP_OVERRIDE, STATUS, CODES, COUNT_LOW, COUNT_HIGH, STATE = range(8)
 RESTART, NO_RELOCK, MANUAL_BAND, MANUAL_ICP, START_CLOSED = (1 << bit for bit in range(5))
-LOCKED, LOCK_LOST, BAND_FAIL, REFERENCE_LOST = (1 << bit for bit in range(4))
+LOCKED, LOCK_LOST, BAND_FAIL, REFERENCE_LOST, BAND_FAILED = (1 << bit for bit in range(5))
 
 # Errors met by the surroundings' own tasks during the current case
 errors = []
@@ -89,6 +89,7 @@ class Surroundings:
         self.railed_hz = None
         self.reference_on = True
         self.swallow = 0
+        self.start_delay_ps = 0.0
         self.loop = None
         self.loop_codes = None
         self.last_clock_ps = 0.0
@@ -198,8 +199,9 @@ class Surroundings:
                 await First(Edge(dut.en_vco), Edge(dut.div_rst), Timer(100, "ns"))
                 continue
 
-            # div8 gives its first rising edge one period after its reset is released
-            edge = now_ps() + self.first_period_ps()
+            # div8 gives its first rising edge one period after its reset is released, or later by
+            # the delay that a case sets to move the phase of the counts
+            edge = now_ps() + self.first_period_ps() + self.start_delay_ps
             while True:
                 await until(edge)
                 if not self.divider_running():

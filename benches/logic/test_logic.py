@@ -8,14 +8,15 @@ import cocotb
 from cocotb.triggers import Timer
 
 import environment
-from environment import (BAND_FAIL, BAND_OVERRIDE, CLOCK_PS, CODES, CONTROL, COUNT_HIGH, COUNT_LOW,
-                         ICP_OVERRIDE, LOCK_LOST, LOCKED, MANUAL_BAND, MANUAL_ICP, NO_RELOCK,
-                         REFERENCE_LOST, RESET_OUTPUTS, RESTART, START_CLOSED, STATE, STATUS,
-                         WINDOW_CYCLES, Checks, Surroundings, now_ps)
-from towlok import logic_bench
+from environment import (BAND_FAIL, BAND_FAILED, BAND_OVERRIDE, CLOCK_PS, CODES, CONTROL, COUNT_HIGH,
+                         COUNT_LOW, ICP_OVERRIDE, LOCK_LOST, LOCKED, MANUAL_BAND, MANUAL_ICP, NO_RELOCK,
+                         REFERENCE_LOST, REFERENCE_PS, RESET_OUTPUTS, RESTART, START_CLOSED, STATE,
+                         STATUS, WINDOW_CYCLES, Checks, Surroundings, now_ps)
+from towlok import logic_bench, logic_params
 
 CALIBRATION = logic_bench.read_calibration(os.environ["LOGIC_BENCH_CALIBRATION"])
 TRIM = CALIBRATION["trim"]
+LOGIC = logic_params.read()
 
 # Bounds in clk_logic cycles
 LOCK_TIME_US = 15
@@ -248,6 +249,30 @@ async def dead_oscillator(dut, checks):
 
 
 @case
+async def oscillator_starts_late(dut, checks):
+    surroundings = await started(dut, params_at("tt"), oscillator="dead")
+    start = await surroundings.release()
+    failed = await surroundings.wait_for(lambda s: s["band_fail"] == 1, SEARCH_CYCLES)
+    checks("band_fail raised while fb is dead", failed is not None,
+           f"after {us(failed - start):.2f} us" if failed else "not within 12 us")
+    await surroundings.cycles(4 * WINDOW_CYCLES)
+
+    surroundings.oscillator = "model"
+    running = now_ps()
+    cleared = await surroundings.wait_for(lambda s: s["band_fail"] == 0, 3 * WINDOW_CYCLES)
+    checks("band_fail lowered within 2 windows of fb's start", cleared is not None,
+           f"{us(cleared - running):.2f} us after it" if cleared else "")
+    locked = await surroundings.wait_for(lambda s: s["lock"] == 1, LOCK_CYCLES)
+    checks(f"lock within {LOCK_TIME_US} us of fb's start, with no restart or reset", locked is not None,
+           f"{us(locked - running):.2f} us after it" if locked else "")
+    if locked:
+        check_search(checks, surroundings.params, surroundings.outputs())
+    status = await surroundings.read(STATUS)
+    checks("status shows lock and the sticky band failure", status == LOCKED | BAND_FAILED, f"status {status}")
+    check_known(checks, surroundings)
+
+
+@case
 async def free_running_divider(dut, checks):
     surroundings = await started(dut, params_at("tt"), oscillator="free", free_hz=4.003e9)
     await band_failure(checks, surroundings)
@@ -365,6 +390,181 @@ async def slip_with_relock(dut, checks):
     back = await surroundings.wait_for(lambda s: s["lock"] == 1, LOCK_CYCLES)
     checks("lock returns after the new search", back is not None,
            f"{us(back - lost):.2f} us after the loss" if back else f"not within {LOCK_TIME_US} us")
+    check_known(checks, surroundings)
+
+
+# Relock after fb stops in lock
+
+def samples_after(surroundings, after):
+    return [sample for time, sample in zip(surroundings.sample_times, surroundings.samples) if time > after]
+
+
+def hold_offs(surroundings, after):
+    """Lengths in cycles of the relock waits after a time; a close step's hold of a few cycles is left out."""
+    return logic_bench.held_runs(samples_after(surroundings, after), LOGIC["RELOCK_HOLD_CYCLES"] // 2)
+
+
+def band_fail_edges(surroundings, after):
+    return logic_bench.edges([sample["band_fail"] for sample in samples_after(surroundings, after)])
+
+
+async def locked_in(dut, checks, params):
+    surroundings = await started(dut, params)
+    locked = await cold_start_to_lock(checks, surroundings)
+    if not locked:
+        return None
+    await surroundings.cycles(2 * WINDOW_CYCLES)
+    return surroundings
+
+
+async def fb_outage(dut, checks, outage_us):
+    surroundings = await locked_in(dut, checks, params_at("tt"))
+    if not surroundings:
+        return
+    band = surroundings.outputs()["band"]
+
+    # Stop fb, as an oscillator or divider that halts would, and start it again
+    surroundings.oscillator = "dead"
+    stopped = now_ps()
+    lost = await surroundings.wait_for(lambda s: s["lock"] != 1, 2 * WINDOW_CYCLES)
+    checks("lock cleared after fb stops", lost is not None,
+           f"{us(lost - stopped):.2f} us after it" if lost else "not within 2 windows")
+    await Timer(round(outage_us * 1e6 - (now_ps() - stopped)), "ps")
+    surroundings.oscillator = "model"
+    returned = now_ps()
+
+    back = await surroundings.wait_for(lambda s: s["lock"] == 1, LOCK_CYCLES)
+    checks(f"lock returns within {LOCK_TIME_US} us of fb's return, with no restart or reset", back is not None,
+           f"{us(back - returned):.2f} us after it" if back else f"not within {LOCK_TIME_US} us")
+    tries = hold_offs(surroundings, stopped)
+    rises, falls = band_fail_edges(surroundings, stopped)
+    checks.note(f"{len(tries)} relock waits, band_fail rose {rises} and fell {falls} times")
+    if back:
+        checks("relock in the band held before", surroundings.outputs()["band"] == band,
+               f"band {surroundings.outputs()['band']}, held {band}")
+        await hold_lock(checks, surroundings, 2)
+    outputs = surroundings.outputs()
+    checks("band_fail low at the end", outputs["band_fail"] == 0)
+    status = await surroundings.read(STATUS)
+    checks("sticky loss of lock set", status is not None and status & LOCK_LOST, f"status {status}")
+    return surroundings, stopped, status, rises, falls
+
+
+@case
+async def fb_outage_5us(dut, checks):
+    outage = await fb_outage(dut, checks, 5)
+    if not outage:
+        return
+    surroundings, stopped, status, rises, falls = outage
+    checks("band_fail never raised, the tries spanning the outage", rises == 0 and status is not None
+           and not status & BAND_FAILED, f"status {status}")
+    check_known(checks, surroundings)
+
+
+@case
+async def fb_outage_20us(dut, checks):
+    outage = await fb_outage(dut, checks, 20)
+    if not outage:
+        return
+    surroundings, stopped, status, rises, falls = outage
+    checks("band_fail raised once the tries ran out, and lowered when fb counted again",
+           rises == 1 and falls == 1, f"rose {rises}, fell {falls}")
+    checks("sticky band failure set", status is not None and status & BAND_FAILED, f"status {status}")
+    await surroundings.write(STATUS, BAND_FAILED | LOCK_LOST)
+    status = await surroundings.read(STATUS)
+    checks("sticky bits cleared by writing 1", status == LOCKED, f"status {status}")
+    check_known(checks, surroundings)
+
+
+@case
+async def oscillator_dies_in_lock(dut, checks):
+    surroundings = await locked_in(dut, checks, params_at("tt"))
+    if not surroundings:
+        return
+    surroundings.oscillator = "dead"
+    stopped = now_ps()
+    failed = await surroundings.wait_for(lambda s: s["band_fail"] == 1, LOCK_CYCLES)
+    checks(f"band_fail raised within {LOCK_TIME_US} us of fb stopping", failed is not None,
+           f"after {us(failed - stopped):.2f} us" if failed else f"not within {LOCK_TIME_US} us")
+    tries = hold_offs(surroundings, stopped)
+    checks(f"{LOGIC['RELOCK_TRIES']} tries, each after a wait of {LOGIC['RELOCK_HOLD_CYCLES']} cycles",
+           tries == [LOGIC["RELOCK_HOLD_CYCLES"]] * LOGIC["RELOCK_TRIES"], f"waits {tries}")
+
+    await surroundings.cycles(4 * WINDOW_CYCLES)
+    outputs = surroundings.outputs()
+    checks("preset held, detector off, no lock and band_fail still high", outputs["preset"] == 1
+           and outputs["pfd_en"] == 0 and outputs["lock"] == 0 and outputs["band_fail"] == 1, f"{outputs}")
+    status = await surroundings.read(STATUS)
+    checks("status shows band_fail, its sticky bit and the loss",
+           status == BAND_FAIL | BAND_FAILED | LOCK_LOST, f"status {status}")
+    check_known(checks, surroundings)
+
+
+# Relocks with the target midway between two bands
+
+async def relock_by_slip(checks, surroundings, number, phase=0.0):
+    """Swallow four fb edges with auto-relock on; the band and the trial bands of the relock, or None.
+
+    From the slip on, div8 starts phase of an fb period late after each reset, which moves every
+    count of the relock by that part of a count.
+    """
+    surroundings.start_delay_ps = phase * REFERENCE_PS
+    surroundings.swallow = 4
+    slipped = now_ps()
+    lost = await surroundings.wait_for(lambda s: s["lock"] != 1, 3 * WINDOW_CYCLES)
+    back = lost and await surroundings.wait_for(lambda s: s["lock"] == 1, LOCK_CYCLES)
+    if not checks(f"relock {number} locked again within {LOCK_TIME_US} us", back,
+                  f"{us(back - lost):.2f} us after the loss" if back else "lock not lost" if not lost else ""):
+        return None
+    trials = {s["band"] for t, s in zip(surroundings.sample_times, surroundings.samples)
+              if slipped < t < back and s["preset"] == 1 and s["div_rst"] == 0}
+    await surroundings.cycles(2 * WINDOW_CYCLES)
+    return surroundings.outputs()["band"], trials
+
+
+@case
+async def relocks_midway(dut, checks):
+    params = logic_bench.midway(params_at("tt"), 9)
+    counts = logic_bench.band_counts(params)
+    checks.note(f"bands 9 and 10 count {counts[9]:.2f} and {counts[10]:.2f}")
+    surroundings = await locked_in(dut, checks, params)
+    if not surroundings:
+        return
+    band = surroundings.outputs()["band"]
+    checks("first lock in band 9 or 10", band in (9, 10), f"band {band}")
+
+    bands, trials = [], set()
+    for number in range(1, 5):
+        relocked = await relock_by_slip(checks, surroundings, number, phase=number / 4)
+        if relocked is None:
+            return
+        bands.append(relocked[0])
+        trials |= relocked[1]
+    checks.note(f"bands after the relocks {bands}, trial bands {sorted(trials)}")
+    checks("every relock in the band held first", bands == [band] * 4, f"first {band}, then {bands}")
+    checks("no band but the held one tried", trials == {band}, f"tried {sorted(trials)}")
+    check_known(checks, surroundings)
+
+
+@case
+async def relock_after_drift(dut, checks):
+    params = params_at("tt")
+    surroundings = await locked_in(dut, checks, params)
+    if not surroundings:
+        return
+    band = surroundings.outputs()["band"]
+
+    # Move every band up by 5 counts at the preset, the loop in lock keeping its own curve
+    moved = logic_bench.scaled(params, (256 + 5) / logic_bench.band_counts(params)[band])
+    surroundings.params = moved
+    counts = logic_bench.band_counts(moved)
+    nearest = logic_bench.acceptable_bands(counts)
+    checks.note(f"band {band} now counts {counts[band]:.2f}, nearest {nearest}")
+    relocked = await relock_by_slip(checks, surroundings, 1)
+    if relocked is None:
+        return
+    checks("relock leaves the held band that misses for the nearest", relocked[0] in nearest and relocked[0] != band,
+           f"band {relocked[0]}, tried {sorted(relocked[1])}")
     check_known(checks, surroundings)
 
 
