@@ -29,8 +29,8 @@ class Parts:
     def __init__(self):
         self.wall = {}
 
-    def run(self, name, function, *arguments):
-        spice.part(name)
+    def run(self, name, function, *arguments, rank=None):
+        spice.part(name, rank)
         step(f"{name} starts")
         started = clock.time()
         result = function(*arguments)
@@ -75,13 +75,17 @@ def oscillator_inputs(parts, params, logic):
 
 
 def pump_inputs():
-    return {"icp_a": {int(code): float(value) for code, value in pump.icp_per_code().items()},
-            "pump_noise_a2_hz": pump.noise(), "pump_on_s": float(pump.on_time()),
-            "pump_offset": float(pump.offset_per_volt())}
+    icp = {int(code): float(value) for code, value in pump.icp_per_code().items()}
+    nominal = icp[pump.NOMINAL_CODE]
+    noise, on, offset = spice.in_parallel(lambda task: task(), [
+        pump.noise, lambda: pump.on_time(nominal), lambda: pump.offset_per_volt(nominal)])
+    return {"icp_a": icp, "pump_noise_a2_hz": noise, "pump_on_s": float(on), "pump_offset": float(offset)}
 
 
 def path_inputs():
-    return {"jitter": paths.jitter(), "delays": paths.delay_per_volt()}
+    # Each path's jitter runs its delay decks too, which delay_per_volt then reads back
+    jitter = dict(zip(paths.PATHS, spice.in_parallel(lambda path: paths.jitter([path])[path], paths.PATHS)))
+    return {"jitter": jitter, "delays": paths.delay_per_volt()}
 
 
 def gather(logic, parts):
@@ -89,12 +93,15 @@ def gather(logic, parts):
     params = {"corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd()}
     params.update(parts.run("loop filter", trim.filter_values))
 
-    # Start the long cold start first, then the oscillator's chain, the pump and the paths beside it
+    # Start the two long chains first: the cold start and the oscillator's band table, curve and runs at the lock
+    # The pump's and the paths' runs fill the free slots, because a waiting run of a chain starts ahead of theirs.
+    # They start a second later, so that the chains' first runs have asked for their slots.
     with ThreadPoolExecutor(4) as pool:
-        cold = pool.submit(parts.run, "cold start", pump.startup)
+        cold = pool.submit(parts.run, "cold start", pump.startup, rank=0)
         oscillator_part = pool.submit(oscillator_inputs, parts, params, logic)
-        pump_part = pool.submit(parts.run, "pump", pump_inputs)
-        path_part = pool.submit(parts.run, "paths", path_inputs)
+        clock.sleep(1)
+        pump_part = pool.submit(parts.run, "pump", pump_inputs, rank=1)
+        path_part = pool.submit(parts.run, "paths", path_inputs, rank=1)
         found, pumped, timing = oscillator_part.result(), pump_part.result(), path_part.result()
         startup = cold.result()
 

@@ -197,68 +197,120 @@ it would read the tail's noise about ten times too low.
 
 The cold start (``towlok.pump.startup``) starts the bias, the oscillator with its coil and
 loads, and the pump with preset asserted into the filter, all from 0 V, with ``en`` rising at
-50 ns. Kicks of 1 uA every 10 ns stand in for the noise that starts a real tank. It runs as two
-transients:
+50 ns. The detector is held in reset by ``pfd_en`` as the logic holds it, so its outputs are
+replaced by sources at their reset levels: they only hold the pump's switches off, and the
+detector's 55 devices cost a third of each Newton iteration. Kicks of 1 uA every 10 ns stand in
+for the noise that starts a real tank. It runs as three transients:
 
-1. The bias phase runs with steps of up to 200 ps until the tail gate (``xvco.pbias``) has
-   moved 70 % of its way from the rail to its settled level, which an operating point with
-   everything on gives. The tail then carries almost no current and the tank rests. The bench
-   fails if the tank swings more than 5 mV in the last 20 ns of this phase.
-2. Every node voltage at that instant is handed to a second run as ``.ic``, which runs with
-   10 ps steps (25 a cycle) to 650 ns. The tank's two sides start at their mean, because the
-   coil's current cannot be handed over and a held difference would kick the tank far harder
-   than the 1 uA kicks do.
+1. The settled run starts from the operating point with everything on and one 1 mA kick, so
+   the tank is at full swing within a few ns. The tank's amplitude and vctrl, averaged from 20
+   to 40 ns, are the finals of the cold start. The bench fails if the amplitude moves by more
+   than 2 % within that window.
+2. The bias phase runs beside it, with gear and steps of up to 200 ps, until the tail gate
+   (``xvco.pbias``) has moved 70 % of its way from the rail to its settled level, which an
+   operating point with everything on gives. The tail then carries almost no current and the
+   tank rests. Gear damps the tank and the free-running div2, which this phase need not follow.
+3. Every node voltage at that instant is handed to the oscillator run as ``.ic``. It runs with
+   trap, a truncation limit (``trtol``) of 20 and steps of up to 20 ps, and ngspice stops it
+   when the tank reaches 95 % of the settled amplitude, at 1.2 us at the latest. The tank's two
+   sides start at their mean, because the coil's current cannot be handed over and a held
+   difference would kick the tank far harder than the 1 uA kicks do. The bench fails if the tank
+   swings more than 5 mV in the first 20 ns of this run (the oscillator would then have started
+   in the bias phase), or if the run reaches its end below 95 %.
 
 The start-up time is the later of two instants counted from ``en``: vctrl staying within 10 mV
-of its final value, and the tank's amplitude staying above 90 % of its final value, both finals
-taken over the last 50 ns. The second run keeps its 10 ps limit, because single runs at tt with
-steps of up to 50 ps or 200 ps, left to the truncation error, stopped with "timestep too small"
-near 450 ns. A pause and resume of ngspice, to end the run once the amplitude is flat, failed
-the same way at its first resume at ff_cold.
+of its settled value up to the end of the run (for at least its last 20 ns), and the tank's
+amplitude staying above 90 % of its settled value. The amplitude is the largest
+``|tank_p - tank_n|`` in each 0.5 ns, taken at the vertex of a parabola through the largest
+sample and its neighbours, because the largest sample alone reads up to 3 % low at 20 ps steps.
+The run from 90 % to 95 % shows that the amplitude stays above 90 %.
+
+Before 2026-12-21 the finals were taken over the last 50 ns of one run to 650 ns. At ss_hot the
+amplitude was then still 5 % below its settled value and rising, so the start-up time followed
+the end of the run (failure note "Model: cold start judged against an unsettled amplitude").
+The settled finals move the figures by up to 34 ns, and the new run's steps and held detector
+by 2 ns at most:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Old run, finals at 650 ns (ns)
+     - Old run, settled finals (ns)
+     - New run (ns)
+   * - tt
+     - 386.0
+     - 390.0
+     - 390.5
+   * - ss_hot
+     - 508.5
+     - 542.5
+     - 544.5
+   * - ff_cold
+     - 279.0
+     - 279.0
+     - 281.0
+
+The old runs are those of ``signoff sim signoff/towlok.toml model`` on the bench before the
+change, the new runs those of the run-time table below, and the middle column reads the old
+waveforms against the new settled run's finals. These are transistor figures of the cold-start
+circuit (schematics, extracted pump), not model figures.
 
 Run time
 --------
 
 The bench runs its ngspice jobs side by side, at most three at once (``TOWLOK_JOBS``), each
-with ``set num_threads=1``. The cold start goes first, and the oscillator's chain (band table,
-curve, then the varactor load, pushing, impulse sensitivity and noise runs), the pump and the
-paths share the other two places. Each run's CPU and wall time is written to
-``run_times.json`` in the run folder, and the bench prints each part's minutes.
+with ``set num_threads=1``. Two chains of dependent runs set its wall time: the cold start
+(operating point, settled run beside the bias phase, then the oscillator run) and the
+oscillator's chain (band table, curve, then the varactor load, pushing, kick and tail runs side
+by side, then the two noise runs). Their runs take a free place ahead of the pump's and the
+paths' runs, which fill the places left, and a place that a chain's run gives back is kept for
+that chain for 2 s (``towlok.spice.Slots``). The pump's noise, on-time and offset runs go side by
+side once its currents are known, and so do the three paths. Each run's CPU and wall time is
+written to ``run_times.json`` in the run folder, and the bench prints each part's minutes.
 
-The cold start takes longest at every corner, because its second run follows the oscillator
-with 10 ps steps from the handover to 650 ns. At ff_cold the tail gate reaches the handover
-level earliest (213 ns), so that run is the longest. The table gives the runs of
-``signoff sim signoff/towlok.toml model --corner CORNER -j 1`` on the schematics, one corner at
-a time, on this 8-core machine while other benches kept its load average near 7 to 9, and
-the CI run of 2026-12-20 before the bench ran its jobs side by side.
+The table gives the runs of ``signoff sim signoff/towlok.toml model --corner CORNER`` of
+2026-12-21 on the schematics with the extracted pump, one corner at a time, on this 8-core
+machine while other benches kept its load average near 5 to 7. Before is the bench as it was
+until then, after is the bench described here. The three corners were not run side by side as
+in CI. CPU times grow with the machine's load by up to half, so the same run can
+read quite differently from one bench to the next: two runs of this bench at tt read 11.1 and
+12.5 minutes. The oscillator's chain now sets the wall time (1.9 to 2.2 minutes for the band
+table, 0.9 to 1.3 for the curve and about 1 for the runs at the lock), and the cold start takes
+1.9 to 3.3 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 21 21 21 21
 
    * - Corner
-     - Bench (min, wall)
-     - ngspice CPU (min)
-     - Cold start CPU (min)
-     - CI run before (min, wall)
+     - Wall before (min)
+     - Wall after (min)
+     - ngspice CPU before (min)
+     - ngspice CPU after (min)
    * - tt
-     - 7.2
-     - 15.2
-     - 6.8
-     - 16.3
+     - 9.8
+     - 4.4
+     - 18.9
+     - 12.5
    * - ss_hot
-     - 5.0
-     - 12.4
-     - 4.6
-     - 15.0
-   * - ff_cold
      - 7.8
-     - 15.4
-     - 7.7
-     - 17.8
+     - 5.0
+     - 17.4
+     - 13.6
+   * - ff_cold
+     - 10.6
+     - 4.4
+     - 20.3
+     - 11.8
 
-CPU times grow with the machine's load, so the same bench reads less on a quiet machine. The
-bench's ``minutes`` is 20.
+The cold start's CPU fell from 9.7 to 3.2 minutes at tt. The pump's transient decks use KLU,
+its operating points start with gmin stepping, which they always needed, and its aligned-cycle
+runs end once their edges and the integrated cycle are in (7 and 12.1 ns instead of 9 and
+13 ns). Every other run is as long as before. What each run's length rests on is given beside
+it: the oscillator's dwells in ``towlok/oscillator.py``, the pump's aligned cycles and the cold
+start in ``towlok/pump.py`` and the paths' delay runs in ``towlok/paths.py``.
 
 Tests
 -----

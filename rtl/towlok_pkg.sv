@@ -39,8 +39,8 @@ package towlok_pkg;
   localparam int LOSS_LIMIT = 2;
 
   // Relock after a loss of lock
-  // Each try of a relock waits 2.048 us with div8 in reset, four times the slowest corner's cold
-  // start (509 ns at ss_hot), so an oscillator or divider that restarts is counting by the first
+  // Each try of a relock waits 2.048 us with div8 in reset, nearly four times the slowest corner's
+  // cold start (545 ns at ss_hot), so an oscillator or divider that restarts is counting by the first
   // try. Four tries of 205 cycles each end about 14.2 us after fb stops, so a dead
   // oscillator still raises band_fail within the 15 us that a cold start has to lock.
   localparam int RELOCK_HOLD_CYCLES = 128;

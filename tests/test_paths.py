@@ -2,6 +2,8 @@
 
 import math
 import re
+import threading
+import time
 
 import pytest
 
@@ -100,3 +102,23 @@ def test_noise_with_a_missing_line_fails(corner, monkeypatch):
     monkeypatch.setattr(spice, "launch", fake_run)
     with pytest.raises(spice.SimulationError):
         paths.jitter(["ref"])
+
+
+def test_paths_side_by_side_share_each_run_once(corner, monkeypatch):
+    calls, lock = {}, threading.Lock()
+
+    def fake_run(name, deck, where=None):
+        with lock:
+            calls[name] = calls.get(name, 0) + 1
+        time.sleep(0.01)
+        if "_delay_" in name:
+            return "edge_time = 1e-10\n" + slope_lines(deck), 0.0
+        if "_point_" in name:
+            count = len(re.findall(r"echo \"level_", deck))
+            return "".join(f"level_{index} = 0.6\n" for index in range(count)), 0.0
+        return "output_noise = 4e-6\n", 0.0
+    monkeypatch.setattr(spice, "launch", fake_run)
+    together = spice.in_parallel(lambda path: paths.jitter([path])[path], ["fb", "ref"])
+    assert calls and set(calls.values()) == {1}
+    assert "path_ref_noise_5" in calls and "path_ref_delay_low" in calls
+    assert min(together) > 0

@@ -108,21 +108,55 @@ def test_envelope_of_a_sine():
     assert starts[1] - starts[0] == pytest.approx(0.5e-9)
 
 
+def test_envelope_of_coarse_uneven_steps_finds_the_peak():
+    # Steps of 13 to 20 ps leave the largest sample up to 3 % below the peak
+    steps = np.random.default_rng(1).uniform(13e-12, 20e-12, 2000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    differential = 0.5 * np.sin(2 * np.pi * 4e9 * time + 0.3)
+    _, peaks = pump.envelope(time, differential)
+    assert np.abs(differential).max() < 0.5
+    assert peaks[1:-1] == pytest.approx(0.5, rel=0.002)
+    _, halved = pump.envelope(time, differential * np.where(time > 15e-9, 0.5, 1.0))
+    assert halved[-5:] == pytest.approx(0.25, rel=0.002)
+
+
+def test_vertex_keeps_a_sample_at_the_end_or_without_a_maximum():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([1.0, 2.0, 3.0, 2.0])
+    assert pump.vertex(time, value, [0, 3, 1]) == pytest.approx([1.0, 2.0, 2.0])
+    # Through (1, 2), (2, 3), (3, 2) the vertex is 3 at t = 2; a shifted middle moves it up
+    assert pump.vertex(time, value, [2])[0] == pytest.approx(3.0)
+    assert pump.vertex(time, np.array([1.0, 2.5, 3.0, 1.0]), [2])[0] > 3.0
+
+
+def settle(vctrl_tau, amplitude_delay, en_time=100e-9, stop=1.2e-6):
+    time, vctrl, tank = start_waveforms(vctrl_tau, amplitude_delay, en_time, stop)
+    return pump.settling_times(time, vctrl, tank, 0.6, 0.3, en_time=en_time)
+
+
 @pytest.mark.parametrize("tau, delay", [(50e-9, 400e-9), (100e-9, 100e-9)])
 def test_startup_takes_the_later_of_vctrl_and_amplitude(tau, delay):
-    found = pump.settling_times(*start_waveforms(tau, delay, en_time=100e-9), en_time=100e-9)
+    found = settle(tau, delay)
     assert found["vctrl_s"] == pytest.approx(tau * math.log(0.6 / 0.010), rel=0.01)
     # The amplitude passes 90 % at 0.9 of its ramp, within one envelope window
     assert found["amplitude_s"] == pytest.approx(delay + 0.9e-9, abs=0.6e-9)
     assert found["startup_s"] == max(found["vctrl_s"], found["amplitude_s"])
-    assert found["vctrl_final"] == pytest.approx(0.6, abs=1e-4)
-    assert found["amplitude_final"] == pytest.approx(0.3, rel=0.01)
+    assert found["vctrl_final"] == 0.6 and found["amplitude_final"] == 0.3
+
+
+def test_startup_is_judged_against_the_settled_amplitude():
+    time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=100e-9)
+    # A tank that has only reached 0.28 V of a settled 0.3 V is still above 90 %; of 0.32 V it is not
+    found = pump.settling_times(time, vctrl, tank * 0.28 / 0.3, 0.6, 0.3, en_time=100e-9)
+    assert found["amplitude_s"] == pytest.approx(100.9e-9, abs=0.6e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, tank * 0.28 / 0.3, 0.6, 0.32, en_time=100e-9)
 
 
 def test_ripple_on_vctrl_is_averaged_out():
     time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=100e-9)
     rippled = vctrl + 0.02 * np.sin(2 * np.pi * 8e9 * time)
-    found = pump.settling_times(time, rippled, tank, en_time=100e-9)
+    found = pump.settling_times(time, rippled, tank, 0.6, 0.3, en_time=100e-9)
     assert found["vctrl_s"] == pytest.approx(50e-9 * math.log(0.6 / 0.010), abs=1e-9)
 
 
@@ -133,30 +167,56 @@ def test_window_means_of_a_ramp():
 
 
 def test_startup_counts_from_en():
-    early = pump.settling_times(*start_waveforms(50e-9, 300e-9, en_time=100e-9), en_time=100e-9)
-    late = pump.settling_times(*start_waveforms(50e-9, 300e-9, en_time=200e-9), en_time=200e-9)
+    early = settle(50e-9, 300e-9, en_time=100e-9)
+    late = settle(50e-9, 300e-9, en_time=200e-9)
     assert late["startup_s"] == pytest.approx(early["startup_s"], abs=1e-9)
 
 
 def test_a_dead_oscillator_fails():
     time, vctrl, _ = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
     with pytest.raises(measure.MeasureError):
-        pump.settling_times(time, vctrl, 1e-3 * np.sin(2 * np.pi * 4e9 * time))
+        pump.settling_times(time, vctrl, 1e-3 * np.sin(2 * np.pi * 4e9 * time), 0.6, 0.3)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, 1e-3 * np.sin(2 * np.pi * 4e9 * time), 0.6, 1e-3)
 
 
 def test_an_unsettled_vctrl_fails():
     time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
     with pytest.raises(measure.MeasureError):
-        pump.settling_times(time, vctrl + 0.05 * np.sin(2 * np.pi * 10e6 * time), tank)
+        pump.settling_times(time, vctrl + 0.05 * np.sin(2 * np.pi * 10e6 * time), tank, 0.6, 0.3)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, tank, 0.62, 0.3)
 
 
 def test_a_garbled_waveform_fails():
     time, vctrl, tank = start_waveforms(50e-9, 100e-9, en_time=pump.EN_TIME)
     vctrl[1000] = math.nan
     with pytest.raises(measure.MeasureError):
-        pump.settling_times(time, vctrl, tank)
+        pump.settling_times(time, vctrl, tank, 0.6, 0.3)
     with pytest.raises(measure.MeasureError):
-        pump.settling_times(time, vctrl[:-5], tank)
+        pump.settling_times(time, vctrl[:-5], tank, 0.6, 0.3)
+    with pytest.raises(measure.MeasureError):
+        pump.settling_times(time, vctrl, tank, 0.6, math.nan)
+
+
+def test_settled_levels_of_a_steady_tank():
+    time = np.arange(0, 40.5e-9, 15e-12)
+    vctrl = 0.61 + 0.02 * np.sin(2 * np.pi * 8e9 * time)
+    levels = pump.settled_levels(time, vctrl, 0.45 * np.sin(2 * np.pi * 4e9 * time))
+    assert levels["amplitude"] == pytest.approx(0.45, rel=0.002)
+    assert levels["vctrl"] == pytest.approx(0.61, abs=1e-4)
+
+
+def test_settled_levels_fail_on_a_moving_dead_or_short_run():
+    time = np.arange(0, 40.5e-9, 15e-12)
+    vctrl = np.full_like(time, 0.6)
+    with pytest.raises(measure.MeasureError):
+        pump.settled_levels(time, vctrl, (0.4 + 2e6 * time) * np.sin(2 * np.pi * 4e9 * time))
+    with pytest.raises(measure.MeasureError):
+        pump.settled_levels(time, vctrl, 1e-3 * np.sin(2 * np.pi * 4e9 * time))
+    short = time < 30e-9
+    with pytest.raises(measure.MeasureError):
+        pump.settled_levels(time[short], vctrl[short], 0.4 * np.sin(2 * np.pi * 4e9 * time[short]))
 
 
 # Model inputs from printed figures
@@ -211,7 +271,8 @@ def test_a_missing_or_garbled_noise_table_fails(text):
 def bias_state(tank_p=0.40, tank_n=0.30):
     state = {f"v(node{index})": 0.01 * index for index in range(12)}
     state.update({"v(tank_p)": tank_p, "v(tank_n)": tank_n, "v(xvco.pbias)": 0.7, "v(vdd)": 1.2, "v(band3)": 1.2,
-                  "v(xcoil.mid)": 0.4, "v(n.xvco.xm1.nsg13_lv_nmos#gp)": 0.3, "i(vsupply)": -1e-3})
+                  "v(xcoil.mid)": 0.4, "v(n.xvco.xm1.nsg13_lv_nmos#gp)": 0.3, "i(vsupply)": -1e-3,
+                  "v(upb)": 1.2, "v(dn)": 0.0})
     return state
 
 
@@ -220,7 +281,8 @@ def test_handover_keeps_every_plain_node_and_rests_the_tank():
     assert ".ic v(xvco.pbias)=0.7" in lines
     assert ".ic v(node11)=0.11" in lines
     assert ".ic v(tank_p)=0.35" in lines and ".ic v(tank_n)=0.35" in lines
-    assert not [line for line in lines if "vdd" in line or "band3" in line or "xcoil" in line or "#" in line]
+    assert not [line for line in lines
+                if "vdd" in line or "band3" in line or "xcoil" in line or "#" in line or "(upb)" in line or "(dn)" in line]
     assert len(lines) == 15
 
 

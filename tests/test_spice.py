@@ -61,3 +61,57 @@ def test_in_parallel_keeps_order_part_and_the_slot_limit():
     results = spice.in_parallel(work, range(spice.JOBS + 3))
     assert results == [(index * 10, "outer") for index in range(spice.JOBS + 3)]
     assert most[0] == spice.JOBS
+
+
+def test_a_waiting_run_of_lower_rank_goes_first_and_equal_ranks_take_turns():
+    slots = spice.Slots(1, hold=0)
+    order, threads = [], []
+    slots.acquire()
+
+    def wait(name, rank):
+        slots.acquire(rank)
+        order.append(name)
+        slots.release()
+
+    for name, rank in (("filler", 1), ("chain", 0), ("second filler", 1), ("second chain", 0)):
+        threads.append(threading.Thread(target=wait, args=(name, rank)))
+        threads[-1].start()
+        while len(slots._waiting) < len(threads):
+            time.sleep(0.001)
+    slots.release()
+    for thread in threads:
+        thread.join(timeout=5)
+    assert order == ["chain", "second chain", "filler", "second filler"]
+
+
+def test_a_given_back_slot_is_kept_for_its_rank_a_while():
+    slots = spice.Slots(1, hold=0.3)
+    order = []
+    slots.acquire(0)
+
+    def wait(name, rank):
+        slots.acquire(rank)
+        order.append((name, time.monotonic()))
+        slots.release(rank)
+
+    filler = threading.Thread(target=wait, args=("filler", 1))
+    filler.start()
+    while not slots._waiting:
+        time.sleep(0.001)
+    given_back = time.monotonic()
+    slots.release(0)
+    time.sleep(0.1)
+    chain = threading.Thread(target=wait, args=("chain", 0))
+    chain.start()
+    for thread in (chain, filler):
+        thread.join(timeout=5)
+    assert [name for name, _ in order] == ["chain", "filler"]
+    assert order[1][1] - given_back >= 0.3
+
+
+def test_in_parallel_hands_on_the_rank():
+    spice.part("outer", 1)
+    try:
+        assert spice.in_parallel(lambda _: spice._part.rank, range(3)) == [1, 1, 1]
+    finally:
+        spice.part("outer", 0)

@@ -169,6 +169,8 @@ def band_sources(band):
 def c_vctrl(band, vctrl):
     """Varactor load on vctrl (F): charge over whole cycles against a 0.1 V step centred on vctrl."""
     low, high = vctrl - 0.05, vctrl + 0.05
+
+    # Start up and settle vvar over the first dwell, then hold the 0.1 V step as the band table does
     step_at = FIRST_DWELL
     stop = step_at + STEP_DWELL
     controls = f"vctrl vctrl 0 pwl(0 {low:.6g} {step_at:.6e} {low:.6g} {step_at + EDGE:.6e} {high:.6g} {stop:.6e} {high:.6g})\n"
@@ -281,6 +283,19 @@ def tail_pushing(band, vctrl, vvar_hz_per_v):
     stepped after the first dwell, and each state is counted over its last 5 ns. vvar's creep
     over the step is taken out with its sensitivity from the pushing run.
     """
+    return tail_result(band, vctrl, tail_states(band, vctrl), vvar_hz_per_v)
+
+
+def tail_result(band, vctrl, states, vvar_hz_per_v):
+    """tail_sensitivity of a tail run's states, reported."""
+    sensitivity = tail_sensitivity(states, vvar_hz_per_v)
+    spice.say(f"tail pushing: band {band}, vctrl {vctrl:.3f} V: {sensitivity / 1e9:.2f} MHz/mA "
+              f"for {(states[1][2] - states[0][2]) * 1e6:.1f} uA")
+    return sensitivity
+
+
+def tail_states(band, vctrl):
+    """The tail run of tail_pushing: [frequency, vvar, injected current] before and after the step."""
     stop = FIRST_DWELL + STEP_DWELL
     controls = "\n".join([
         f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
@@ -310,10 +325,8 @@ write tail_pushing.raw v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
         states.append([count_frequency(time, differential, start, end),
                        measure.time_average(time, vectors["v(vvar)"], start, end),
                        -measure.time_average(time, vectors["i(vinject_tail)"], start, end)])
-    sensitivity = tail_sensitivity(states, vvar_hz_per_v)
-    spice.say(f"tail pushing: band {band}, vctrl {vctrl:.3f} V: {sensitivity / 1e9:.2f} MHz/mA "
-              f"for {(states[1][2] - states[0][2]) * 1e6:.1f} uA, CPU {cpu:.1f} s")
-    return sensitivity
+    spice.say(f"tail run: band {band}, vctrl {vctrl:.3f} V, CPU {cpu:.1f} s")
+    return states
 
 
 def tail_sensitivity(states, vvar_hz_per_v):
@@ -528,6 +541,8 @@ def isf(band, vctrl, frequency):
     frequency only spaces the kicks, so the value that the band table gives at vctrl will do.
     """
     period = 1 / frequency
+
+    # Kicks ten cycles apart leave 1.2 ns for the tank to settle and about five edges on each side to fit
     times = kick_times(period, FIRST_DWELL + 1e-9)
     stop = times[-1] + KICK_SPACING_CYCLES * period
     controls = f"vctrl vctrl 0 {vctrl:.6g}\n{band_sources(band)}\n{kick_source(times, KICK_CHARGE)}"
@@ -685,7 +700,7 @@ def vco_pn(band, vctrl, frequency, offsets=None):
     """Free-running phase noise {"offset_hz", "dbc_hz"} at the band and vctrl where the loop locks.
 
     frequency is the band table's figure at vctrl, which spaces the kicks. The pushing, kick and
-    noise runs go side by side.
+    tail runs go side by side, and then the two noise runs.
 
     This is an estimate, since ngspice devices are silent in transient and ngspice has no
     periodic noise analysis. The impulse sensitivity function comes from 24 small differential
@@ -700,12 +715,14 @@ def vco_pn(band, vctrl, frequency, offsets=None):
     errs high.
     """
     offsets = np.logspace(3, 9, 25) if offsets is None else np.asarray(offsets, dtype=float)
-    sensitivity, (coefficients, q_max, cycle, _) = spice.in_parallel(
-        lambda task: task(), [lambda: static_pushing(band, vctrl), lambda: isf(band, vctrl, frequency)])
+
+    # Run the kicks, the pushing steps and the tail step together, then the noise at the kicked cycle
+    sensitivity, (coefficients, q_max, cycle, _), tail = spice.in_parallel(lambda task: task(), [
+        lambda: static_pushing(band, vctrl), lambda: isf(band, vctrl, frequency), lambda: tail_states(band, vctrl)])
     frequency = sensitivity["frequency_hz"]
-    tank, bias, sensitivity["tail"] = spice.in_parallel(lambda task: task(), [
-        lambda: tank_noise(band, vctrl, cycle), lambda: bias_noise(band, vctrl, cycle),
-        lambda: tail_pushing(band, vctrl, sensitivity["vvar"])])
+    sensitivity["tail"] = tail_result(band, vctrl, tail, sensitivity["vvar"])
+    tank, bias = spice.in_parallel(lambda task: task(), [
+        lambda: tank_noise(band, vctrl, cycle), lambda: bias_noise(band, vctrl, cycle)])
     coil = coil_noise(coil_elements(COIL_PATH.read_text()), frequency, spice.temperature())
     parts = phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias)
 

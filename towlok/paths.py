@@ -1,6 +1,7 @@
 """Supply sensitivity and jitter of the detector's paths and the driver"""
 
 import math
+import threading
 
 from towlok import spice
 
@@ -131,6 +132,9 @@ cpadn outn 0 0.5p"""
 
 
 # Edge of each path whose time is taken: the last stage's output
+# Each delay run ends at least 0.6 ns after its last timed edge at tt and ss_hot (the reference's second edge
+# at 5.6 to 5.9 ns, fb's first edge after div8's reset at 2.7 to 3.3 ns, the driver's near 3.1 ns). A
+# differential stage's swing is taken from MEASURE_FROM to the end, so a shorter run would move its slope.
 TIMED = {"ref": ("xpfd.ref_clock_n", "fall"), "fb": ("xpfd.fb_clock_n", "fall"), "drv": ("outp,outn", "rise")}
 STOP = {"ref": 6.5e-9, "fb": 6.5e-9, "drv": 4.5e-9}
 MEASURE_FROM = {"ref": 5e-9, "fb": 2e-9, "drv": 3e-9}
@@ -196,21 +200,33 @@ echo "edge_time = $&delay"
 """
 
 
+# Results of runs that several figures share, once for each corner and run folder
 _measured = {}
+_guards = {}
+_guards_lock = threading.Lock()
+
+
+def _once(key, compute):
+    """compute() once for key, even when threads ask side by side; the kept result after that."""
+    with _guards_lock:
+        guard = _guards.setdefault(key, threading.Lock())
+    with guard:
+        if key not in _measured:
+            _measured[key] = compute()
+    return _measured[key]
 
 
 def _transients(path):
     """Edge times and stage slopes at the rail 50 mV either side of the corner's value."""
-    key = (path, spice.vdd(), str(spice.folder()))
-    if key not in _measured:
+    def run():
         runs = []
         for tag, supply in (("low", spice.vdd() - STEP), ("high", spice.vdd() + STEP)):
             name = f"path_{path}_delay_{tag}"
             text, _ = spice.launch(name, delay_deck(path, supply, name))
             names = ["edge_time"] + [f"slope_{index}" for index in range(len(STAGES[path]))]
             runs.append((supply, spice.printed(text, names)))
-        _measured[key] = runs
-    return _measured[key]
+        return runs
+    return _once(("delay", path, spice.vdd(), str(spice.folder())), run)
 
 
 def delay_per_volt(paths=PATHS):
@@ -299,6 +315,10 @@ echo "output_noise = $&onoise_total"
 
 def stage_noise(path, index):
     """Integrated output noise (V^2) of one stage at its switching point."""
+    return _once(("noise", path, index, spice.vdd(), str(spice.folder())), lambda: _stage_noise(path, index))
+
+
+def _stage_noise(path, index):
     _, forced, _ = STAGES[path][index]
     free = {}
     nodes = _free_nodes(forced)
@@ -318,13 +338,18 @@ def jitter(paths=PATHS):
     stages add in power. It counts the whole noise bandwidth, so it errs high for slow stages."""
     result = {}
     for path in paths:
-        parts = [edge_jitter(stage_noise(path, index), slope_value)
-                 for index, slope_value in enumerate(slopes(path))]
+        stages = [(path, index) for index in range(len(STAGES[path]))]
         if path in DYNAMIC_STAND_IN:
             source, node = DYNAMIC_STAND_IN[path]
-            index = [stage[0] for stage in STAGES[source]].index(node)
-            parts.append(edge_jitter(stage_noise(source, index), slopes(source)[index]))
-        result[path] = root_sum_square(parts)
+            stages.append((source, [stage[0] for stage in STAGES[source]].index(node)))
+
+        # Run the delay runs and every stage's noise side by side
+        tasks = [lambda name=name: slopes(name) for name in sorted({name for name, _ in stages})]
+        tasks += [lambda stage=stage: stage_noise(*stage) for stage in stages]
+        found = spice.in_parallel(lambda task: task(), tasks)
+        noises = found[-len(stages):]
+        result[path] = root_sum_square(edge_jitter(noise, slopes(name)[index])
+                                       for noise, (name, index) in zip(noises, stages))
     return result
 
 

@@ -12,18 +12,27 @@ START_BAND = 8
 EN_TIME = 50e-9
 VCTRL_BAND = 0.010
 AMPLITUDE_SHARE = 0.9
-FINAL_WINDOW = 50e-9
+STOP_SHARE = 0.95
 ENVELOPE_WINDOW = 0.5e-9
 PERIOD = 4e-9
 CYCLES = 3
 KICK_PERIOD = 10e-9
 TAIL_SHARE = 0.7
 BIAS_STEP = 200e-12
+OSCILLATOR_STEP = 20e-12
 QUIET_WINDOW = 20e-9
 QUIET_LIMIT = 5e-3
+VCTRL_HOLD = 20e-9
 RAIL_STEP = 0.03
 NOISE_START = 1e3
 NOISE_STOP = 1e9
+
+# Cold start's run lengths
+# The settled tank reaches full swing within 10 ns of its kick at tt and ss_hot, and vctrl under it moves by
+# about 2 mV after 20 ns. The oscillator run may go on past the logic's 1024 ns wait after en.
+SETTLED_WINDOW = (20e-9, 40e-9)
+SETTLED_SPREAD = 0.02
+START_LIMIT = 1.2e-6
 
 
 class PumpError(ValueError):
@@ -72,6 +81,8 @@ def icp_per_code(codes=CODES, vcp=0.6):
     steps += [f'echo "{name} = ${name}"' for name in names]
     deck = f"""* Pump current per code
 {spice.header()}
+* The direct iteration never finds these points, so each starts with gmin stepping
+.option noopiter
 vsupply vdd 0 {supply}
 ven en 0 {supply}
 vpreset preset 0 0
@@ -104,10 +115,39 @@ def windows(time, window):
 
 
 def envelope(time, differential, window=ENVELOPE_WINDOW):
-    """Largest |differential| in each window: the window's start times and the peaks."""
+    """Largest |differential| in each window: the window's start times and the peaks.
+
+    Each peak is the vertex of a parabola through the largest sample and its two neighbours,
+    because the run's steps are too coarse for the largest sample alone (up to 3 % low at 20 ps).
+    """
     time, (differential,) = measure._checked(time, differential)
     index, starts = windows(time, window)
-    return starts, np.maximum.reduceat(np.abs(differential), index)
+    size = np.abs(differential)
+    top = np.array([start + int(np.argmax(size[start:stop]))
+                    for start, stop in zip(index, np.append(index[1:], len(time)))])
+    return starts, vertex(time, size, top)
+
+
+def vertex(time, value, top):
+    """The value at the vertex of the parabola through each top sample and its neighbours.
+
+    A top at either end of the run, or whose parabola has no maximum between its neighbours, keeps its sample.
+    """
+    top = np.asarray(top, dtype=int)
+    peaks = value[top].astype(float)
+    inner = (top > 0) & (top < len(time) - 1)
+    middle = top[inner]
+    before, after = time[middle] - time[middle - 1], time[middle + 1] - time[middle]
+    left = (value[middle] - value[middle - 1]) / before
+    right = (value[middle + 1] - value[middle]) / after
+    curvature = (right - left) / (before + after)
+    slope = left + curvature * before
+    with np.errstate(divide="ignore", invalid="ignore"):
+        offset = -slope / (2 * curvature)
+        refined = value[middle] - slope ** 2 / (4 * curvature)
+    usable = (curvature < 0) & (offset >= -before) & (offset <= after)
+    peaks[np.nonzero(inner)[0][usable]] = refined[usable]
+    return peaks
 
 
 def window_means(time, value, window=ENVELOPE_WINDOW):
@@ -130,40 +170,72 @@ def settled_from(time, value, final, band):
     return float(time[outside[-1] + 1])
 
 
-def settling_times(time, vctrl, differential, en_time=EN_TIME, final_window=FINAL_WINDOW):
-    """Seconds from en until vctrl stays within 10 mV of its final value, and until the amplitude stays above 90 %."""
+def settled_levels(time, vctrl, differential, window=SETTLED_WINDOW, spread=SETTLED_SPREAD):
+    """Mean vctrl and amplitude of the settled oscillator over the window; fails unless the amplitude is flat there."""
     time, (vctrl, differential) = measure._checked(time, vctrl, differential)
-    stop = time[-1]
-    if stop - final_window <= en_time:
-        raise measure.MeasureError("the run ends before its final window")
-    vctrl_final = measure.time_average(time, vctrl, stop - final_window, stop)
+    start, stop = window
+    if time[0] > start or time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the settled run does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    starts, peaks = envelope(time, differential)
+    peaks = peaks[(starts >= start) & (starts < stop - ENVELOPE_WINDOW / 2)]
+    amplitude = float(np.mean(peaks))
+    if not amplitude > 0.05:
+        raise measure.MeasureError(f"the oscillator does not run: {amplitude * 1e3:.1f} mV when settled")
+    if (peaks.max() - peaks.min()) / amplitude > spread:
+        raise measure.MeasureError(f"the settled amplitude moves from {peaks.min() * 1e3:.1f} to {peaks.max() * 1e3:.1f} mV "
+                                   f"within {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return {"vctrl": measure.time_average(time, vctrl, start, stop), "amplitude": amplitude}
+
+
+def settling_times(time, vctrl, differential, vctrl_final, amplitude_final, en_time=EN_TIME):
+    """Seconds from en until vctrl stays within 10 mV of its final value, and until the amplitude stays above 90 %
+    of its final value, up to the end of the run; the finals are the settled oscillator's.
+
+    vctrl must have stayed in its band for the last VCTRL_HOLD of the run.
+    """
+    time, (vctrl, differential) = measure._checked(time, vctrl, differential)
+    if not (math.isfinite(vctrl_final) and math.isfinite(amplitude_final)) or not amplitude_final > 0.05:
+        raise measure.MeasureError(f"finals of {vctrl_final} V and {amplitude_final} V are no settled oscillator")
+    if time[-1] <= en_time:
+        raise measure.MeasureError("the run ends before en rises")
     starts, means = window_means(time, vctrl)
     after = starts >= en_time
     vctrl_time = settled_from(starts[after], means[after], vctrl_final, VCTRL_BAND)
 
     starts, peaks = envelope(time, differential)
-    amplitude_final = float(np.mean(peaks[starts >= stop - final_window]))
-    if not amplitude_final > 0.05:
-        raise measure.MeasureError(f"the oscillator does not run: {amplitude_final * 1e3:.1f} mV at the end")
-    low = np.nonzero((peaks < AMPLITUDE_SHARE * amplitude_final) & (starts >= en_time))[0]
-    amplitude_time = float(starts[low[-1] + 1]) if len(low) else float(starts[starts >= en_time][0])
-    if not math.isfinite(vctrl_time) or amplitude_time >= stop - final_window or vctrl_time >= stop - final_window:
-        raise measure.MeasureError("vctrl or the amplitude has not settled before the final window")
+    after = starts >= en_time
+    amplitude_time = settled_from(starts[after], np.minimum(peaks[after], amplitude_final), amplitude_final,
+                                  (1 - AMPLITUDE_SHARE) * amplitude_final)
+    if not (math.isfinite(vctrl_time) and math.isfinite(amplitude_time)) or vctrl_time > time[-1] - VCTRL_HOLD:
+        raise measure.MeasureError(f"vctrl has not stayed settled for {VCTRL_HOLD * 1e9:.0f} ns, or the amplitude "
+                                   "has not settled, by the end of the run")
     found = {"vctrl_s": vctrl_time - en_time, "amplitude_s": amplitude_time - en_time,
-             "vctrl_final": vctrl_final, "amplitude_final": amplitude_final}
+             "vctrl_final": float(vctrl_final), "amplitude_final": float(amplitude_final)}
     found["startup_s"] = max(found["vctrl_s"], found["amplitude_s"])
     return found
 
 
-def cold_start_circuit(sources, kick_delay):
-    """Bias, detector, pump, filter and oscillator with the cells it drives, as in the cold start."""
+def cold_start_circuit(sources, kick_delay=None, start_kick=False):
+    """Bias, pump, filter and oscillator with the cells it drives, as in the cold start.
+
+    kick_delay sets the 10 ns grid of the small kicks, None leaves them out. start_kick adds one large
+    kick at 0.2 ns that starts the tank at once.
+    """
+    kicks = ""
+    if kick_delay is not None:
+        kicks = f"""
+* Small kicks every 10 ns stand in for the noise that starts a real tank
+ikick 0 tank_p pulse(0 1u {kick_delay:.6e} 20p 20p 60p {KICK_PERIOD:.6e})"""
+    if start_kick:
+        kicks += "\nistart 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)"
     return f"""{sources}
 
-* Detector held reset by pfd_en, as the logic holds it during the start
-vref ref_in 0 0
-vfb fb 0 0
-vpfd_en pfd_en 0 0
-xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+* Detector held in reset by pfd_en, as the logic holds it during the start
+* Its outputs are held at their reset levels, because the reset detector only holds the pump's switches off.
+vhold_up up 0 0
+vhold_dn dn 0 0
+vhold_upb upb vdd 0
+vhold_dnb dnb vdd 0
 xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
 xlf vcp vctrl 0 lf
 
@@ -176,9 +248,7 @@ cdiv8 clk_2g 0 10f
 xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
 cpadp outp 0 0.5p
 cpadn outn 0 0.5p
-
-* Small kicks every 10 ns stand in for the noise that starts a real tank
-ikick 0 tank_p pulse(0 1u {kick_delay:.6e} 20p 20p 60p {KICK_PERIOD:.6e})"""
+{kicks}"""
 
 
 def control_sources(supply, rail, enable):
@@ -194,7 +264,7 @@ def biased_tail_gate():
     supply = spice.vdd()
     deck = f"""* Tail gate with the bias settled
 {spice.header()}
-{cold_start_circuit(control_sources(supply, supply, supply), 0.0)}
+{cold_start_circuit(control_sources(supply, supply, supply))}
 .control
 set num_threads=1
 op
@@ -224,7 +294,7 @@ def initial_conditions(state, tank=("tank_p", "tank_n")):
     operating point to solve. The tank starts at rest, because the coil's current cannot be handed over
     and a held difference would start it with far more than a kick's charge.
     """
-    driven = {"vdd", "en", "preset", "ref_in", "fb", "pfd_en"} | {f"band{bit}" for bit in range(4)} \
+    driven = {"vdd", "en", "preset", "up", "upb", "dn", "dnb"} | {f"band{bit}" for bit in range(4)} \
         | {f"icp{bit}" for bit in range(4)}
     lines = []
     middle = (state[f"v({tank[0]})"] + state[f"v({tank[1]})"]) / 2
@@ -259,30 +329,53 @@ def quiet_until(time, differential, stop, window=QUIET_WINDOW, limit=QUIET_LIMIT
     time, differential = np.asarray(time, dtype=float), np.asarray(differential, dtype=float)
     inside = (time >= stop - window) & (time <= stop)
     if np.count_nonzero(inside) < 2:
-        raise PumpError("the bias phase holds no samples before its handover")
+        raise PumpError(f"the run holds no samples from {(stop - window) * 1e9:.1f} to {stop * 1e9:.1f} ns")
     swing = float(np.max(np.abs(differential[inside])))
     if swing > limit:
-        raise PumpError(f"the tank already swings {swing * 1e3:.1f} mV at the handover, so the oscillator started "
-                        "in the coarse bias phase")
+        raise PumpError(f"the tank already swings {swing * 1e3:.1f} mV within {window * 1e9:.0f} ns of the handover, "
+                        "so the oscillator started in the coarse bias phase")
     return swing
 
 
-def startup(stop=650e-9):
-    """Cold start: seconds from en rising until vctrl and the oscillator's amplitude have settled.
+def settled_oscillator():
+    """vctrl and the tank's amplitude with the bias settled: the finals of the cold start.
 
-    The bias phase runs with coarse steps until the tail gate has moved TAIL_SHARE of its way, where the
-    tail still carries almost no current; every node is then handed to a run with 25 steps a cycle.
+    The run starts from the operating point with everything on and a large kick, so the tank is at
+    full swing within a few ns and vctrl has settled under it by SETTLED_WINDOW.
     """
     supply = spice.vdd()
-    level = handover_level(supply, biased_tail_gate())
+    deck = f"""* Cold start, settled oscillator
+{spice.header()}
+.option method=trap klu trtol=20
+{cold_start_circuit(control_sources(supply, supply, supply), 0.0, start_kick=True)}
+.control
+set num_threads=1
+save v(vctrl) v(tank_p) v(tank_n)
+tran 10p {SETTLED_WINDOW[1]:.6e} 0 {OSCILLATOR_STEP:.3e}
+write startup_settled.raw v(vctrl) v(tank_p) v(tank_n)
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.launch_transient("startup_settled", deck)
+    levels = settled_levels(vectors["time"], vectors["v(vctrl)"], vectors["v(tank_p)"] - vectors["v(tank_n)"])
+    spice.say(f"startup: settled oscillator {levels['amplitude'] * 1e3:.1f} mV, vctrl {levels['vctrl']:.4f} V, "
+              f"CPU {cpu:.0f} s")
+    return levels
 
-    # Run the bias phase from en low until the tail gate reaches the handover level
+
+def bias_phase(stop):
+    """The bias phase from en low until the tail gate reaches the handover level: its vectors and the level."""
+    supply = spice.vdd()
+    level = handover_level(supply, biased_tail_gate())
     rise = f"pwl(0 0 20n {supply})"
     enable = f"pwl(0 0 {EN_TIME} 0 {EN_TIME + 50e-12} {supply})"
+
+    # Gear damps the tank and div2's free-running latch, which this phase need not follow
+    # Left to trap, div2's free run held the steps near 30 ps; the bias nodes at the handover moved by less than 0.1 mV.
     deck = f"""* Cold start, bias phase
 {spice.header()}
-.option method=trap klu
-{cold_start_circuit(control_sources(supply, rise, enable), EN_TIME)}
+.option method=gear trtol=50 klu
+{cold_start_circuit(control_sources(supply, rise, enable))}
 .control
 set num_threads=1
 stop when time gt {EN_TIME:.6e} when v(xvco.pbias) lt {level:.6f}
@@ -291,34 +384,59 @@ write startup_bias.raw
 .endc
 .end
 """
-    first, cpu_first, _ = spice.launch_transient("startup_bias", deck)
+    vectors, cpu, _ = spice.launch_transient("startup_bias", deck)
+    return vectors, level, cpu
+
+
+def startup(limit=START_LIMIT):
+    """Cold start: seconds from en rising until vctrl and the oscillator's amplitude have settled.
+
+    The bias phase runs with coarse steps until the tail gate has moved TAIL_SHARE of its way, where the
+    tail still carries almost no current; every node is then handed to a run that follows the tank.
+    That run ends once the tank reaches STOP_SHARE of the settled oscillator's amplitude, so it covers
+    the rise through AMPLITUDE_SHARE and the climb beyond it. A run that reaches limit without that ends
+    the bench.
+    """
+    supply = spice.vdd()
+    settled, (first, level, cpu_first) = spice.in_parallel(lambda task: task(), [
+        settled_oscillator, lambda: bias_phase(limit)])
     handover = float(first["time"][-1])
-    if not EN_TIME < handover < stop - FINAL_WINDOW:
+    if not EN_TIME < handover < limit - QUIET_WINDOW:
         raise PumpError(f"the bias phase handed over at {handover * 1e9:.1f} ns")
-    quiet_until(first["time"], first["v(tank_p)"] - first["v(tank_n)"], handover)
     state = {name: float(vector[-1]) for name, vector in first.items() if name != "time"}
 
     # Run the oscillator's start from the handed-over state, kicks on the same 10 ns grid
+    # Trap with trtol 20 and steps of up to 20 ps gave the start-up of 10 ps steps at tt with a third fewer
+    # time points; steps of up to 25 ps stopped with "timestep too small" once the tank swung fully.
     kick_delay = (EN_TIME - handover) % KICK_PERIOD
+    stop_level = STOP_SHARE * settled["amplitude"]
     deck = f"""* Cold start, oscillator
 {spice.header()}
-* The run follows an envelope, not a frequency, so 25 steps a cycle do
-.option method=trap klu
+.option method=trap klu trtol=20
 {cold_start_circuit(control_sources(supply, supply, supply), kick_delay)}
+etank tank_diff 0 tank_p tank_n 1
 {initial_conditions(state)}
 .control
 set num_threads=1
-save v(vctrl) v(tank_p) v(tank_n)
-tran 10p {stop - handover:.6e} 0 10p
+save v(vctrl) v(tank_p) v(tank_n) v(tank_diff)
+stop when v(tank_diff) gt {stop_level:.6f}
+tran 10p {limit - handover:.6e} 0 {OSCILLATOR_STEP:.3e}
 write startup.raw v(vctrl) v(tank_p) v(tank_n)
 .endc
 .end
 """
     second, cpu_second, _ = spice.launch_transient("startup", deck)
+    differential = second["v(tank_p)"] - second["v(tank_n)"]
+    end = handover + float(second["time"][-1])
+    if float(np.max(differential)) < stop_level:
+        raise PumpError(f"the tank has not reached {STOP_SHARE:.0%} of its settled "
+                        f"{settled['amplitude'] * 1e3:.0f} mV by {end * 1e9:.0f} ns")
+    quiet_until(second["time"], differential, QUIET_WINDOW)
     vectors = joined(first, second, handover)
-    found = settling_times(vectors["time"], vectors["v(vctrl)"], vectors["v(tank_p)"] - vectors["v(tank_n)"])
-    spice.say(f"startup: handed over at {handover * 1e9:.1f} ns (tail gate {level:.3f} V); vctrl within "
-              f"{VCTRL_BAND * 1e3:.0f} mV of {found['vctrl_final']:.4f} V after {found['vctrl_s'] * 1e9:.1f} ns, "
+    found = settling_times(vectors["time"], vectors["v(vctrl)"], vectors["v(tank_p)"] - vectors["v(tank_n)"],
+                           settled["vctrl"], settled["amplitude"])
+    spice.say(f"startup: handed over at {handover * 1e9:.1f} ns (tail gate {level:.3f} V), run to {end * 1e9:.1f} ns; "
+              f"vctrl within {VCTRL_BAND * 1e3:.0f} mV of {found['vctrl_final']:.4f} V after {found['vctrl_s'] * 1e9:.1f} ns, "
               f"amplitude above {AMPLITUDE_SHARE:.0%} of {found['amplitude_final'] * 1e3:.0f} mV after "
               f"{found['amplitude_s'] * 1e9:.1f} ns, CPU {cpu_first:.0f} + {cpu_second:.0f} s")
     return found["startup_s"]
@@ -341,27 +459,31 @@ def aligned_cycle(names):
     Each reset rebuilds the circuit from its parameters, so a changed rail must be a parameter too.
     """
     start = 1e-9 + (CYCLES - 1) * PERIOD - 1e-9
-    lines = ["alterparam fbshift = 0", "reset", f"tran 2p {1e-9 + 2 * PERIOD} 0 5p",
+
+    # The first run needs the second reference edge and its replica, under 1 ns later; the second run ends
+    # 0.1 ns after the integrated cycle.
+    lines = ["alterparam fbshift = 0", "reset", f"tran 2p {1e-9 + 1.5 * PERIOD} 0 5p",
              "let half = v(vdd)[0] / 2",
              "meas tran tref when v(xpfd.ref_late)=$&half rise=2",
              "meas tran tfb when v(fb)=$&half rise=2",
              "let shift = tref - tfb",
-             "alterparam fbshift = $&shift", "reset", f"tran 2p {1e-9 + CYCLES * PERIOD} 0 5p"]
+             "alterparam fbshift = $&shift", "reset", f"tran 2p {start + PERIOD + 0.1e-9} 0 5p"]
     lines += [f"meas tran {name}_charge integ i({name}) from={start} to={start + PERIOD}" for name in names]
     return lines
 
 
-def on_time():
+def on_time(current=None):
     """Seconds both pump sources conduct each reference cycle with equal detector inputs.
 
     Two pumps share the detector, one driven by its up side alone and one by its down side alone,
     so each detector output carries exactly one pump's switches, as in the loop. The two charges per
-    cycle are divided by the code 8 current.
+    cycle are divided by the code 8 current, measured here unless given.
     """
     supply = spice.vdd()
-    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE]
+    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
     deck = f"""* Pump on-time in lock
 {spice.header()}
+.option klu
 vsupply vdd 0 {supply}
 ven en 0 {supply}
 vpfd_en pfd_en 0 {supply}
@@ -409,20 +531,21 @@ def on_seconds(up_charge, down_charge, current):
     return seconds
 
 
-def offset_per_volt():
+def offset_per_volt(current=None):
     """Change of the static phase offset (s) per volt of rail, detector and pump on the same rail.
 
     The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
-    divided by the code 8 current; positive means the loop must settle with fb late.
+    divided by the code 8 current (measured here unless given); positive means the loop must settle with fb late.
     """
     supply = spice.vdd()
-    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE]
+    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
     steps = []
     for sign, name in ((-1, "low"), (1, "high")):
         steps += [f"alterparam rail = {supply + sign * RAIL_STEP}", *aligned_cycle(["vvcp"]),
                   f'echo "{name}_charge = $&vvcp_charge"', "destroy all"]
     deck = f"""* Pump offset against the rail
 {spice.header()}
+.option klu
 .param rail={supply}
 vsupply vdd 0 {{rail}}
 ven en vdd 0

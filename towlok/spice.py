@@ -1,5 +1,7 @@
 """ngspice runs for the command benches"""
 
+import heapq
+import itertools
 import os
 import re
 import resource
@@ -95,15 +97,77 @@ def printed(text, names):
 # Runs side by side
 # ngspice processes of one bench are held to JOBS at once, each with its own CPU time
 JOBS = int(os.environ.get("TOWLOK_JOBS", "3"))
-_slots = threading.BoundedSemaphore(JOBS)
 _ledger_lock = threading.Lock()
 _part = threading.local()
 ledger = []
 
 
-def part(name):
-    """Name the part of a bench that this thread's runs belong to."""
+class Slots:
+    """At most count holders at once. A waiting run of a lower rank goes first, equal ranks in turn.
+
+    A slot given back stays kept for runs of the same rank or lower for hold seconds, because the next run
+    of a chain asks a moment after the last one ends and would otherwise lose the slot to a waiting run of
+    a higher rank.
+    """
+
+    def __init__(self, count, hold=2.0):
+        self._free = count
+        self._hold = hold
+        self._kept = []
+        self._waiting = []
+        self._turns = itertools.count()
+        self._changed = threading.Condition()
+
+    def acquire(self, rank=0):
+        ticket = (rank, next(self._turns))
+        with self._changed:
+            heapq.heappush(self._waiting, ticket)
+            while True:
+                now = clock.monotonic()
+                self._kept = [(until, kept) for until, kept in self._kept if until > now]
+                if self._waiting[0] == ticket and self._take(rank):
+                    break
+                self._changed.wait(min((until - now for until, _ in self._kept), default=None))
+            heapq.heappop(self._waiting)
+            self._changed.notify_all()
+
+    def _take(self, rank):
+        for index, (_, kept) in enumerate(self._kept):
+            if rank <= kept:
+                del self._kept[index]
+                self._free -= 1
+                return True
+        if self._free > len(self._kept):
+            self._free -= 1
+            return True
+        return False
+
+    def release(self, rank=0):
+        with self._changed:
+            self._free += 1
+            if self._hold > 0:
+                self._kept.append((clock.monotonic() + self._hold, rank))
+            self._changed.notify_all()
+
+    def __enter__(self):
+        self.acquire(getattr(_part, "rank", 0))
+        return self
+
+    def __exit__(self, *exception):
+        self.release(getattr(_part, "rank", 0))
+
+
+_slots = Slots(JOBS)
+
+
+def part(name, rank=None):
+    """Name the part of a bench that this thread's runs belong to, and optionally their rank.
+
+    When the slots are full, a waiting run of a lower rank starts first; a thread's rank is 0 unless set.
+    """
     _part.name = name
+    if rank is not None:
+        _part.rank = rank
 
 
 def launch(name, deck, where=None):
@@ -153,11 +217,12 @@ def ledger_by_part():
 
 
 def in_parallel(function, items):
-    """function(item) for every item, each in its own thread under this thread's part name; the results in order."""
-    name = getattr(_part, "name", "")
+    """function(item) for every item, each in its own thread under this thread's part name and rank; the results
+    in order."""
+    name, rank = getattr(_part, "name", ""), getattr(_part, "rank", 0)
 
     def named(item):
-        part(name)
+        part(name, rank)
         return function(item)
 
     items = list(items)
