@@ -382,8 +382,8 @@ Results
 ~~~~~~~
 
 The figures below are model figures on schematic block measurements. They come from
-``make drift`` on 2026-12-20 (finished at 19:18), with the oscillator bench at tt, 1.2 V, -40
-and 125 C and the pump and filter of the calibration at tt. A band's shift is taken at its lock
+``make drift DRIFT_JOBS=2`` on 2026-12-21 (finished at 09:03, with the relock of design review
+E5), with the oscillator bench at tt, 1.2 V, -40 and 125 C and the pump and filter of the calibration at tt. A band's shift is taken at its lock
 vctrl. The reserve left is how far the band could still move, in the direction of the drift, at
 the end temperature before its lock vctrl leaves 0.4 to 0.8 V.
 
@@ -416,8 +416,8 @@ the end temperature before its lock vctrl leaves 0.4 to 0.8 V.
      - 0.4954, leaves the range at 90.3 C
      - -30.1
      - -7.7
-     - loss at 98.9 C, search at 99.1 C picks band 9, lock 8.1 us after the loss (before the
-       held-band trial, see below), vctrl ends at 0.5464 V
+     - loss at 98.9 C, the held band 8 counts too low and the search at 99.3 C picks band 9,
+       lock 10.4 us after the loss, vctrl ends at 0.5464 V
      - loss at 98.9 C, vctrl ends at 0 V, 7.72 MHz low at 125 C
    * - 125 to -40 C
      - 10 set by hand (+2, 11)
@@ -437,11 +437,9 @@ because the band's slope between the bench's two points falls from 313 MHz/V at 
 Band 8 set by hand leaves its range at 90.3 C, and the logic flags the loss at 98.9 C, once the
 phase has slipped by more than two fb cycles. Until then the output was up to 1.9 MHz off with
 ``lock`` still asserted. With relock on, the new search restores lock in the band the search
-would have chosen. This run predates the relock's wait of ``RELOCK_HOLD_CYCLES`` and its trial of
-the held band (design review E5), and ``make drift`` has not been run since. By the logic's
-timing the same relock now waits 2.048 us instead of 1.024 us, and band 8, about 4 counts low by
-then, costs one more trial, so lock would come about 2.2 us later (10.4 us after the loss). With
-relock off, a loop that is off by less than about 7.8 MHz (half a count a window) passes the lock
+would have chosen, after the wait of ``RELOCK_HOLD_CYCLES`` and a trial of the held band, which
+counts too low to be kept. The previous relock, which searched at once, locked 8.1 us after the
+loss (``make drift`` of 2026-12-20). With relock off, a loop that is off by less than about 7.8 MHz (half a count a window) passes the lock
 test again after each loss, because two windows sum to within one count. In this case ``lock``
 was asserted in 76 % of the windows after the first loss, with 25 losses, and only the sticky loss
 bit shows that the loop has run off.
