@@ -2,9 +2,11 @@
 
 import argparse
 import json
+import resource
 import sys
 import time as clock
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +16,20 @@ sys.path.insert(0, str(ROOT))
 
 from towlok import fallback, loop_runs, measure, preset, spice, standins as standin_library  # noqa: E402
 from towlok.loop_runs import (  # noqa: E402
-    LATE_RELEASE, PERIOD, PROBES, PUMP_CODE, RELEASE, SETTLING_PROBES, edges, loop_deck, oscillator_frequency, probe,
-    search, settling_deck, varactor_capacitance)
+    LATE_RELEASE, PERIOD, PROBES, PUMP_CODE, RELEASE, SETTLING_PROBES, edges, first_pulses, free_running, loop_deck,
+    oscillator_frequency, probe, search, settling_deck, varactor_capacitance)
 
+# Run lengths
+# The search's oscillator runs count from 18 to 30 ns, once the varactor bias has taken up the tank's
+# rectified current. The probe runs 6 ns past the release, which holds the two fb edges that give
+# the model's edge shape, and counts the oscillator over the FREE_RUN before the release.
 FREE_RUN = 14e-9
+# The specification's settling run goes on 1 us past the release, and its lock rows read its last 20 cycles.
 SETTLE = 1.0e-6
 STEP = 200e-12
-# The transistor run starts in lock with fb this much later than the settling run's lock offset.
-# It stands well clear of the static phase error, the 1 ps scatter of the offsets and the few ps
-# that the oscillator's own drift adds over the run, and stays far inside the detector's linear
-# range, so the pump's correction reads to a few percent.
+# The transistor run starts in lock with fb this much late. It stands well clear of the static phase
+# error, the 1 ps scatter of the offsets and the few ps that the oscillator's own drift adds over the
+# run, and stays far inside the detector's linear range, so the pump's correction reads to a few percent.
 LOCK_STEP = 60e-12
 # The count row's window is the last 20 reference cycles. The run gives the pump 13 cycles before
 # that window, because the step's own correction moves fb by about a third of an oscillator cycle,
@@ -31,6 +37,8 @@ LOCK_STEP = 60e-12
 LOCK_CYCLES = 33
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
+# The free-running run covers every reference cycle of the transistor run, so the model gets the drift of each
+TRANSISTOR_STOP = LATE_RELEASE + LOCK_CYCLES * PERIOD + 1e-9
 
 
 def arguments():
@@ -91,6 +99,7 @@ def model_failed(failure):
 
 def full_loop(header, standins, band, vctrl, slope, points):
     """The whole transistor loop for 1 us after the release, then the model's response to the same step."""
+    spice.part("probe")
     _, first, reference_path, cpu_first = probe(header, band, vctrl)
     reference_delay = preset.reference_delay(first, reference_path, STEP, PERIOD)
 
@@ -98,7 +107,9 @@ def full_loop(header, standins, band, vctrl, slope, points):
     stop = RELEASE + SETTLE
     print(f"loop run: {stop * 1e9:.0f} ns", flush=True)
     start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
-    vectors, cpu_loop, wall_loop = spice.transient("loop", loop_deck("loop", header, band, start, reference_delay, stop))
+    spice.part("loop")
+    deck = loop_deck("loop", header, band, start, reference_delay, stop)
+    vectors, cpu_loop, wall_loop = spice.launch_transient("loop", deck)
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
@@ -153,25 +164,24 @@ def full_loop(header, standins, band, vctrl, slope, points):
     return figures, summary
 
 
-def settling_run(header, band, vctrl, points, capacitance):
+def task(name, function, *arguments, after=()):
+    """function(*arguments) under a part name of the CPU ledger, once the futures in after are done."""
+    def run():
+        for future in after:
+            future.result()
+        spice.part(name)
+        return function(*arguments)
+    return run
+
+
+def settling_run(header, fitted, vctrl):
     """The 200 ps step from the preset with the behavioural oscillator and dividers, fitted at the corner."""
     started = clock.time()
-    vectors, first, reference_path, cpu_first = probe(header, band, vctrl, LATE_RELEASE)
-    edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], LATE_RELEASE, spice.vdd())
-    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
-    free_running = measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
-    fit = fallback.curve(points, vctrl)
-    model_line = fallback.instance(fit, capacitance, edge, spice.vdd())
-    print(f"fitted model: f {fit['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V, slope {fit['slope'] / 1e6:.1f} MHz/V, "
-          f"bend {fit['bend'] / 1e6:.0f} MHz/V2, c_vctrl {capacitance * 1e15:.0f} fF, first fb edge "
-          f"{edge['first'] * 1e9:.4f} ns, rise {edge['rise'] * 1e12:.1f} ps, duty {edge['duty'] * 100:.1f} %, "
-          f"transistor oscillator {free_running / 1e9:.5f} GHz before the release", flush=True)
-
-    reference_delay = preset.reference_delay(first, reference_path, STEP, PERIOD)
+    reference_delay = preset.reference_delay(fitted["first"], fitted["reference_path"], STEP, PERIOD)
     stop = LATE_RELEASE + SETTLE
     start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
-    vectors, cpu, _ = spice.transient("settling", settling_deck("settling", header, start, model_line,
-                                                                reference_delay, stop))
+    vectors, cpu, _ = spice.launch_transient("settling", settling_deck("settling", header, start, fitted["line"],
+                                                                       reference_delay, stop))
     time = vectors["time"]
     reference = edges(vectors, "reference", SETTLING_PROBES)
     feedback = edges(vectors, "feedback", SETTLING_PROBES)
@@ -191,28 +201,28 @@ def settling_run(header, band, vctrl, points, capacitance):
         "settling_lock_offset_ps": float(np.mean(offsets[-DRIFT_CYCLES:])) * 1e12,
         "settling_final_vctrl_v": final["vctrl"],
         "settling_final_vcp_v": final["vcp"],
+        "settling_final_zero_v": final["zero"],
         "settling_sim_ns": stop * 1e9,
-        "settling_cpu_s": cpu + cpu_first,
-        "settling_minutes": (clock.time() - started) / 60,
+        "settling_alone_cpu_s": cpu,
+        "settling_alone_minutes": (clock.time() - started) / 60,
     }
     run = {"name": "settling run", **traces(time, vectors["v(vctrl)"], reference, after_release, offsets),
-           "fit": {**fit, "c_vctrl": capacitance, **edge}, "window_ns": [window[0] * 1e9, window[-1] * 1e9],
-           "free_running_hz": free_running}
-    return figures, run, offsets, final, first, reference_path, fit, free_running
+           "window_ns": [window[0] * 1e9, window[-1] * 1e9]}
+    return figures, run, offsets
 
 
-def transistor_run(header, band, start, lock_offset, first, reference_path):
+def transistor_run(header, band, start, first, reference_path):
     """Every block on transistors, started in lock with fb LOCK_STEP late, for LOCK_CYCLES after the release."""
     started = clock.time()
-    reference_delay = preset.reference_delay(first, reference_path, lock_offset + LOCK_STEP, PERIOD)
-    stop = LATE_RELEASE + LOCK_CYCLES * PERIOD + 1e-9
-    vectors, cpu, _ = spice.transient("transistor", loop_deck("transistor", header, band, start, reference_delay, stop,
-                                                              LATE_RELEASE))
+    # The lock offset of the settling run is not known yet, so the step is taken from a zero offset
+    reference_delay = preset.reference_delay(first, reference_path, LOCK_STEP, PERIOD)
+    vectors, cpu, _ = spice.launch_transient("transistor", loop_deck("transistor", header, band, start, reference_delay,
+                                                                     TRANSISTOR_STOP, LATE_RELEASE))
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
     tank = measure.crossings(time, vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
-    reference = reference[reference < stop - PERIOD / 2]
+    reference = reference[reference < TRANSISTOR_STOP - PERIOD / 2]
     after_release = reference[reference > LATE_RELEASE]
     if len(after_release) < WINDOW_CYCLES + 1:
         raise SystemExit(f"the transistor run holds {len(after_release)} reference edges after the release, "
@@ -224,79 +234,168 @@ def transistor_run(header, band, start, lock_offset, first, reference_path):
 
     figures = {
         "count_error": measure.count_error(after_release, tank, WINDOW_CYCLES),
+        "transistor_lock_error_ps": measure.lock_error_ps(after_release, feedback, WINDOW_CYCLES),
         "swing_mvpp": measure.swing_mvpp(time, output, start_window, stop_window),
         "duty_pct": measure.duty_pct(time, output, start_window, stop_window),
         "power_mw": measure.average_power_mw(time, vectors["v(vdd)"], -vectors["i(vsupply)"], start_window, stop_window),
         "standin_blocks": 0,
-        "transistor_step_ps": (offsets[0] - lock_offset) * 1e12,
         "transistor_last_offset_ps": offsets[-1] * 1e12,
-        "transistor_sim_ns": stop * 1e9,
+        "transistor_sim_ns": TRANSISTOR_STOP * 1e9,
         "transistor_cpu_s": cpu,
         "transistor_minutes": (clock.time() - started) / 60,
+        "transistor_start_vcp_v": start["vcp"],
     }
     run = {"name": "transistor run", **traces(time, vectors["v(xtop.vctrl)"], reference, after_release, offsets),
-           "start": start, "lock_offset_ps": lock_offset * 1e12}
+           "start": start}
     return figures, run, offsets, after_release
 
 
+def fitted_model(band, vctrl, points, capacitance, probed):
+    """The behavioural oscillator's fit and instance line, the probe's fb edge and the free-running gap."""
+    vectors, first, reference_path, _ = probed
+    edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], LATE_RELEASE, spice.vdd())
+    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    free_running_hz = measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    fit = fallback.curve(points, vctrl)
+    print(f"fitted model: f {fit['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V, slope {fit['slope'] / 1e6:.1f} MHz/V, "
+          f"bend {fit['bend'] / 1e6:.0f} MHz/V2, c_vctrl {capacitance * 1e15:.0f} fF, first fb edge "
+          f"{edge['first'] * 1e9:.4f} ns, rise {edge['rise'] * 1e12:.1f} ps, duty {edge['duty'] * 100:.1f} %, "
+          f"transistor oscillator {free_running_hz / 1e9:.5f} GHz before the release", flush=True)
+    return {"fit": fit, "edge": edge, "first": first, "reference_path": reference_path,
+            "free_running_hz": free_running_hz,
+            "line": fallback.instance(fit, capacitance, edge, spice.vdd())}
+
+
+def disturbances(free_edges, after_release, cycles, pulse_charges, current):
+    """The transistor loop's drift (Hz a cycle) and first-pulse phase errors (s) for the model."""
+    # Drift from the count before the release, in each of the transistor run's reference cycles
+    counted = measure.oscillator_frequency(free_edges[free_edges < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    drift = measure.window_frequencies(free_edges, after_release[:cycles], PERIOD) - counted
+
+    # Extra charge into vcp in the first cycles, as the phase error that would take it off
+    charges, offsets = pulse_charges
+    if np.max(np.abs(offsets)) > PERIOD / 4:
+        raise measure.MeasureError(f"fb stands {np.max(np.abs(offsets)) * 1e12:.0f} ps off the reference in the "
+                                   "pump's pulse run, outside the detector's linear range")
+    excess = measure.first_cycles_excess(charges, offsets, current)
+    return drift, -excess / current, excess, offsets
+
+
 def two_runs(header, band, vctrl, slope, points):
-    """The settling run and the transistor run started in lock, then the model against both."""
+    """The settling run and the transistor run started in lock, side by side, then the model against both."""
     from towlok import model
 
-    # Third point of the band's curve and the varactor's load
+    started = clock.time()
     third = fallback.third_vctrl(points, vctrl)
-    frequency = oscillator_frequency(header, band, third)
-    print(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V", flush=True)
-    points = sorted(points + [(third, frequency)])
-    capacitance = varactor_capacitance(header, band, vctrl)
 
-    # Settling run
-    settling, settling_summary, settling_offsets, final, first, reference_path, fit, free_running = \
-        settling_run(header, band, vctrl, points, capacitance)
+    # Short runs of the fit and the model's disturbances, the probe first because both runs wait for it
+    with ThreadPoolExecutor(7) as pool:
+        probing = pool.submit(task("probe", probe, header, band, vctrl, LATE_RELEASE))
+        curve = pool.submit(task("third point", oscillator_frequency, header, band, third))
+        loading = pool.submit(task("varactor", varactor_capacitance, header, band, vctrl))
+        free = pool.submit(task("free running", free_running, header, band, vctrl, TRANSISTOR_STOP + PERIOD,
+                                after=[curve]))
+        pulses = pool.submit(task("first pulses", first_pulses, header, vctrl, LOCK_STEP, after=[loading]))
+        frequency, capacitance, probed = curve.result(), loading.result(), probing.result()
+        print(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V", flush=True)
+        points = sorted(points + [(third, frequency)])
+        fitted = fitted_model(band, vctrl, points, capacitance, probed)
+        start, lock, gap = fallback.lock_start(fitted["fit"], fitted["free_running_hz"], vctrl)
+
+        # Settling run and transistor run
+        # The transistor run starts at the fitted curve's lock voltage, moved to take out the gap between
+        # the probe's count and the curve, with no current in the filter, so it needs nothing from the settling run.
+        transistor_job = pool.submit(task("transistor", transistor_run, header, band, start, fitted["first"],
+                                          fitted["reference_path"]))
+        settling_job = pool.submit(task("settling", settling_run, header, fitted, vctrl))
+        settling, settling_summary, settling_offsets = settling_job.result()
+        transistor, transistor_summary, transistor_offsets, after_release = transistor_job.result()
+        free_edges, pulse_charges = free.result(), pulses.result()
+
+    ledger = spice.ledger_by_part()
+    settling["settling_cpu_s"] = settling["settling_alone_cpu_s"] + ledger["probe"][1]
+    settling["settling_minutes"] = settling["settling_alone_minutes"] + ledger["probe"][2] / 60
     print("settling run: bias, pfd, cp, lf and div4 on transistors, oscillator, div2 and div8 behavioural "
           f"(fitted at {spice.corner()}), 200 ps step from the preset, {settling['settling_sim_ns']:.0f} ns", flush=True)
     report(settling, settling)
-
-    # Transistor run from the settling run's lock
-    # The transistor oscillator, counted just before the release, runs off the fitted curve because its
-    # bias nodes settle over hundreds of nanoseconds. The start voltages take that gap out.
-    lock_offset = settling["settling_lock_offset_ps"] * 1e-12
-    start, gap = fallback.lock_start(final, fit, free_running, vctrl)
-    transistor, transistor_summary, transistor_offsets, after_release = \
-        transistor_run(header, band, start, lock_offset, first, reference_path)
-    transistor["transistor_start_vcp_v"] = start["vcp"]
     transistor["free_running_gap_mhz"] = gap / 1e6
+    transistor["transistor_lock_vctrl_v"] = lock
     print(f"transistor run: every block on transistors, started in lock with fb {LOCK_STEP * 1e12:.0f} ps late, "
           f"{transistor['transistor_sim_ns']:.0f} ns", flush=True)
     report(transistor, transistor)
     figures = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_preset_mhz_per_v": slope / 1e6,
                **settling, **transistor}
+    settling_summary.update({"fit": {**fitted["fit"], "c_vctrl": capacitance, **fitted["edge"]},
+                             "free_running_hz": fitted["free_running_hz"]})
     summary = {"corner": spice.corner(), "standins": [], "figures": figures,
                "runs": {"settling": settling_summary, "transistor": transistor_summary}}
+    transistor_summary["lock_offset_ps"] = settling["settling_lock_offset_ps"]
 
     # Model against both runs
     # A failure here leaves the model's figures unprinted, so their rows fail, while the runs' own rows are still judged.
     try:
         low, high = points[0][0], points[-1][0]
-        params = block_parameters(header, band, vctrl, fallback.oscillator_table(fit, low, high), capacitance)
-        response = model.step_response(params, band, PUMP_CODE, vctrl, settling_offsets[0], len(settling_offsets))
-        settling_error = measure.model_error_pct(settling_offsets, response, settling_offsets[0])
+        params = block_parameters(header, band, vctrl, fallback.oscillator_table(fitted["fit"], low, high), capacitance)
+        current = params["icp_a"][PUMP_CODE]
+        lock_offset = fallback.equilibrium_offset(settling["settling_lock_offset_ps"] * 1e-12,
+                                                  settling["settling_final_vcp_v"], settling["settling_final_zero_v"],
+                                                  params["r1"], current)
         relative = transistor_offsets - lock_offset
-        own = model.step_response(params, band, PUMP_CODE, final["vctrl"], relative[0], len(relative))
+        drift, first_errors, excess, pulse_offsets = disturbances(free_edges, after_release, len(relative),
+                                                                  pulse_charges, current)
+        response = fallback.step_response(params, band, PUMP_CODE, vctrl, settling_offsets[0], len(settling_offsets),
+                                          first_errors)
+        settling_error = measure.model_error_pct(settling_offsets, response, settling_offsets[0])
+        own = fallback.step_response(params, band, PUMP_CODE, lock, relative[0], len(relative), first_errors, drift)
         transistor_error = measure.model_error_pct(relative, own, relative[0])
         correction = measure.correction_ratio(transistor_offsets, lock_offset, own)
+
+        # The model without the transistor loop's disturbances, for the record
+        plain = model.step_response(params, band, PUMP_CODE, lock, relative[0], len(relative))
+        plain_settling = model.step_response(params, band, PUMP_CODE, vctrl, settling_offsets[0], len(settling_offsets))
     except Exception as failure:
         model_failed(failure)
     else:
-        figures.update({"model_error_settling_pct": settling_error, "model_error_transistor_pct": transistor_error,
-                        "model_error_pct": max(settling_error, transistor_error), "correction_ratio": correction})
+        figures.update({
+            "settling_equilibrium_offset_ps": lock_offset * 1e12,
+            "transistor_step_ps": relative[0] * 1e12,
+            "first_pulse_fc": float(np.sum(excess)) * 1e15,
+            "first_pulse_offset_ps": float(np.mean(pulse_offsets)) * 1e12,
+            "oscillator_drift_mhz": float(drift[-1]) / 1e6,
+            "model_error_settling_pct": settling_error, "model_error_transistor_pct": transistor_error,
+            "model_error_pct": max(settling_error, transistor_error), "correction_ratio": correction,
+            "model_error_settling_plain_pct": measure.model_error_pct(settling_offsets, plain_settling,
+                                                                      settling_offsets[0]),
+            "model_error_transistor_plain_pct": measure.model_error_pct(relative, plain, relative[0]),
+        })
+        transistor_summary["lock_offset_ps"] = lock_offset * 1e12
         settling_summary["model_ps"] = [[t, float(o) * 1e12] for (t, _), o in zip(settling_summary["phase_ps"], response)]
         transistor_summary["model_ps"] = [[float(t), float(o + lock_offset) * 1e12] for t, o in zip(after_release, own)]
+        transistor_summary["drift_hz"] = [float(value) for value in drift]
         summary["model_params"] = params
-        print("model: the phase-domain model on this bench's block measurements, against each run's own step", flush=True)
-        report(figures, ["model_error_settling_pct", "model_error_transistor_pct", "model_error_pct",
-                                  "correction_ratio"])
+        print("model: the phase-domain model on this bench's block measurements, against each run's own step, "
+              "with the pump's first-pulse charge and, for the transistor run, the free-running oscillator's drift",
+              flush=True)
+        report(figures, ["settling_equilibrium_offset_ps", "transistor_step_ps", "first_pulse_fc",
+                         "first_pulse_offset_ps", "oscillator_drift_mhz", "model_error_settling_pct",
+                         "model_error_transistor_pct", "model_error_pct", "correction_ratio",
+                         "model_error_settling_plain_pct", "model_error_transistor_plain_pct"])
+    print(f"runs side by side: {(clock.time() - started) / 60:.1f} min", flush=True)
     return figures, summary
+
+
+def cpu_by_run(figures):
+    """Print each part's ngspice runs with their CPU seconds, and the bench's whole CPU."""
+    for name, (runs, cpu, wall) in spice.ledger_by_part().items():
+        print(f"{name}: {runs} ngspice runs, {cpu:.0f} s CPU, {wall / 60:.1f} min", flush=True)
+        key = f"{name.replace(' ', '_')}_cpu_s"
+        if key not in figures:
+            figures[key] = cpu
+            print(f"{key} = {cpu:.6g}", flush=True)
+    # Every child has ended, so this holds the block measurements of the model too
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    print(f"bench_cpu_s = {figures['bench_cpu_s']:.6g}", flush=True)
 
 
 def main():
@@ -312,6 +411,7 @@ def main():
     print(f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
 
     # Preset band and control voltage
+    spice.part("search")
     band, vctrl, slope, points = search(header)
 
     if options.full:
@@ -319,6 +419,7 @@ def main():
     else:
         figures, summary = two_runs(header, band, vctrl, slope, points)
 
+    cpu_by_run(figures)
     figures["loop_minutes"] = (clock.time() - started) / 60
     print(f"loop_minutes = {figures['loop_minutes']:.3g}", flush=True)
     (spice.folder() / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from towlok import fallback, measure
+from towlok import fallback, measure, model
 
 
 # Third point of the curve
@@ -185,22 +185,101 @@ def test_transistor_run_window_still_catches_a_bandwidth_off_by_two(factor):
 
 # Start of the transistor run
 
+def test_lock_voltage_on_a_known_parabola():
+    fit = fallback.curve([(v, parabola(v)) for v in (0.43, 0.48, 0.6)], 0.5)
+    assert fallback.lock_vctrl(fit) == pytest.approx(0.5, abs=1e-9)
+    # The target of 4.00716 GHz lies 20 mV below the center
+    lock = fallback.lock_vctrl(fit, target=parabola(0.48))
+    assert lock == pytest.approx(0.48, abs=1e-9)
+    flat = {"center": 0.5, "frequency": 3.99e9, "slope": -350e6, "bend": 0.0}
+    assert fallback.lock_vctrl(flat) == pytest.approx(0.5 - 10e6 / 350e6, abs=1e-12)
+
+
+def test_lock_voltage_refuses_a_curve_that_misses_the_target():
+    fit = fallback.curve([(v, parabola(v)) for v in (0.43, 0.48, 0.6)], 0.5)
+    with pytest.raises(fallback.FitError):
+        fallback.lock_vctrl(fit, target=4.5e9)
+    with pytest.raises(fallback.FitError):
+        fallback.lock_vctrl({"center": 0.5, "frequency": 3.9e9, "slope": 0.0, "bend": 0.0})
+
+
 def test_lock_start_moves_against_a_fast_oscillator():
     fit = fallback.curve([(v, parabola(v)) for v in (0.43, 0.48, 0.6)], 0.5)
-    final = {"vcp": 0.5, "zero": 0.501, "vctrl": 0.499}
-    start, gap = fallback.lock_start(final, fit, parabola(0.55) + 1e6, 0.55)
+    start, lock, gap = fallback.lock_start(fit, parabola(0.55) + 1e6, 0.55)
     # 1 MHz fast on a curve falling 350 MHz/V at the lock point: 2.857 mV higher
+    assert lock == pytest.approx(0.5, abs=1e-9)
     assert gap == pytest.approx(1e6, rel=1e-6)
-    assert start["vcp"] - final["vcp"] == pytest.approx(1e6 / 350e6, rel=1e-6)
-    assert start["zero"] - final["zero"] == pytest.approx(start["vcp"] - final["vcp"])
-    slow, gap = fallback.lock_start(final, fit, parabola(0.55) - 2e6, 0.55)
+    assert start["vcp"] - lock == pytest.approx(1e6 / 350e6, rel=1e-6)
+    assert start["zero"] == start["vcp"] == start["vctrl"]
+    slow, _, gap = fallback.lock_start(fit, parabola(0.55) - 2e6, 0.55)
     assert gap == pytest.approx(-2e6, rel=1e-6)
-    assert slow["vctrl"] - final["vctrl"] == pytest.approx(-2e6 / 350e6, rel=1e-6)
+    assert slow["vctrl"] - lock == pytest.approx(-2e6 / 350e6, rel=1e-6)
 
 
 def test_lock_start_refuses_garbled_input():
     fit = fallback.curve([(v, parabola(v)) for v in (0.43, 0.48, 0.6)], 0.5)
     with pytest.raises(fallback.FitError):
-        fallback.lock_start({"vcp": 0.5, "zero": 0.5}, fit, 4e9, 0.5)
+        fallback.lock_start(fit, math.nan, 0.5)
     with pytest.raises(fallback.FitError):
-        fallback.lock_start({"vcp": 0.5, "zero": 0.5, "vctrl": 0.5}, fit, math.nan, 0.5)
+        fallback.lock_start(fit, -4e9, 0.5)
+
+
+def test_equilibrium_offset_of_a_run_still_feeding_the_zero():
+    # 0.58 mV across 4951 ohm for 4 ns is 0.4686 fC, or 1.610 ps of 291 uA, fed with fb early
+    found = fallback.equilibrium_offset(-3.38e-12, 0.47734, 0.47676, 4951, 291e-6)
+    assert found == pytest.approx(-1.770e-12, abs=1e-15)
+    # The other way round the pump takes the current off vcp with fb late
+    found = fallback.equilibrium_offset(-3.38e-12, 0.47676, 0.47734, 4951, 291e-6)
+    assert found == pytest.approx(-4.990e-12, abs=1e-15)
+    assert fallback.equilibrium_offset(2e-12, 0.5, 0.5, 4951, 291e-6) == pytest.approx(2e-12)
+    with pytest.raises(fallback.FitError):
+        fallback.equilibrium_offset(2e-12, 0.5, 0.5, 4951, 0.0)
+    with pytest.raises(fallback.FitError):
+        fallback.equilibrium_offset(math.nan, 0.5, 0.5, 4951, 291e-6)
+
+
+# Model with the transistor loop's disturbances
+
+def model_params():
+    grid = np.linspace(0.43, 0.6, 21)
+    return {"vdd": 1.2, "oscillator": {8: {"vctrl": list(grid), "freq_hz": list(parabola(grid))}},
+            "icp_a": {8: 291e-6}, "c_vctrl": 342e-15, "r1": 4951.0, "c1": 78.9e-12, "c2": 2.02e-12,
+            "r3": 1894.0, "c3": 0.3e-12}
+
+
+def test_step_response_without_disturbances_is_the_model():
+    params = model_params()
+    plain = model.step_response(params, 8, 8, 0.5, 60e-12, 33)
+    assert fallback.step_response(params, 8, 8, 0.5, 60e-12, 33) == pytest.approx(plain, abs=1e-18)
+
+
+def test_first_pulse_error_moves_the_first_cycle_alone():
+    params = model_params()
+    kicked = fallback.step_response(params, 8, 8, 0.5, 60e-12, 33, first_errors=[30e-12])
+    larger = model.step_response(params, 8, 8, 0.5, 90e-12, 33)
+    plain = model.step_response(params, 8, 8, 0.5, 60e-12, 33)
+    # The first cycle's charge is that of a 90 ps step, its phase still that of 60 ps
+    assert kicked[0] == pytest.approx(60e-12)
+    assert kicked[1] == pytest.approx(larger[1] - 30e-12, abs=1e-18)
+    # Extra charge off vcp speeds the oscillator, so fb comes earlier than the plain model's
+    assert np.all(kicked[2:15] < plain[2:15])
+
+
+@pytest.mark.parametrize("offset", [1e6, -2e6])
+def test_drift_moves_fb_by_a_ps_a_cycle_for_each_megahertz(offset):
+    params = model_params()
+    drift = [offset] + [0.0] * 32
+    drifted = fallback.step_response(params, 8, 8, 0.5, 60e-12, 33, drift=drift)
+    plain = model.step_response(params, 8, 8, 0.5, 60e-12, 33)
+    # 1 MHz at 4 GHz over 4 ns is 1 ps, fast is early
+    assert drifted[1] - plain[1] == pytest.approx(-offset / 4e9 * 4e-9, rel=0.01)
+
+
+def test_step_response_refuses_garbled_disturbances():
+    params = model_params()
+    with pytest.raises(fallback.FitError):
+        fallback.step_response(params, 8, 8, 0.5, 60e-12, 33, drift=[0.0] * 10)
+    with pytest.raises(fallback.FitError):
+        fallback.step_response(params, 8, 8, 0.5, 60e-12, 3, first_errors=[0.0] * 4)
+    with pytest.raises(fallback.FitError):
+        fallback.step_response(params, 8, 8, 0.5, 60e-12, 33, first_errors=[math.nan])

@@ -230,3 +230,72 @@ def test_step_capacitance_needs_whole_cycles_and_a_step():
         measure.step_capacitance(time, current, edges[:30], (10e-9, 16e-9), (26e-9, 32e-9), 0.1)
     with pytest.raises(measure.MeasureError):
         measure.step_capacitance(time, current, edges, (10e-9, 16e-9), (26e-9, 32e-9), 0.0)
+
+
+# Oscillator drift and the pump's first pulses
+
+def test_window_frequencies_follow_a_ramp():
+    # 4 GHz rising 1 MHz every 4 ns
+    time = np.linspace(0, 40e-9, 4000001)
+    phase = 4e9 * time + 0.5 * (1e6 / 4e-9) * time ** 2
+    edges = measure.crossings(time, np.sin(2 * np.pi * phase), 0.0)
+    starts = np.array([4e-9, 20e-9, 32e-9])
+    found = measure.window_frequencies(edges, starts, 4e-9)
+    assert found - 4e9 == pytest.approx((starts + 2e-9) / 4e-9 * 1e6, abs=0.05e6)
+    assert found[2] > found[0]
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies(edges, [38e-9], 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies(edges, [4e-9], 0.0)
+
+
+def test_window_charges_of_known_pulses():
+    time = np.linspace(0, 20e-9, 200001)
+    # 300 uA for 60 ps in the first window, 100 uA for 60 ps in the second
+    current = np.where((time > 1e-9) & (time < 1.06e-9), 300e-6, 0.0) + np.where(
+        (time > 5e-9) & (time < 5.06e-9), 100e-6, 0.0)
+    found = measure.window_charges(time, current, [0.5e-9, 4.5e-9, 8.5e-9], 4e-9)
+    assert found == pytest.approx([18e-15, 6e-15, 0.0], abs=0.05e-15)
+    assert measure.window_charges(time, -current, [4.5e-9], 4e-9) == pytest.approx([-6e-15], abs=0.05e-15)
+
+
+def test_window_charges_refuse_windows_outside_the_run():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.ones_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charges(time, current, [18e-9], 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charges(time, current, [], 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charges(time, current[:-1], [1e-9], 4e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-44.7e-15, -26.8e-15), (-26.8e-15, -44.7e-15)])
+def test_first_cycles_excess_against_the_settled_cycles(first, second):
+    offsets = np.full(4, 92e-12)
+    found = measure.first_cycles_excess([first, second, -25.2e-15, -25.1e-15], offsets, 291e-6)
+    assert found == pytest.approx([first + 25.15e-15, second + 25.15e-15], abs=1e-19)
+    # A pump that puts charge in gives the opposite sign
+    assert measure.first_cycles_excess([-first, -second, 25.2e-15, 25.1e-15], -offsets, 291e-6) == pytest.approx(-found)
+
+
+def test_first_cycles_excess_takes_out_the_offsets_own_charge():
+    # A first cycle 4 ps less late takes 1.164 fC less off vcp, which is no excess
+    charges = np.array([-25.006e-15, -26.17e-15, -26.17e-15, -26.17e-15])
+    offsets = np.array([86e-12, 90e-12, 90e-12, 90e-12])
+    assert measure.first_cycles_excess(charges, offsets, 291e-6) == pytest.approx([0.0, 0.0], abs=1e-18)
+    assert measure.first_cycles_excess(charges, np.full(4, 90e-12), 291e-6)[0] == pytest.approx(1.164e-15, abs=1e-18)
+
+
+def test_first_cycles_excess_refuses_an_unsettled_or_short_run():
+    offsets = np.full(4, 60e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.first_cycles_excess([-44.7e-15, -26.8e-15, -25.2e-15, -20.0e-15], offsets, 291e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_cycles_excess([-44.7e-15, -26.8e-15, -25.2e-15], offsets[:3], 291e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_cycles_excess([-44.7e-15, -26.8e-15, -25.2e-15, -25.1e-15], offsets[:3], 291e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_cycles_excess([-44.7e-15, np.nan, -25.2e-15, -25.1e-15], offsets, 291e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_cycles_excess([-44.7e-15, -26.8e-15, -25.2e-15, -25.1e-15], offsets, 0.0)

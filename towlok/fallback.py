@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from towlok import measure
+from towlok.model import PhaseLoop
 
 REFERENCE_HZ = 250e6
 TARGET_HZ = 4e9
@@ -106,21 +107,81 @@ def instance(fit, varactor, edge, high, nodes="vctrl ib_vco ib_div2 ib_drv fb 0"
     return f"xmodel {nodes} loop_model " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
 
 
-def lock_start(final, fit, measured_hz, preset_v):
-    """Filter voltages for a transistor run that starts in lock, and the frequency gap behind them.
+def lock_vctrl(fit, target=TARGET_HZ, reach=0.1):
+    """Control voltage at which the fitted curve runs at the target, within reach of the curve's center."""
+    if fit["bend"]:
+        roots = np.roots([fit["bend"], fit["slope"], fit["frequency"] - target])
+    elif fit["slope"]:
+        roots = np.array([(target - fit["frequency"]) / fit["slope"]])
+    else:
+        roots = np.array([])
+    offsets = [float(root.real) for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12 and abs(root.real) <= reach]
+    if not offsets:
+        raise FitError(f"the fitted curve does not reach {target / 1e9:.4f} GHz within {reach * 1e3:.0f} mV of "
+                       f"{fit['center']:.4f} V")
+    return fit["center"] + min(offsets, key=abs)
 
-    The settling run's final voltages lock the fitted curve. The transistor oscillator counted just
-    before the release runs measured_hz at the preset, so every voltage moves by the control step
-    that takes that gap back out of the curve at the lock point.
+
+def lock_start(fit, measured_hz, preset_v, target=TARGET_HZ):
+    """Filter voltages for a transistor run that starts in lock, the lock voltage on the fitted curve, and the gap.
+
+    vcp, the zero and vctrl all start at the voltage where the fitted curve runs at the target, so no
+    current flows in the filter. The transistor oscillator counted just before the release runs
+    measured_hz at the preset, so the three move by the control step that takes that gap back out.
     """
     if not (math.isfinite(measured_hz) and measured_hz > 0):
         raise FitError("the counted frequency must be positive")
-    missing = {"vcp", "zero", "vctrl"} - set(final)
-    if missing:
-        raise FitError(f"the final voltages lack {', '.join(sorted(missing))}")
+    lock = lock_vctrl(fit, target)
     gap = measured_hz - float(frequency_at(fit, preset_v))
-    slope = fit["slope"] + 2 * fit["bend"] * (final["vcp"] - fit["center"])
+    slope = fit["slope"] + 2 * fit["bend"] * (lock - fit["center"])
     if slope == 0 or not math.isfinite(slope):
         raise FitError("the fitted curve is flat at the lock point")
-    shift = -gap / slope
-    return {node: value + shift for node, value in final.items()}, gap
+    level = lock - gap / slope
+    return {"vcp": level, "zero": level, "vctrl": level}, lock, gap
+
+
+def equilibrium_offset(offset, vcp, zero, r1, icp, period=1 / REFERENCE_HZ):
+    """Lock offset at which the pump's net charge is zero, from a run that ends with current still in R1.
+
+    A late fb takes charge off vcp, so the pump feeds the current from vcp into the zero with fb early
+    by that current's charge over Icp.
+    """
+    for name, value in (("offset", offset), ("vcp", vcp), ("zero", zero), ("r1", r1), ("icp", icp)):
+        if not math.isfinite(value):
+            raise FitError(f"{name} is not finite")
+    if r1 <= 0 or icp <= 0:
+        raise FitError("R1 and Icp must be positive")
+    return offset + (vcp - zero) / r1 * period / icp
+
+
+class _Disturbed(PhaseLoop):
+    frequency_offset = 0.0
+
+    def frequency(self, vctrl):
+        return super().frequency(vctrl) + self.frequency_offset
+
+
+def step_response(params, band, code, vctrl, step, cycles, first_errors=(), drift=()):
+    """The model's offsets after a phase step, with the transistor loop's own disturbances.
+
+    first_errors adds to the phase error that sets the pump's charge in each of the first cycles (s),
+    for the extra charge of the pump's first pulses. drift, empty or one value a cycle, adds to the
+    oscillator's frequency in each cycle (Hz).
+    """
+    cycles = int(cycles)
+    first_errors = [float(value) for value in first_errors]
+    drift = [float(value) for value in drift]
+    if len(first_errors) > cycles or (drift and len(drift) != cycles):
+        raise FitError(f"{len(first_errors)} first-cycle errors and {len(drift)} drift values for {cycles} cycles")
+    if not all(math.isfinite(value) for value in first_errors + drift):
+        raise FitError("a disturbance is not finite")
+    loop = _Disturbed(params, band, code, vctrl, phase_s=step)
+    offsets = np.empty(cycles)
+    for i in range(cycles):
+        offsets[i] = loop.phase_s
+        extra = first_errors[i] if i < len(first_errors) else 0.0
+        loop.frequency_offset = drift[i] if drift else 0.0
+        loop.phase_s += extra
+        loop.cycle()
+        loop.phase_s -= extra
+    return offsets

@@ -28,6 +28,10 @@ SETTLING_PROBES = {
     "reference": "v(xpfd.ref_late)",
     "feedback": "v(fb)",
 }
+# The pump's output nodes sit at their held levels straight from the operating point, so a short hold
+# before the detector's release gives the first pulses of the runs' 40 ns hold (the same charges to 0.01 fC at tt)
+PULSE_HOLD = 8e-9
+PULSE_CYCLES = 4
 
 
 def control(name, saved, stop, step="5p"):
@@ -53,10 +57,9 @@ cpadp outp 0 0.5p
 cpadn outn 0 0.5p"""
 
 
-def oscillator_frequency(header, band, vctrl):
-    """Frequency of the oscillator with its real loads at one band and control voltage."""
-    name = f"osc_{band}_{round(vctrl * 1000)}"
-    deck = f"""* oscillator preset search
+def oscillator_deck(name, header, band, vctrl, stop, saved="v(tank_p) v(tank_n)"):
+    """The oscillator with its real loads and filter, vcp held, kicked at 0.2 ns and run to stop."""
+    return f"""* oscillator with its loads
 {header}
 vsupply vdd 0 {spice.vdd()}
 ven en 0 {spice.vdd()}
@@ -68,11 +71,26 @@ xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 * Kick the tank off its balanced operating point
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
-{control(name, "v(tank_p) v(tank_n)", 30e-9)}"""
-    vectors, _, _ = spice.transient(name, deck)
+{control(name, saved, stop)}"""
+
+
+def oscillator_frequency(header, band, vctrl):
+    """Frequency of the oscillator with its real loads at one band and control voltage."""
+    name = f"osc_{band}_{round(vctrl * 1000)}"
+    vectors, _, _ = spice.launch_transient(name, oscillator_deck(name, header, band, vctrl, 30e-9))
     edges = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
     # Count after the varactor bias has taken up the tank's rectified current
     return measure.oscillator_frequency(edges, after=18e-9)
+
+
+def free_running(header, band, vctrl, stop):
+    """Rising zero crossings of the free-running oscillator at the preset, from its start to stop.
+
+    The tail gate, vvar and the bias filter behind it settle over hundreds of nanoseconds after the
+    tank starts, so the oscillator speeds up through the transistor run. This run gives that drift.
+    """
+    vectors, _, _ = spice.launch_transient("free_running", oscillator_deck("free_running", header, band, vctrl, stop))
+    return measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
 
 
 def varactor_capacitance(header, band, vctrl):
@@ -88,11 +106,57 @@ xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 {oscillator_loads()}
 ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
 {control("varactor", "v(tank_p) v(tank_n) i(vvctrl)", 32e-9)}"""
-    vectors, _, _ = spice.transient("varactor", deck)
+    vectors, _, _ = spice.launch_transient("varactor", deck)
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0)
     # The source delivers the current, so the current into vctrl is minus its branch current
     return measure.step_capacitance(time, -vectors["i(vvctrl)"], edges, (10e-9, 16e-9), (26e-9, 32e-9), high - low)
+
+
+def first_pulses(header, vcp, step, cycles=PULSE_CYCLES):
+    """Charge that the pump puts into a held vcp in each reference cycle after pfd_en rises, and fb's offsets.
+
+    While the detector is held in reset, the cascodes of the pump's outputs pull their source nodes up
+    to vcp. The first pulses after the release lift those nodes back to their switching levels, so the
+    loop's first cycles take more charge off vcp than their phase offset asks for.
+    """
+    supply = spice.vdd()
+    reference = PULSE_HOLD + 0.8e-9
+    # fb stands a nominal reference path plus the step behind the reference; its measured offset is returned
+    feedback = reference + 0.6e-9 + step
+    stop = reference + (cycles + 0.5) * PERIOD + 1e-9
+    deck = f"""* pump charge after the detector's release
+{header}
+vsupply vdd 0 {supply}
+ven_bias en_bias 0 {supply}
+vref ref_source 0 pulse(0 {supply} {reference:.6e} 40p 40p 1.96n {PERIOD:.6e})
+rref ref_source ref_in 100
+vfb fb_source 0 pulse(0 {supply} {feedback:.6e} 30p 30p 1.97n {PERIOD:.6e})
+rfb fb_source fb 100
+{spice.code_sources('icp', PUMP_CODE)}
+vpreset preset 0 0
+vclk_rst clk_rst 0 0
+vpfd_en pfd_en 0 pwl(0 0 {PULSE_HOLD:.6e} 0 {PULSE_HOLD + 40e-12:.6e} {supply})
+xbias en_bias ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
+rvco ib_vco 0 5k
+rdiv2 ib_div2 0 5k
+rdrv ib_drv 0 2.5k
+xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
+vvcp vcp 0 {vcp:.5f}
+xdiv4 ref_in clk_rst clk_logic vdd 0 div4
+cclk clk_logic 0 20f
+{control("first_pulses", f"{SETTLING_PROBES['reference']} {SETTLING_PROBES['feedback']} i(vvcp)", stop, "20p")}"""
+    vectors, _, _ = spice.launch_transient("first_pulses", deck)
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors[SETTLING_PROBES["reference"]], supply / 2)
+    edges = edges[edges > PULSE_HOLD][:cycles]
+    if len(edges) < cycles:
+        raise measure.MeasureError(f"{len(edges)} reference edges after the detector's release, {cycles} needed")
+    offsets = measure.phase_offsets(edges, measure.crossings(time, vectors[SETTLING_PROBES["feedback"]], supply / 2))
+    # The source's branch current flows from vcp into the source, which is the pump's current into vcp
+    charges = measure.window_charges(time, vectors["i(vvcp)"], edges - 0.5e-9, PERIOD)
+    return charges, offsets
 
 
 def search(header):
@@ -186,8 +250,8 @@ def edges(vectors, probe, probes=PROBES):
 def probe(header, band, vctrl, release=RELEASE):
     """A short run of the whole loop: the first fb edge after the release, and the reference path's delay."""
     start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
-    vectors, cpu, _ = spice.transient("loop_probe", loop_deck("loop_probe", header, band, start, 1e-9, release + 6e-9,
-                                                              release))
+    deck = loop_deck("loop_probe", header, band, start, 1e-9, release + 6e-9, release)
+    vectors, cpu, _ = spice.launch_transient("loop_probe", deck)
     first = edges(vectors, "feedback")
     first = first[first > release]
     if len(first) == 0:

@@ -152,6 +152,50 @@ def cycle_averages(time, value, edges):
     return middles, np.diff(at_edges) / np.diff(edges)
 
 
+def window_frequencies(edges, starts, length, least=10):
+    """Mean frequency of the rising edges inside each window from a start over length; least whole cycles each."""
+    edges = np.asarray(edges, dtype=float)
+    if not length > 0:
+        raise MeasureError("a window needs a positive length")
+    return np.array([oscillator_frequency(edges[edges <= start + length], after=start, least=least)
+                     for start in np.asarray(starts, dtype=float)])
+
+
+def window_charges(time, current, starts, length):
+    """Charge of a current over each window from a start over length (C)."""
+    time, (current,) = _checked(time, current)
+    starts = np.asarray(starts, dtype=float)
+    if not length > 0:
+        raise MeasureError("a window needs a positive length")
+    if starts.ndim != 1 or len(starts) == 0 or not np.all(np.isfinite(starts)):
+        raise MeasureError("no window starts")
+    if starts.min() < time[0] or starts.max() + length > time[-1]:
+        raise MeasureError("a window lies outside the run")
+    charge = running_integral(time, current)
+    return np.interp(starts + length, time, charge) - np.interp(starts, time, charge)
+
+
+def first_cycles_excess(charges, offsets, current, first=2, settled=2, spread=0.05):
+    """Charge into vcp in each of the first cycles beyond what its phase offset asks for (C).
+
+    A late fb takes current x offset off vcp. What the pump puts in beyond that is compared with
+    the mean of the last settled cycles, which must agree to spread of their charge (0.5 fC at
+    least), or the pump has not reached its periodic state within the run.
+    """
+    charges = np.asarray(charges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if charges.ndim != 1 or len(charges) < first + settled or offsets.shape != charges.shape:
+        raise MeasureError(f"{charges.size} charges and {offsets.size} offsets, {first + settled} of each needed")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(offsets)) and np.isfinite(current) and current > 0):
+        raise MeasureError("a charge, offset or the current is not finite, or the current is not positive")
+    beyond = charges + current * offsets
+    tail = beyond[-settled:]
+    if np.ptp(tail) > max(spread * np.mean(np.abs(charges[-settled:])), 0.5e-15):
+        raise MeasureError(f"the last {settled} cycles differ by {np.ptp(tail) * 1e15:.2f} fC, "
+                           "so the pump has not settled")
+    return beyond[:first] - float(np.mean(tail))
+
+
 def model_error_pct(measured, model, step):
     """Largest |measured - model| over a step response, in % of the step."""
     measured = np.asarray(measured, dtype=float)

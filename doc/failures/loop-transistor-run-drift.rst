@@ -34,4 +34,5 @@ Fix
    run). The gap that is left still has the transistor run faster than the model from its first
    cycle on. A frequency offset of 1 to 1.5 MHz added to the model's curve fits it within
    3 ps at tt, so about 1 MHz of in-loop offset remains that the free-running count before the
-   release does not show. Its cause was not found.
+   release does not show. Its causes and their fix are in the failure note on the transistor
+   run's in-loop offset.
