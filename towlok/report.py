@@ -30,8 +30,14 @@ FIGURES = [
     ("transistor_step_ps", "Step from the lock offset at the release", "ps", "", "transistor"),
     ("free_running_gap_mhz", "Oscillator before the release, off the fitted curve", "MHz", "", "transistor"),
     ("correction_ratio", "Part of the step removed, against the model's part", "", "0.5 to 1.5", "transistor"),
+    ("first_pulse_fc", "Pump's excess charge in the first cycles after the release", "fC", "", "bench"),
+    ("oscillator_drift_mhz", "Free-running oscillator's drift by the end of the transistor run", "MHz", "", "bench"),
     ("model_error_settling_pct", "Gap between model and settling run", "% of step", "", "model"),
     ("model_error_transistor_pct", "Gap between model and transistor run", "% of step", "", "model"),
+    ("model_error_settling_plain_pct", "Gap to the settling run, model without its start disturbances",
+     "% of step", "", "model"),
+    ("model_error_transistor_plain_pct", "Gap to the transistor run, model without its start disturbances",
+     "% of step", "", "model"),
     ("model_error_pct", "Largest gap between model and loop", "% of step", "max 20", "model"),
     ("preset_band", "Preset band", "", "", "bench"),
     ("preset_vctrl_v", "Preset control voltage", "V", "", "bench"),
@@ -45,6 +51,7 @@ FIGURES = [
     ("transistor_sim_ns", "Simulated time", "ns", "", "transistor"),
     ("transistor_cpu_s", "CPU time", "s", "", "transistor"),
     ("transistor_minutes", "Wall time", "min", "", "transistor"),
+    ("bench_cpu_s", "CPU time of the whole bench", "s", "", "bench"),
     ("loop_minutes", "Wall time of the whole bench", "min", "", "bench"),
 ]
 
