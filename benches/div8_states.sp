@@ -21,10 +21,12 @@ cdnb dnb 0 10f
 * Load the stored state; the clock is low at the start, so the latches follow
 .ic v(xdiv.q1)={bit1*vdd} v(xdiv.q2)={bit2*vdd} v(xdiv.q3)={bit3*vdd} v(xdiv.q4)={bit4*vdd}
 
-.tran 5p 16.2n
+* A 50 ps step limit reads every fb sample within 0.1 mV of the 5 ps run's, with the same joins
+.tran 5p 16.2n 0 50p
 
 .control
 set num_threads=1
+save v(fb)
 echo "div8_states: 16 starting states, 32 clock cycles each"
 let supply = @vsupply[dc]
 
@@ -43,6 +45,7 @@ while state < 16
   run
 
   * Sample fb before the first edge and late in every clock cycle
+  * The 33 samples hold a join as late as cycle 17 with two whole periods after it, more than twice the row's limit of 8.
   set samples = ( )
   let cycle = 0
   while cycle <= 32

@@ -36,8 +36,12 @@ xloaddiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xloaddrv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 cvvar vvar 0 1p
 
+* Hold gmin stepping to ten steps, because on the transistors only source stepping finds the operating point
+.option gminsteps=10 noopiter
+
 .control
 set num_threads=1
+save v(fb) v(xpfd.ref_late) i(vvcp)
 * Vectors made before the first analysis outlive each destroy
 let half = @vsupply[dc] / 2
 let offsets = vector(2)
@@ -56,11 +60,13 @@ destroy all
 
 * Move the reference 30 ps either side of fb and keep the fourth cycle's net charge
 * The net charge still differs by up to 0.5 fC between the second, third and fourth cycles, so every point keeps the fourth.
+* The fourth cycle's net charge differs from the fifth's by 0.05 fC or less (0.16 ps of the zero) at tt and ss_hot.
+* A 7 ps step limit moves the zero by 0.12 ps or less from a 5 ps run, which is within 0.03 ps of 2.5 ps.
 foreach step -30e-12 30e-12
   let moved = $lead + $step
   alterparam shift = $&moved
   reset
-  tran 2p $finish 0 5p
+  tran 2p $finish 0 7p
   meas tran tfb when v(fb)=$&half rise=1 td=14n
   let start = tfb - 1n
   let stop = tfb + 3n

@@ -12,11 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from towlok import fallback, loop_runs, measure, preset, spice, spur  # noqa: E402
-from towlok.loop_runs import LATE_RELEASE, PERIOD, PROBES, SETTLING_PROBES  # noqa: E402
+from towlok.loop_runs import LATE_RELEASE, PERIOD, PROBES, RELEASE, SETTLING_PROBES  # noqa: E402
 
 # The run starts in lock, so only the static phase error and the slow bias nodes are left to settle.
-# The 250 MHz ripple over the last 32 cycles reads at most 0.16 dB higher at 440 ns than at 640 ns.
-SETTLE = 400e-9
+# The 250 MHz ripple over the last 32 cycles reads within 0.15 dB of its value 80 ns later at tt and
+# ss_hot. It keeps drifting slowly, to 0.5 dB lower at tt and 0.3 dB higher at ss_hot by 840 ns.
+SETTLE = 320e-9
+# The probe releases div8 at 20 ns, not at the lock run's 40 ns, because the model takes only the
+# shape of fb's first edge and its phase to the reference from it. Its first edge then lands 1.7 ps
+# later in the reference cycle and its rise time within 0.1 ps.
+PROBE_RELEASE = RELEASE
 WINDOW_CYCLES = 32
 DRIFT_CYCLES = 10
 HARMONICS = 3
@@ -47,12 +52,12 @@ def fitted_oscillator(header, band, vctrl, points):
     frequency, capacitance, probed = spice.in_parallel(held, [
         lambda: loop_runs.oscillator_frequency(header, band, third),
         lambda: loop_runs.varactor_capacitance(header, band, vctrl),
-        lambda: loop_runs.probe(header, band, vctrl, LATE_RELEASE)])
+        lambda: loop_runs.probe(header, band, vctrl, PROBE_RELEASE)])
     say(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V, c_vctrl {capacitance * 1e15:.0f} fF")
     vectors, first, reference_path, _ = probed
     points = sorted(points + [(third, frequency)])
     fit = fallback.curve(points, vctrl)
-    edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], LATE_RELEASE, spice.vdd())
+    edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], PROBE_RELEASE, spice.vdd())
     return points, fit, capacitance, edge, first, reference_path
 
 
