@@ -34,7 +34,7 @@ loop: venv netlist extract
 	$(PYTHON) -m towlok.report build/signoff/towlok.sim.loop build/plots && exit $$status
 
 # Whole transistor loop for 1 us at tt, outside CI, with its plots and table
-# It takes about half an hour of one core; sign-off runs the settling and transistor runs instead.
+# It takes about 47 minutes of one core at tt; sign-off runs the settling and transistor runs instead.
 loop-full: venv netlist extract
 	signoff sim longruns/towlok.toml loop --corner tt -j 1 --out build/longruns; status=$$?; \
 	$(PYTHON) -m towlok.report build/longruns build/longruns/plots && exit $$status

@@ -46,3 +46,29 @@ minutes a corner, the model bench 12 to 17 and the spur bench 10. The pump's fin
 joined for these runs (failure note on the extracted pump's run time), which had cut a pump bench
 point from 319 to 124 seconds. The faults check grew because the amplifier fault now rebuilds and
 extracts the layout and reruns the pump bench on it.
+
+Review repairs (design review E7)
+---------------------------------
+The runs start in the order of the limits' rows, which now list the longest benches first, so the
+loop, model and spur benches start together and the pump's 39 runs fill the cores as they free up.
+
+4. The loop bench runs its short runs side by side and its transistor run beside the settling run
+   (10 minutes a corner alone, from 18.7; failure note on the loop bench's run time), and the model
+   bench's cold start takes settled finals, longer steps and an early stop (4.4 to 5.0 minutes a
+   corner alone, from 7.8 to 10.6; failure note on the cold start's finals). A clean-clone run on
+   2026-12-21 from 09:25 took 55 minutes: build and tests 2, ``signoff/cp.toml`` 4, spec check 38,
+   faults 11. The pump runs still took about 100 s each and the oscillator bench 9 minutes a
+   corner at the end of the spec check.
+5. The pump, div8_states and spur benches dropped CPU that served no figure (failure note on the
+   short benches' CPU). The CI run of 2026-12-21 from 10:22 took 47 minutes: build and tests 1,
+   ``signoff/cp.toml`` 3, spec check 32.4, faults 9.8. The loop bench took 20 minutes a corner and
+   the model bench 11, at a load of 13 to 17, and the oscillator bench ran from 21.7 to 32.4 minutes
+   with the other cores idle. In the faults check the R1 fault's model bench took 9.7 minutes.
+6. A sweep of the oscillator bench's 16 bands in one run at each end of the control range halved
+   its CPU but was not taken, because only its first band started from rest, which would ease the
+   bench's check of each band's start (failure note on the short benches' CPU, attempt 4).
+
+The spec check misses its 30 minutes by the oscillator bench's tail, and the faults check its 8 by
+the model bench. Two steps are left: the oscillator bench's two ends of the control range as two
+runs side by side (the same starts from rest, in half the wall time), and a model bench with less
+CPU, whose oscillator chain now sets its wall time.

@@ -24,17 +24,16 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 02:11, in ngspice at
-the three corners. The pump is simulated as its extracted layout (capacitance only), and every
-other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
-loads). The corners are tt
-(1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
-best-case passives). Figures marked model come from the phase-domain model on block measurements
-of the same run; random jitter is an estimate. The loop is judged in two runs (see Benches):
-figures marked settling come from the settling run around a behavioural oscillator and dividers
-fitted at the corner, and figures marked transistor from the run with every block on transistors.
-The run ends SIGNOFF OPEN: the rows that are not met and the parts not built yet stand in
-`signoff/pending`.
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 10:22 (commit
+3864742), in ngspice at the three corners. The pump is simulated as its extracted layout
+(capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
+areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
+worst-case passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). Figures marked model
+come from the phase-domain model on block measurements of the same run; random jitter is an
+estimate. The loop is judged in two runs (see Benches): figures marked settling come from the
+settling run around a behavioural oscillator and dividers fitted at the corner, and figures marked
+transistor from the run with every block on transistors. The run ends SIGNOFF OPEN: the rows that
+are not met and the parts not built yet stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -43,12 +42,12 @@ The run ends SIGNOFF OPEN: the rows that are not met and the parts not built yet
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
 | varactor capacitance on vctrl (fF) | (part of C3) | 420 | 403 | 463 | vco |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 4.73 | 7.62 | 3.49 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 13.97 | | | pump |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 4.81 | 7.64 | 3.46 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 14.03 | | | pump |
 | static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.48 | 6.73 | 3.41 | pump_alone (cp.toml) |
 | up/down current mismatch, worst (%) | at most 2 (project row) | 0.16 | 0.32 | 0.14 | pump_match |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.0 | -78.2 | -79.9 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) | | 165 | 155 | 159 | spur |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -79.9 | -78.3 | -79.9 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) | | 166 | 154 | 159 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
 | random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.394 | | | model |
 | supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.67 | 2.17 | 2.79 | model |
@@ -56,64 +55,73 @@ The run ends SIGNOFF OPEN: the rows that are not met and the parts not built yet
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 386 | 509 | 279 | model |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 390.5 | 544.5 | 281 | model |
 | lock error, last 20 reference cycles (ps, settling) | at most 50 | 3.61 | 2.28 | 1.50 | loop |
 | drift of the mean offset (ps, settling) | at most 2 (project row) | 0.13 | 0.13 | 0.08 | loop |
 | phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.2 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 1.02 | 1.08 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 14.0 | 13.1 | 11.2 | loop |
+| lock error, last 20 reference cycles (ps, transistor) | at most 50 (project row) | 14.2 | 18.6 | 13.7 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.99 | 1.02 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 4.2 | 9.8 | 4.7 | loop |
+| the same, model without the measured start disturbances (% of step) | | 13.5 | 13.2 | 11.3 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 | | | loop |
 | blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | loop |
-| loop bench minutes (settling and transistor runs) | | 23.3 | 23.7 | 19.2 | loop |
-| spur bench minutes | | 10.3 | 10.6 | 10.4 | spur |
-| model bench minutes | | 15.0 | 11.7 | 17.1 | model |
-| logic bench failed checks, closed around the model | 0 | 0 of 129 | | | logic |
+| logic bench failed checks, closed around the model | 0 | 0 of 181 | | | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-In the two runs the model's gap is 2.0, 4.4 and 2.7 % of the settling run's 200 ps step and 14.0,
-13.1 and 11.2 % of the transistor run's 60 ps step (tt, ss_hot, ff_cold). The transistor run is
-faster than the model from its first cycle, as if the oscillator ran about 1 MHz fast in the loop
-beyond what the count before the release shows (listed in `signoff/pending` as
-loop-inloop-offset). The last whole 1 us transistor loop, before the two runs replaced it, was the
-CI run of 2026-12-20 from 15:59: lock error 0.31, 2.08 and 0.86 ps, count error 0, model gap 7.0,
-6.3 and 3.9 %, 31.2, 29.1 and 32.0 minutes a corner, on the pump before its down mirror was
-lengthened. `make loop-full` repeats it at tt.
+The model's gap to the transistor run fell from 14.0, 13.1 and 11.2 % of the step (CI run of
+2026-12-21 from 02:11) to 4.2, 9.8 and 4.7 %. The transistor run now starts in filter equilibrium,
+and the model carries the free-running oscillator's drift over the run and the pump's extra charge
+in its first pulses, both measured at the corner (design review E1 and the failure note on the
+transistor run's in-loop offset). The pump bench's static phase error moved by 0.11 ps at most and
+the spur by 0.06 dB (the 250 MHz ripple on vctrl by 1 uV), from the shorter runs of design review E7 (failure note on the short benches'
+CPU). The cold start reads 390.5, 544.5 and 281 ns instead of 386, 509 and 279 ns, because its
+final amplitude now comes from a settled run: at ss_hot the old run ended before the amplitude had
+settled. Every other figure is as in the run of 02:11 to the digits given.
+
+The whole transistor loop for 1 us at tt (`make loop-full`, run of 2026-12-21 from 06:51 on the
+extracted pump, before this table's bench changes, which leave that run's deck as it was) locked
+with a lock error of 4.84 ps, count error 0, drift 0.24 ps, a model gap of 6.3 % of the 200 ps step
+and a swing of 577 mV, in 48 minutes (2816 s of CPU). It takes over 30 minutes, so the sign-off
+loop stays on the two-run fallback.
 
 The drawn pump measures 162.0 x 203.0 um (32900 um2, `cp.area_um2`) with 1508 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
 (`signoff run signoff/cp.toml`, SIGNOFF PASS, 3 minutes, in the same CI run).
 
-Against the CI run of 2026-12-20 from 20:41, on the schematics with the pump's estimated wire
-loads and before its amplifier was compensated (design review L3), these figures moved. The
-pump's static phase error with nominal devices went from 2.58, 5.03 and 3.64 ps to 4.73, 7.62 and
-3.49 ps (tt, ss_hot, ff_cold), and the worst of the mismatch run from 15.56 to 13.97 ps. Most of
-the nominal change is the extraction, which moved the pump bench at tt and 0.6 V by 4.7 ps toward
-an earlier fb (`signoff sim` on both netlists before the compensation). The lock error went from
-4.39, 2.56 and 2.53 ps to 3.61, 2.28 and 1.50 ps, the drift from 0.43, 0.36 and 0.15 ps to 0.13,
-0.13 and 0.08 ps, the lock correction from 1.11, 1.00 and 1.07 to 1.06, 1.02 and 1.08, and the
-model's gap from 17.9, 11.6 and 10.3 % to 14.0, 13.1 and 11.2 %. The model's supply jitter went
-from 1.50, 1.97 and 2.64 ps pp to 1.67, 2.17 and 2.79, and its random jitter at tt from 0.387 to
-0.394 ps rms. The oscillator's rows, bandwidth, peaking, lock time, swing, duty cycle and power
-moved by 0.01 of their units or less. The reference spur read -72.4, -70.1 and -73.2 dBc on the
-pump's schematic and -79.9, -78.3 and -79.9 dBc on its extraction before the compensation (spur
-bench through `signoff sim`, 2026-12-21 from 00:20), because the extracted pump locks with fb about 10 ps earlier at tt,
-where the ripple is smaller.
-
-The logic synthesises to 1179 cells and 18049 um2 on the kit's standard cells at the typical
+The logic synthesises to 1200 cells and 18768 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
-each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner.
+each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner, and rides
+through an fb outage of 5 us with no `band_fail` and of 20 us with `band_fail` raised and lowered
+again (design review E5).
 
-CI ran `make check` (396 tests), `make logic` and `make extract` in 2 minutes after its pip
-installs, `signoff run signoff/cp.toml` in 3 minutes (SIGNOFF PASS) and `signoff run
-signoff/towlok.toml` in 65 minutes on 8 cores: the spec check in 43 and the faults check in 22.5,
-which caught all four planted faults (the swapped amplifier inputs, drawn into the layout too, read
-35 to 460 ps on the extracted pump). The planted cascode width in the layout is caught by the lvs
-of `signoff/cp.toml`. The whole CI took 74 minutes, against the 30 that it aims at (pending row
-ci-time), because the extracted pump slows the loop, model and pump benches and the spur bench is
-new. The runs of 2026-12-20 on the schematics took 36 to 45 minutes.
+### CI time
+
+The run took 47 minutes on 8 cores: build and tests 1 (`make check`, 441 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 32.4 and its faults
+check 9.8, which caught all four planted faults. This is over the 45, 30 and 8 minutes aimed at
+(pending row `ci-time`). The bench minutes, from each run folder's file times, were:
+
+| bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
+|---|---|---|---|---|---|
+| loop | 3 | 20.0 | 58.5 | 0.0 | 20.0 |
+| spur | 3 | 10.9 | 28.0 | 0.0 | 17.1 |
+| model | 3 | 11.3 | 33.3 | 0.0 | 11.3 |
+| pump | 39 | 2.5 | 61.6 | 10.9 | 23.1 |
+| vco | 3 | 9.7 | 28.8 | 21.7 | 32.4 |
+| logic | 1 | 1.1 | 1.1 | 22.7 | 23.8 |
+| div8_states | 3 | 1.3 | 3.7 | 22.9 | 24.3 |
+| pump_match | 9 | 0.1 | 0.4 | 23.1 | 23.4 |
+
+The planted faults' runs took 7.5 (amplifier_swap, after its layout rebuild), 1.7 (band_search_side),
+3.0 (div8_plain_twist) and 9.7 minutes (r1_tenth, the model bench at three corners). The model bench
+takes 4.4 to 5.0 minutes a corner alone with its three ngspice runs (`signoff sim`), but 11 minutes
+in the spec check beside the loop and spur benches, at a load of 13 to 17 on 8 cores. The vco bench
+starts after the 39 pump runs, as the rows stand, and sets the spec check's end. The run of 02:11
+took 74 minutes (spec 43, faults 22.5); a run of 09:25 on this issue's code before the short
+benches' changes took 55 (spec 38, faults 11).
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
@@ -209,7 +217,7 @@ entry; the logic joins that run through d_cosim later.
 | `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, each counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
 | `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through copies of the detector's output stage, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
-| `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 400 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
+| `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
 | `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
 | `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), at most three ngspice runs side by side, then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
@@ -222,26 +230,32 @@ The loop bench finds its band and control voltage from two short runs of the osc
 real loads and filter, and counts a third point 50 mV beyond the preset, so that a parabola through
 the three covers the settling range. A short run of the whole transistor loop, released at 40 ns,
 gives the first fb edge, its rise time and duty cycle, the reference path's delay and the
-free-running frequency over the 14 ns before the release.
+free-running frequency over the 14 ns before the release. These short runs go side by side, at
+most three ngspice runs at once.
 
 The loop is then judged in two runs, as the specification allows where the whole transistor settle
-passes 30 minutes a corner (it took 29 to 32 minutes in CI). The settling run has the bias,
-detector, pump, filter and div4 on transistors around a behavioural oscillator and dividers
-(`benches/loop_model.spice`) fitted at the corner. fb comes from an integrated phase, so no 4 GHz
-waveform is simulated. The run takes the 200 ps step from the preset (row `initial_step`, at least
-150 ps, signed), goes on 1 us past the release, and gives the lock error (the largest offset between
-the replica's reference edge and the fb edge over the last 20 reference cycles) and the drift (row
-`lock_drift`, at most 2 ps, the change of the mean offset between the last 10 of those cycles and
-the 10 before). The transistor run has every block on transistors. It starts from the settling
-run's final filter voltages, moved to take out the free-running gap, with fb 60 ps later than the
-settling run's lock offset, and runs 33 reference cycles. Its last 20 cycles give the count, swing,
-duty cycle (of the output cycle farthest from 50 %), power and stand-in rows. The part of the step
-that the pump removed, against the model's part over the same cycles, is held to 0.5 to 1.5 (row
-`lock_correction`). The model's response is compared with each run's own step, and
-`model_agreement` takes the larger gap. The bench prints each run's name before its figures, with
-their minutes and CPU seconds. `make loop-full` runs the whole 1 us transistor loop at tt outside CI
-(`longruns/towlok.toml`), and bring-up uses the same whole run with stand-ins
-(`bringup/towlok.toml`).
+passes 30 minutes a corner (`make loop-full` took 48 minutes at tt on 2026-12-21). The settling run
+has the bias, detector, pump, filter and div4 on transistors around a behavioural oscillator and
+dividers (`benches/loop_model.spice`) fitted at the corner. fb comes from an integrated phase, so no
+4 GHz waveform is simulated. The run takes the 200 ps step from the preset (row `initial_step`, at
+least 150 ps, signed), goes on 1 us past the release, and gives the lock error (the largest offset
+between the replica's reference edge and the fb edge over the last 20 reference cycles) and the
+drift (row `lock_drift`, at most 2 ps, the change of the mean offset between the last 10 of those
+cycles and the 10 before). The transistor run has every block on transistors and runs beside the
+settling run. It starts with vcp, the filter's zero node and vctrl at the voltage where the fitted
+curve crosses 4 GHz, moved to take out the free-running gap, so no current flows in the filter, and
+with fb 60 ps late. It runs 33 reference cycles, and its last 20 give the count, swing, duty cycle
+(of the output cycle farthest from 50 %), power, stand-in and lock error rows (project row
+`transistor_lock`, at most 50 ps). The part of the step that the pump removed, against the model's
+part over the same cycles, is held to 0.5 to 1.5 (row `lock_correction`). The model's response is
+compared with each run's own step, and `model_agreement` takes the larger gap. The model of each run
+carries two start disturbances that the bench measures at the corner: the free-running oscillator's
+drift over the transistor run (its bias nodes settle for hundreds of nanoseconds after start-up) and
+the pump's excess charge in its first pulses after the detector leaves reset. The gaps without them
+are printed too (failure note on the transistor run's in-loop offset). The bench prints each run's
+name before its figures, with their minutes and CPU seconds. `make loop-full` runs the whole 1 us
+transistor loop at tt outside CI (`longruns/towlok.toml`), and bring-up uses the same whole run
+with stand-ins (`bringup/towlok.toml`).
 
 Measurement code lives in `towlok/` and is tested in `tests/`. Design documents are in `doc/`:
 the review of the plan and of the first loop in `doc/design_review.rst`, the logic in
