@@ -76,15 +76,18 @@ def test_delay_with_garbled_or_missing_line_fails(corner, monkeypatch, log):
         paths.delay_per_volt(["ref"])
 
 
+def path_outputs(name, deck, where=None):
+    """What each of the paths' decks prints, with a noise of 4e-6 V^2 in every stage."""
+    if "_delay_" in name:
+        return "edge_time = 1e-10\n" + slope_lines(deck), 0.0
+    if "_point_" in name:
+        count = len(re.findall(r"echo \"level_", deck))
+        return "".join(f"level_{index} = 0.6\n" for index in range(count)), 0.0
+    return "output_noise = 4e-6\n", 0.0
+
+
 def test_path_jitter_adds_stages_and_the_dynamic_stand_in(corner, monkeypatch):
-    def fake_run(name, deck, where=None):
-        if "_delay_" in name:
-            return "edge_time = 1e-10\n" + slope_lines(deck), 0.0
-        if "_point_" in name:
-            count = len(re.findall(r"echo \"level_", deck))
-            return "".join(f"level_{index} = 0.6\n" for index in range(count)), 0.0
-        return "output_noise = 4e-6\n", 0.0
-    monkeypatch.setattr(spice, "launch", fake_run)
+    monkeypatch.setattr(spice, "launch", path_outputs)
     found = paths.jitter(["ref", "fb"])
     ref_stages = [2e-3 / (2e10 * (index + 1)) for index in range(len(paths.STAGES["ref"]))]
     fb_stages = [2e-3 / (2e10 * (index + 1)) for index in range(len(paths.STAGES["fb"]))]
@@ -111,12 +114,7 @@ def test_paths_side_by_side_share_each_run_once(corner, monkeypatch):
         with lock:
             calls[name] = calls.get(name, 0) + 1
         time.sleep(0.01)
-        if "_delay_" in name:
-            return "edge_time = 1e-10\n" + slope_lines(deck), 0.0
-        if "_point_" in name:
-            count = len(re.findall(r"echo \"level_", deck))
-            return "".join(f"level_{index} = 0.6\n" for index in range(count)), 0.0
-        return "output_noise = 4e-6\n", 0.0
+        return path_outputs(name, deck)
     monkeypatch.setattr(spice, "launch", fake_run)
     together = spice.in_parallel(lambda path: paths.jitter([path])[path], ["fb", "ref"])
     assert calls and set(calls.values()) == {1}
