@@ -75,7 +75,7 @@ crossings: venv netlist
 	$(PYTHON) -m towlok.crossings build/crossings
 
 # Drift case, outside CI: the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model locks
-# at one end and ramps to the other, both ways. Each corner takes about 8 minutes of one core;
+# at one end and ramps to the other, both ways. Each corner takes about 4 minutes on three cores;
 # DRIFT_JOBS=2 runs them side by side. DRIFT_BENCH=calibrate takes the band curves of the calibrate
 # bench instead (0.3 to 0.9 V, about 10 minutes a corner).
 DRIFT_BENCH ?= vco

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from towlok import logic_params, model, oscillator, paths, pump, spice, trim  # noqa: E402
 
 BAND_VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+BAND_GROUPS = 2
 ROWS = ("jitter_rms_ps", "dj_pp_ps", "bw_mhz", "peaking_db", "lock_time_us")
 SOURCE_NAMES = {"vco": "oscillator", "pump": "pump current", "r1": "R1", "r3": "R3",
                 "ref_path": "reference path", "fb_path": "fb path", "driver": "driver"}
@@ -56,30 +57,24 @@ def oscillator_inputs(parts, params, logic):
     found = {}
 
     # Measure every band at the preset, then the whole curve of the band that the search keeps
+    # The bands go in two runs side by side, which cost one more first dwell and halve the chain's longest run.
     found["oscillator"] = parts.run("oscillator bands", lambda: curves(
-        oscillator.band_table(range(16), [model.PRESET_V], name="band_table")))
+        oscillator.band_table(range(16), [model.PRESET_V], name="band_table", groups=BAND_GROUPS)))
     band = model.band_search(dict(params, **found), model.logic_constants(logic))["band"]
     found["oscillator"].update(parts.run("oscillator curve", lambda: curves(
         oscillator.band_table([band], BAND_VCTRL, name="band_curve"))))
 
     # Measure the varactor load, phase noise and pushing where that band locks
+    # The varactor load waits behind the phase noise's three runs, ahead of the pump's and the paths' runs.
     vctrl = model.lock_vctrl(found, band)
     frequency = float(model.frequency_at(model.oscillator_curve(found, band), vctrl))
     step(f"varactor load, phase noise and pushing at band {band}, vctrl {vctrl:.3f} V")
-    capacitance, found["vco_pn"] = spice.in_parallel(lambda task: task(), [
-        lambda: parts.run("varactor load", oscillator.c_vctrl, band, vctrl),
-        lambda: parts.run("oscillator phase noise", oscillator.vco_pn, band, vctrl, frequency)])
+    found["vco_pn"], capacitance = spice.in_parallel(lambda task: task(), [
+        lambda: parts.run("oscillator phase noise", oscillator.vco_pn, band, vctrl, frequency),
+        lambda: parts.run("varactor load", oscillator.c_vctrl, band, vctrl, rank=0.5)])
     found["c_vctrl"] = float(capacitance)
     found["pushing"] = parts.run("oscillator pushing", oscillator.ripple, band, vctrl)
     return found
-
-
-def pump_inputs():
-    icp = {int(code): float(value) for code, value in pump.icp_per_code().items()}
-    nominal = icp[pump.NOMINAL_CODE]
-    noise, on, offset = spice.in_parallel(lambda task: task(), [
-        pump.noise, lambda: pump.on_time(nominal), lambda: pump.offset_per_volt(nominal)])
-    return {"icp_a": icp, "pump_noise_a2_hz": noise, "pump_on_s": float(on), "pump_offset": float(offset)}
 
 
 def path_inputs():
@@ -94,14 +89,15 @@ def gather(logic, parts):
     params.update(parts.run("loop filter", trim.filter_values))
 
     # Start the two long chains first: the cold start and the oscillator's band table, curve and runs at the lock
-    # The pump's and the paths' runs fill the free slots, because a waiting run of a chain starts ahead of theirs.
-    # They start a second later, so that the chains' first runs have asked for their slots.
+    # The pump's and then the paths' runs fill the free slots, because a waiting run of a chain starts ahead of
+    # theirs. They start a second later, so that the chains' first runs have asked for their slots. The pump's
+    # runs of 20 to 30 s go ahead of the paths' short ones, so that short runs fill the end.
     with ThreadPoolExecutor(4) as pool:
         cold = pool.submit(parts.run, "cold start", pump.startup, rank=0)
         oscillator_part = pool.submit(oscillator_inputs, parts, params, logic)
         clock.sleep(1)
-        pump_part = pool.submit(parts.run, "pump", pump_inputs, rank=1)
-        path_part = pool.submit(parts.run, "paths", path_inputs, rank=1)
+        pump_part = pool.submit(parts.run, "pump", pump.model_inputs, rank=1)
+        path_part = pool.submit(parts.run, "paths", path_inputs, rank=2)
         found, pumped, timing = oscillator_part.result(), pump_part.result(), path_part.result()
         startup = cold.result()
 

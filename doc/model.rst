@@ -253,64 +253,68 @@ by 2 ns at most:
      - 281.0
 
 The old runs are those of ``signoff sim signoff/towlok.toml model`` on the bench before the
-change, the new runs those of the run-time table below, and the middle column reads the old
-waveforms against the new settled run's finals. These are transistor figures of the cold-start
-circuit (schematics, extracted pump), not model figures.
+change, the new runs those of the same command after it (2026-12-21, and again in the runs of the
+run-time section below), and the middle column reads the old waveforms against the new settled
+run's finals. These are transistor figures of the cold-start circuit (schematics, extracted pump),
+not model figures.
 
 Run time
 --------
 
 The bench runs its ngspice jobs side by side, at most three at once (``TOWLOK_JOBS``), each
-with ``set num_threads=1``. Two chains of dependent runs set its wall time: the cold start
-(operating point, settled run beside the bias phase, then the oscillator run) and the
-oscillator's chain (band table, curve, then the varactor load, pushing, kick and tail runs side
-by side, then the two noise runs). Their runs take a free place ahead of the pump's and the
-paths' runs, which fill the places left, and a place that a chain's run gives back is kept for
-that chain for 2 s (``towlok.spice.Slots``). The pump's noise, on-time and offset runs go side by
-side once its currents are known, and so do the three paths. Each run's CPU and wall time is
-written to ``run_times.json`` in the run folder, and the bench prints each part's minutes.
+with ``set num_threads=1``. Two chains of dependent runs come first: the cold start (operating
+point, settled run beside the bias phase, then the oscillator run) and the oscillator's chain
+(the band table as two runs side by side, the curve, then the pushing, kick and tail runs side by
+side with the varactor load next, and the two noise runs as soon as the kick run is in). Their
+runs take a free slot ahead of the pump's runs, which go ahead of the paths' runs, and a slot that
+a chain's run gives back is kept for that chain for 2 s (``towlok.spice.Slots``). The pump first
+lines fb up with the detector's reference replica in one run of the detector alone, at its rail
+and 30 mV either side, and then runs its on-time run and its two rail runs beside its current and
+noise runs. Each run's CPU and wall time is written to ``run_times.json`` in the run folder, and
+the bench prints each part's minutes.
 
-The table gives the runs of ``signoff sim signoff/towlok.toml model --corner CORNER`` of
-2026-12-21 on the schematics with the extracted pump, one corner at a time, on this 8-core
-machine while other benches kept its load average near 5 to 7. Before is the bench as it was
-until then, after is the bench described here. The three corners were not run side by side as
-in CI. CPU times grow with the machine's load by up to half, so the same run can
-read quite differently from one bench to the next: two runs of this bench at tt read 11.1 and
-12.5 minutes. The oscillator's chain now sets the wall time (1.9 to 2.2 minutes for the band
-table, 0.9 to 1.3 for the curve and about 1 for the runs at the lock), and the cold start takes
-1.9 to 3.3 minutes of wall time.
+The band table's cut falls ahead of band 4, so band 12 is still counted 12 ns after the bank's
+largest capacitor switches. Read from a first dwell, band 12 came out 1.7 MHz higher at tt and
+2.3 MHz higher at ss_hot, and the search's residual at ss_hot moved from -1 to 0.
+
+With three runs at once the bench cannot end sooner than a third of its ngspice CPU, and it ends
+within a few seconds of that bound. The cold start and the oscillator's runs take three quarters
+of that CPU, and apart from the band table's cut their runs are as they were. What each run's
+length rests on is given beside it: the oscillator's dwells in ``towlok/oscillator.py``, the
+pump's cycles and the cold start in ``towlok/pump.py`` and the paths' delay runs in
+``towlok/paths.py``.
+
+The machine's speed changed by up to 40 % over 2026-12-21, so the bench before and after the
+changes above was run back to back at tt, twice and in both orders (``signoff sim
+signoff/towlok.toml model --corner tt``, schematics with the extracted pump):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 28 18 18 18 18
 
-   * - Corner
+   * - Pair
      - Wall before (min)
      - Wall after (min)
      - ngspice CPU before (min)
      - ngspice CPU after (min)
-   * - tt
-     - 9.8
-     - 4.4
-     - 18.9
-     - 12.5
-   * - ss_hot
-     - 7.8
-     - 5.0
-     - 17.4
-     - 13.6
-   * - ff_cold
-     - 10.6
-     - 4.4
-     - 20.3
-     - 11.8
+   * - from 13:29, before first
+     - 3.56
+     - 2.67
+     - 10.15
+     - 7.67
+   * - from 13:39, after first
+     - 3.16
+     - 2.72
+     - 8.66
+     - 7.83
 
-The cold start's CPU fell from 9.7 to 3.2 minutes at tt. The pump's transient decks use KLU,
-its operating points start with gmin stepping, which they always needed, and its aligned-cycle
-runs end once their edges and the integrated cycle are in (7 and 12.1 ns instead of 9 and
-13 ns). Every other run is as long as before. What each run's length rests on is given beside
-it: the oscillator's dwells in ``towlok/oscillator.py``, the pump's aligned cycles and the cold
-start in ``towlok/pump.py`` and the paths' delay runs in ``towlok/paths.py``.
+Scaled by the CPU of the runs whose decks did not change, the CPU fell by 1 and 6 % and the wall
+time by 2 and 10 %. At ss_hot and ff_cold the bench took 3.99 and 3.22 minutes with 11.6 and 8.8
+minutes of CPU (runs of 13:14 and 13:19, one at a time, their speed not matched by a run before).
+Every printed figure stayed the same to its printed digits at the three corners, except the pump's
+offset per volt (0.03 % at tt and ss_hot) and the fb path's jitter (0.001 %), and the band,
+residual and pump code did not change. The failure note "Model bench: wall time held by its CPU"
+holds the attempts and the figures.
 
 Tests
 -----
@@ -334,9 +338,9 @@ You run the case with::
 
     make drift DRIFT_JOBS=2
 
-It runs the oscillator bench (``benches/vco.sp`` with ``towlok.tuning``) at tt and 1.2 V at
--40 C and 125 C (corners ``tt_cold`` and ``tt_hot`` of ``drift/drift.toml``), about 8 minutes of
-one core each, and then ``towlok/drift.py``, which takes under a minute. It prints the cases,
+It runs the oscillator bench (``benches/vco.py``) at tt and 1.2 V at -40 C and 125 C (corners
+``tt_cold`` and ``tt_hot`` of ``drift/drift.toml``), about 4 minutes and 9 minutes of CPU on
+three cores each, and then ``towlok/drift.py``, which takes under a minute. It prints the cases,
 the loop's bandwidth at both ends and the margin of every band that locks, and writes
 ``drift.json`` and ``drift.png`` to ``build/drift/vco``. With ``DRIFT_BENCH=calibrate`` the same
 target takes the band curves of the calibrate bench (0.3 to 0.9 V in steps of 0.1 V) and writes

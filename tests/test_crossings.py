@@ -59,8 +59,10 @@ def test_run_figures_lists_runs_without_a_value(tmp_path):
         (tmp_path / "pump" / run / "run.log").write_text(text)
     (tmp_path / "vco" / "ss_bcs").mkdir(parents=True)
     (tmp_path / "vco" / "ss_bcs" / "post.log").write_text("fmin_ghz = 3.755\n")
+    (tmp_path / "vco" / "sf_wcs").mkdir(parents=True)
+    (tmp_path / "vco" / "sf_wcs" / "command.log").write_text("vco sf_wcs: 32 starts\nfmin_ghz = 3.612\n")
     found = crossings.run_figures(tmp_path, {"spe": "pump.static_phase_error_ps", "low": "vco.fmin_ghz"})
     assert found == {"spe": {"ff_wcs_vctrl_0.8": "10.37", "ss_cold_vctrl_0.4": "19.76", "ss_cold_vctrl_0.6": "no value"},
-                     "low": {"ss_bcs": "3.755"}}
+                     "low": {"sf_wcs": "3.612", "ss_bcs": "3.755"}}
     with pytest.raises(crossings.CrossingError):
         crossings.run_figures(tmp_path, {"join": "div8_states.join_cycles"})

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from towlok import drift, logic_bench, logic_params, model
+from towlok import drift, logic_bench, logic_params, model, tuning
 
 KVCO = -350e6
 STEP = 45e6
@@ -231,11 +231,10 @@ def bench_log(shift_ghz=0.0, dying=None, skip=None):
     return "\n".join(lines) + "\n"
 
 
-def bench_run(folder, temperature, log, header=None):
+def bench_run(folder, temperature, log):
     folder.mkdir(parents=True)
-    header = header or f"* run at tt, 1.2 V, {temperature} C, res typ"
-    (folder / "run.sp").write_text(f"{header}\n.temp {temperature}\n.param vdd=1.2\n")
-    (folder / "run.log").write_text(log)
+    table = {"process": "tt", "vdd": 1.2, "temperature_c": temperature, "control_v": [0.4, 0.8], "text": log}
+    (folder / tuning.TABLE_FILE).write_text(json.dumps(table))
     return folder
 
 
@@ -247,21 +246,22 @@ def test_bench_run_known_answer(tmp_path):
     assert found["oscillator"][10]["freq_hz"][0] == pytest.approx(4.085e9)
 
 
-@pytest.mark.parametrize("fault", ["no log", "no deck", "no band", "garbled", "dying", "no temperature", "two corners"])
+@pytest.mark.parametrize("fault", ["no table", "cut short", "no band", "garbled", "dying", "no temperature"])
 def test_missing_or_garbled_bench_run_fails(tmp_path, fault):
     folder = bench_run(tmp_path / "run", -40, bench_log(
         skip=(4, "hi") if fault == "no band" else None, dying=(7, "lo") if fault == "dying" else None))
-    log, deck = folder / "run.log", folder / "run.sp"
-    if fault == "no log":
-        log.unlink()
-    elif fault == "no deck":
-        deck.unlink()
+    path = folder / tuning.TABLE_FILE
+    table = json.loads(path.read_text())
+    if fault == "no table":
+        path.unlink()
+    elif fault == "cut short":
+        path.write_text(path.read_text()[:-30])
     elif fault == "garbled":
-        log.write_text(log.read_text().replace("fband_lo_3 = ", "fband_lo_3 = x"))
+        table["text"] = table["text"].replace("fband_lo_3 = ", "fband_lo_3 = x")
+        path.write_text(json.dumps(table))
     elif fault == "no temperature":
-        deck.write_text(deck.read_text().replace(".temp -40\n", ""))
-    elif fault == "two corners":
-        deck.write_text(deck.read_text().replace(".temp -40", ".temp 27"))
+        del table["temperature_c"]
+        path.write_text(json.dumps(table))
     with pytest.raises(drift.DriftError):
         drift.read_table(folder)
 

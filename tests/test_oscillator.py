@@ -63,6 +63,71 @@ def test_sources_hold_each_point_until_its_window_ends():
     assert "pwl(0.000000e+00 0 2.600000e-08 0 2.610000e-08 1.2" in bit1
 
 
+def test_split_retimes_each_run_from_its_own_first_dwell():
+    first, second = oscillator.split(oscillator.plan([9], [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]), 2)
+    assert [value for _, value, _, _ in first] == [0.3, 0.4, 0.5, 0.6]
+    assert [value for _, value, _, _ in second] == [0.7, 0.8, 0.9]
+    for run in (first, second):
+        ends = [end for *_, end in run]
+        assert np.allclose(ends, oscillator.FIRST_DWELL + oscillator.STEP_DWELL * np.arange(len(run)))
+        assert all(end - start == pytest.approx(oscillator.WINDOW) for _, _, start, end in run)
+
+
+def test_split_keeps_the_largest_bank_switch_inside_a_run():
+    first, second = oscillator.split(oscillator.plan(range(16), [0.6]), 2)
+    assert [band for band, *_ in first] == [0, 1, 3, 2, 6, 7, 5]
+    assert [band for band, *_ in second] == [4, 12, 13, 15, 14, 10, 11, 9, 8]
+    # Band 12 still follows its switch from band 4 after one band dwell
+    assert second[1][3] - second[0][3] == pytest.approx(oscillator.BAND_DWELL)
+    assert second[-1][3] == pytest.approx(oscillator.FIRST_DWELL + 8 * oscillator.BAND_DWELL)
+    whole = oscillator.split(oscillator.plan(range(16), [0.6]), 1)
+    assert whole == [oscillator.plan(range(16), [0.6])]
+
+
+@pytest.mark.parametrize("bands, groups", [([9], 2), (range(4), 0), (range(4), 5), ([4, 12], 2)])
+def test_split_refuses_a_count_it_cannot_cut(bands, groups):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.split(oscillator.plan(bands, [0.6]), groups)
+
+
+@pytest.fixture
+def counted_runs(monkeypatch):
+    """Replace each transient by a made-up frequency of every point; returns the runs in the order they started."""
+    runs = []
+
+    def fake(name, points):
+        runs.append((name, [band for band, *_ in points]))
+        return {(band, value): 3.6e9 + 47e6 * band + 1e8 * value for band, value, *_ in points}
+    monkeypatch.setattr(oscillator, "held_points", fake)
+    monkeypatch.setattr(oscillator.spice, "in_parallel", lambda function, items: [function(item) for item in items])
+    return runs
+
+
+def test_band_table_joins_its_runs_and_starts_the_longest(counted_runs):
+    table = oscillator.band_table(range(16), [0.6], groups=2)
+    assert [name for name, _ in counted_runs] == ["band_table_1", "band_table_0"]
+    assert sorted(table) == list(range(16))
+    for band in range(16):
+        assert table[band] == {"vctrl": [0.6], "freq_hz": [pytest.approx(3.6e9 + 47e6 * band + 6e7)]}
+
+
+def test_band_table_of_one_run_keeps_its_name_and_sorts_the_curve(counted_runs):
+    table = oscillator.band_table([9], [0.3, 0.6, 0.9], name="band_curve")
+    assert counted_runs == [("band_curve", [9, 9, 9])]
+    assert table[9]["vctrl"] == [0.3, 0.6, 0.9]
+    assert table[9]["freq_hz"] == pytest.approx([3.6e9 + 47e6 * 9 + 1e8 * value for value in (0.3, 0.6, 0.9)])
+
+
+def test_a_failed_run_fails_the_table(monkeypatch):
+    def fake(name, points):
+        if name == "band_table_0":
+            raise oscillator.spice.SimulationError("ngspice failed in band_table_0")
+        return {(band, value): 4e9 for band, value, *_ in points}
+    monkeypatch.setattr(oscillator, "held_points", fake)
+    with pytest.raises(oscillator.spice.SimulationError):
+        oscillator.band_table(range(16), [0.6], groups=2)
+
+
 @pytest.mark.parametrize("bands, vctrls", [([3], []), ([], [0.6]), ([3], [0.6, 0.5]), ([3], [0.6, 0.6]),
                                            ([16], [0.6]), ([-1], [0.6]), ([3], [1.5])])
 def test_plan_refuses_garbled_input(bands, vctrls):

@@ -221,6 +221,78 @@ def test_settled_levels_fail_on_a_moving_dead_or_short_run():
 
 # Model inputs from printed figures
 
+def test_alignment_of_a_known_replica_delay(corner, monkeypatch):
+    corner()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pfd_delay.spice"))
+    shifts = pump.alignment([1.2, 1.26])
+    assert shifts == pytest.approx([30e-12, 30e-12], abs=0.5e-12)
+
+
+@pytest.mark.parametrize("text", ["shift_0 = 5e-10\n", "shift_0 = 5e-10\nshift_1 = soon\n",
+                                  "shift_0 = 5e-10\nshift_1 = 3e-9\n", "shift_0 = nan\nshift_1 = 5e-10\n"])
+def test_a_missing_or_garbled_alignment_fails(printed_run, text):
+    printed_run(text)
+    with pytest.raises((spice.SimulationError, pump.PumpError)):
+        pump.alignment([1.17, 1.23])
+
+
+@pytest.fixture
+def pump_runs(tmp_path, monkeypatch):
+    """Replace each pump run by printed figures; returns the decks by name and a function that sets the rail charges."""
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
+                        ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    decks, charges = {}, {"low": 1.2e-15, "high": 0.3e-15}
+    frequencies = np.logspace(3, 9, 61)
+    (tmp_path / "pump_noise.txt").write_text(noise_text(frequencies, np.full(61, 1e-22)))
+
+    def fake(name, deck, where=None):
+        decks[name] = deck
+        if name == "pump_alignment":
+            return "shift_0 = 1e-11\nshift_1 = 2e-11\nshift_2 = 3e-11\n", 0.0
+        if name == "pump_icp":
+            return "".join(f"up_{code} = {1e-4 + 2e-5 * code}\ndown_{code} = {1e-4 + 2e-5 * code}\n"
+                           for code in range(16)), 0.0
+        if name == "pump_on":
+            return "up_charge = 5.1e-14\ndown_charge = -4.9e-14\n", 0.0
+        if name.startswith("pump_rail_"):
+            return f"charge = {charges[name.rsplit('_', 1)[1]]}\n", 0.0
+        return "", 0.0
+    monkeypatch.setattr(spice, "launch", fake)
+    return decks, charges.update
+
+
+def test_model_inputs_scale_the_cycle_charges_by_the_code_8_current(pump_runs):
+    decks, _ = pump_runs
+    found = pump.model_inputs()
+    current = 1e-4 + 2e-5 * 8
+    assert found["icp_a"][8] == pytest.approx(current)
+    assert found["pump_on_s"] == pytest.approx(5e-14 / current)
+    # 0.9 fC less net charge at the high rail, over 60 mV
+    assert found["pump_offset"] == pytest.approx(-0.9e-15 / current / 0.06)
+    assert len(found["pump_noise_a2_hz"]["psd"]) == 61
+
+    # Each cycle run takes the shift that the alignment found at its own rail
+    assert ".param fbshift=1e-11" in decks["pump_on"]
+    assert "vsupply vdd 0 1.17" in decks["pump_rail_low"] and ".param fbshift=2e-11" in decks["pump_rail_low"]
+    assert "vsupply vdd 0 1.23" in decks["pump_rail_high"] and ".param fbshift=3e-11" in decks["pump_rail_high"]
+    assert [line for line in decks["pump_on"].splitlines() if line.startswith("tran ")] == ["tran 2p 1.21e-08 0 5p"]
+
+
+def test_model_inputs_keep_the_offset_sign(pump_runs):
+    _, charges = pump_runs
+    charges(low=0.3e-15, high=1.2e-15)
+    assert pump.model_inputs()["pump_offset"] == pytest.approx(0.9e-15 / (1e-4 + 2e-5 * 8) / 0.06)
+
+
+@pytest.mark.parametrize("high", ["lots", "nan"])
+def test_a_garbled_cycle_charge_fails(pump_runs, high):
+    _, charges = pump_runs
+    charges(high=high)
+    with pytest.raises((spice.SimulationError, pump.PumpError)):
+        pump.model_inputs()
+
+
 def test_on_time_from_the_two_charges():
     # 150 ps and 170 ps at 300 uA
     assert pump.on_seconds(45e-15, 51e-15, 300e-6) == pytest.approx(160e-12)

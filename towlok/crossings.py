@@ -52,14 +52,16 @@ def row_results(report):
 
 
 def run_figures(spec_folder, rows):
-    """{row: {run: text}} of every run folder of each row's bench, read from its run and post logs."""
+    """{row: {run: text}} of every run folder of each row's bench, read from a deck's run and post logs or a
+    command's log."""
     found = {}
     for name, figure in rows.items():
         bench, figure_name = figure.split(".", 1)
         pattern = re.compile(rf"(?m)^{re.escape(figure_name)} *= *(\S*)\s*$")
         runs = {}
         for run in sorted((Path(spec_folder) / bench).glob("*/")):
-            text = "".join(log.read_text() for log in (run / "run.log", run / "post.log") if log.exists())
+            text = "".join(log.read_text() for log in (run / "run.log", run / "post.log", run / "command.log")
+                           if log.exists())
             match = pattern.search(text)
             runs[run.name] = match.group(1) if match and match.group(1) else "no value"
         if not runs:

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import re
 from pathlib import Path
 
@@ -34,44 +33,32 @@ class DriftError(ValueError):
 
 # Oscillator tables
 
-HEADER = re.compile(r"(?m)^\*\s*run at\s+(\w+),\s*(\S+)\s*V,\s*(\S+)\s*C\b")
-TEMPERATURE = re.compile(r"(?m)^\.temp\s+(\S+)\s*$")
-
-
 def read_table(folder):
-    """Process, supply, temperature and band table of one run of benches/vco.sp or of the calibrate bench."""
+    """Process, supply, temperature and band table of one run of the oscillator bench or of the calibrate bench."""
     folder = Path(folder)
     if (folder / CURVES_FILE).is_file():
         return read_curves(folder)
-    deck_path, log_path = folder / "run.sp", folder / "run.log"
-    for path in (deck_path, log_path):
-        if not path.is_file():
-            raise DriftError(f"{path} is missing: run the oscillator bench first")
-    deck, log = deck_path.read_text(), log_path.read_text()
-
-    # Read the corner from the deck that signoff wrote
-    header = HEADER.search(deck)
-    temperatures = TEMPERATURE.findall(deck)
-    if header is None or len(temperatures) != 1:
-        raise DriftError(f"{deck_path} names no single corner and .temp line")
+    path = folder / tuning.TABLE_FILE
+    if not path.is_file():
+        raise DriftError(f"{path} is missing: run the oscillator bench first")
     try:
-        supply, temperature = float(header.group(2)), float(temperatures[0])
-    except ValueError:
-        raise DriftError(f"{deck_path}: the supply or temperature is not a number") from None
-    if not math.isclose(temperature, float(header.group(3))):
-        raise DriftError(f"{deck_path}: .temp {temperature} differs from the corner's {header.group(3)} C")
+        data = json.loads(path.read_text())
+        process, supply, temperature, text = (str(data["process"]), float(data["vdd"]), float(data["temperature_c"]),
+                                              str(data["text"]))
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DriftError(f"{path} is no oscillator bench run: {error}") from None
 
     # Read the band table, refusing a band that dies out or swings too little for div2
     try:
-        ends = tuning.ends_table(log)
-        failures = tuning.failing_bands(tuning.swings(log), ends)
+        ends = tuning.ends_table(text)
+        failures = tuning.failing_bands(tuning.swings(text), ends)
     except tuning.TuningError as error:
-        raise DriftError(f"{log_path}: {error}") from None
+        raise DriftError(f"{path}: {error}") from None
     if failures:
-        raise DriftError(f"{log_path}: " + "; ".join(failures))
+        raise DriftError(f"{path}: " + "; ".join(failures))
     oscillator = {band: {"vctrl": list(CONTROL_V), "freq_hz": [low * 1e9, high * 1e9]}
                   for band, (low, high) in ends.items()}
-    return {"process": header.group(1), "vdd": supply, "temperature_c": temperature, "oscillator": oscillator,
+    return {"process": process, "vdd": supply, "temperature_c": temperature, "oscillator": oscillator,
             "bench": "vco", "source": str(folder)}
 
 

@@ -13,11 +13,13 @@ from towlok import measure, raw, spice
 BANDS = 16
 COIL_PATH = spice.ROOT / "spice/coil.spice"
 
-# Every (band, vctrl) point is held in turn within one transient, bands in Gray order so that
-# one bank bit flips at a time, and vctrl rising in one band and falling in the next. A point is
-# counted over the last 5 ns of its dwell: 26 ns for the first (start-up and vvar), 12 ns after
-# a band change and 16 ns after a 0.1 V step of vcp. The varactor's coupled nodes return to vvar
-# through the bias cell's filter, and shorter dwells left errors of 0.5 to 2 MHz (band 8, tt).
+# Every (band, vctrl) point is held in turn within one transient, or within a few side by side,
+# bands in Gray order so that one bank bit flips at a time, and vctrl rising in one band and
+# falling in the next. A point is counted over the last 5 ns of its dwell: 26 ns for the first
+# (start-up and vvar), 12 ns after a band change and 16 ns after a 0.1 V step of vcp. The
+# varactor's coupled nodes return to vvar through the bias cell's filter, and shorter dwells left
+# errors of 0.5 to 2 MHz (band 8, tt). The runs at the lock keep the 26 ns start too: with 16 ns
+# their small steps read the start-up drift (vdd pushing +21 instead of -2.9 MHz/V at tt).
 FIRST_DWELL = 26e-9
 BAND_DWELL = 12e-9
 STEP_DWELL = 16e-9
@@ -79,12 +81,44 @@ def plan(bands, vctrls):
         raise OscillatorError("no band or no control voltage to measure")
     if any(not 0.0 <= value <= 1.3 for value in levels) or np.any(np.diff(levels) <= 0):
         raise OscillatorError(f"control voltages must rise within 0 to 1.3 V: {levels}")
-    points, end = [], 0.0
+    order = []
     for position, band in enumerate(gray_order(bands)):
-        for index, value in enumerate(levels if position % 2 == 0 else levels[::-1]):
-            end += FIRST_DWELL if not points else (BAND_DWELL if index == 0 else STEP_DWELL)
-            points.append((band, value, end - WINDOW, end))
+        order += [(band, value) for value in (levels if position % 2 == 0 else levels[::-1])]
+    return timed(order)
+
+
+def timed(order):
+    """Counting windows for (band, vctrl) points held in this order in one transient."""
+    points, end = [], 0.0
+    for band, value in order:
+        if not points:
+            end += FIRST_DWELL
+        else:
+            end += BAND_DWELL if band != points[-1][0] else STEP_DWELL
+        points.append((band, value, end - WINDOW, end))
     return points
+
+
+def split(points, groups):
+    """A plan cut into groups of about equal count, in order, each retimed from its own first dwell.
+
+    A cut never falls just ahead of a point whose band switches the bank's largest capacitor (bit 3): it
+    moves one point earlier. Band 12 is read 12 ns after that switch in one run, and read from a first
+    dwell it came out 1.7 MHz higher at tt and 2.3 MHz at ss_hot, which moved the search's residual at ss_hot.
+    """
+    if not 1 <= groups <= len(points):
+        raise OscillatorError(f"{len(points)} points cannot go into {groups} runs")
+    size, extra = divmod(len(points), groups)
+    cuts = [0]
+    for index in range(1, groups):
+        cut = index * size + min(index, extra)
+        if (points[cut][0] ^ points[cut - 1][0]) & 8:
+            cut -= 1
+        if cut <= cuts[-1]:
+            raise OscillatorError(f"{len(points)} points cannot go into {groups} runs")
+        cuts.append(cut)
+    cuts.append(len(points))
+    return [timed([(band, value) for band, value, *_ in points[start:stop]]) for start, stop in zip(cuts[:-1], cuts[1:])]
 
 
 def sources(points, level):
@@ -118,9 +152,31 @@ def count_frequency(time, differential, start, stop, least=LEAST_CYCLES):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def band_table(bands, vctrls, name="band_table"):
-    """{band: {"vctrl": [...], "freq_hz": [...]}} from one transient through the real filter from a held vcp."""
-    points = plan(bands, vctrls)
+def band_table(bands, vctrls, name="band_table", groups=1):
+    """{band: {"vctrl": [...], "freq_hz": [...]}} from transients through the real filter from a held vcp.
+
+    groups > 1 cuts the plan into that many transients side by side, each from its own first dwell.
+    The first point of each later group then reads after a first dwell instead of a band change or step.
+    """
+    runs = split(plan(bands, vctrls), groups)
+    names = [name] if groups == 1 else [f"{name}_{index}" for index in range(groups)]
+
+    # Start the longest run first
+    jobs = sorted(zip(names, runs), key=lambda job: -job[1][-1][3])
+    found = {}
+    for counted in spice.in_parallel(lambda job: held_points(*job), jobs):
+        found.update(counted)
+
+    # Gather each band's points in rising vctrl
+    table = {}
+    for band in sorted({band for band, _ in found}):
+        levels = sorted(value for other, value in found if other == band)
+        table[band] = {"vctrl": levels, "freq_hz": [found[(band, value)] for value in levels]}
+    return table
+
+
+def held_points(name, points):
+    """{(band, vctrl): frequency} of the points of one plan, counted in one transient."""
     stop = points[-1][3]
     deck = f"""* oscillator band table
 {spice.header()}
@@ -140,13 +196,10 @@ write {name}.raw v(tank_p) v(tank_n)
     differential = vectors["v(tank_p)"] - vectors["v(tank_n)"]
     found = {(band, value): count_frequency(vectors["time"], differential, start, end)
              for band, value, start, end in points}
-    table = {}
-    for band in sorted({band for band, *_ in points}):
-        levels = sorted(value for other, value, *_ in points if other == band)
-        table[band] = {"vctrl": levels, "freq_hz": [found[(band, value)] for value in levels]}
-    spice.say(f"band table: {len(table)} bands x {len(vctrls)} control voltages, {stop * 1e9:.0f} ns, "
+    bands = len({band for band, *_ in points})
+    spice.say(f"{name}: {bands} bands, {len(points)} points, {stop * 1e9:.0f} ns, "
               f"CPU {cpu:.1f} s ({cpu / len(points):.2f} s a point), wall {wall:.1f} s")
-    return table
+    return found
 
 
 # ---- Model inputs at the band and vctrl where the loop will lock
@@ -700,7 +753,7 @@ def vco_pn(band, vctrl, frequency, offsets=None):
     """Free-running phase noise {"offset_hz", "dbc_hz"} at the band and vctrl where the loop locks.
 
     frequency is the band table's figure at vctrl, which spaces the kicks. The pushing, kick and
-    tail runs go side by side, and then the two noise runs.
+    tail runs go side by side, and the two noise runs follow the kick run.
 
     This is an estimate, since ngspice devices are silent in transient and ngspice has no
     periodic noise analysis. The impulse sensitivity function comes from 24 small differential
@@ -716,13 +769,18 @@ def vco_pn(band, vctrl, frequency, offsets=None):
     """
     offsets = np.logspace(3, 9, 25) if offsets is None else np.asarray(offsets, dtype=float)
 
-    # Run the kicks, the pushing steps and the tail step together, then the noise at the kicked cycle
-    sensitivity, (coefficients, q_max, cycle, _), tail = spice.in_parallel(lambda task: task(), [
-        lambda: static_pushing(band, vctrl), lambda: isf(band, vctrl, frequency), lambda: tail_states(band, vctrl)])
+    def kicked():
+        coefficients, q_max, cycle, _ = isf(band, vctrl, frequency)
+        tank, bias = spice.in_parallel(lambda task: task(), [
+            lambda: tank_noise(band, vctrl, cycle), lambda: bias_noise(band, vctrl, cycle)])
+        return coefficients, q_max, tank, bias
+
+    # Run the kicks, the pushing steps and the tail step together, and the noise as soon as the kicked cycle is in
+    # The kick run is the longest, so it is listed first.
+    (coefficients, q_max, tank, bias), sensitivity, tail = spice.in_parallel(lambda task: task(), [
+        kicked, lambda: static_pushing(band, vctrl), lambda: tail_states(band, vctrl)])
     frequency = sensitivity["frequency_hz"]
     sensitivity["tail"] = tail_result(band, vctrl, tail, sensitivity["vvar"])
-    tank, bias = spice.in_parallel(lambda task: task(), [
-        lambda: tank_noise(band, vctrl, cycle), lambda: bias_noise(band, vctrl, cycle)])
     coil = coil_noise(coil_elements(COIL_PATH.read_text()), frequency, spice.temperature())
     parts = phase_noise(offsets, frequency, coefficients, q_max, tank, coil, sensitivity, bias)
 

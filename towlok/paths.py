@@ -134,9 +134,10 @@ cpadn outn 0 0.5p"""
 # Edge of each path whose time is taken: the last stage's output
 # Each delay run ends at least 0.6 ns after its last timed edge at tt and ss_hot (the reference's second edge
 # at 5.6 to 5.9 ns, fb's first edge after div8's reset at 2.7 to 3.3 ns, the driver's near 3.1 ns). A
-# differential stage's swing is taken from MEASURE_FROM to the end, so a shorter run would move its slope.
+# differential stage's swing is taken from MEASURE_FROM to the end, so the run's length moves its slope a
+# little: div2's latch swing still grows by 0.6 % from 4.5 to 6.5 ns, which moved its slope by 0.02 % at tt.
 TIMED = {"ref": ("xpfd.ref_clock_n", "fall"), "fb": ("xpfd.fb_clock_n", "fall"), "drv": ("outp,outn", "rise")}
-STOP = {"ref": 6.5e-9, "fb": 6.5e-9, "drv": 4.5e-9}
+STOP = {"ref": 6.5e-9, "fb": 4.5e-9, "drv": 4.5e-9}
 MEASURE_FROM = {"ref": 5e-9, "fb": 2e-9, "drv": 3e-9}
 PERIOD = {"ref": 4e-9, "fb": 1 / TANK_HZ, "drv": 1 / TANK_HZ}
 
@@ -297,6 +298,8 @@ def noise_deck(path, index, free=None):
                 f"meas dc trip when {_probe(node)}={supply / 2:.4f} cross=1\n"
                 f"alter {held} dc = $&trip\n")
     forcing = "\n".join(lines)
+
+    # The noise analysis finds its own operating point; an op ahead of it cost a third more CPU in the fb stages
     return f"""* {path} path stage {index} noise at its switching point
 {spice.header()}
 {circuit(path, supply)}
@@ -304,8 +307,7 @@ def noise_deck(path, index, free=None):
 .control
 set num_threads=1
 set sqrnoise
-{find}op
-noise {_probe(node)} {held} dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
+{find}noise {_probe(node)} {held} dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
 setplot noise2
 echo "output_noise = $&onoise_total"
 .endc

@@ -442,45 +442,73 @@ write startup.raw v(vctrl) v(tank_p) v(tank_n)
     return found["startup_s"]
 
 
-def clock_sources(supply):
+def clock_sources(supply, shift=0.0):
     """Reference and feedback with 40 ps edges, each behind 200 Ohm; fb is moved by the parameter fbshift."""
     pulse = f"0 {supply} {{}} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD}"
-    return f""".param fbshift=0
+    return f""".param fbshift={shift:.12g}
 vref ref_source 0 pulse({pulse.format('1n')})
 rref ref_source ref_in 200
 vfb fb_source 0 pulse({pulse.format('{1n + fbshift}')})
 rfb fb_source fb 200"""
 
 
-def aligned_cycle(names):
-    """ngspice lines that line fb up with the detector's replica of the reference (equal inputs, as in lock),
-    then integrate i(NAME) over the last reference cycle into NAME_charge for each name.
+def alignment(rails):
+    """fb shift (s) at each rail that lines fb up with the detector's replica of the reference, as in lock.
 
-    Each reset rebuilds the circuit from its parameters, so a changed rail must be a parameter too.
+    The detector runs alone, because its reference replica and fb input hardly see the pumps on its
+    outputs. At tt the shift read the same to the printed digit as with both pumps of on_charges on
+    them, in a run that cost seven times the CPU, and 1 fs apart from the rail run's pump at 1.23 V.
+    """
+    supply = spice.vdd()
+    lines = []
+    for index, rail in enumerate(rails):
+        # The run needs the second reference edge and its replica, under 1 ns later
+        lines += [f"alterparam rail = {rail}", "reset", f"tran 2p {1e-9 + 1.5 * PERIOD} 0 5p",
+                  "let half = v(vdd)[0] / 2",
+                  "meas tran tref when v(xpfd.ref_late)=$&half rise=2",
+                  "meas tran tfb when v(fb)=$&half rise=2",
+                  "let shift = tref - tfb", f'echo "shift_{index} = $&shift"', "destroy all"]
+    deck = f"""* fb shift for equal detector inputs
+{spice.header()}
+.option klu
+.param rail={supply}
+vsupply vdd 0 {{rail}}
+vpfd_en pfd_en vdd 0
+{clock_sources(supply)}
+xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+.control
+set num_threads=1
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    text, _ = spice.launch("pump_alignment", deck)
+    found = spice.printed(text, [f"shift_{index}" for index in range(len(rails))])
+    shifts = [found[f"shift_{index}"] for index in range(len(rails))]
+    if not all(abs(shift) < PERIOD / 2 for shift in shifts):
+        raise PumpError(f"fb shifts of {[round(shift * 1e12, 1) for shift in shifts]} ps are no alignment")
+    return shifts
+
+
+def cycle_charges(names):
+    """ngspice lines that run up to the end of the integrated cycle and integrate i(NAME) over it into
+    NAME_charge for each name.
+
+    The run ends 0.1 ns after the integrated cycle, the last of CYCLES reference cycles.
     """
     start = 1e-9 + (CYCLES - 1) * PERIOD - 1e-9
-
-    # The first run needs the second reference edge and its replica, under 1 ns later; the second run ends
-    # 0.1 ns after the integrated cycle.
-    lines = ["alterparam fbshift = 0", "reset", f"tran 2p {1e-9 + 1.5 * PERIOD} 0 5p",
-             "let half = v(vdd)[0] / 2",
-             "meas tran tref when v(xpfd.ref_late)=$&half rise=2",
-             "meas tran tfb when v(fb)=$&half rise=2",
-             "let shift = tref - tfb",
-             "alterparam fbshift = $&shift", "reset", f"tran 2p {start + PERIOD + 0.1e-9} 0 5p"]
+    lines = [f"tran 2p {start + PERIOD + 0.1e-9} 0 5p"]
     lines += [f"meas tran {name}_charge integ i({name}) from={start} to={start + PERIOD}" for name in names]
     return lines
 
 
-def on_time(current=None):
-    """Seconds both pump sources conduct each reference cycle with equal detector inputs.
+def on_charges(shift):
+    """Charges (C) that the up and the down source deliver in one reference cycle with equal detector inputs.
 
     Two pumps share the detector, one driven by its up side alone and one by its down side alone,
-    so each detector output carries exactly one pump's switches, as in the loop. The two charges per
-    cycle are divided by the code 8 current, measured here unless given.
+    so each detector output carries exactly one pump's switches, as in the loop.
     """
     supply = spice.vdd()
-    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
     deck = f"""* Pump on-time in lock
 {spice.header()}
 .option klu
@@ -489,7 +517,7 @@ ven en 0 {supply}
 vpfd_en pfd_en 0 {supply}
 vpreset preset 0 0
 {spice.code_sources('icp', NOMINAL_CODE, supply=supply)}
-{clock_sources(supply)}
+{clock_sources(supply, shift)}
 xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
 
 * One pump for each side, each with its own bias cell; the detector's dn drives the pump's up
@@ -508,7 +536,7 @@ xloaddrv2 ib_drv2 ib_drv2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 cvvar2 vvar2 0 1p
 .control
 set num_threads=1
-{chr(10).join(aligned_cycle(['vup', 'vdown']))}
+{chr(10).join(cycle_charges(['vup', 'vdown']))}
 echo "up_charge = $&vup_charge"
 echo "down_charge = $&vdown_charge"
 .endc
@@ -516,8 +544,17 @@ echo "down_charge = $&vdown_charge"
 """
     text, _ = spice.launch("pump_on", deck)
     found = spice.printed(text, ["up_charge", "down_charge"])
-    up, down = found["up_charge"], -found["down_charge"]
-    return on_seconds(up, down, current)
+    return found["up_charge"], -found["down_charge"]
+
+
+def on_time(current=None, shift=None):
+    """Seconds both pump sources conduct each reference cycle with equal detector inputs.
+
+    The two charges of on_charges are divided by the code 8 current, measured here unless given.
+    """
+    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
+    shift = alignment([spice.vdd()])[0] if shift is None else shift
+    return on_seconds(*on_charges(shift), current)
 
 
 def on_seconds(up_charge, down_charge, current):
@@ -531,23 +568,13 @@ def on_seconds(up_charge, down_charge, current):
     return seconds
 
 
-def offset_per_volt(current=None):
-    """Change of the static phase offset (s) per volt of rail, detector and pump on the same rail.
-
-    The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
-    divided by the code 8 current (measured here unless given); positive means the loop must settle with fb late.
-    """
-    supply = spice.vdd()
-    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
-    steps = []
-    for sign, name in ((-1, "low"), (1, "high")):
-        steps += [f"alterparam rail = {supply + sign * RAIL_STEP}", *aligned_cycle(["vvcp"]),
-                  f'echo "{name}_charge = $&vvcp_charge"', "destroy all"]
-    deck = f"""* Pump offset against the rail
+def rail_charge(rail, shift, tag):
+    """Net charge (C) that the pump delivers into vcp in one reference cycle with equal detector inputs,
+    detector and pump on a rail of the given voltage."""
+    deck = f"""* Pump offset at a rail of {rail:.4f} V
 {spice.header()}
 .option klu
-.param rail={supply}
-vsupply vdd 0 {{rail}}
+vsupply vdd 0 {rail}
 ven en vdd 0
 vpfd_en pfd_en vdd 0
 vpreset preset 0 0
@@ -555,7 +582,7 @@ vicp3 icp3 vdd 0
 vicp2 icp2 0 0
 vicp1 icp1 0 0
 vicp0 icp0 0 0
-{clock_sources(supply)}
+{clock_sources(spice.vdd(), shift)}
 xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
 xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
@@ -563,13 +590,50 @@ vvcp vcp 0 0.6
 {bias_loads()}
 .control
 set num_threads=1
-{chr(10).join(steps)}
+{chr(10).join(cycle_charges(['vvcp']))}
+echo "charge = $&vvcp_charge"
 .endc
 .end
 """
-    text, _ = spice.launch("pump_rail", deck)
-    found = spice.printed(text, ["low_charge", "high_charge"])
-    return offset_slope(found["low_charge"], found["high_charge"], 2 * RAIL_STEP, current)
+    text, _ = spice.launch(f"pump_rail_{tag}", deck)
+    return spice.printed(text, ["charge"])["charge"]
+
+
+def offset_per_volt(current=None, shifts=None):
+    """Change of the static phase offset (s) per volt of rail, detector and pump on the same rail.
+
+    The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
+    divided by the code 8 current (measured here unless given); positive means the loop must settle with fb late.
+    shifts are the alignments at the low and the high rail, found here unless given.
+    """
+    supply = spice.vdd()
+    rails = [supply - RAIL_STEP, supply + RAIL_STEP]
+    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
+    shifts = alignment(rails) if shifts is None else shifts
+    low, high = spice.in_parallel(lambda job: rail_charge(*job), [(rails[0], shifts[0], "low"),
+                                                                   (rails[1], shifts[1], "high")])
+    return offset_slope(low, high, 2 * RAIL_STEP, current)
+
+
+def model_inputs():
+    """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt.
+
+    The alignment comes first, then its three cycle runs go beside the current and noise runs, because
+    they need the code 8 current only to scale their charges.
+    """
+    supply = spice.vdd()
+    rails = [supply, supply - RAIL_STEP, supply + RAIL_STEP]
+
+    def cycles():
+        shifts = alignment(rails)
+        return spice.in_parallel(lambda task: task(), [
+            lambda: on_charges(shifts[0]), lambda: rail_charge(rails[1], shifts[1], "low"),
+            lambda: rail_charge(rails[2], shifts[2], "high")])
+
+    ((up, down), low, high), icp, table = spice.in_parallel(lambda task: task(), [cycles, icp_per_code, noise])
+    current = icp[NOMINAL_CODE]
+    return {"icp_a": icp, "pump_noise_a2_hz": table, "pump_on_s": on_seconds(up, down, current),
+            "pump_offset": offset_slope(low, high, 2 * RAIL_STEP, current)}
 
 
 def offset_slope(low_charge, high_charge, rail_span, current):

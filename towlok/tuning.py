@@ -20,6 +20,9 @@ SENSITIVITY_MARGIN = 2
 SHRINK_LIMIT = 0.03
 ENDS = ("lo", "hi")
 
+# The oscillator bench leaves its corner and printed band figures here for the drift case
+TABLE_FILE = "band_ends.json"
+
 
 class TuningError(ValueError):
     pass

@@ -20,4 +20,4 @@ Fix
 The coil was raised to 2 nH and the tail lowered to about 1 mA, which keeps the swing near
 0.3 V single-ended. The load is now 0.42 to 0.46 pF (dq/dv while oscillating) at 350 to
 375 MHz/V. The first figures came from scratch decks in the cell's run folder (``tb_s2.sp``,
-``tb_cv.sp``), and the present ones from ``benches/vco.sp`` at tt, ss_hot and ff_cold.
+``tb_cv.sp``), and the present ones from the oscillator bench at tt, ss_hot and ff_cold.

@@ -214,7 +214,7 @@ entry; the logic joins that run through d_cosim later.
 
 | bench | what it runs |
 |---|---|
-| `benches/vco.sp` | the 16 bands at vctrl 0.4 and 0.8 V, each counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
+| `benches/vco.py` | the 16 bands at vctrl 0.4 and 0.8 V, each of the 32 starts from rest (three ngspice runs side by side) counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
 | `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through copies of the detector's output stage, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
 | `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
