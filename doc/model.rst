@@ -311,6 +311,8 @@ signoff/towlok.toml model --corner tt``, schematics with the extracted pump):
 Scaled by the CPU of the runs whose decks did not change, the CPU fell by 1 and 6 % and the wall
 time by 2 and 10 %. At ss_hot and ff_cold the bench took 3.99 and 3.22 minutes with 11.6 and 8.8
 minutes of CPU (runs of 13:14 and 13:19, one at a time, their speed not matched by a run before).
+With the three corners side by side and nothing else running, each corner took 4.0 minutes
+(``signoff sim`` of 14:01).
 Every printed figure stayed the same to its printed digits at the three corners, except the pump's
 offset per volt (0.03 % at tt and ss_hot) and the fb path's jitter (0.001 %), and the band,
 residual and pump code did not change. The failure note "Model bench: wall time held by its CPU"

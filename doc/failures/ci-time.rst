@@ -67,8 +67,17 @@ loop, model and spur benches start together and the pump's 39 runs fill the core
 6. A sweep of the oscillator bench's 16 bands in one run at each end of the control range halved
    its CPU but was not taken, because only its first band started from rest, which would ease the
    bench's check of each band's start (failure note on the short benches' CPU, attempt 4).
+7. The oscillator bench runs its 32 starts from rest in three ngspice runs side by side
+   (``benches/vco.py``, 4 minutes a corner instead of 8.6 alone, every band figure the same to its
+   printed digits at tt and ss_hot and within 30 kHz at ff_cold). The model bench runs its band
+   table as two runs, lines the pump's fb up on the detector alone and drops path work that served
+   no figure (failure note on the model bench's CPU); its three corners side by side took 4.0
+   minutes (``signoff sim`` of 14:01). The CI run of 2026-12-21 from 13:57 took 29 minutes: build
+   and tests 1, ``signoff/cp.toml`` 2, spec check 19.5, faults 6.1, with the loop bench 13.4 minutes
+   a corner, the model bench 6.3 beside it and the oscillator bench ending the spec check at 19.4.
 
-The spec check misses its 30 minutes by the oscillator bench's tail, and the faults check its 8 by
-the model bench. Two steps are left: the oscillator bench's two ends of the control range as two
-runs side by side (the same starts from rest, in half the wall time), and a model bench with less
-CPU, whose oscillator chain now sets its wall time.
+The run of 13:57 is within the 45, 30 and 8 minutes. The machine's speed moved during the day,
+though: the loop bench, whose decks did not change, took 912 s of ngspice CPU a corner in that run
+against 1319 to 1345 s at 10:22. Scaled by that factor of 1.45 the run would take about 42
+minutes, the spec check 28 and the faults check 8.8, which stays open as ``ci-time-margin``. The
+faults check is set by the R1 fault's model bench, two corners and then the third on its two cores.

@@ -24,8 +24,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 10:22 (commit
-3864742), in ngspice at the three corners. The pump is simulated as its extracted layout
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 13:57 (commit
+3b60e81), in ngspice at the three corners. The pump is simulated as its extracted layout
 (capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
 areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
 worst-case passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). Figures marked model
@@ -79,7 +79,10 @@ transistor run's in-loop offset). The pump bench's static phase error moved by 0
 the spur by 0.06 dB (the 250 MHz ripple on vctrl by 1 uV), from the shorter runs of design review E7 (failure note on the short benches'
 CPU). The cold start reads 390.5, 544.5 and 281 ns instead of 386, 509 and 279 ns, because its
 final amplitude now comes from a settled run: at ss_hot the old run ended before the amplitude had
-settled. Every other figure is as in the run of 02:11 to the digits given.
+settled. Every other figure is as in the run of 02:11 to the digits given. Against the run of
+10:22, the oscillator bench's three runs side by side moved the highest frequency at ff_cold by
+30 kHz, and the model bench's pump runs moved the supply jitter by 0.2 fs at tt and ss_hot; no
+figure of the table moved in its printed digits.
 
 The whole transistor loop for 1 us at tt (`make loop-full`, run of 2026-12-21 from 06:51 on the
 extracted pump, before this table's bench changes, which leave that run's deck as it was) locked
@@ -89,7 +92,7 @@ loop stays on the two-run fallback.
 
 The drawn pump measures 162.0 x 203.0 um (32900 um2, `cp.area_um2`) with 1508 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml`, SIGNOFF PASS, 3 minutes, in the same CI run).
+(`signoff run signoff/cp.toml`, SIGNOFF PASS, 2 minutes, in the same CI run).
 
 The logic synthesises to 1200 cells and 18768 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
@@ -99,29 +102,35 @@ again (design review E5).
 
 ### CI time
 
-The run took 47 minutes on 8 cores: build and tests 1 (`make check`, 441 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 32.4 and its faults
-check 9.8, which caught all four planted faults. This is over the 45, 30 and 8 minutes aimed at
-(pending row `ci-time`). The bench minutes, from each run folder's file times, were:
+The run took 29 minutes on 8 cores: build and tests 1 (`make check`, 462 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 2, the spec check of `signoff/towlok.toml` 19.5 and its faults
+check 6.1, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
+for the spec check and 8 for the faults. The bench minutes, from each run folder's file times, were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| loop | 3 | 20.0 | 58.5 | 0.0 | 20.0 |
-| spur | 3 | 10.9 | 28.0 | 0.0 | 17.1 |
-| model | 3 | 11.3 | 33.3 | 0.0 | 11.3 |
-| pump | 39 | 2.5 | 61.6 | 10.9 | 23.1 |
-| vco | 3 | 9.7 | 28.8 | 21.7 | 32.4 |
-| logic | 1 | 1.1 | 1.1 | 22.7 | 23.8 |
-| div8_states | 3 | 1.3 | 3.7 | 22.9 | 24.3 |
-| pump_match | 9 | 0.1 | 0.4 | 23.1 | 23.4 |
+| model | 3 | 6.3 | 18.7 | 0.0 | 6.3 |
+| loop | 3 | 13.4 | 39.2 | 0.0 | 13.4 |
+| spur | 3 | 6.8 | 17.8 | 0.0 | 10.7 |
+| pump | 39 | 1.8 | 51.3 | 6.2 | 16.9 |
+| vco | 3 | 4.0 | 11.9 | 15.4 | 19.4 |
+| logic | 1 | 1.9 | 1.9 | 15.7 | 17.6 |
+| div8_states | 3 | 1.8 | 4.9 | 15.9 | 17.9 |
+| pump_match | 9 | 0.1 | 0.4 | 16.9 | 17.3 |
 
-The planted faults' runs took 7.5 (amplifier_swap, after its layout rebuild), 1.7 (band_search_side),
-3.0 (div8_plain_twist) and 9.7 minutes (r1_tenth, the model bench at three corners). The model bench
-takes 4.4 to 5.0 minutes a corner alone with its three ngspice runs (`signoff sim`), but 11 minutes
-in the spec check beside the loop and spur benches, at a load of 13 to 17 on 8 cores. The vco bench
-starts after the 39 pump runs, as the rows stand, and sets the spec check's end. The run of 02:11
-took 74 minutes (spec 43, faults 22.5); a run of 09:25 on this issue's code before the short
-benches' changes took 55 (spec 38, faults 11).
+The planted faults' runs took 4.9 (amplifier_swap, after its layout rebuild), 1.0
+(band_search_side), 1.9 (div8_plain_twist) and 6.0 minutes (r1_tenth, the model bench at three
+corners). The model bench took 4.0 minutes a corner with the three corners side by side and nothing
+else running (`signoff sim`, run of 14:01).
+
+Part of the gain is the machine's. The loop bench, whose decks did not change, took 912 s of ngspice
+CPU a corner in this run against 1319 to 1345 s in the run of 10:22, so the machine ran about 1.45
+times faster. The oscillator bench now runs its 32 starts in three runs side by side (4 minutes a
+corner instead of 9.7), and the model bench's band table, pump alignment and path runs were cut
+(failure notes on the model bench's CPU and on the CI time). Scaled to the speed of 10:22, the run
+would take about 42 minutes, the spec check 28 and the faults check 8.8, which would miss its 8
+(open item `ci-time-margin`). The run of 10:22 took 47 minutes (spec 32.4, faults 9.8), and the run
+of 02:11 took 74.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
