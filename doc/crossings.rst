@@ -235,6 +235,18 @@ still fails at 0.6 V on the new deck, so that is a change in how the solver conv
 At ss_bcs the old pump reads 20.7 ps at 0.6 V on the new deck, so the longer mirror adds 3.2 ps
 there. The cause of the error at the slow crossings is open.
 
+Pump bench after the shorter benches
+------------------------------------
+
+``signoff sim crossings/crossings.toml pump --schematic`` on the pump and bench of 2026-12-21
+(runs from 14:33, after the pump bench's gmin and step changes of the CI-time work) read, with
+nominal devices, 8.13, 8.06 and 8.67 ps at ss_bcs, 1.28, 0.43 and 5.88 ps at ff_hot_low and 5.93,
+2.82 and 0.92 ps at ff_wcs (vctrl 0.4, 0.6 and 0.8 V). At ss_cold it read 13.32 ps at 0.4 V and
+found no operating point at 0.6 and 0.8 V. A copy of the deck with the pump taken out fails the
+same way, so the missing operating point lies in the bias, detector or divider (design review
+E8), not in the pump. The probed charge of the pump's floating cascode sources is in the failure
+note on it.
+
 Open cases
 ----------
 
@@ -244,12 +256,9 @@ Open cases
    * - Crossing
      - Block
      - Case
-   * - ss_bcs
-     - pfd, cp, div8
-     - Static phase error 23.9 ps at vctrl 0.6 V, nominal devices (after the longer down mirror)
    * - ss_cold
-     - pfd, cp, div8
-     - Static phase error 21.8 ps at vctrl 0.6 V, nominal devices (after the longer down mirror)
+     - bias, pfd, div8
+     - No operating point in the pump bench at vctrl 0.6 and 0.8 V, also with the pump taken out
    * - ff_hot_low
      - vco
      - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth

@@ -229,6 +229,7 @@ entry; the logic joins that run through d_cosim later.
 | `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
 | `benches/cp_loopgain.sp` | the pump's error-amplifier loop with the switches in lock and vcp held at vctrl: an ac current into vpg and then into rep, and `towlok/loopgain.py` forms the return ratio of the two-node loop from the four transfer impedances and prints its phase margin, unity-gain frequency and DC gain |
+| `benches/cp_headroom.sp` | the pump's output mirrors and cascodes and their replica: Vds less Vdsat of each at the corner's supply and 1.14 V, codes 8 and 15 and vcp 0.4 and 0.8 V, and code 15's up current against its down current; a hand deck on the schematic (devices are renumbered in the extraction), with its table in `doc/cp_headroom.rst` |
 | `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
 | `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), at most three ngspice runs side by side, then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |
 | `benches/loop.py` | the loop's settling run and transistor run, described below, each against the model's response to its own step |
