@@ -81,3 +81,8 @@ though: the loop bench, whose decks did not change, took 912 s of ngspice CPU a 
 against 1319 to 1345 s at 10:22. Scaled by that factor of 1.45 the run would take about 42
 minutes, the spec check 28 and the faults check 8.8, which stays open as ``ci-time-margin``. The
 faults check is set by the R1 fault's model bench, two corners and then the third on its two cores.
+
+A second clean-clone run, of commit 626e366 from 15:49 with the amplifier's loop-gain bench added,
+took 36 minutes: build and tests 1, ``signoff/cp.toml`` 3, spec check 24.5 and faults 6.2. The loop
+bench took 1143 to 1166 s of CPU a corner, and a helper's ngspice runs held two cores for the first
+13 minutes, so the machine was slower than at 13:57, yet the faults check took the same time.
