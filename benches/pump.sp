@@ -36,6 +36,14 @@ xloaddiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xloaddrv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 cvvar vvar 0 1p
 
+* Start the detector cleared and the divider's ring at zero
+* With ref, fb and the clock low, these nodes have no DC path but leakage, which at ss and -40 C is too small
+* for the solver, so the operating point fails. The loop also releases the detector cleared, and the divider's
+* reset flushes its ring before fb runs.
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0 v(xdiv8.q1)=0 v(xdiv8.q2)=0 v(xdiv8.q3)=0 v(xdiv8.q4)=0
+.ic v(xdiv8.first_reset)=0 v(xdiv8.first_stack1)=0
+.ic v(xdiv8.first_stack2)=0 v(xdiv8.second_stack2)=0 v(xdiv8.third_stack2)=0 v(xdiv8.fourth_stack2)=0
+
 * Hold gmin stepping to ten steps, because on the transistors only source stepping finds the operating point
 .option gminsteps=10 noopiter
 

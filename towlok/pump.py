@@ -35,6 +35,12 @@ SETTLED_SPREAD = 0.02
 START_LIMIT = 1.2e-6
 
 
+# Start the detector cleared, as the loop releases it
+# With ref and fb low, its state nodes have no DC path but leakage, which at ss and -40 C is too small for the
+# solver, and the operating point of the decks with pumps on its outputs fails.
+DETECTOR_CLEARED = ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0"
+
+
 class PumpError(ValueError):
     pass
 
@@ -519,6 +525,7 @@ vpreset preset 0 0
 {spice.code_sources('icp', NOMINAL_CODE, supply=supply)}
 {clock_sources(supply, shift)}
 xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+{DETECTOR_CLEARED}
 
 * One pump for each side, each with its own bias cell; the detector's dn drives the pump's up
 vlow low 0 0
@@ -584,6 +591,7 @@ vicp1 icp1 0 0
 vicp0 icp0 0 0
 {clock_sources(spice.vdd(), shift)}
 xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+{DETECTOR_CLEARED}
 xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
 vvcp vcp 0 0.6
