@@ -57,3 +57,70 @@ so rep is no longer held at vcp. The up current at code 15 then falls short by u
 (vcp 0.8 V, code 8) and the down replica cascode at the slow corners (code 15). The
 stacks are therefore not yet in saturation. The attempts to widen them are in the failure note
 "Pump stacks out of saturation".
+
+Saturation floor of the up stack
+--------------------------------
+
+The kit's PSP model does not let the lv pmos saturation voltage fall below a floor, however wide
+the device. With 430 uA (code 15) in one pmos of 0.26 um length, the model reports these
+saturation voltages (hand operating points, 2026-12-21 near 18:15):
+
+=========  ========  ========  ========  ========
+corner     77 um     154 um    307 um    614 um
+=========  ========  ========  ========  ========
+ss, 125 C  0.255 V   0.210 V   0.182 V   0.163 V
+tt, 125 C  0.255 V   0.211 V   0.183 V   0.165 V
+ff, 125 C  0.254 V   0.211 V   0.184 V   0.167 V
+tt, 27 C   0.217 V   0.176 V   0.149 V   0.132 V
+ss, -40 C  0.187 V   0.148 V   0.123 V   0.107 V
+=========  ========  ========  ========  ========
+
+The floor that the model reaches in weak inversion is about 0.140 V at 125 C (failure note
+"Switches above the cascodes: static error at the ends of the vcp range"). At vcp 0.8 V and a 1.14 V supply the up
+stack has 0.34 V, so at 125 C the mirror and the cascode alone need at least 0.28 V before the
+switch takes its drop, and about 0.33 V at a practical 600 um each. Both up devices can therefore
+not be in saturation at the hot corners at code 15 with any stack of mirror, cascode and switch.
+The stack is judged by its consequences instead: the code 15 current, the amplifier's phase
+margin and the static phase error.
+
+Other stacks tried
+------------------
+
+Three other arrangements were run with this deck on hand netlists or a working copy's schematic.
+None was adopted, because each one's static phase error was worse than the committed pump's.
+
+* Mirror and a steering pair whose gates sit on a rail while on (failure note "Current-steering
+  output stacks"). Every device came within 74 mV of saturation and code 15 within 0.61 %, but
+  ss_cold read -47 to -57 ps.
+* Mirror and cascode, with the switches on the cascode drain and the dump node held at vcp by a
+  buffer (failure note "Switches above the cascodes: static error at the ends of the vcp range").
+  The up stack was 7 to 9 mV short at ss_hot and the up cascode 42 mV short at ff_hot, code 15
+  came within 0.81 %, and ss_hot read -29.44 ps at vctrl 0.8 V.
+* The committed stacks with the up cascode gates lowered by a second resistor ``RP2`` (36 um,
+  fed by two more sink units so that the code bank's reference keeps its drain voltage). Code 15
+  came within 2 % at the five corners, and the up mirror's worst margin rose to -29 to -172 mV.
+  The pump bench read 7.22, 11.72 and 20.19 ps at ss_cold and 3.37, 7.93 and 17.67 ps at tt
+  (vctrl 0.4, 0.6 and 0.8 V, schematic, against 12.82, 11.66, 9.87 and 1.03, 0.10, 1.32 ps
+  without it), and the charge slope fell by 12 %. With the cascode gate lower the output
+  cascode no longer cuts off at vcp 0.8 V, so its source runs down to vcp between pulses and
+  returns more charge (failure note "Charge of the floating cascode sources").
+
+The margins of the first two, in mV, with code 15's shortfall:
+
+=========================  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+stack, corner              MPOUT  MPOUTC  MPREP  MPREPC  MNOUT  MNOUTC  MNREP  MNREPC  code 15 short %
+=========================  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+steering pair, tt          9      20      8      2       32     38      33      48     0.27
+steering pair, ss_hot      -9     -19     -12    -51     8      19      9       30     0.61
+steering pair, ff_cold     21     45      20     32      55     34      56      48     0.17
+steering pair, ss_cold     13     73      12     62      36     94      36      96     0.15
+steering pair, ff_hot      -3     -42     -7     -74     26     -21     31      19     0.61
+switches above, tt         15     31      15     27      38     69      38      74     0.10
+switches above, ss_hot     -9     -7      -9      -14    26     12      26      20     0.12
+switches above, ff_cold    23     64      23     61      39     112     40      118    0.16
+switches above, ss_cold    0      95      0      95      65     80      65      82     0.09
+switches above, ff_hot     15     -42     14     -52     -1     37      3       95     0.81
+=========================  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+
+The bias tap's runs are hand runs of this deck and of the pump bench on the schematic netlist
+with the kit's corner libraries, 2026-12-21 from 18:15.

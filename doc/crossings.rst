@@ -247,6 +247,45 @@ same way, so the missing operating point lies in the bias, detector or divider (
 E8), not in the pump. The probed charge of the pump's floating cascode sources is in the failure
 note on it.
 
+Pump bench with the pinned start
+--------------------------------
+
+The pump bench now starts with the detector cleared and div8's ring at zero (failure note "No
+operating point at ss_cold in the pump bench"), and finds an operating point at every crossing.
+On the extracted pump, with nominal devices and code 8, it reads (ps, fb late positive):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vctrl 0.4 V
+     - vctrl 0.6 V
+     - vctrl 0.8 V
+   * - ss_cold
+     - 13.92
+     - 12.87
+     - 10.80
+   * - ff_hot_low
+     - 6.46
+     - 5.24
+     - 11.98
+   * - ss_bcs
+     - 9.35
+     - 9.00
+     - 8.00
+   * - ff_wcs
+     - 1.45
+     - 3.52
+     - 4.01
+
+These are ``signoff sim`` runs of the pump bench from a copy of ``crossings/crossings.toml`` that
+names the pump's extraction, 2026-12-21 from 14:32 to 16:02, on the bench as it is committed
+now. ff_hot_low is the corner that the next review names ff_hot (ff, 1.14 V, 125 C, bcs). Every
+figure meets 20 ps. The mismatch run of 10 samples at ss_cold and vctrl 0.6 V (same
+configuration, 2026-12-21 from 18:04) reads 5.58 to 29.57 ps with a sigma of 6.6 ps, so one
+sample misses 20 ps. The nominal offset there is the floating cascode sources' charge, and the
+attempts to remove it are in the failure note on it.
+
 Open cases
 ----------
 
@@ -257,8 +296,8 @@ Open cases
      - Block
      - Case
    * - ss_cold
-     - bias, pfd, div8
-     - No operating point in the pump bench at vctrl 0.6 and 0.8 V, also with the pump taken out
+     - cp
+     - Mismatch run of the pump bench reads 29.57 ps at worst (one of 10 samples over 20 ps)
    * - ff_hot_low
      - vco
      - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth

@@ -51,9 +51,12 @@ def supply_of(deck):
     return float(re.search(r"(?m)^vsupply vdd 0 (\S+)", deck).group(1))
 
 
-def slope_lines(deck):
+def slope_lines(deck, high_time=2e-9):
     count = len(re.findall(r'echo "slope_', deck))
-    return "".join(f"slope_{index} = {2e10 * (index + 1)}\n" for index in range(count))
+    lines = "".join(f"slope_{index} = {2e10 * (index + 1)}\n" for index in range(count))
+    if 'echo "fb_high_time' in deck:
+        lines += f"fb_high_time = {high_time}\n"
+    return lines
 
 
 def test_delay_per_volt_keeps_sign_and_folds(corner, monkeypatch):
@@ -67,6 +70,91 @@ def test_delay_per_volt_keeps_sign_and_folds(corner, monkeypatch):
     found = paths.delay_per_volt(["ref", "fb"])
     assert found["ref"] == pytest.approx(-160e-12)
     assert found["fb"] == pytest.approx(3e-12 / 0.1)
+
+
+@pytest.mark.parametrize("supply, expected", [
+    (1.2, [1.15, 1.25]), (1.14, [1.14, 1.165, 1.19]), (1.26, [1.21, 1.235, 1.26])])
+def test_rails_stay_inside_the_supply_range(supply, expected):
+    assert paths.rails(supply) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("supply, step", [(1.09, 0.05), (1.31, 0.05), (1.2, 0.2)])
+def test_rails_refuse_a_rail_or_step_that_does_not_fit(supply, step):
+    with pytest.raises(paths.PathError):
+        paths.rails(supply, step)
+
+
+def curved(supply, base=1.14):
+    # -160 ps/V at the base rail, bending by 800 ps/V^2
+    return 100e-12 - 160e-12 * (supply - base) + 800e-12 * (supply - base) ** 2
+
+
+def test_rate_at_an_edge_rail_is_the_derivative_there():
+    # A straight line from 1.14 to 1.19 V would read -120 ps/V; the parabola gives the rail's own slope
+    for supplies in ([1.14, 1.165, 1.19], [1.09, 1.115, 1.14]):
+        delays = [curved(supply) for supply in supplies]
+        assert paths.rate_at(supplies, delays, 1.14) == pytest.approx(-160e-12)
+    assert paths.rate_at([1.09, 1.19], [curved(1.09), curved(1.19)], 1.14) == pytest.approx(-160e-12)
+
+
+@pytest.mark.parametrize("supplies, delays", [
+    ([1.14, 1.19, 1.165], [1e-10, 1e-10, 1e-10]), ([1.14, 1.165, 1.19], [1e-10, 1e-10]), ([1.14], [1e-10])])
+def test_rate_at_refuses_unordered_or_missing_runs(supplies, delays):
+    with pytest.raises(paths.PathError):
+        paths.rate_at(supplies, delays, 1.14)
+
+
+def test_stage_figure_at_the_rail():
+    assert paths.at_rail([1.14, 1.165, 1.19], [3.0, 5.0, 9.0], 1.14) == 3.0
+    assert paths.at_rail([1.21, 1.235, 1.26], [3.0, 5.0, 9.0], 1.26) == 9.0
+    assert paths.at_rail([1.15, 1.25], [3.0, 5.0], 1.2) == pytest.approx(4.0)
+    with pytest.raises(paths.PathError):
+        paths.at_rail([1.165, 1.19], [3.0, 5.0], 1.14)
+
+
+def test_fb_must_count_by_eight():
+    paths.divided(2.0e-9)
+    paths.divided(1.97e-9)
+    for high_time in (0.5e-9, 1.0e-9, 4.0e-9, float("nan")):
+        with pytest.raises(paths.PathError):
+            paths.divided(high_time)
+
+
+def test_fb_deck_releases_div8_late_and_measures_after_it(corner):
+    deck = paths.delay_deck("fb", 1.14, "path_fb_delay_low")
+    release = re.search(r"(?m)^vdiv_rst div_rst 0 pwl\(0 1.14 (\S+) 1.14 (\S+) 0\)", deck)
+    assert float(release.group(1)) == pytest.approx(paths.RELEASE - 20e-12)
+    assert float(release.group(2)) == pytest.approx(paths.RELEASE + 20e-12)
+    assert paths.MEASURE_FROM["fb"] >= paths.RELEASE
+    assert 'echo "fb_high_time' in deck and 'echo "fb_high_time' not in paths.delay_deck("ref", 1.14, "x")
+
+
+def test_delay_per_volt_at_an_edge_corner_runs_inside_the_range(corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    supplies = []
+
+    def fake_run(name, deck, where=None):
+        # fb's middle run lands one tank period later, which the fold must take out
+        supply = supply_of(deck)
+        supplies.append(supply)
+        later = 250e-12 if "fb path" in deck and "_middle" in name else 0.0
+        return f"edge_time = {curved(supply) + later}\n" + slope_lines(deck), 0.0
+    monkeypatch.setattr(spice, "launch", fake_run)
+    found = paths.delay_per_volt(["ref", "fb"])
+    assert found["ref"] == pytest.approx(-160e-12)
+    assert found["fb"] == pytest.approx(-160e-12)
+    assert min(supplies) == pytest.approx(1.14) and max(supplies) == pytest.approx(1.19)
+    assert len(supplies) == 6
+
+
+@pytest.mark.parametrize("log_end, error", [("fb_high_time = 1e-9\n", paths.PathError),
+                                             ("", spice.SimulationError)])
+def test_fb_run_in_a_wrong_cycle_or_without_its_count_fails(corner, monkeypatch, log_end, error):
+    def fake_run(name, deck, where=None):
+        return "edge_time = 1e-9\n" + slope_lines(deck).split("fb_high_time")[0] + log_end, 0.0
+    monkeypatch.setattr(spice, "launch", fake_run)
+    with pytest.raises(error):
+        paths.delay_per_volt(["fb"])
 
 
 @pytest.mark.parametrize("log", ["edge_time = 1.0x-10\n", "edge = 1e-10\n", ""])

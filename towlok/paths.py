@@ -6,12 +6,20 @@ import threading
 from towlok import spice
 
 STEP = 0.05
+SUPPLY_RANGE = (1.14, 1.26)
 TANK_HZ = 4e9
 TANK_COMMON = 0.575
 TANK_AMPLITUDE = 0.25
 NOISE_START = 1e7
 NOISE_STOP = 1e11
 PATHS = ("ref", "fb", "drv")
+
+# div8's reset in the fb path runs is let go at 4.8 ns, after div2's clock has flushed the ring. At
+# ss_cold div2's first clock edge comes near 1.75 ns, and a ring let go after one edge runs a wrong
+# cycle with three fb pulses every 4 ns. fb's first edge then falls between the reference's edges at
+# 5 and 7 ns: at a release of 4 ns the count of one rail's run at ff_cold moved its edge across the
+# reference's rise, which put 1.3 ps on it.
+RELEASE = 4.8e-9
 
 # Stages of each path: output node, held input nodes, edge direction of the output.
 # "trip" is swept until the output sits at half the rail, "balanced" holds a differential
@@ -61,6 +69,59 @@ def slope(delay_low, delay_high, supply_low, supply_high):
     if not supply_high > supply_low:
         raise PathError(f"supplies {supply_low} and {supply_high} are not in rising order")
     return (delay_high - delay_low) / (supply_high - supply_low)
+
+
+def rails(supply, step=STEP, lowest=SUPPLY_RANGE[0], highest=SUPPLY_RANGE[1]):
+    """Rails of the delay runs around a corner's rail, every one inside the specified supply range.
+
+    A step either side where both fit, else the corner's rail and two half steps inward from it.
+    """
+    margin = 1e-9
+    if not lowest - margin <= supply <= highest + margin:
+        raise PathError(f"rail {supply} V is outside the supply range {lowest} to {highest} V")
+    below, above = supply - step >= lowest - margin, supply + step <= highest + margin
+    if below and above:
+        return [supply - step, supply + step]
+    if not below and not above:
+        raise PathError(f"a step of {step} V fits neither side of {supply} V inside {lowest} to {highest} V")
+    side = 1 if above else -1
+    return sorted([supply, supply + side * step / 2, supply + side * step])
+
+
+def rate_at(supplies, delays, supply):
+    """Delay change per volt at the given rail: the line through two runs or the parabola through three."""
+    if len(supplies) != len(delays) or len(supplies) not in (2, 3):
+        raise PathError(f"{len(delays)} delays at {len(supplies)} supplies give no slope")
+    if len(supplies) == 2:
+        return slope(delays[0], delays[1], *supplies)
+    if not supplies[0] < supplies[1] < supplies[2]:
+        raise PathError(f"supplies {supplies} are not in rising order")
+
+    # Differentiate the Lagrange parabola at the rail
+    rate = 0.0
+    for index, (point, delay) in enumerate(zip(supplies, delays)):
+        others = [other for number, other in enumerate(supplies) if number != index]
+        denominator = (point - others[0]) * (point - others[1])
+        rate += delay * ((supply - others[0]) + (supply - others[1])) / denominator
+    return rate
+
+
+def at_rail(supplies, values, supply):
+    """A stage's figure at the given rail: its run there, or the mean of a pair either side of it."""
+    for point, value in zip(supplies, values):
+        if abs(point - supply) < 1e-9:
+            return value
+    if len(supplies) != 2 or abs(supplies[0] + supplies[1] - 2 * supply) > 1e-9:
+        raise PathError(f"runs at {supplies} V neither hold nor straddle {supply} V")
+    return (values[0] + values[1]) / 2
+
+
+def divided(high_time, clock_hz=TANK_HZ / 2):
+    """Raise unless fb stayed high for the four clock cycles of div8's count."""
+    cycles = high_time * clock_hz
+    if not math.isfinite(cycles) or abs(cycles - 4) > 0.5:
+        raise PathError(f"fb stayed high for {high_time * 1e12:.0f} ps ({cycles:.2f} clock cycles), "
+                        "so div8 is not dividing by 8 in this run")
 
 
 def folded(shift, period):
@@ -113,7 +174,7 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 {bias}
 {tank}
 xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
-vdiv_rst div_rst 0 pwl(0 {supply} 1.98n {supply} 2.02n 0)
+vdiv_rst div_rst 0 pwl(0 {supply} {RELEASE - 20e-12:.4g} {supply} {RELEASE + 20e-12:.4g} 0)
 xdiv8 clk_2g div_rst fb vdd 0 div8
 vreference reference_source 0 pulse(0 {nominal} 1n 40p 40p 1.96n 4n)
 rreference reference_source ref 200
@@ -133,12 +194,12 @@ cpadn outn 0 0.5p"""
 
 # Edge of each path whose time is taken: the last stage's output
 # Each delay run ends at least 0.6 ns after its last timed edge at tt and ss_hot (the reference's second edge
-# at 5.6 to 5.9 ns, fb's first edge after div8's reset at 2.7 to 3.3 ns, the driver's near 3.1 ns). A
-# differential stage's swing is taken from MEASURE_FROM to the end, so the run's length moves its slope a
-# little: div2's latch swing still grows by 0.6 % from 4.5 to 6.5 ns, which moved its slope by 0.02 % at tt.
+# at 5.6 to 5.9 ns, the driver's near 3.1 ns). fb's first edge comes 0.7 to 1.3 ns after div8's release,
+# and the fb run goes on past fb's fall 2 ns later, which shows that div8 counts by 8. A differential
+# stage's swing is taken from MEASURE_FROM to the end, so the run's length moves its slope a little.
 TIMED = {"ref": ("xpfd.ref_clock_n", "fall"), "fb": ("xpfd.fb_clock_n", "fall"), "drv": ("outp,outn", "rise")}
-STOP = {"ref": 6.5e-9, "fb": 4.5e-9, "drv": 4.5e-9}
-MEASURE_FROM = {"ref": 5e-9, "fb": 2e-9, "drv": 3e-9}
+STOP = {"ref": 6.5e-9, "fb": RELEASE + 4e-9, "drv": 4.5e-9}
+MEASURE_FROM = {"ref": 5e-9, "fb": RELEASE, "drv": 3e-9}
 PERIOD = {"ref": 4e-9, "fb": 1 / TANK_HZ, "drv": 1 / TANK_HZ}
 
 
@@ -176,6 +237,16 @@ def _slope_lines(path, supply):
     return "\n".join(lines)
 
 
+def _count_lines(path, supply):
+    """Measures of fb's first high time after div8's release, for the fb path alone."""
+    if path != "fb":
+        return ""
+    return (f"meas tran fb_rise when v(fb)={supply / 2:.5f} rise=1 from={MEASURE_FROM[path]}\n"
+            f"meas tran fb_fall when v(fb)={supply / 2:.5f} fall=1 from=fb_rise\n"
+            "let fb_high = fb_fall - fb_rise\n"
+            'echo "fb_high_time = $&fb_high"\n')
+
+
 def delay_deck(path, supply, name):
     """Transient that prints the path's edge time and every stage's slope."""
     node, direction = TIMED[path]
@@ -195,7 +266,7 @@ tran 1p {STOP[path]:.4g} 0 4p
 meas tran edge when timed={level} {direction}=1 from={MEASURE_FROM[path]}
 let delay = edge - start
 echo "edge_time = $&delay"
-{_slope_lines(path, supply)}
+{_count_lines(path, supply)}{_slope_lines(path, supply)}
 .endc
 .end
 """
@@ -218,14 +289,19 @@ def _once(key, compute):
 
 
 def _transients(path):
-    """Edge times and stage slopes at the rail 50 mV either side of the corner's value."""
+    """Edge times and stage slopes at the rails that rails() gives around the corner's value."""
     def run():
         runs = []
-        for tag, supply in (("low", spice.vdd() - STEP), ("high", spice.vdd() + STEP)):
+        supplies = rails(spice.vdd())
+        tags = ["low", "middle", "high"] if len(supplies) == 3 else ["low", "high"]
+        for tag, supply in zip(tags, supplies):
             name = f"path_{path}_delay_{tag}"
             text, _ = spice.launch(name, delay_deck(path, supply, name))
             names = ["edge_time"] + [f"slope_{index}" for index in range(len(STAGES[path]))]
-            runs.append((supply, spice.printed(text, names)))
+            found = spice.printed(text, names + (["fb_high_time"] if path == "fb" else []))
+            if path == "fb":
+                divided(found["fb_high_time"])
+            runs.append((supply, found))
         return runs
     return _once(("delay", path, spice.vdd(), str(spice.folder())), run)
 
@@ -234,16 +310,22 @@ def delay_per_volt(paths=PATHS):
     """{path: delay change per volt of the shared rail (s/V)}; negative when the edge comes earlier."""
     result = {}
     for path in paths:
-        (low, first), (high, second) = _transients(path)
-        shift = folded(second["edge_time"] - first["edge_time"], PERIOD[path])
-        result[path] = slope(first["edge_time"], first["edge_time"] + shift, low, high)
+        runs = _transients(path)
+        supplies = [supply for supply, _ in runs]
+
+        # Fold every edge onto the first run's, a whole tank period apart at most
+        first = runs[0][1]["edge_time"]
+        edges = [first + folded(found["edge_time"] - first, PERIOD[path]) for _, found in runs]
+        result[path] = rate_at(supplies, edges, spice.vdd())
     return result
 
 
 def slopes(path):
-    """Output slope (V/s) of each stage at its switching point, the mean of the two rails' runs."""
-    (_, first), (_, second) = _transients(path)
-    return [(first[f"slope_{index}"] + second[f"slope_{index}"]) / 2 for index in range(len(STAGES[path]))]
+    """Output slope (V/s) of each stage at its switching point, at the corner's rail."""
+    runs = _transients(path)
+    supplies = [supply for supply, _ in runs]
+    return [at_rail(supplies, [found[f"slope_{index}"] for _, found in runs], spice.vdd())
+            for index in range(len(STAGES[path]))]
 
 
 def _free_nodes(forced):

@@ -69,10 +69,24 @@ Attempts
      the up side's. It moves the figures but leaves the floating sources, so the cause is not
      removed, and it takes the mismatch run at tt past 20 ps. It is not in the schematic.
 
+  4. A cascode that never floats, as a steering pair with its gates on rails (failure note
+     "Current-steering output stacks"). The common source holds, but the rails' turn-on edges
+     are weak and the charge moves with vcp, and ss_cold read -47 to -57 ps.
+  5. A cascode that never floats, with the switches on its drain and a dump node held at vcp
+     (failure note "Switches above the cascodes: static error at the ends of the vcp range").
+     The buffer's offset and the switches' own charge left -29.44 ps at ss_hot, vctrl 0.8 V, and
+     31.78 ps in the mismatch run at tt.
+
 Status
-  Open at the cause, and the schematic is unchanged. A mend at the cause still needs either a
-  keep-alive current matched through the replica with both mirrors in saturation, or a cascode
-  that never floats.
+  Open at the cause, and the schematic is unchanged. With the bench's start pinned (failure
+  note "No operating point at ss_cold in the pump bench") the extracted pump meets 20 ps with
+  nominal devices at every crossing: 13.92, 12.87 and 10.80 ps at ss_cold (vctrl 0.4, 0.6 and
+  0.8 V), 9.35, 9.00 and 8.00 at ss_bcs, 6.46, 5.24 and 11.98 at ff_hot_low and 1.45, 3.52 and
+  4.01 at ff_wcs. The mismatch run of 10 samples at ss_cold and 0.6 V reads 5.58 to 29.57 ps
+  (sigma 6.6 ps), so one sample misses 20 ps, where the same run at tt read 14.03 ps at worst
+  in CI. The offset that the floating sources leave at ss_cold takes most of the margin, and
+  five attempts above did not remove it without a larger error elsewhere. The miss stays in
+  the pending row ``crossing-pump-ss-cold`` with its figures.
 
 Run
   Hand decks in ``build/hand/`` of the working copy, made by ``build/hand/hand.py`` with the
@@ -82,4 +96,7 @@ Run
   netlist variants ``cp_ka1.spice`` and ``cp_ka2.spice`` (``runs/bench_*``), 2026-12-21 from
   14:40. The sign-off runs of the committed schematic are
   ``build/a_base_ss_cold``, ``build/a_base_ss_bcs``, ``build/a_base_ff_hot_low`` and
-  ``build/a_base_ff_wcs``.
+  ``build/a_base_ff_wcs``. The mismatch run at ss_cold is
+  ``signoff sim`` of ``benches/pump.sp`` with ``--samples 10`` from a copy of
+  ``crossings/crossings.toml`` that names the pump's extraction, 2026-12-21 from 18:04
+  (``build/x_ext/mc_ss_cold``, 7.3 minutes on three cores).

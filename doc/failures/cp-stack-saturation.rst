@@ -51,12 +51,27 @@ Attempts
      because the nominal figure at 0.4 V moved from 0.9 to 8.5 ps.
 
 Status
-  Open. The schematic is unchanged, because every attempt that closes code 15 either takes
-  ss_cold past 20 ps or the mismatch run at tt past 20 ps. Widening the stacks makes the static
-  error depend more on vcp (from 0.9 to -1.5 ps at tt to 8.5 to -3.7 ps in attempt 3), which is
-  the floating-source charge of "Charge of the floating cascode sources". That charge must be
-  removed first. After that, the up stack needs about attempt 3's sizes, and the cascode gates
-  (``pcas``, ``ibo``) need to be set again so that ``MPOUTC`` keeps its margin at ff_hot.
+  Out of reach at the hot corners, and the schematic is unchanged. With 430 uA in a 0.26 um pmos
+  the kit's PSP model gives a saturation voltage of at least about 0.14 V at 125 C however wide
+  the device (0.163 V at 614 um, table in "Pump headroom"), so at vcp 0.8 V and 1.14 V the mirror
+  and the cascode alone need 0.28 to 0.33 V of the 0.34 V before the switch takes its drop.
+  Three more stacks were tried after the attempts above, and each left the static phase error
+  worse than the committed pump's:
+
+  4. A mirror and a steering pair on gate rails (failure note "Current-steering output
+     stacks"): within 74 mV of saturation everywhere, code 15 within 0.61 %, but -47 to -57 ps
+     at ss_cold.
+  5. A mirror and cascode with the switches on the cascode drain and a buffered dump node
+     (failure note "Switches above the cascodes: static error at the ends of the vcp range"):
+     up stack 7 to 42 mV short at the hot corners, code 15 within 0.81 %, -29.44 ps at ss_hot
+     and vctrl 0.8 V, and 31.78 ps in the mismatch run at tt.
+  6. The committed stacks with the up cascode gates lowered by a second resistor: code 15
+     within 2 %, up mirror -29 to -172 mV, but 20.19 ps at ss_cold and 17.67 ps at tt, vctrl
+     0.8 V, because the cascode no longer cuts off between pulses ("Pump headroom", Other stacks
+     tried).
+
+  The pending rows ``pump-stack-saturation`` and ``pump-code-15`` hold the committed pump's
+  figures. The amplifier's phase margin and the static phase error are judged by their own rows.
 
 Run
   Hand runs in ``build/hand/`` of the working copy, 2026-12-21 from 14:55: the headroom deck
@@ -66,4 +81,6 @@ Run
   the schematic for its mismatch run,
   ``signoff sim signoff/towlok.toml pump --corner tt --samples 10 --schematic -j 3``
   (``build/a_w8_mc_tt``, 9.5 minutes), whose nominal figures agree with the hand runs to the last
-  digit. The schematic was then put back.
+  digit. The schematic was then put back. Attempt 6 is hand runs of 2026-12-21 from
+  18:15 in another working copy (``runs/hr_q36_*`` and ``runs/pb_q36_*`` on ``cp_q36.spice``, with
+  ``runs/pb_base_*`` on the committed netlist beside them).
