@@ -35,24 +35,24 @@ netlists as the run deck of a ``signoff sim`` run does.
 Results
 -------
 
-The table is from hand runs of the deck on the schematic netlist (``build/netlist/cp.spice``),
-2026-12-21 from 15:05, at five corners: tt, ss_hot (ss, 1.14 V, 125 C, wcs), ff_cold (ff,
+The table is from hand runs of the deck on the schematic netlist (``build/netlist/cp.spice``,
+with the amplifier's new compensation), 2026-12-21 from 19:30, at five corners: tt, ss_hot (ss, 1.14 V, 125 C, wcs), ff_cold (ff,
 1.26 V, -40 C, bcs), ss_cold (ss, 1.14 V, -40 C, wcs) and ff_hot (ff, 1.14 V, 125 C, bcs).
 Margins are in mV, and each is the smallest over the points of that corner.
 
 =========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
 corner     MPOUT  MPOUTC  MPREP  MPREPC  MNOUT  MNOUTC  MNREP  MNREPC  code 15 short %
 =========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
-tt         -507   34      -505   29      -95    85      -96    80      12.4
-ss_hot     -578   7       -576   15      -162   38      -167   -95     23.8
-ff_cold    -374   60      -373   55      -80    124     -80    129     5.5
-ss_cold    -502   94      -500   97      -56    101     -65    -78     23.5
-ff_hot     -391   -24     -389   -39     -209   65      -209   76      5.2
+tt         -478   34      -476   41      -95    85      -96    80      13.0
+ss_hot     -569   7       -566   39      -162   38      -167   -96     23.9
+ff_cold    -354   60      -353   63      -80    124     -81    128     6.4
+ss_cold    -502   94      -500   107     -56    101     -66    -78     23.5
+ff_hot     -363   -25     -361   -23     -209   65      -209   75      6.8
 =========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
 
 Both mirrors run in triode at every corner, and the up mirror deeply so at code 15. At vcp
 0.8 V and 1.14 V the amplifier pulls vpg to 0.08 V at tt and to its rail at ss_hot and ss_cold,
-so rep is no longer held at vcp. The up current at code 15 then falls short by up to 23.8 %
+so rep is no longer held at vcp. The up current at code 15 then falls short by up to 23.9 %
 (ss_hot, vcp 0.8 V, 1.14 V). The cascodes keep a small margin, except the up cascode at ff_hot
 (vcp 0.8 V, code 8) and the down replica cascode at the slow corners (code 15). The
 stacks are therefore not yet in saturation. The attempts to widen them are in the failure note

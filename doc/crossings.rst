@@ -286,6 +286,100 @@ configuration, 2026-12-21 from 18:04) reads 5.58 to 29.57 ps with a sigma of 6.6
 sample misses 20 ps. The nominal offset there is the floating cascode sources' charge, and the
 attempts to remove it are in the failure note on it.
 
+Pump bench after the detector's drive and the amplifier's compensation
+----------------------------------------------------------------------
+
+Two changes then moved the figures. The detector's four output inverters, which drive the pump's
+switches, went from 2u/1u to 3u/1.5u, and the pump's error amplifier got its compensation set
+again (failure note on the amplifier loop's damping: tails cut to a quarter, XCC 50 um, XRZ
+7 um). Hand runs of the pump bench on the schematics, with the old compensation, show what the
+inverters do (signed ps, fb late positive, vctrl 0.4, 0.6 and 0.8 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2u/1u
+     - 3u/1.5u
+     - 4u/2u
+   * - tt
+     - +1.03, +0.10, +1.32
+     - +3.11, +2.44, +3.83
+     - +4.23, +3.74, +5.08
+   * - ss_hot
+     - +1.82, +0.65, -4.41
+     - +8.55, +7.66, +2.94
+     - +12.20, +11.55, +7.28
+   * - ff_cold
+     - +3.06, +1.39, +1.38
+     - +4.05, +2.63, +2.73
+     - +4.74, +3.55, +3.70
+   * - ss_cold
+     - -12.82, -11.66, -9.87
+     - -6.06, -4.71, -2.82
+     - -1.90, -0.54, +1.24
+   * - ff_hot_low
+     - +1.01, +1.57, -4.40
+     - +4.50, +5.31, -0.29
+     - +7.06, +7.88, +2.71
+   * - ss_bcs
+     - -7.96, -7.59, -6.85
+     - -2.59, -2.06, -1.17
+     - +0.66, +1.19, +2.07
+   * - ff_wcs
+     - +5.71, +3.36, +2.27
+     - +6.44, +4.34, +3.41
+     - +6.90, +5.08, +4.25
+
+Stronger inverters move every corner towards fb late, the slow ones most, so the error that the
+slow and cold corners carried is shared with ss_hot. At 3u/1.5u the worst figure falls from 12.82
+to 8.55 ps. These are hand runs of
+``benches/pump.sp`` with the kit's corner libraries, 2026-12-21 from 18:33.
+
+On the extracted pump of the final layout, with both changes, the bench reads (signed ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vctrl 0.4 V
+     - vctrl 0.6 V
+     - vctrl 0.8 V
+   * - tt
+     - -1.32
+     - -1.78
+     - -0.73
+   * - ss_hot
+     - +4.43
+     - +3.83
+     - -1.72
+   * - ff_cold
+     - -0.77
+     - -1.97
+     - -1.57
+   * - ss_cold
+     - -7.60
+     - -6.90
+     - -4.75
+   * - ff_hot_low
+     - -3.12
+     - -2.08
+     - -9.16
+   * - ss_bcs
+     - -4.55
+     - -4.50
+     - -3.23
+   * - ff_wcs
+     - -1.11
+     - -2.88
+     - -3.44
+
+The mismatch run of 10 samples at ss_cold and 0.6 V now reads 0.67 to 14.19 ps with a sigma of
+4.45 ps, every sample inside 20 ps (it read up to 29.57 ps before). The runs are ``signoff sim``
+of the pump bench from ``signoff/towlok.toml`` for the CI corners and from a copy of
+``crossings/crossings.toml`` that names the pump's extraction for the others, 2026-12-21 from
+19:22, with ``--samples 10`` for the mismatch run.
+
 Open cases
 ----------
 
@@ -296,8 +390,11 @@ Open cases
      - Block
      - Case
    * - ss_cold
-     - cp
-     - Mismatch run of the pump bench reads 29.57 ps at worst (one of 10 samples over 20 ps)
+     - model
+     - The model bench stops in the fb path's noise decks, which find no operating point
+   * - ss_cold
+     - div8
+     - Let go one clock edge into div2's start, the ring stays in its second cycle
    * - ff_hot_low
      - vco
      - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth

@@ -112,11 +112,11 @@ Results
 -------
 
 The figures below come from the layout of ``make layout``, from
-``signoff run signoff/cp.toml --only lock,drc,lvs,pex,faults`` and from
-``signoff extract signoff/cp.toml cp`` on 2026-12-21 at 01:59, with the replica compensation
-of ``XCC`` (34 x 34 um), ``XRZ`` and ``XCG``. Capacitances are extracted wiring
-capacitance (``Cw`` in ``build/extracted/cp.spice``), without the junctions, which the device
-lines carry.
+``signoff extract signoff/cp.toml cp`` on 2026-12-21 at 18:42 and from
+``signoff run signoff/cp.toml`` from 18:43 (SIGNOFF PASS), with the replica compensation
+of ``XCC`` (50 x 50 um), ``XRZ`` (7 um) and ``XCG`` and the amplifier's tails ``MNTAIL`` and
+``MPTAIL`` at 2 and 4 fingers. Capacitances are extracted wiring capacitance (``Cw`` in
+``build/extracted/cp.spice``), without the junctions, which the device lines carry.
 
 .. list-table::
    :header-rows: 1
@@ -128,23 +128,23 @@ lines carry.
    * - LVS against ``build/netlist/cp.spice``
      - match
    * - Cell size
-     - 162.0 x 203.0 um (``cp.area_um2`` = 32900)
+     - 178.0 x 219.0 um (``cp.area_um2`` = 38997)
    * - Wiring capacitance (``cp.wiring_fF``)
-     - 1508 fF
+     - 1543 fF
    * - ``vcp``
-     - 127 fF (62 to vss, 27 to ``upo``, 21 to ``dno``)
+     - 125 fF (62 to vss, 27 to ``upo``, 21 to ``dno``)
    * - ``nd``
      - 100 fF
    * - ``vpg``
-     - 122 fF (47 to vdd, 39 to vss)
+     - 135 fF (55 to vdd, 49 to vss)
    * - ``rep``
-     - 76 fF (16 to ``dnrc``, 16 to ``uprc``)
+     - 74 fF (16 to ``dnrc``, 16 to ``uprc``)
    * - ``ccz`` (between ``XCC`` and ``XRZ``)
-     - 22 fF
-   * - ``pcas``
-     - 38 fF
-   * - ``ib``
      - 35 fF
+   * - ``pcas``
+     - 40 fF
+   * - ``ib``
+     - 51 fF
    * - ``dn``, ``dnb``, ``up``, ``upb``
      - 1.3, 1.8, 3.1, 2.0 fF
    * - ``vcp`` or ``rep`` to any of the four drives

@@ -101,7 +101,7 @@ set rows {}
 lappend rows [list n up {} {} [list \
     [list seg 1 0.5 [alternate vss xib 8] nb] \
     [list seg 1 0.5 [alternate vss pcas 3] nb] \
-    [list seg 1 0.5 [alternate vss tn 8] nb] \
+    [list seg 1 0.5 [alternate vss tn 2] nb] \
     [list seg 1 0.5 [alternate vss bt 16] nbp] \
     [list seg 1 0.5 [alternate vss pre 32] nbp] \
     [list seg 1 0.5 [alternate vss k 4] nbp]]]
@@ -176,7 +176,7 @@ lappend rows [list p down {} {} [list \
 lappend rows [list p down {} {} [list \
     [list mseg 1 0.5 [list {*}[pairs vdd $bank] d0] vpc] \
     [list seg 1 0.5 [alternate vdd xpc 9] vpc] \
-    [list seg 1 0.5 [alternate vdd tp 16] vpc]]]
+    [list seg 1 0.5 [alternate vdd tp 4] vpc]]]
 
 # Small pmos: bias cascode, amplifier loads, preset buffer and logic
 lappend rows [list p down {} {} [list \
@@ -192,13 +192,13 @@ lappend rows [list p down {} {} [list \
 # Resistors, one per row except the three short ones
 lappend rows [list r up {} {} [list [list res 96 {ib ibo}]]]
 lappend rows [list r up {} {} [list [list res 96 {pcas pcaso}]]]
-lappend rows [list r up {} {} [list [list res 32 {vpc pcas}] [list res 18 {ib nb}] [list res 10 {ccz rep}]]]
+lappend rows [list r up {} {} [list [list res 32 {vpc pcas}] [list res 18 {ib nb}] [list res 7 {ccz rep}]]]
 
 # Capacitors: name, size, top plate net, bottom plate net
 set capacitors {
     {CIBO 30 ibo vss}
     {CPCO 30 pcaso vdd}
-    {CC 34 vpg ccz}
+    {CC 50 vpg ccz}
     {CG 20 vpg vdd}
     {CB 26 bo pre}
 }

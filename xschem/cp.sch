@@ -203,12 +203,12 @@ C {lab_pin.sym} 20 770 0 1 {name=l129 lab=uprc}
 C {lab_pin.sym} -20 800 0 0 {name=l130 lab=pcas}
 C {lab_pin.sym} 20 830 0 1 {name=l131 lab=rep}
 C {lab_pin.sym} 20 800 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNTAIL l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNTAIL l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l133 lab=tn}
 C {lab_pin.sym} 280 800 0 0 {name=l134 lab=nb}
 C {lab_pin.sym} 320 830 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l136 lab=vss}
-T {25 uA} 340 730 0 0 0.2 0.2 {}
+T {6.5 uA, cut from 25 to slow the loop at ff_cold} 340 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MNINP l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l137 lab=an1}
 C {lab_pin.sym} 580 800 0 0 {name=l138 lab=rep}
@@ -229,12 +229,12 @@ C {lab_pin.sym} 1520 770 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1480 800 0 0 {name=l150 lab=an1}
 C {lab_pin.sym} 1520 830 0 1 {name=l151 lab=vpg}
 C {lab_pin.sym} 1520 800 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPTAIL l=0.5u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPTAIL l=0.5u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1780 800 0 0 {name=l154 lab=vpc}
 C {lab_pin.sym} 1820 830 0 1 {name=l155 lab=tp}
 C {lab_pin.sym} 1820 800 0 1 {name=l156 lab=vdd}
-T {25 uA} 1840 730 0 0 0.2 0.2 {}
+T {5 uA, cut with MNTAIL} 1840 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MPINP l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l157 lab=tp}
 C {lab_pin.sym} 2080 800 0 0 {name=l158 lab=rep}
@@ -283,15 +283,16 @@ T {I x R sets the cascode margin} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=RN w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1570 0 1 {name=l191 lab=ib}
 C {lab_pin.sym} 300 1630 0 1 {name=l192 lab=nb}
-C {sg13g2_pr/cap_cmim.sym} 700 1600 0 0 {name=CC model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1600 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1570 0 1 {name=l193 lab=vpg}
 C {lab_pin.sym} 700 1630 0 1 {name=l194 lab=ccz}
-T {Miller, amp to replica node, sized with RZ for the phase margin at ss_hot} 740 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1600 0 0 {name=RZ w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller, amp to replica node. Raised from 34 um for the slow corners at 0.6 and 0.8 V, where MPREP is in triode.} 740 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1600 0 0 {name=RZ w=0.5e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1570 0 1 {name=l289 lab=ccz}
 C {lab_pin.sym} 2200 1630 0 1 {name=l290 lab=rep}
-T {About 5.2 kOhm in series with CC. MPREP runs in triode, so its gm is low, and CC alone} 2240 1510 0 0 0.2 0.2 {}
-T {put a right half plane zero near 25 MHz at ss_hot that took all of the phase margin.} 2240 1530 0 0 0.2 0.2 {}
+T {About 3.7 kOhm in series with CC. MPREP runs in triode, so its gm is low, and CC alone} 2240 1490 0 0 0.2 0.2 {}
+T {put a right half plane zero near 25 MHz at ss_hot that took all of the phase margin.} 2240 1510 0 0 0.2 0.2 {}
+T {Shortened from 10 um for ff_cold. The larger CC and the cut tails hold the slow corners.} 2240 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 1800 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1770 0 1 {name=l291 lab=vpg}
 C {lab_pin.sym} 2200 1830 0 1 {name=l292 lab=vdd}

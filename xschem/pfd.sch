@@ -150,13 +150,13 @@ C {lab_pin.sym} 420 970 0 1 {name=l95 lab=up_inner}
 C {lab_pin.sym} 420 1030 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=up_state}
 C {lab_pin.sym} 420 1000 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M_up_out_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M_up_out_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 1030 0 1 {name=l100 lab=up}
 C {lab_pin.sym} 780 1000 0 0 {name=l101 lab=up_inner}
 C {lab_pin.sym} 820 1000 0 1 {name=l102 lab=vdd}
-T {2u/1u: 10 fF pump switch} 860 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M_up_out_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/1.5u: pump switch edges balanced over corners} 860 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M_up_out_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l103 lab=up}
 C {lab_pin.sym} 1220 1030 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l105 lab=up_inner}
@@ -172,13 +172,13 @@ C {lab_pin.sym} 2020 970 0 1 {name=l111 lab=up_state}
 C {lab_pin.sym} 2020 1030 0 1 {name=l112 lab=up_passed}
 C {lab_pin.sym} 1980 1000 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 2020 1000 0 1 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=M_up_out_n_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=M_up_out_n_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 1280 0 1 {name=l116 lab=upb}
 C {lab_pin.sym} -20 1250 0 0 {name=l117 lab=up_passed}
 C {lab_pin.sym} 20 1250 0 1 {name=l118 lab=vdd}
-T {2u/1u: 10 fF pump switch} 60 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M_up_out_n_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/1.5u: pump switch edges balanced over corners} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M_up_out_n_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1220 0 1 {name=l119 lab=upb}
 C {lab_pin.sym} 420 1280 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 380 1250 0 0 {name=l121 lab=up_passed}
@@ -194,13 +194,13 @@ C {lab_pin.sym} 1220 1220 0 1 {name=l127 lab=dn_inner}
 C {lab_pin.sym} 1220 1280 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 1180 1250 0 0 {name=l129 lab=dn_state}
 C {lab_pin.sym} 1220 1250 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=M_dn_out_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=M_dn_out_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1220 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1620 1280 0 1 {name=l132 lab=dn}
 C {lab_pin.sym} 1580 1250 0 0 {name=l133 lab=dn_inner}
 C {lab_pin.sym} 1620 1250 0 1 {name=l134 lab=vdd}
-T {2u/1u: 10 fF pump switch} 1660 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=M_dn_out_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/1.5u: pump switch edges balanced over corners} 1660 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=M_dn_out_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1220 0 1 {name=l135 lab=dn}
 C {lab_pin.sym} 2020 1280 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1980 1250 0 0 {name=l137 lab=dn_inner}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 420 1470 0 1 {name=l143 lab=dn_state}
 C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=dn_passed}
 C {lab_pin.sym} 380 1500 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M_dn_out_n_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M_dn_out_n_p l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 820 1530 0 1 {name=l148 lab=dnb}
 C {lab_pin.sym} 780 1500 0 0 {name=l149 lab=dn_passed}
 C {lab_pin.sym} 820 1500 0 1 {name=l150 lab=vdd}
-T {2u/1u: 10 fF pump switch} 860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_dn_out_n_n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/1.5u: pump switch edges balanced over corners} 860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_dn_out_n_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l151 lab=dnb}
 C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=vss}
 C {lab_pin.sym} 1180 1500 0 0 {name=l153 lab=dn_passed}

@@ -78,15 +78,16 @@ Attempts
      31.78 ps in the mismatch run at tt.
 
 Status
-  Open at the cause, and the schematic is unchanged. With the bench's start pinned (failure
-  note "No operating point at ss_cold in the pump bench") the extracted pump meets 20 ps with
-  nominal devices at every crossing: 13.92, 12.87 and 10.80 ps at ss_cold (vctrl 0.4, 0.6 and
-  0.8 V), 9.35, 9.00 and 8.00 at ss_bcs, 6.46, 5.24 and 11.98 at ff_hot_low and 1.45, 3.52 and
-  4.01 at ff_wcs. The mismatch run of 10 samples at ss_cold and 0.6 V reads 5.58 to 29.57 ps
-  (sigma 6.6 ps), so one sample misses 20 ps, where the same run at tt read 14.03 ps at worst
-  in CI. The offset that the floating sources leave at ss_cold takes most of the margin, and
-  five attempts above did not remove it without a larger error elsewhere. The miss stays in
-  the pending row ``crossing-pump-ss-cold`` with its figures.
+  Open at the cause, and the pump's stacks are unchanged. The floating sources still return their
+  charge, but the error no longer misses a limit. With the bench's start pinned (failure note "No
+  operating point at ss_cold in the pump bench") the extracted pump met 20 ps with nominal devices
+  at every crossing, at most 13.92 ps at ss_cold, and the mismatch run of 10 samples at ss_cold
+  and 0.6 V read 5.58 to 29.57 ps (sigma 6.6 ps). Two later changes brought that run inside the
+  limit: the detector's output inverters at 3u/1.5u, which share the slow corners' error with
+  ss_hot, and the amplifier's new compensation with its tails cut to a quarter. The extracted
+  pump then reads at most 7.60 ps at ss_cold and 9.16 ps at ff_hot_low with nominal devices, and
+  0.67 to 14.19 ps (sigma 4.45 ps) in the mismatch run at ss_cold. The tables are in "Crossing
+  corners".
 
 Run
   Hand decks in ``build/hand/`` of the working copy, made by ``build/hand/hand.py`` with the
@@ -99,4 +100,5 @@ Run
   ``build/a_base_ff_wcs``. The mismatch run at ss_cold is
   ``signoff sim`` of ``benches/pump.sp`` with ``--samples 10`` from a copy of
   ``crossings/crossings.toml`` that names the pump's extraction, 2026-12-21 from 18:04
-  (``build/x_ext/mc_ss_cold``, 7.3 minutes on three cores).
+  (``build/x_ext/mc_ss_cold``, 7.3 minutes on three cores), and again on the final pump from
+  19:22 (``build/x_ext/final_mc``).
