@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from towlok import report
+from towlok import report, tuning
 
 
 def write(path, text):
@@ -64,3 +64,25 @@ def test_tuning_logs_skip_the_faults_runs(tmp_path):
     write(tmp_path / "spec/vco/tt/run.log", "tt")
     found = report.spec_runs(tmp_path, "vco", "run.log")
     assert [path.read_text() for path in found] == ["tt", "ff"]
+
+
+def band_ends(low_ghz):
+    lines = []
+    for band in range(16):
+        lines.append(f"fband_lo_{band} = {low_ghz + 0.045 * band + 0.1:.4f}")
+        lines.append(f"fband_hi_{band} = {low_ghz + 0.045 * band:.4f}")
+    return json.dumps({"process": "tt", "vdd": 1.2, "temperature_c": 27.0, "text": "\n".join(lines)})
+
+
+def test_tuning_plot_reads_each_corners_band_table(tmp_path, capsys):
+    write(tmp_path / "spec/vco/tt/band_ends.json", band_ends(3.6))
+    write(tmp_path / "spec/vco/ss_hot/band_ends.json", band_ends(3.5))
+    report.plot_tuning(tmp_path, tmp_path / "tuning.png")
+    assert (tmp_path / "tuning.png").stat().st_size > 1000
+    assert "wrote" in capsys.readouterr().out
+
+
+def test_tuning_plot_fails_on_a_band_table_without_its_bands(tmp_path):
+    write(tmp_path / "spec/vco/tt/band_ends.json", json.dumps({"text": "fband_lo_0 = 3.7"}))
+    with pytest.raises(tuning.TuningError):
+        report.plot_tuning(tmp_path, tmp_path / "tuning.png")

@@ -122,14 +122,14 @@ def plot_lock(summary, path):
 
 def plot_tuning(run_folder, path):
     """Each band's range over vctrl 0.4-0.8 V at every corner that the vco bench ran."""
-    logs = spec_runs(run_folder, "vco", "run.log")
-    if not logs:
+    tables = spec_runs(run_folder, "vco", tuning.TABLE_FILE)
+    if not tables:
         print(f"no vco bench runs under {run_folder}: no tuning plot")
         return
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    for offset, log in enumerate(logs):
-        corner = log.parent.name
-        table = tuning.band_table(log.read_text())
+    for offset, found in enumerate(tables):
+        corner = found.parent.name
+        table = tuning.band_table(json.loads(found.read_text())["text"])
         bands = sorted(table)
         shifted = [band + 0.25 * (offset - 1) for band in bands]
         axis.vlines(shifted, [table[b][0] for b in bands], [table[b][1] for b in bands], lw=3, label=corner,

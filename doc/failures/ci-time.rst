@@ -86,3 +86,13 @@ A second clean-clone run, of commit 626e366 from 15:49 with the amplifier's loop
 took 36 minutes: build and tests 1, ``signoff/cp.toml`` 3, spec check 24.5 and faults 6.2. The loop
 bench took 1143 to 1166 s of CPU a corner, and a helper's ngspice runs held two cores for the first
 13 minutes, so the machine was slower than at 13:57, yet the faults check took the same time.
+
+A third clean-clone run, of commit 7c91b96 from 19:32 (the pump's new compensation and detector
+drive, and the model's path runs kept inside the supply range), took 46 minutes: build and tests
+2, ``signoff/cp.toml`` 3, spec check 30.3 and faults 10.4, so it missed all three limits. The
+oscillator bench, whose decks and cells did not change, took 6.3 minutes a corner against 4.1 at
+15:49, and the model bench's unchanged oscillator parts took 20 to 35 % more CPU, while the loop
+bench took less CPU (1038 to 1065 s a corner). The amplifier_swap fault took 7.7 minutes against
+4.9, and the r1_tenth fault 10.2 against 6.1. The path runs' CPU rose by 0.5 to 0.9 minutes a
+corner. No run separates the machine's share from that of the changed pump and path runs.
+

@@ -24,8 +24,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 13:57 (commit
-3b60e81), in ngspice at the three corners. The pump is simulated as its extracted layout
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 19:32 (commit
+7c91b96), in ngspice at the three corners. The pump is simulated as its extracted layout
 (capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
 areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
 worst-case passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). Figures marked model
@@ -41,29 +41,31 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | highest frequency of band 15 (GHz) | at least 4.08 | 4.370 | 4.334 | 4.375 | vco |
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
-| varactor capacitance on vctrl (fF) | (part of C3) | 420 | 403 | 463 | vco |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 4.81 | 7.64 | 3.46 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 14.03 | | | pump |
-| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.48 | 6.73 | 3.41 | pump_alone (cp.toml) |
-| up/down current mismatch, worst (%) | at most 2 (project row) | 0.16 | 0.32 | 0.14 | pump_match |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -79.9 | -78.3 | -79.9 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) | | 166 | 154 | 159 | spur |
+| varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | model |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 8.04 | | | pump |
+| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | pump_alone (cp.toml) |
+| up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | pump_match |
+| error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | cp_loopgain |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.0 | -78.4 | -80.3 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) | | 163 | 151 | 153 | spur |
+| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 12.7 | 10.1 | 8.9 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.394 | | | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.67 | 2.17 | 2.79 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.400 | | | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.85 | 2.33 | 2.87 | model |
 | bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 390.5 | 544.5 | 281 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 3.61 | 2.28 | 1.50 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.13 | 0.13 | 0.08 | loop |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 389 | 544.5 | 280.5 | model |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.85 | 3.78 | 3.11 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | loop |
 | phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.2 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
-| lock error, last 20 reference cycles (ps, transistor) | at most 50 (project row) | 14.2 | 18.6 | 13.7 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.99 | 1.02 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 4.2 | 9.8 | 4.7 | loop |
-| the same, model without the measured start disturbances (% of step) | | 13.5 | 13.2 | 11.3 | loop |
+| lock error, last 20 reference cycles (ps, transistor) | at most 50 (project row) | 12.8 | 12.8 | 12.9 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.97 | 0.98 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 7.1 | 11.6 | 3.8 | loop |
+| the same, model without the measured start disturbances (% of step) | | 16.7 | 15.2 | 9.9 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 | | | loop |
@@ -71,18 +73,18 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | logic bench failed checks, closed around the model | 0 | 0 of 181 | | | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-The model's gap to the transistor run fell from 14.0, 13.1 and 11.2 % of the step (CI run of
-2026-12-21 from 02:11) to 4.2, 9.8 and 4.7 %. The transistor run now starts in filter equilibrium,
-and the model carries the free-running oscillator's drift over the run and the pump's extra charge
-in its first pulses, both measured at the corner (design review E1 and the failure note on the
-transistor run's in-loop offset). The pump bench's static phase error moved by 0.11 ps at most and
-the spur by 0.06 dB (the 250 MHz ripple on vctrl by 1 uV), from the shorter runs of design review E7 (failure note on the short benches'
-CPU). The cold start reads 390.5, 544.5 and 281 ns instead of 386, 509 and 279 ns, because its
-final amplitude now comes from a settled run: at ss_hot the old run ended before the amplitude had
-settled. Every other figure is as in the run of 02:11 to the digits given. Against the run of
-10:22, the oscillator bench's three runs side by side moved the highest frequency at ff_cold by
-30 kHz, and the model bench's pump runs moved the supply jitter by 0.2 fs at tt and ss_hot; no
-figure of the table moved in its printed digits.
+Against the run of 13:57 (commit 3b60e81), four changes move figures. The pump bench and the
+model's pump decks start the detector cleared and div8's ring at zero (design review E8). The
+detector's output inverters went from 2u/1u to 3u/1.5u, and the pump's error amplifier got new
+compensation with its tails cut to a quarter (E3 and E4). The model's path delay runs stay inside
+the supply range and let div8 go at 4.8 ns (failure note on the fb path delay runs at ss_cold).
+The static phase error's worst nominal figure fell from 4.81, 7.64 and 3.46 ps to 1.78, 4.43 and
+1.97 ps, and the mismatch run's from 14.03 to 8.04 ps. The amplifier's least phase margin rose
+from 43.5, 44.4 and 32.2 degrees (signoff sim of 15:09) to 83.8, 56.6 and 63.3. The current
+mismatch at ss_hot rose from 0.32 to 1.15 %, because the smaller nmos tail leaves rep 34 mV below
+vcp at 0.8 V. The supply jitter moved from 1.67, 2.17 and 2.79 to 1.85, 2.33 and 2.87 ps pp, and
+the model's gap to the transistor run from 4.2, 9.8 and 4.7 % to 7.1, 11.6 and 3.8 %. Every figure
+of the oscillator bench is as before to the digits given.
 
 The whole transistor loop for 1 us at tt (`make loop-full`, run of 2026-12-21 from 06:51 on the
 extracted pump, before this table's bench changes, which leave that run's deck as it was) locked
@@ -90,9 +92,9 @@ with a lock error of 4.84 ps, count error 0, drift 0.24 ps, a model gap of 6.3 %
 and a swing of 577 mV, in 48 minutes (2816 s of CPU). It takes over 30 minutes, so the sign-off
 loop stays on the two-run fallback.
 
-The drawn pump measures 162.0 x 203.0 um (32900 um2, `cp.area_um2`) with 1508 fF of extracted
+The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml`, SIGNOFF PASS, 2 minutes, in the same CI run).
+(`signoff run signoff/cp.toml`, SIGNOFF PASS, 3 minutes, in the same CI run).
 
 The logic synthesises to 1200 cells and 18768 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
@@ -102,35 +104,35 @@ again (design review E5).
 
 ### CI time
 
-The run took 29 minutes on 8 cores: build and tests 1 (`make check`, 462 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 2, the spec check of `signoff/towlok.toml` 19.5 and its faults
-check 6.1, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
-for the spec check and 8 for the faults. The bench minutes, from each run folder's file times, were:
+The run took 46 minutes on 8 cores: build and tests 2 (`make check`, 505 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 30.3 and its faults
+check 10.4, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
+for the spec check and 8 for the faults, so this run misses all three (open item `ci-time-margin`).
+The bench minutes, from each run folder's file times, were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| model | 3 | 6.3 | 18.7 | 0.0 | 6.3 |
-| loop | 3 | 13.4 | 39.2 | 0.0 | 13.4 |
-| spur | 3 | 6.8 | 17.8 | 0.0 | 10.7 |
-| pump | 39 | 1.8 | 51.3 | 6.2 | 16.9 |
-| vco | 3 | 4.0 | 11.9 | 15.4 | 19.4 |
-| logic | 1 | 1.9 | 1.9 | 15.7 | 17.6 |
-| div8_states | 3 | 1.8 | 4.9 | 15.9 | 17.9 |
-| pump_match | 9 | 0.1 | 0.4 | 16.9 | 17.3 |
+| loop | 3 | 20.0 | 59.8 | 0.0 | 20.0 |
+| model | 3 | 12.1 | 35.8 | 0.0 | 12.1 |
+| spur | 3 | 12.2 | 30.3 | 0.0 | 18.1 |
+| pump | 39 | 2.7 | 69.9 | 11.7 | 25.7 |
+| vco | 3 | 6.3 | 18.2 | 23.1 | 30.2 |
+| logic | 1 | 2.1 | 2.1 | 24.7 | 26.8 |
+| div8_states | 3 | 2.7 | 7.6 | 24.7 | 27.7 |
+| pump_match | 9 | 0.1 | 0.8 | 25.7 | 26.5 |
+| cp_loopgain | 9 | 0.2 | 1.1 | 26.5 | 27.3 |
 
-The planted faults' runs took 4.9 (amplifier_swap, after its layout rebuild), 1.0
-(band_search_side), 1.9 (div8_plain_twist) and 6.0 minutes (r1_tenth, the model bench at three
-corners). The model bench took 4.0 minutes a corner with the three corners side by side and nothing
-else running (`signoff sim`, run of 14:01).
+The planted faults' runs took 7.7 (amplifier_swap), 1.7 (band_search_side), 3.3
+(div8_plain_twist) and 10.2 minutes (r1_tenth, the model bench at three corners).
 
-Part of the gain is the machine's. The loop bench, whose decks did not change, took 912 s of ngspice
-CPU a corner in this run against 1319 to 1345 s in the run of 10:22, so the machine ran about 1.45
-times faster. The oscillator bench now runs its 32 starts in three runs side by side (4 minutes a
-corner instead of 9.7), and the model bench's band table, pump alignment and path runs were cut
-(failure notes on the model bench's CPU and on the CI time). Scaled to the speed of 10:22, the run
-would take about 42 minutes, the spec check 28 and the faults check 8.8, which would miss its 8
-(open item `ci-time-margin`). The run of 10:22 took 47 minutes (spec 32.4, faults 9.8), and the run
-of 02:11 took 74.
+Against the run of 15:49 (36 minutes, spec check 24.5, faults 6.2), every bench took longer,
+including the oscillator bench, whose decks and cells did not change (4.1 to 6.3 minutes). The
+model bench's ngspice CPU rose from 11.6 to 12.1 minutes a corner to 15.1 to 15.7, and its
+oscillator parts, which did not change, grew by the same 20 to 35 %, while the loop bench took
+1038 to 1065 s of CPU a corner against 1143 to 1166 s then. The path runs' CPU, which this commit
+lengthened, rose by 0.5 to 0.9 minutes a corner, and the amplifier_swap fault took 7.7 minutes
+against 4.9. How much of the rest is the machine and how much the pump's new amplifier is not
+separated by any run. The run of 13:57 took 29 minutes, the run of 10:22 47 and the run of 02:11 74.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
