@@ -392,9 +392,6 @@ Open cases
    * - ss_cold
      - model
      - The model bench stops in the fb path's noise decks, which find no operating point
-   * - ss_cold
-     - div8
-     - Let go one clock edge into div2's start, the ring stays in its second cycle
    * - ff_hot_low
      - vco
      - Kvco -154 MHz/V at vctrl 0.6 V, out of the trim's reach for the bandwidth

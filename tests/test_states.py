@@ -12,13 +12,23 @@ def repeat(pattern, length):
     return [pattern[index % len(pattern)] for index in range(length)]
 
 
-def log_text(sequences, skip=()):
+def log_text(sequences, skip=(), starts=None, kind="state"):
     lines = ["div8_states: 16 starting states"]
     for state, sequence in sequences.items():
         if state in skip:
             continue
         levels = " ".join("1.0001" if bit else "-2.1E-06" for bit in sequence)
-        lines.append(f"state {state} stored 0 0 0 0 fb {levels}")
+        lines.append(f"{kind} {state} stored 0 0 0 0 fb {levels}")
+    if starts is not None:
+        lines.append(log_text(starts, kind="start"))
+    return "\n".join(lines)
+
+
+def start_text(starts):
+    """Log with every state on the count and the given starts; fb sits at half the supply before the first edge."""
+    lines = log_text({state: repeat(COUNT, 33) for state in range(16)}, starts=starts).split("\n")
+    lines = [line.replace("fb -2.1E-06", "fb 0.5").replace("fb 1.0001", "fb 0.5")
+             if line.startswith("start") else line for line in lines]
     return "\n".join(lines)
 
 
@@ -76,3 +86,43 @@ def test_undecided_level_fails():
     text = log_text({state: repeat(COUNT, 33) for state in range(16)}).replace("1.0001", "0.5", 1)
     with pytest.raises(states.StatesError):
         states.join_cycles(text)
+
+
+def test_start_on_the_count_joins_at_its_first_edge():
+    starts = {0: [0] + repeat(COUNT, 32), 1: [1] + repeat([0, 0, 1, 1, 1, 1, 0, 0], 32)}
+    joins, worst = states.start_joins(start_text(starts))
+    assert joins == {0: 1, 1: 1} and worst == 1
+
+
+def test_start_left_in_the_second_cycle_fails_the_row():
+    starts = {0: [0] + repeat(SECOND_CYCLE, 32), 1: [0] + repeat(COUNT, 32)}
+    joins, worst = states.start_joins(start_text(starts))
+    assert joins[0] == worst == 33
+    assert joins[1] == 1
+    assert states.join_cycles(start_text(starts))[1] == 0
+
+
+def test_worst_start_is_found_in_either_order():
+    late = [0] + [1, 0, 1, 0, 1] + repeat(COUNT, 27)
+    for late_start, other in ((0, 1), (1, 0)):
+        starts = {late_start: late, other: [0] + repeat(COUNT, 32)}
+        joins, worst = states.start_joins(start_text(starts))
+        assert worst == joins[late_start] == 6
+        assert joins[other] == 1
+
+
+def test_states_do_not_count_as_starts():
+    with pytest.raises(states.StatesError):
+        states.start_joins(log_text({state: repeat(COUNT, 33) for state in range(16)}))
+
+
+def test_missing_start_fails():
+    with pytest.raises(states.StatesError):
+        states.start_joins(start_text({0: [0] + repeat(COUNT, 32)}))
+
+
+def test_undecided_start_after_its_first_edge_fails():
+    text = start_text({0: [0] + repeat(COUNT, 32), 1: [0] + repeat(COUNT, 32)})
+    text = text.replace("fb 0.5 1.0001", "fb 0.5 0.5", 1)
+    with pytest.raises(states.StatesError):
+        states.start_joins(text)

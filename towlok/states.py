@@ -6,29 +6,31 @@ import sys
 from pathlib import Path
 
 STATES = 16
+STARTS = 2
 RATIO = 8
 LINE = re.compile(r"(?m)^\s*state\s+(\S+)\s+stored\s+(.*?)\s+fb\s+(.*)$")
+START_LINE = re.compile(r"(?m)^\s*start\s+(\S+)\s+stored\s+(.*?)\s+fb\s+(.*)$")
 
 
 class StatesError(ValueError):
     pass
 
 
-def samples(text, states=STATES):
-    """{state: [fb as a fraction of the supply, one a clock cycle]} from the bench's 'state' lines."""
+def samples(text, states=STATES, line=LINE, kind="state"):
+    """{state: [fb as a fraction of the supply, one a clock cycle]} from the bench's 'state' or 'start' lines."""
     found = {}
-    for state, _, values in LINE.findall(text):
+    for state, _, values in line.findall(text):
         try:
             number = int(float(state))
             levels = [float(value) for value in values.split()]
         except ValueError:
-            raise StatesError(f"unreadable state line: state {state} fb {values[:60]}") from None
+            raise StatesError(f"unreadable {kind} line: {kind} {state} fb {values[:60]}") from None
         if number in found:
-            raise StatesError(f"state {number} printed twice")
+            raise StatesError(f"{kind} {number} printed twice")
         found[number] = levels
     missing = [state for state in range(states) if state not in found]
     if missing:
-        raise StatesError(f"no samples for states {missing}")
+        raise StatesError(f"no samples for {kind}s {missing}")
     lengths = {len(levels) for levels in found.values()}
     if len(lengths) != 1:
         raise StatesError(f"states have unequal sample counts {sorted(lengths)}")
@@ -81,12 +83,33 @@ def join_cycles(text, states=STATES, ratio=RATIO):
     return joins, max(joins.values())
 
 
+def start_joins(text, starts=STARTS, ratio=RATIO):
+    """{start: cycles to join} and the largest, for the runs let out of reset after one clock edge.
+
+    fb is not judged before the first edge, where a start from half the supply may leave it undecided."""
+    joins = {}
+    for start, levels in samples(text, starts, START_LINE, "start").items():
+        try:
+            sequence = bits(levels[1:])
+        except StatesError as error:
+            raise StatesError(f"start {start}: {error}") from None
+        joins[start] = 1 + join_cycle(sequence, ratio)
+        if joins[start] == len(levels):
+            print(f"start {start} never joins the count within {len(levels)} cycles: "
+                  + "".join(map(str, sequence)), flush=True)
+    return joins, max(joins.values())
+
+
 def main():
     log = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     joins, worst = join_cycles(log.read_text())
     for state, cycles in sorted(joins.items()):
         print(f"join_state_{state} = {cycles}")
     print(f"join_cycles = {worst}")
+    starts, worst_start = start_joins(log.read_text())
+    for start, cycles in sorted(starts.items()):
+        print(f"join_start_{start} = {cycles}")
+    print(f"join_start_cycles = {worst_start}")
 
 
 if __name__ == "__main__":

@@ -213,7 +213,7 @@ C {lab_pin.sym} 820 1470 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 820 1530 0 1 {name=l154 lab=twist_stack}
 C {lab_pin.sym} 780 1500 0 0 {name=l155 lab=q4}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=vdd}
-T {and-or-invert twist, twist = not(q4 or (q1 and fourth_latch)); 1u over 0.6u keeps the count's twist rise near the old 0.6u inverter} 860 1440 0 0 0.2 0.2 {}
+T {and-or-invert twist, twist = not(q4 or (q1 and q3_inverse)); 1u over 0.6u keeps the count's twist rise near the old 0.6u inverter} 860 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M_twist2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l157 lab=twist}
 C {lab_pin.sym} 1220 1530 0 1 {name=l158 lab=vss}
@@ -260,9 +260,9 @@ T {0.6u: light load on q1} 60 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=M_twist4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 1 {name=l185 lab=twist_stack}
 C {lab_pin.sym} 420 2030 0 1 {name=l186 lab=twist}
-C {lab_pin.sym} 380 2000 0 0 {name=l187 lab=fourth_latch}
+C {lab_pin.sym} 380 2000 0 0 {name=l187 lab=q3_inverse}
 C {lab_pin.sym} 420 2000 0 1 {name=l188 lab=vdd}
-T {0.6u: a wider device loads fourth_latch and fights the fold, which then missed at ss_hot; fourth_latch is not q3 while the clock is low} 460 1940 0 0 0.2 0.2 {}
+T {0.6u: light load on q3_inverse} 460 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M_twist5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 1 {name=l189 lab=twist}
 C {lab_pin.sym} 820 2030 0 1 {name=l190 lab=twist_series}
@@ -272,9 +272,21 @@ T {1u pair: the fold must act within half a clock, and still does at 3 GHz at ss
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M_twist6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 1 {name=l193 lab=twist_series}
 C {lab_pin.sym} 1220 2030 0 1 {name=l194 lab=vss}
-C {lab_pin.sym} 1180 2000 0 0 {name=l195 lab=fourth_latch}
+C {lab_pin.sym} 1180 2000 0 0 {name=l195 lab=q3_inverse}
 C {lab_pin.sym} 1220 2000 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 1970 0 1 {name=l197 lab=fourth_latch}
+C {lab_pin.sym} 1600 1970 0 1 {name=l197 lab=q3_inverse}
 C {lab_pin.sym} 1600 2030 0 1 {name=l198 lab=vss}
-T {fourth_latch wire to the twist gate} 1660 1940 0 0 0.2 0.2 {}
+T {q3_inverse wire to the twist gate} 1660 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2000 0 0 {name=M_q3_inverse1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 2020 2030 0 1 {name=l200 lab=q3_inverse}
+C {lab_pin.sym} 1980 2000 0 0 {name=l201 lab=q3}
+C {lab_pin.sym} 2020 2000 0 1 {name=l202 lab=vdd}
+T {Static not q3 for the fold. The fourth flop's latch carried it only while the clock was low, which left three gates for the low phase, and at ss with a 2 GHz clock high for 270 ps the fold missed and the ring kept its second cycle.} 2060 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M_q3_inverse2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 1 {name=l203 lab=q3_inverse}
+C {lab_pin.sym} 20 2280 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} -20 2250 0 0 {name=l205 lab=q3}
+C {lab_pin.sym} 20 2250 0 1 {name=l206 lab=vss}
+T {0.6u over 0.3u: q3 carries the fourth flop's latch too, and q3_inverse has a whole clock to settle} 60 2190 0 0 0.2 0.2 {}

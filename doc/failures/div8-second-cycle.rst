@@ -58,3 +58,8 @@ each of the 16 states and prints ``join_cycles``, the largest number of clock cy
 runs at clock/8. On the new ring it reads 3 cycles at tt, ss_hot and ff_cold. With the product
 term tied off, as in the planted fault ``div8_plain_twist``, a hand run of the same deck at tt
 ends with state 0 never settling (fb 1001011010010110...), so the row fails.
+
+At ss with the clock high for 270 ps the gate with ``fourth_latch`` missed the fold, because that
+latch carries not ``q3`` only while the clock is low. The gate now takes a static not ``q3``, and
+the failure note "div8: the twist's fold missed at ss with a long clock high phase" gives the
+case and its bench.
