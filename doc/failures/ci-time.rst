@@ -96,3 +96,10 @@ bench took less CPU (1038 to 1065 s a corner). The amplifier_swap fault took 7.7
 4.9, and the r1_tenth fault 10.2 against 6.1. The path runs' CPU rose by 0.5 to 0.9 minutes a
 corner. No run separates the machine's share from that of the changed pump and path runs.
 
+A fourth run, of commit ad16c32 from 20:47 on a quiet machine (div8's new twist and its two start
+cases added), took 44 minutes: build and tests 1, ``signoff/cp.toml`` 3, spec check 28.7 and
+faults 9.8, so the faults check misses its 8 minutes. Its loop bench took 1147 to 1168 s of CPU a
+corner, as at 15:49, so at that speed the day's later changes cost about 8 minutes: the model
+bench's CPU grew by 2.1 to 2.9 minutes a corner, and the amplifier_swap, r1_tenth and
+div8_plain_twist faults took 7.0, 9.7 and 4.1 minutes against 4.9, 6.1 and 2.4.
+

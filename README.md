@@ -24,8 +24,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 19:32 (commit
-7c91b96), in ngspice at the three corners. The pump is simulated as its extracted layout
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 20:47 (commit
+ad16c32), in ngspice at the three corners. The pump is simulated as its extracted layout
 (capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
 areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
 worst-case passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). Figures marked model
@@ -43,7 +43,7 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
 | varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | model |
 | static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 8.04 | | | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 | | | pump |
 | static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | pump_alone (cp.toml) |
 | up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | pump_match |
 | error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | cp_loopgain |
@@ -51,8 +51,9 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | ripple on vctrl at 250 MHz in lock (uV) | | 163 | 151 | 153 | spur |
 | wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 12.7 | 10.1 | 8.9 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
+| div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | div8_states |
 | random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.400 | | | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.85 | 2.33 | 2.87 | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.85 | 2.33 | 2.86 | model |
 | bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
@@ -60,7 +61,7 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 389 | 544.5 | 280.5 | model |
 | lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.85 | 3.78 | 3.11 | loop |
 | drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.2 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.1 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
 | lock error, last 20 reference cycles (ps, transistor) | at most 50 (project row) | 12.8 | 12.8 | 12.9 | loop |
 | part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.97 | 0.98 | loop |
@@ -73,16 +74,18 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | logic bench failed checks, closed around the model | 0 | 0 of 181 | | | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 
-Against the run of 13:57 (commit 3b60e81), four changes move figures. The pump bench and the
+Against the run of 13:57 (commit 3b60e81), five changes move figures. The pump bench and the
 model's pump decks start the detector cleared and div8's ring at zero (design review E8). The
 detector's output inverters went from 2u/1u to 3u/1.5u, and the pump's error amplifier got new
 compensation with its tails cut to a quarter (E3 and E4). The model's path delay runs stay inside
 the supply range and let div8 go at 4.8 ns (failure note on the fb path delay runs at ss_cold).
+div8's twist takes a static not q3 (design review D5), which moves fb's edge by 0.01 ps.
 The static phase error's worst nominal figure fell from 4.81, 7.64 and 3.46 ps to 1.78, 4.43 and
-1.97 ps, and the mismatch run's from 14.03 to 8.04 ps. The amplifier's least phase margin rose
+1.97 ps, and the mismatch run's from 14.03 to 12.35 ps. The mismatch run of 19:32, on the same
+pump before div8's two new devices shifted every later device's random draw, read 8.04 ps. The amplifier's least phase margin rose
 from 43.5, 44.4 and 32.2 degrees (signoff sim of 15:09) to 83.8, 56.6 and 63.3. The current
 mismatch at ss_hot rose from 0.32 to 1.15 %, because the smaller nmos tail leaves rep 34 mV below
-vcp at 0.8 V. The supply jitter moved from 1.67, 2.17 and 2.79 to 1.85, 2.33 and 2.87 ps pp, and
+vcp at 0.8 V. The supply jitter moved from 1.67, 2.17 and 2.79 to 1.85, 2.33 and 2.86 ps pp, and
 the model's gap to the transistor run from 4.2, 9.8 and 4.7 % to 7.1, 11.6 and 3.8 %. Every figure
 of the oscillator bench is as before to the digits given.
 
@@ -104,35 +107,34 @@ again (design review E5).
 
 ### CI time
 
-The run took 46 minutes on 8 cores: build and tests 2 (`make check`, 505 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 30.3 and its faults
-check 10.4, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
-for the spec check and 8 for the faults, so this run misses all three (open item `ci-time-margin`).
-The bench minutes, from each run folder's file times, were:
+The run took 44 minutes on 8 cores: build and tests 1 (`make check`, 513 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 28.7 and its faults
+check 9.8, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
+for the spec check and 8 for the faults, so the faults check misses its limit (open item
+`ci-time-margin`). The bench minutes, from each run folder's file times, were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| loop | 3 | 20.0 | 59.8 | 0.0 | 20.0 |
-| model | 3 | 12.1 | 35.8 | 0.0 | 12.1 |
-| spur | 3 | 12.2 | 30.3 | 0.0 | 18.1 |
-| pump | 39 | 2.7 | 69.9 | 11.7 | 25.7 |
-| vco | 3 | 6.3 | 18.2 | 23.1 | 30.2 |
-| logic | 1 | 2.1 | 2.1 | 24.7 | 26.8 |
-| div8_states | 3 | 2.7 | 7.6 | 24.7 | 27.7 |
-| pump_match | 9 | 0.1 | 0.8 | 25.7 | 26.5 |
-| cp_loopgain | 9 | 0.2 | 1.1 | 26.5 | 27.3 |
+| loop | 3 | 19.9 | 58.3 | 0.0 | 19.9 |
+| spur | 3 | 10.8 | 27.4 | 0.0 | 16.6 |
+| model | 3 | 10.9 | 31.8 | 0.0 | 10.9 |
+| pump | 39 | 2.4 | 67.6 | 10.5 | 23.8 |
+| vco | 3 | 5.7 | 16.8 | 22.3 | 28.7 |
+| logic | 1 | 1.4 | 1.4 | 23.2 | 24.6 |
+| div8_states | 3 | 2.6 | 7.3 | 23.2 | 26.3 |
+| pump_match | 9 | 0.1 | 0.6 | 23.8 | 24.4 |
+| cp_loopgain | 9 | 0.2 | 1.1 | 24.4 | 25.1 |
 
-The planted faults' runs took 7.7 (amplifier_swap), 1.7 (band_search_side), 3.3
-(div8_plain_twist) and 10.2 minutes (r1_tenth, the model bench at three corners).
+The planted faults' runs took 7.0 (amplifier_swap), 1.7 (band_search_side), 4.1
+(div8_plain_twist) and 9.7 minutes (r1_tenth, the model bench at three corners).
 
-Against the run of 15:49 (36 minutes, spec check 24.5, faults 6.2), every bench took longer,
-including the oscillator bench, whose decks and cells did not change (4.1 to 6.3 minutes). The
-model bench's ngspice CPU rose from 11.6 to 12.1 minutes a corner to 15.1 to 15.7, and its
-oscillator parts, which did not change, grew by the same 20 to 35 %, while the loop bench took
-1038 to 1065 s of CPU a corner against 1143 to 1166 s then. The path runs' CPU, which this commit
-lengthened, rose by 0.5 to 0.9 minutes a corner, and the amplifier_swap fault took 7.7 minutes
-against 4.9. How much of the rest is the machine and how much the pump's new amplifier is not
-separated by any run. The run of 13:57 took 29 minutes, the run of 10:22 47 and the run of 02:11 74.
+The loop bench took 1147 to 1168 s of ngspice CPU a corner, as in the run of 15:49 (1143 to 1166
+s), which took 36 minutes (spec check 24.5, faults 6.2). At that machine speed the changes since
+then cost about 8 minutes: the model bench's CPU rose from 11.6 to 12.1 minutes a corner to 14.2
+to 14.5 (its path runs now stay inside the supply range and let div8 go later), the amplifier_swap
+fault took 7.0 minutes against 4.9 with the pump's slower amplifier, and div8_states runs two more
+starts. A run of 19:32 on a busier machine took 46 minutes. The run of 13:57 took 29 minutes, the
+run of 10:22 47 and the run of 02:11 74.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
