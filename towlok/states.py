@@ -68,17 +68,17 @@ def join_cycle(sequence, ratio=RATIO):
     return best
 
 
-def join_cycles(text, states=STATES, ratio=RATIO):
-    """{state: cycles to join} and the largest of them."""
+def join_cycles(text, states=STATES, ratio=RATIO, line=LINE, kind="state", skip=0):
+    """{run: cycles to join} and the largest of them, fb judged from cycle `skip` on."""
     joins = {}
-    for state, levels in samples(text, states).items():
+    for run, levels in samples(text, states, line, kind).items():
         try:
-            sequence = bits(levels)
+            sequence = bits(levels[skip:])
         except StatesError as error:
-            raise StatesError(f"state {state}: {error}") from None
-        joins[state] = join_cycle(sequence, ratio)
-        if joins[state] == len(sequence):
-            print(f"state {state} never joins the count within {len(sequence)} cycles: "
+            raise StatesError(f"{kind} {run}: {error}") from None
+        joins[run] = skip + join_cycle(sequence, ratio)
+        if joins[run] == len(levels):
+            print(f"{kind} {run} never joins the count within {len(levels)} cycles: "
                   + "".join(map(str, sequence)), flush=True)
     return joins, max(joins.values())
 
@@ -87,26 +87,17 @@ def start_joins(text, starts=STARTS, ratio=RATIO):
     """{start: cycles to join} and the largest, for the runs let out of reset after one clock edge.
 
     fb is not judged before the first edge, where a start from half the supply may leave it undecided."""
-    joins = {}
-    for start, levels in samples(text, starts, START_LINE, "start").items():
-        try:
-            sequence = bits(levels[1:])
-        except StatesError as error:
-            raise StatesError(f"start {start}: {error}") from None
-        joins[start] = 1 + join_cycle(sequence, ratio)
-        if joins[start] == len(levels):
-            print(f"start {start} never joins the count within {len(levels)} cycles: "
-                  + "".join(map(str, sequence)), flush=True)
-    return joins, max(joins.values())
+    return join_cycles(text, starts, ratio, START_LINE, "start", skip=1)
 
 
 def main():
     log = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    joins, worst = join_cycles(log.read_text())
+    text = log.read_text()
+    joins, worst = join_cycles(text)
     for state, cycles in sorted(joins.items()):
         print(f"join_state_{state} = {cycles}")
     print(f"join_cycles = {worst}")
-    starts, worst_start = start_joins(log.read_text())
+    starts, worst_start = start_joins(text)
     for start, cycles in sorted(starts.items()):
         print(f"join_start_{start} = {cycles}")
     print(f"join_start_cycles = {worst_start}")
