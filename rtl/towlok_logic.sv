@@ -177,6 +177,8 @@ module towlok_logic
   sum_t residual, error, sum_after;
   logic [3:0] trial_cleared;
   logic [3:0] search_result;
+  logic [3:0] table_code;
+  logic table_served;
   sum_t spread;
   logic take_best;
   logic start_search;
@@ -189,6 +191,11 @@ module towlok_logic
   assign residual = sum_t'(count) - sum_t'(TARGET_COUNT);
   assign error = magnitude(residual);
   assign sum_after = lock_sum + residual;
+
+  // Look up the kept trial's pump code
+  // An end code of the pump's range is where the trim ran out of current for that band and count.
+  assign table_code = trim_code(best_band, clamp_residual(best_residual));
+  assign table_served = table_code != '0 && table_code != '1;
 
   // Binary search step
   // Frequency rises with band, so a count above the target clears the bit under trial.
@@ -301,11 +308,18 @@ module towlok_logic
         end
       end
 
+      // Keep a held band only where the trim table serves its count
+      // A held band that has drifted far along its curve locks where Kvco has fallen, and the
+      // table then asks for an end code that can't restore the gain, so the relock searches.
       STATE_TRIM: begin
-        band_next = best_band;
-        icp_next = manual_icp ? icp_override : trim_code(best_band, clamp_residual(best_residual));
-        state_next = STATE_CLOSE;
-        timer_next = timer_t'(DIVIDER_HOLD_CYCLES - 1);
+        if (held_trial && !table_served) begin
+          start_binary = 1'b1;
+        end else begin
+          band_next = best_band;
+          icp_next = manual_icp ? icp_override : table_code;
+          state_next = STATE_CLOSE;
+          timer_next = timer_t'(DIVIDER_HOLD_CYCLES - 1);
+        end
       end
 
       // Release the loop

@@ -45,10 +45,9 @@ package towlok_pkg;
   // oscillator still raises band_fail within the 15 us that a cold start has to lock.
   localparam int RELOCK_HOLD_CYCLES = 128;
   localparam int RELOCK_TRIES = 4;
-  // A relock keeps the band it held when that band counts within 2 of the target at the preset.
-  // Adjacent bands lie 1.9 to 3.9 counts apart, so a target midway between two keeps its band. A
-  // band read 2 off lies less than 3 off, which the loop reaches by about 0.8 V at tt and ss_hot
-  // and near 0.9 V at ff_cold.
+  // A relock keeps the band it held when that band counts within 2 of the target at the preset and
+  // the trim table gives a code short of both ends of the pump's range for that count. Adjacent
+  // bands lie 1.9 to 3.9 counts apart, so a target midway between two keeps its band.
   localparam int HELD_BAND_COUNTS = 2;
 
   // Reference watchdog in fb cycles

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from towlok import logic_bench
+from towlok import logic_bench, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -85,6 +85,90 @@ def test_codes_for_both_measurable_counts():
     trim = linear_params()["trim"]
     assert logic_bench.acceptable_codes(trim, 1, 257.3) == [10, 15]
     assert logic_bench.acceptable_codes(trim, 1, 240.5) == [1]
+
+
+def test_code_inside_the_pump_range():
+    assert [code for code in range(16) if logic_bench.code_inside(code)] == list(range(1, 15))
+    assert not logic_bench.code_inside(0)
+    assert not logic_bench.code_inside(15)
+
+
+# Loop after a relock
+
+LIMIT_ROWS = """
+[[spec]]
+name = "peaking"
+figure = "model.peaking_db"
+max = 1.5
+unit = "dB"
+
+[[spec]]
+name = "bandwidth"
+figure = "model.bw_mhz"
+min = 5.6
+max = 10.4
+unit = "MHz"
+"""
+
+
+def test_loop_limits_of_the_locked_rows(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMIT_ROWS)
+    assert logic_bench.loop_limits(path) == {"bw_min_hz": 5.6e6, "bw_max_hz": 10.4e6, "peaking_max_db": 1.5}
+    assert logic_bench.loop_limits()["bw_min_hz"] > 1e6
+
+
+@pytest.mark.parametrize("text", [
+    LIMIT_ROWS.replace('"bandwidth"', '"bandwidth_tt"'),
+    LIMIT_ROWS.replace("min = 5.6\n", ""),
+    LIMIT_ROWS.replace('"MHz"', '"Hz"'),
+    LIMIT_ROWS.replace("min = 5.6", "min = 12.0"),
+    LIMIT_ROWS.replace("max = 1.5", "max = 'high'"),
+    LIMIT_ROWS.replace("[[spec]]", "[[spec]", 1),
+    "",
+])
+def test_loop_limits_refuse_a_missing_or_garbled_row(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.loop_limits(path)
+
+
+def test_loop_at_lock_on_a_linear_table(tmp_path):
+    params = logic_bench.corner_params(logic_bench.read_calibration(write_json(tmp_path, linear_params())), "tt")
+    result = logic_bench.loop_at_lock(params, 7, 9)
+    # Band 7 runs at 3.9975 GHz at 0.6 V and falls by 360 MHz/V
+    assert result["vctrl"] == pytest.approx(0.6 - 2.5e6 / 360e6)
+    assert result["kvco_hz_per_v"] == pytest.approx(-360e6)
+    bandwidth, peaking = loop.bandwidth_and_peaking(icp=150e-6 + 18e-6 * 9, kvco_hz_per_v=360e6, r1=4.95e3, c1=79e-12,
+                                                    c2=2e-12, r3=1.89e3, c3=0.68e-12)
+    assert result["bw_hz"] == pytest.approx(bandwidth)
+    assert result["peaking_db"] == pytest.approx(peaking)
+
+    # Swapped band and code, and a doubled current, each move the bandwidth
+    assert logic_bench.loop_at_lock(params, 9, 7)["bw_hz"] < 0.95 * result["bw_hz"]
+    doubled = dict(params, icp_a={code: 2 * current for code, current in params["icp_a"].items()})
+    assert logic_bench.loop_at_lock(doubled, 7, 9)["bw_hz"] > 1.5 * result["bw_hz"]
+
+
+def test_loop_at_lock_refuses_a_band_that_misses_4_ghz(tmp_path):
+    params = logic_bench.corner_params(logic_bench.read_calibration(write_json(tmp_path, linear_params())), "tt")
+    with pytest.raises(ValueError):
+        logic_bench.loop_at_lock(params, 0, 8)
+
+
+@pytest.mark.parametrize("bandwidth, peaking, missed", [
+    (8e6, 0.8, []),
+    (5.6e6, 1.5, []),
+    (3.68e6, 1.28, ["bandwidth"]),
+    (10.5e6, 0.8, ["bandwidth"]),
+    (8e6, 1.6, ["peaking"]),
+    (11e6, 1.6, ["bandwidth", "peaking"]),
+])
+def test_loop_verdict(bandwidth, peaking, missed):
+    limits = {"bw_min_hz": 5.6e6, "bw_max_hz": 10.4e6, "peaking_max_db": 1.5}
+    misses = logic_bench.loop_verdict({"bw_hz": bandwidth, "peaking_db": peaking}, limits)
+    assert [miss.split()[0] for miss in misses] == missed
 
 
 # Calibration

@@ -3,9 +3,13 @@
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
-from towlok import model
+from towlok import loop, model
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/towlok.limits.toml"
 
 LOGIC_PERIOD_S = 16e-9
 WINDOW_CYCLES = 64
@@ -14,6 +18,7 @@ TARGET_COUNT = 256
 VMID = 0.6
 BANDS = range(16)
 PARAMETER_KEYS = ("oscillator", "icp_a", "c_vctrl", "r1", "c1", "c2", "r3", "c3")
+CODES = range(16)
 
 
 class BenchError(ValueError):
@@ -117,6 +122,48 @@ def trim_code(trim, band, residual):
 def acceptable_codes(trim, band, exact):
     low, high = count_range(exact)
     return sorted({trim_code(trim, band, count - TARGET_COUNT) for count in range(low, high + 1)})
+
+
+def code_inside(code):
+    """True for a pump code short of both ends of its range, where the trim has not run out."""
+    return CODES[0] < code < CODES[-1]
+
+
+# Loop after a relock
+
+def loop_limits(path=LIMITS):
+    """Bandwidth (Hz) and peaking (dB) bounds of the locked rows bandwidth and peaking."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        bandwidth, peaking = rows["bandwidth"], rows["peaking"]
+        if bandwidth["unit"] != "MHz" or peaking["unit"] != "dB":
+            raise BenchError(f"{path}: bandwidth in {bandwidth['unit']}, peaking in {peaking['unit']}")
+        limits = {"bw_min_hz": float(bandwidth["min"]) * 1e6, "bw_max_hz": float(bandwidth["max"]) * 1e6,
+                  "peaking_max_db": float(peaking["max"])}
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: no usable bandwidth and peaking rows ({type(error).__name__}: {error})") from None
+    if not 0 < limits["bw_min_hz"] < limits["bw_max_hz"]:
+        raise BenchError(f"{path}: bandwidth bounds {limits['bw_min_hz']} and {limits['bw_max_hz']} Hz")
+    return limits
+
+
+def loop_at_lock(params, band, code):
+    """Lock vctrl, Kvco, bandwidth and peaking of a band and pump code at 4 GHz, as the model bench takes them."""
+    vctrl = model.lock_vctrl(params, band)
+    kvco = model.kvco_at(params, band, vctrl)
+    bandwidth, peaking = loop.bandwidth_and_peaking(**model.loop_values(params, model.pump_current(params, code), kvco))
+    return {"vctrl": vctrl, "kvco_hz_per_v": kvco, "bw_hz": float(bandwidth), "peaking_db": float(peaking)}
+
+
+def loop_verdict(result, limits):
+    """Misses of a loop_at_lock result against loop_limits, as text; empty when both rows hold."""
+    misses = []
+    if not limits["bw_min_hz"] <= result["bw_hz"] <= limits["bw_max_hz"]:
+        misses.append(f"bandwidth {result['bw_hz'] / 1e6:.2f} MHz outside {limits['bw_min_hz'] / 1e6:g} "
+                      f"to {limits['bw_max_hz'] / 1e6:g}")
+    if result["peaking_db"] > limits["peaking_max_db"]:
+        misses.append(f"peaking {result['peaking_db']:.2f} dB above {limits['peaking_max_db']:g}")
+    return misses
 
 
 # Sampled outputs

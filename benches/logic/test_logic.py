@@ -568,6 +568,75 @@ async def relock_after_drift(dut, checks):
     check_known(checks, surroundings)
 
 
+async def relock_in_drifted_band(checks, surroundings, number, phase, held, limits):
+    """Relock by a slip with the held band drifted; check that the loop comes back with its gain held."""
+    start = now_ps()
+    relocked = await relock_by_slip(checks, surroundings, number, phase)
+    if relocked is None:
+        return None
+    outputs = surroundings.outputs()
+    band, icp = outputs["band"], outputs["icp"]
+    params = surroundings.params
+    counts = logic_bench.band_counts(params)
+    # The first window of the held band after the slip is the held trial
+    read = [value for time, value, middle in surroundings.counts if time > start and middle
+            and middle["preset"] == 1 and middle["band"] == held and value is not None][:1]
+    checks.note(f"relock {number}: held band {held} read {read[0] if read else 'nothing'}, then band {band}, "
+                f"icp {icp}, trial bands {sorted(relocked[1])}")
+    checks(f"relock {number}: band {held} left, or kept with a pump code inside its range",
+           band != held or logic_bench.code_inside(icp), f"band {band}, icp {icp}")
+    checks(f"relock {number}: icp from the trim table", icp in logic_bench.acceptable_codes(TRIM, band, counts[band]),
+           f"icp {icp}, table {logic_bench.acceptable_codes(TRIM, band, counts[band])}")
+    try:
+        result = logic_bench.loop_at_lock(params, band, icp)
+    except ValueError as error:
+        checks(f"relock {number}: loop bandwidth and peaking inside their rows", False, str(error))
+        return read
+    misses = logic_bench.loop_verdict(result, limits)
+    checks(f"relock {number}: loop bandwidth and peaking inside their rows", not misses,
+           f"vctrl {result['vctrl']:.3f} V, Kvco {result['kvco_hz_per_v'] / 1e6:.0f} MHz/V, "
+           f"{result['bw_hz'] / 1e6:.2f} MHz, {result['peaking_db']:.2f} dB" + (f"; {', '.join(misses)}" if misses else ""))
+    return read
+
+
+@case
+async def relock_held_band_ff_cold(dut, checks):
+    cold = params_at("ff_cold")
+    held = 9
+    counts = logic_bench.band_counts(cold)
+    warm = logic_bench.scaled(cold, logic_bench.TARGET_COUNT / counts[held])
+    limits = logic_bench.loop_limits()
+    checks.note(f"at ff_cold bands 8 and 9 count {counts[8]:.2f} and {counts[9]:.2f}; "
+                f"the first lock of each try is on the table scaled so that band 9 counts 256")
+
+    # Lock warm in band 9, then let the table drift to ff_cold's and slip, four times
+    surroundings = await started(dut, warm)
+    await surroundings.release()
+    reads = []
+    for number, phase in enumerate((0.0, 0.25, 0.5, 0.75), 1):
+        surroundings.params = warm
+        surroundings.start_delay_ps = 0
+        if number > 1:
+            await surroundings.write(CONTROL, RESTART)
+        locked = await surroundings.wait_for(lambda s: s["lock"] == 1, LOCK_CYCLES)
+        band = surroundings.outputs()["band"]
+        if not checks(f"try {number}: lock in band {held} on the scaled table", locked is not None and band == held,
+                      f"band {band}" if locked else f"no lock in {LOCK_TIME_US} us"):
+            return
+        await surroundings.cycles(2 * WINDOW_CYCLES)
+        surroundings.params = cold
+        read = await relock_in_drifted_band(checks, surroundings, number, phase, held, limits)
+        if read is None:
+            return
+        reads += read
+
+    # Check that the case met the hazard: a held band read near enough to be kept by its count alone
+    near = [value for value in reads if abs(value - logic_bench.TARGET_COUNT) <= LOGIC["HELD_BAND_COUNTS"]]
+    checks(f"band {held} read within {LOGIC['HELD_BAND_COUNTS']} of 256 in some relock", len(reads) >= 4 and near,
+           f"reads {reads}")
+    check_known(checks, surroundings)
+
+
 # Reference lost in lock
 
 @case
