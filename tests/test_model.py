@@ -296,7 +296,7 @@ def moved(offset_counts, held=10):
 
 @pytest.mark.parametrize("offset, residual", [(2.2, 2), (-2.2, -2)])
 def test_relock_keeps_the_held_band_within_two_counts(offset, residual):
-    result = model.band_search(moved(offset), model.logic_constants(LOGIC), held=10)
+    result = model.band_search(moved(offset), model.logic_constants(LOGIC), held=10, codes=CODES)
     assert [trial["band"] for trial in result["trials"]] == [10]
     assert (result["band"], result["residual"]) == (10, residual)
     # Relock wait 128, then one trial of 13 + 64, counted from two edges before the loss
@@ -306,7 +306,7 @@ def test_relock_keeps_the_held_band_within_two_counts(offset, residual):
 @pytest.mark.parametrize("offset, band", [(2.8, 9), (-2.8, 11)])
 def test_relock_searches_as_after_reset_when_the_held_band_misses(offset, band):
     constants = model.logic_constants(LOGIC)
-    result = model.band_search(moved(offset), constants, held=10)
+    result = model.band_search(moved(offset), constants, held=10, codes=CODES)
     bands = [trial["band"] for trial in result["trials"]]
     assert bands[:2] == [10, 8] and len(bands) == 5
     assert abs(result["trials"][0]["count"] - 256) == 3
@@ -318,7 +318,32 @@ def test_relock_of_a_dead_band_fails():
     params = moved(0.0)
     params["oscillator"][10]["freq_hz"] = [1.0] * len(params["oscillator"][10]["freq_hz"])
     with pytest.raises(model.ModelError, match="no fb edge in band 10"):
-        model.band_search(params, model.logic_constants(LOGIC), held=10)
+        model.band_search(params, model.logic_constants(LOGIC), held=10, codes=CODES)
+
+
+@pytest.mark.parametrize("end_code", [0, 15])
+def test_relock_searches_when_the_trim_table_cannot_serve_the_held_band(end_code):
+    constants = model.logic_constants(LOGIC)
+    codes = copy_codes(CODES)
+    codes[10] = [end_code] * len(codes[10])
+    result = model.band_search(moved(2.2), constants, held=10, codes=codes)
+    bands = [trial["band"] for trial in result["trials"]]
+    assert bands[:2] == [10, 8] and len(bands) == 5
+    assert result["trials"][0]["count"] == 258
+    # The refusal at the trim step costs one edge ahead of the search
+    assert result["edge"] == 2 + 128 + 5 * 77 + 1
+
+
+def test_relock_keeps_a_held_band_with_an_inside_code_beside_an_end_code():
+    codes = copy_codes(CODES)
+    codes[10][0] = 15
+    result = model.band_search(moved(2.2), model.logic_constants(LOGIC), held=10, codes=codes)
+    assert (result["band"], [trial["band"] for trial in result["trials"]]) == (10, [10])
+
+
+def test_relock_without_the_trim_table_fails():
+    with pytest.raises(model.ModelError, match="trim table"):
+        model.band_search(moved(2.2), model.logic_constants(LOGIC), held=10)
 
 
 def test_slow_start_up_fails_lock_time():

@@ -219,7 +219,8 @@ class DriftCase:
                 if self.first_band is not None and not self.searches:
                     search = manual_trial(self.params(temperature), self.constants, self.first_band)
                 else:
-                    search = model.band_search(self.params(temperature), self.constants, held=held)
+                    search = model.band_search(self.params(temperature), self.constants, held=held,
+                                                 codes=self.codes)
             except model.ModelError as error:
                 # The logic would try a failed relock again after each wait, on a table that has
                 # not moved in that time, so the first failure ends the case.

@@ -270,11 +270,12 @@ class OpenCounter:
         return math.floor(phase + 1e-9)
 
 
-def band_search(params, constants, held=None):
+def band_search(params, constants, held=None, codes=None):
     """The sequencer's search on the band table at the preset; returns the chosen band and the edge it ends on.
 
     With held, the search is a relock's. It waits RELOCK_HOLD_CYCLES instead of the start-up wait,
-    tries the held band alone and keeps it within HELD_BAND_COUNTS, and else searches as after reset.
+    tries the held band alone and keeps it within HELD_BAND_COUNTS where the trim table (codes) gives
+    it a code inside the pump's range, and else searches as after reset.
     """
     period = constants["LOGIC_PERIOD_PS"] * 1e-12
     window, target, lag = constants["WINDOW_CYCLES"], constants["TARGET_COUNT"], constants["SAMPLE_DELAY"]
@@ -295,9 +296,15 @@ def band_search(params, constants, held=None):
     # Reset release takes two edges, the start-up wait or the relock's wait follows
     edge = 2 + constants["STARTUP_CYCLES" if held is None else "RELOCK_HOLD_CYCLES"]
     if held is not None:
+        if codes is None:
+            raise ModelError("a relock's search needs the trim table")
         count, edge = trial_count(edge, held)
         if abs(count - target) <= constants["HELD_BAND_COUNTS"]:
-            return {"band": held, "residual": count - target, "trials": trials, "edge": edge}
+            if 0 < trim_code(codes, constants, held, count - target) < 15:
+                return {"band": held, "residual": count - target, "trials": trials, "edge": edge}
+
+            # Refused at the trim step, one edge before the search starts
+            edge += 1
 
     trial, bit = constants["RESET_BAND"], 3
     best, first_count, band0_measured, number = None, None, False, 0
