@@ -16,6 +16,7 @@ from towlok import logic_params, model, oscillator, paths, pump, spice, trim  # 
 BAND_VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 BAND_GROUPS = 2
 ROWS = ("jitter_rms_ps", "dj_pp_ps", "bw_mhz", "peaking_db", "lock_time_us")
+MEASUREMENT_ERRORS = (spice.SimulationError, ValueError)
 SOURCE_NAMES = {"vco": "oscillator", "pump": "pump current", "r1": "R1", "r3": "R3",
                 "ref_path": "reference path", "fb_path": "fb path", "driver": "driver"}
 
@@ -25,19 +26,30 @@ def step(text):
 
 
 class Parts:
-    """Wall time of each part of the bench; the ngspice CPU time of its runs comes from spice.ledger."""
+    """Wall time of each part of the bench, and the error of each part that failed; the ngspice CPU time of its
+    runs comes from spice.ledger."""
 
     def __init__(self):
         self.wall = {}
+        self.failed = {}
 
     def run(self, name, function, *arguments, rank=None):
+        """function(*arguments), or None when a measurement in it fails, which is kept under the part's name."""
         spice.part(name, rank)
         step(f"{name} starts")
         started = clock.time()
-        result = function(*arguments)
+        try:
+            result = function(*arguments)
+        except MEASUREMENT_ERRORS as error:
+            self.fail(name, error)
+            result = None
         self.wall[name] = clock.time() - started
-        step(f"{name} done in {self.wall[name] / 60:.2f} min")
+        step(f"{name} {'failed' if result is None else 'done'} in {self.wall[name] / 60:.2f} min")
         return result
+
+    def fail(self, name, error):
+        self.failed[name] = f"{type(error).__name__}: {error}"
+        step(f"{name} failed: {self.failed[name]}")
 
     def report(self, path):
         path.write_text(json.dumps([{"part": part, "run": name, "cpu_s": cpu, "wall_s": wall}
@@ -53,40 +65,73 @@ class Parts:
 
 
 def oscillator_inputs(parts, params, logic):
-    """Band table, the kept band's curve, the varactor load, phase noise and pushing."""
+    """Band table, the kept band's curve, the varactor load, phase noise and pushing; a failed part's key is left out."""
     found = {}
 
     # Measure every band at the preset, then the whole curve of the band that the search keeps
     # The bands go in two runs side by side, which cost one more first dwell and halve the chain's longest run.
-    found["oscillator"] = parts.run("oscillator bands", lambda: curves(
+    table = parts.run("oscillator bands", lambda: curves(
         oscillator.band_table(range(16), [model.PRESET_V], name="band_table", groups=BAND_GROUPS)))
-    band = model.band_search(dict(params, **found), model.logic_constants(logic))["band"]
-    found["oscillator"].update(parts.run("oscillator curve", lambda: curves(
-        oscillator.band_table([band], BAND_VCTRL, name="band_curve"))))
+    if table is None:
+        return found
+    found["oscillator"] = table
+    try:
+        band = model.band_search(dict(params, **found), model.logic_constants(logic))["band"]
+    except model.ModelError as error:
+        parts.fail("band search", error)
+        return found
+    curve = parts.run("oscillator curve", lambda: curves(oscillator.band_table([band], BAND_VCTRL, name="band_curve")))
+    if curve is None:
+        return found
+    found["oscillator"].update(curve)
 
     # Measure the varactor load, phase noise and pushing where that band locks
     # The varactor load waits behind the phase noise's three runs, ahead of the pump's and the paths' runs.
-    vctrl = model.lock_vctrl(found, band)
+    try:
+        vctrl = model.lock_vctrl(found, band)
+    except model.ModelError as error:
+        parts.fail("lock point", error)
+        return found
     frequency = float(model.frequency_at(model.oscillator_curve(found, band), vctrl))
     step(f"varactor load, phase noise and pushing at band {band}, vctrl {vctrl:.3f} V")
-    found["vco_pn"], capacitance = spice.in_parallel(lambda task: task(), [
+    noise, capacitance = spice.in_parallel(lambda task: task(), [
         lambda: parts.run("oscillator phase noise", oscillator.vco_pn, band, vctrl, frequency),
         lambda: parts.run("varactor load", oscillator.c_vctrl, band, vctrl, rank=0.5)])
-    found["c_vctrl"] = float(capacitance)
-    found["pushing"] = parts.run("oscillator pushing", oscillator.ripple, band, vctrl)
+    if noise is not None:
+        found["vco_pn"] = noise
+    if capacitance is not None:
+        found["c_vctrl"] = float(capacitance)
+    pushing = parts.run("oscillator pushing", oscillator.ripple, band, vctrl)
+    if pushing is not None:
+        found["pushing"] = pushing
     return found
 
 
-def path_inputs():
+def path_inputs(parts):
+    """Each path's jitter and the paths' delays per volt; a failed path leaves its own figures out."""
+    def jitter(path):
+        try:
+            return paths.jitter([path])[path]
+        except MEASUREMENT_ERRORS as error:
+            parts.fail(f"{path} path jitter", error)
+            return None
+
     # Each path's jitter runs its delay decks too, which delay_per_volt then reads back
-    jitter = dict(zip(paths.PATHS, spice.in_parallel(lambda path: paths.jitter([path])[path], paths.PATHS)))
-    return {"jitter": jitter, "delays": paths.delay_per_volt()}
+    found = {"jitter": dict(zip(paths.PATHS, spice.in_parallel(jitter, paths.PATHS))), "delays": None}
+    try:
+        found["delays"] = paths.delay_per_volt()
+    except MEASUREMENT_ERRORS as error:
+        parts.fail("path delays", error)
+    return found
 
 
 def gather(logic, parts):
-    """Model parameters from the block benches at this corner, at most spice.JOBS ngspice runs at once."""
+    """Model parameters from the block benches at this corner, at most spice.JOBS ngspice runs at once.
+
+    A part that fails leaves its parameters out, so that the model leaves unprinted only the rows that need them.
+    """
     params = {"corner": spice.corner(), "temperature_c": spice.temperature(), "vdd": spice.vdd()}
-    params.update(parts.run("loop filter", trim.filter_values))
+    params.update(parts.run("loop filter", trim.filter_values) or {})
 
     # Start the two long chains first: the cold start and the oscillator's band table, curve and runs at the lock
     # The pump's and then the paths' runs fill the free slots, because a waiting run of a chain starts ahead of
@@ -97,20 +142,28 @@ def gather(logic, parts):
         oscillator_part = pool.submit(oscillator_inputs, parts, params, logic)
         clock.sleep(1)
         pump_part = pool.submit(parts.run, "pump", pump.model_inputs, rank=1)
-        path_part = pool.submit(parts.run, "paths", path_inputs, rank=2)
+        path_part = pool.submit(parts.run, "paths", path_inputs, parts, rank=2)
         found, pumped, timing = oscillator_part.result(), pump_part.result(), path_part.result()
         startup = cold.result()
 
     # Assemble the parameters
-    pushing = found.pop("pushing")
+    pushing = found.pop("pushing", None)
     params.update(found)
-    params.update({key: pumped[key] for key in ("icp_a", "pump_noise_a2_hz", "pump_on_s")})
+    ripple = {}
+    if pumped is not None:
+        params.update({key: pumped[key] for key in ("icp_a", "pump_noise_a2_hz", "pump_on_s")})
+        ripple["pump_offset_s_per_v"] = pumped["pump_offset"]
+    if pushing is not None:
+        ripple.update(vco_hz_per_v=pushing["vco_hz_per_v"], vco_parts=pushing["vco_parts"])
     jitter, delays = timing["jitter"], timing["delays"]
-    params.update(ref_path_jitter_s=jitter["ref"], fb_path_jitter_s=jitter["fb"], drv_jitter_s=jitter["drv"])
-    params["ripple"] = {"vco_hz_per_v": pushing["vco_hz_per_v"], "vco_parts": pushing["vco_parts"],
-                        "fb_delay_s_per_v": delays["fb"], "ref_delay_s_per_v": delays["ref"],
-                        "pump_offset_s_per_v": pumped["pump_offset"], "drv_delay_s_per_v": delays["drv"]}
-    params["startup_s"] = float(startup)
+    for path, key in (("ref", "ref_path_jitter_s"), ("fb", "fb_path_jitter_s"), ("drv", "drv_jitter_s")):
+        if jitter[path] is not None:
+            params[key] = jitter[path]
+    if delays is not None:
+        ripple.update(fb_delay_s_per_v=delays["fb"], ref_delay_s_per_v=delays["ref"], drv_delay_s_per_v=delays["drv"])
+    params["ripple"] = ripple
+    if startup is not None:
+        params["startup_s"] = float(startup)
     return params
 
 
@@ -143,6 +196,21 @@ def plot(figures, spectra, path):
     pyplot.close(figure)
 
 
+def row_lines(figures, failures, parts_failed):
+    """The lines that the bench prints: each failed part and row with its reason, then the rows and every other figure.
+
+    A row whose figure is missing is never printed as a number, so signoff fails it as not measured.
+    """
+    lines = [f"part {name} failed: {reason}" for name, reason in parts_failed.items()]
+    for group, error in failures.items():
+        rows = ", ".join(model.ROW_GROUPS[group])
+        lines.append(f"{rows} not measured: {type(error).__name__}: {error}")
+    for name in ROWS + tuple(sorted(set(figures) - set(ROWS))):
+        if name in figures:
+            lines.append(f"{name} = {figures[name]:.6g}")
+    return lines
+
+
 def main():
     started = clock.time()
     folder = spice.folder()
@@ -152,29 +220,22 @@ def main():
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # Run the model on the corner's parameters
-    # A failed cold start leaves lock_time_us unprinted, so its row fails while the other rows are still judged.
+    # A row group whose parameters or model fail is left unprinted, so its rows fail while the others are judged.
     step("model")
-    failure = None
-    try:
-        figures = model.evaluate(params, logic)
-    except model.ModelError as error:
-        if not hasattr(error, "figures"):
-            raise
-        failure, figures = error, dict(error.figures, details=error.details)
+    figures, failures = model.evaluate_parts(params, logic)
     details = figures.pop("details")
-    plot(figures, details["spectra"], folder / "phase_noise.png")
-    summary = {"corner": spice.corner(), "figures": figures, "failure": str(failure or ""),
+    if "spectra" in details:
+        plot(figures, details["spectra"], folder / "phase_noise.png")
+    summary = {"corner": spice.corner(), "figures": figures, "failed_parts": parts.failed,
+               "failed_rows": {group: str(error) for group, error in failures.items()},
                **{key: value for key, value in details.items() if key != "spectra"}}
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
 
     # Print the rows first, then every part
     figures["model_minutes"] = (clock.time() - started) / 60
     parts.report(folder / "run_times.json")
-    if failure:
-        print(f"lock_time_us not measured: {failure}", flush=True)
-    for name in ROWS + tuple(sorted(set(figures) - set(ROWS))):
-        if name in figures:
-            print(f"{name} = {figures[name]:.6g}")
+    for line in row_lines(figures, failures, parts.failed):
+        print(line, flush=True)
 
 
 if __name__ == "__main__":

@@ -378,3 +378,46 @@ def test_evaluate_fails_on_missing_logic_constant_and_short_noise_table():
     del params["ripple"]["drv_delay_s_per_v"]
     with pytest.raises(KeyError):
         model.evaluate(params, LOGIC, CODES)
+
+
+# Row groups apart
+
+def test_missing_path_jitter_leaves_only_the_jitter_row_out():
+    params = noisy()
+    del params["fb_path_jitter_s"]
+    figures, failures = model.evaluate_parts(params, LOGIC, CODES)
+    assert set(failures) == {"jitter"} and isinstance(failures["jitter"], KeyError)
+    assert "jitter_rms_ps" not in figures and "jitter_fb_path_ps" not in figures
+    assert "spectra" not in figures["details"]
+    whole = model.evaluate(noisy(), LOGIC, CODES)
+    for name in ("bw_mhz", "peaking_db", "dj_pp_ps", "lock_time_us"):
+        assert figures[name] == pytest.approx(whole[name])
+
+
+def test_missing_path_delays_leave_only_the_supply_row_out():
+    params = noisy()
+    del params["ripple"]["fb_delay_s_per_v"]
+    figures, failures = model.evaluate_parts(params, LOGIC, CODES)
+    assert set(failures) == {"supply"}
+    assert "dj_pp_ps" not in figures and "dj_paths_pp_ps" not in figures
+    assert figures["jitter_rms_ps"] > 0 and figures["bw_mhz"] > 0
+
+
+def test_failed_loop_takes_jitter_and_supply_but_not_lock_time():
+    params = noisy()
+    params["oscillator"] = {band: {"vctrl": curve["vctrl"][:3], "freq_hz": curve["freq_hz"][:3]}
+                            for band, curve in params["oscillator"].items()}
+    figures, failures = model.evaluate_parts(params, LOGIC, CODES)
+    assert set(failures) == {"loop", "jitter", "supply"}
+    assert "does not reach" in str(failures["loop"]) and "loop rows" in str(failures["jitter"])
+    assert not {"bw_mhz", "peaking_db", "jitter_rms_ps", "dj_pp_ps"} & set(figures)
+    assert figures["lock_time_us"] > 0
+
+
+def test_strict_evaluate_raises_the_first_failure_with_the_rest():
+    params = noisy()
+    del params["drv_jitter_s"]
+    with pytest.raises(KeyError) as failure:
+        model.evaluate(params, LOGIC, CODES)
+    assert failure.value.figures["bw_mhz"] > 0 and failure.value.figures["dj_pp_ps"] > 0
+    assert "jitter_rms_ps" not in failure.value.figures

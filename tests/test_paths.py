@@ -208,3 +208,46 @@ def test_paths_side_by_side_share_each_run_once(corner, monkeypatch):
     assert calls and set(calls.values()) == {1}
     assert "path_ref_noise_5" in calls and "path_ref_delay_low" in calls
     assert min(together) > 0
+
+
+def test_a_failed_delay_run_fails_every_later_figure_without_a_rerun(corner, monkeypatch):
+    calls = []
+
+    def fake_run(name, deck, where=None):
+        calls.append(name)
+        if name == "path_ref_delay_high":
+            raise spice.SimulationError("ngspice failed in path_ref_delay_high")
+        return path_outputs(name, deck)
+    monkeypatch.setattr(spice, "launch", fake_run)
+    with pytest.raises(spice.SimulationError):
+        paths.jitter(["ref"])
+    with pytest.raises(spice.SimulationError):
+        paths.delay_per_volt(["ref"])
+    assert calls.count("path_ref_delay_high") == 1
+
+
+def test_transients_start_pinned_and_dc_decks_hold_the_detector(corner):
+    for path in ("ref", "fb"):
+        deck = paths.delay_deck(path, 1.2, f"path_{path}_delay_low")
+        assert ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0" in deck
+        assert ("v(xdiv8.q4)=0" in deck) == (path == "fb")
+        assert "vhold_up" not in deck
+        for index in range(len(paths.STAGES[path])):
+            free = {node: 0.6 for node in paths._free_nodes(paths.STAGES[path][index][1])}
+            deck = paths.noise_deck(path, index, free)
+            assert re.search(r"(?m)^vhold_up xpfd\.up_state 0 0$", deck) and re.search(r"(?m)^vhold_dn xpfd\.dn_state 0 0$", deck)
+            assert ".ic" not in deck
+
+
+@pytest.mark.parametrize("index", range(len(paths.STAGES["fb"])))
+def test_fb_dc_decks_keep_div8_only_where_the_stage_reaches_it(corner, index):
+    free = {"xdiv2.mp": 0.8, "xdiv2.mn": 0.8, "xdiv2.ckn": 0.7, "xdiv2.ckp": 0.7}
+    deck = paths.noise_deck("fb", index, free)
+    kept = bool(re.search(r"(?m)^xdiv8 clk_2g div_rst fb vdd 0 div8$", deck))
+    assert kept == (index in (3, 4))
+    assert kept != bool(re.search(r"(?m)^cdiv8 clk_2g 0 3.1e-14$", deck))
+
+    # fb gets exactly one source: the stage's own where it forces fb, else a hold at zero without div8
+    sources_on_fb = re.findall(r"(?m)^v\w+ fb 0 ", deck)
+    assert len(sources_on_fb) == (0 if kept else 1)
+    assert paths.operating_point_deck("fb", ["xdiv2.mp"], index).count("cdiv8") == (0 if kept else 1)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from towlok import pump
+from towlok import paths, pump
 
 ROOT = Path(__file__).resolve().parent.parent
 PIN = re.compile(r"v\((x\w+)\.(\w+)\)")
@@ -57,3 +57,23 @@ def test_a_renamed_node_is_reported():
 
 def test_a_deck_without_pins_gives_none():
     assert pinned("* no pins\n.ic\nvsupply vdd 0 1.2\n") == []
+
+
+def held(text):
+    """(instance, node) of every inner node that a source holds in a deck."""
+    return re.findall(r"(?m)^v\w+ (x\w+)\.(\w+) 0 ", text)
+
+
+def test_every_pin_of_the_path_decks_is_a_net(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    cells = {"xpfd": "pfd", "xdiv8": "div8", "xdiv2": "div2"}
+    netlists = {cell: netlist(cell) for cell in cells.values()}
+    transient = paths.delay_deck("fb", 1.14, "path_fb_delay_low")
+    pins = pinned(transient)
+    assert {node for _, node in pins} >= {"up_state", "dn_state", "q1", "q2", "q3", "q4", "first_stack2"}
+    assert missing(pins, cells, netlists) == []
+    sources = held(paths.noise_deck("fb", 1))
+    assert sorted(node for _, node in sources) == ["ci", "dn_state", "up_state"]
+    assert missing(sources, cells, netlists) == []

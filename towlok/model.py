@@ -598,49 +598,82 @@ def trim_codes(path=ROOT / "rtl/trim_table.svh"):
     return trim.read_svh(Path(path).read_text())
 
 
-def evaluate(params, logic, codes=None):
-    """Every row figure of the model, each source's part, and the details behind them."""
+# Rows of each part of the model, and the parts that each needs first
+ROW_GROUPS = {"loop": ("bw_mhz", "peaking_db"), "jitter": ("jitter_rms_ps",), "supply": ("dj_pp_ps",),
+              "lock": ("lock_time_us",)}
+NEEDS = {"jitter": "loop", "supply": "loop"}
+
+
+def evaluate_parts(params, logic, codes=None):
+    """Every figure that the parameters allow, with the details behind them, and the error of each failed group.
+
+    The groups are the keys of ROW_GROUPS. A group whose parameter is missing, or whose model fails, leaves its
+    figures out and its error in the second result; the jitter and supply groups fail with the loop group.
+    """
     constants = logic_constants(logic)
     codes = trim_codes() if codes is None else codes
-    figures, details = {}, {}
+    figures, details, failures, lock = {}, {}, {}, {}
 
     # Loop after trim
-    search = band_search(params, constants)
-    band, residual = search["band"], search["residual"]
-    code = trim_code(codes, constants, band, residual)
-    icp = pump_current(params, code)
-    vctrl = lock_vctrl(params, band)
-    kvco = kvco_at(params, band, vctrl)
-    bandwidth, peaking = loop.bandwidth_and_peaking(**loop_values(params, icp, kvco))
-    grid = np.logspace(5, math.log10(loop.REFERENCE_HZ / 2), 1500)
-    sampled_bandwidth, sampled_peaking = bandwidth_and_peaking(sampled_transfer(params, icp, kvco, grid), grid)
-    figures.update(bw_mhz=bandwidth / 1e6, peaking_db=peaking, bw_sampled_mhz=sampled_bandwidth / 1e6,
-                   peaking_sampled_db=sampled_peaking, band=band, residual=residual, icp_code=code,
-                   icp_ua=icp * 1e6, lock_vctrl_v=vctrl, kvco_mhz_per_v=kvco / 1e6)
+    def loop_rows():
+        search = band_search(params, constants)
+        band, residual = search["band"], search["residual"]
+        code = trim_code(codes, constants, band, residual)
+        icp = pump_current(params, code)
+        vctrl = lock_vctrl(params, band)
+        kvco = kvco_at(params, band, vctrl)
+        bandwidth, peaking = loop.bandwidth_and_peaking(**loop_values(params, icp, kvco))
+        grid = np.logspace(5, math.log10(loop.REFERENCE_HZ / 2), 1500)
+        sampled_bandwidth, sampled_peaking = bandwidth_and_peaking(sampled_transfer(params, icp, kvco, grid), grid)
+        lock.update(icp=icp, kvco=kvco)
+        figures.update(bw_mhz=bandwidth / 1e6, peaking_db=peaking, bw_sampled_mhz=sampled_bandwidth / 1e6,
+                       peaking_sampled_db=sampled_peaking, band=band, residual=residual, icp_code=code,
+                       icp_ua=icp * 1e6, lock_vctrl_v=vctrl, kvco_mhz_per_v=kvco / 1e6)
 
     # Random jitter, an estimate
-    frequency, spectra = output_noise(params, icp, kvco)
-    parts = {name: integrated_ps(frequency, psd) for name, psd in spectra.items()}
-    figures["jitter_rms_ps"] = integrated_ps(frequency, sum(spectra.values()))
-    figures.update({f"jitter_{name}_ps": value for name, value in parts.items()})
-    details["spectra"] = {"frequency_hz": frequency, **spectra}
+    def jitter_rows():
+        frequency, spectra = output_noise(params, lock["icp"], lock["kvco"])
+        parts = {name: integrated_ps(frequency, psd) for name, psd in spectra.items()}
+        figures["jitter_rms_ps"] = integrated_ps(frequency, sum(spectra.values()))
+        figures.update({f"jitter_{name}_ps": value for name, value in parts.items()})
+        details["spectra"] = {"frequency_hz": frequency, **spectra}
 
     # Supply ripple
-    dj_parts, dj_transfers = supply_jitter(params, icp, kvco)
-    figures["dj_pp_ps"] = sum(dj_parts.values())
-    figures.update({f"dj_{name}_pp_ps": value for name, value in dj_parts.items()})
-    figures.update(closed_10mhz=dj_transfers["closed"], error_10mhz=dj_transfers["error"])
+    def supply_rows():
+        dj_parts, dj_transfers = supply_jitter(params, lock["icp"], lock["kvco"])
+        figures["dj_pp_ps"] = sum(dj_parts.values())
+        figures.update({f"dj_{name}_pp_ps": value for name, value in dj_parts.items()})
+        figures.update(closed_10mhz=dj_transfers["closed"], error_10mhz=dj_transfers["error"])
 
     # Cold start
-    try:
+    def lock_rows():
         start = lock_time(params, logic, codes)
-    except ModelError as error:
-        error.figures, error.details = figures, details
-        raise
-    figures.update(lock_time_us=start["lock_s"] * 1e6, search_us=start["search_s"] * 1e6,
-                   close_us=start["close_s"] * 1e6, startup_us=start["startup_s"] * 1e6,
-                   startup_wait_us=start["startup_wait_s"] * 1e6)
-    details.update(trials=start["trials"], lock_counts=start["counts"],
-                   worst_close_phase_s=start["worst_close_phase_s"])
+        figures.update(lock_time_us=start["lock_s"] * 1e6, search_us=start["search_s"] * 1e6,
+                       close_us=start["close_s"] * 1e6, startup_us=start["startup_s"] * 1e6,
+                       startup_wait_us=start["startup_wait_s"] * 1e6)
+        details.update(trials=start["trials"], lock_counts=start["counts"],
+                       worst_close_phase_s=start["worst_close_phase_s"])
+
+    for group, rows in (("loop", loop_rows), ("jitter", jitter_rows), ("supply", supply_rows), ("lock", lock_rows)):
+        if NEEDS.get(group) in failures:
+            failures[group] = ModelError(f"needs the {NEEDS[group]} rows, which failed")
+            continue
+        try:
+            rows()
+        except (ModelError, KeyError) as error:
+            failures[group] = error
     figures["details"] = details
+    return figures, failures
+
+
+def evaluate(params, logic, codes=None):
+    """Every row figure of the model, each source's part, and the details behind them.
+
+    The first failed group's error is raised, carrying the other groups' figures and details.
+    """
+    figures, failures = evaluate_parts(params, logic, codes)
+    if failures:
+        error = next(iter(failures.values()))
+        error.figures, error.details = figures, figures.pop("details")
+        raise error
     return figures

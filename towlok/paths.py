@@ -4,6 +4,7 @@ import math
 import threading
 
 from towlok import spice
+from towlok.pump import DETECTOR_CLEARED
 
 STEP = 0.05
 SUPPLY_RANGE = (1.14, 1.26)
@@ -20,6 +21,21 @@ PATHS = ("ref", "fb", "drv")
 # 5 and 7 ns: at a release of 4 ns the count of one rail's run at ff_cold moved its edge across the
 # reference's rise, which put 1.3 ps on it.
 RELEASE = 4.8e-9
+
+# Start pins of the leakage-only nodes
+# At ss and -40 C the detector's state nodes and div8's ring have no DC path but leakage, and the matrix is
+# nearly singular: Newton gives up at whichever node it reaches (xbias.tap, xbias.sense, ib_div2). A transient
+# starts with the detector cleared and the ring at zero, as the loop releases them. An operating point or a
+# noise run holds the detector's state nodes at zero with sources, which is its armed state at a reference
+# edge, and puts div8's input load in place of div8 unless the stage reaches div8 (DIVIDER_STAGES). Left to
+# leakage at tt, the solver had put the detector half reset (up_state 1.2 V, reset_n 0.70 V).
+RING_AT_ZERO = """.ic v(xdiv8.q1)=0 v(xdiv8.q2)=0 v(xdiv8.q3)=0 v(xdiv8.q4)=0
+.ic v(xdiv8.first_reset)=0 v(xdiv8.first_stack1)=0
+.ic v(xdiv8.first_stack2)=0 v(xdiv8.second_stack2)=0 v(xdiv8.third_stack2)=0 v(xdiv8.fourth_stack2)=0"""
+DIVIDER_LOAD = 31e-15
+
+# fb stages that reach div8: clk_2g drives its input, and its buffer drives fb from q2
+DIVIDER_STAGES = {3, 4}
 
 # Stages of each path: output node, held input nodes, edge direction of the output.
 # "trip" is swept until the output sits at half the rail, "balanced" holds a differential
@@ -149,10 +165,15 @@ def _probe(node):
     return f"v({node})"
 
 
-def circuit(path, supply):
-    """The path's cells with their real neighbours, on a rail of the given voltage."""
+def circuit(path, supply, stage=None):
+    """The path's cells with their real neighbours, on a rail of the given voltage.
+
+    With stage None the circuit is a transient's, with its start pins. With a stage number it is that
+    stage's operating point or noise circuit, with the detector held cleared and div8 in place where needed.
+    """
     # Keep the reference's driver at the corner's rail: the ripple is on the IP's own rail
     nominal = spice.vdd()
+    cleared = "" if stage is None else "vhold_up xpfd.up_state 0 0\nvhold_dn xpfd.dn_state 0 0"
     pump_switches = "cup up 0 10f\ncupb upb 0 10f\ncdn dn 0 10f\ncdnb dnb 0 10f"
     tank = (f"vtank_p tank_p_source 0 sin({TANK_COMMON} {TANK_AMPLITUDE} {TANK_HZ:.6g} 0 0 0)\n"
             f"vtank_n tank_n_source 0 sin({TANK_COMMON} {-TANK_AMPLITUDE} {TANK_HZ:.6g} 0 0 0)\n"
@@ -168,20 +189,28 @@ vfeedback feedback_source 0 pulse(0 {nominal} 1.05n 40p 40p 1.96n 4n)
 rfeedback feedback_source fb 200
 ven en 0 {supply}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
-{pump_switches}"""
+{pump_switches}
+{DETECTOR_CLEARED if stage is None else cleared}"""
     if path == "fb":
+        divider = f"""vdiv_rst div_rst 0 pwl(0 {supply} {RELEASE - 20e-12:.4g} {supply} {RELEASE + 20e-12:.4g} 0)
+xdiv8 clk_2g div_rst fb vdd 0 div8"""
+        pins = f"{DETECTOR_CLEARED}\n{RING_AT_ZERO}\n.ic v(xdiv2.mp)={0.9 * supply:.4f} v(xdiv2.mn)={0.65 * supply:.4f}"
+        if stage is not None:
+            pins = cleared
+            if stage not in DIVIDER_STAGES:
+                held = {node for nodes in STAGES["fb"][stage][1] for node in nodes.split(",")}
+                divider = f"cdiv8 clk_2g 0 {DIVIDER_LOAD:.4g}" + ("" if "fb" in held else "\nvfb_low fb 0 0")
         return f"""vsupply vdd 0 {supply}
 {bias}
 {tank}
 xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
-vdiv_rst div_rst 0 pwl(0 {supply} {RELEASE - 20e-12:.4g} {supply} {RELEASE + 20e-12:.4g} 0)
-xdiv8 clk_2g div_rst fb vdd 0 div8
+{divider}
 vreference reference_source 0 pulse(0 {nominal} 1n 40p 40p 1.96n 4n)
 rreference reference_source ref 200
 ven en 0 {supply}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 {pump_switches}
-.ic v(xdiv2.mp)={0.9 * supply:.4f} v(xdiv2.mn)={0.65 * supply:.4f}"""
+{pins}"""
     if path == "drv":
         return f"""vsupply vdd 0 {supply}
 {bias}
@@ -279,13 +308,19 @@ _guards_lock = threading.Lock()
 
 
 def _once(key, compute):
-    """compute() once for key, even when threads ask side by side; the kept result after that."""
+    """compute() once for key, even when threads ask side by side; the kept result, or its failure, after that."""
     with _guards_lock:
         guard = _guards.setdefault(key, threading.Lock())
     with guard:
         if key not in _measured:
-            _measured[key] = compute()
-    return _measured[key]
+            try:
+                _measured[key] = (compute(), None)
+            except (spice.SimulationError, PathError) as error:
+                _measured[key] = (None, error)
+        result, error = _measured[key]
+    if error is not None:
+        raise error
+    return result
 
 
 def _transients(path):
@@ -353,13 +388,13 @@ def _forcing(forced, supply, free):
     return lines, held
 
 
-def operating_point_deck(path, nodes):
-    """Operating point of the free circuit at the listed nodes."""
+def operating_point_deck(path, nodes, stage=0):
+    """Operating point of the free circuit at the listed nodes, in the given stage's circuit."""
     prints = "\n".join(f'let level{index} = v({node})\necho "level_{index} = $&level{index}"'
                         for index, node in enumerate(nodes))
     return f"""* {path} path operating point
 {spice.header()}
-{circuit(path, spice.vdd())}
+{circuit(path, spice.vdd(), stage)}
 .control
 set num_threads=1
 op
@@ -384,7 +419,7 @@ def noise_deck(path, index, free=None):
     # The noise analysis finds its own operating point; an op ahead of it cost a third more CPU in the fb stages
     return f"""* {path} path stage {index} noise at its switching point
 {spice.header()}
-{circuit(path, supply)}
+{circuit(path, supply, index)}
 {forcing}
 .control
 set num_threads=1
@@ -407,7 +442,7 @@ def _stage_noise(path, index):
     free = {}
     nodes = _free_nodes(forced)
     if nodes:
-        text, _ = spice.launch(f"path_{path}_point_{index}", operating_point_deck(path, nodes))
+        text, _ = spice.launch(f"path_{path}_point_{index}", operating_point_deck(path, nodes, index))
         levels = spice.printed(text, [f"level_{number}" for number in range(len(nodes))])
         free = {node: levels[f"level_{number}"] for number, node in enumerate(nodes)}
     text, _ = spice.launch(f"path_{path}_noise_{index}", noise_deck(path, index, free))

@@ -20,6 +20,7 @@ KICK_PERIOD = 10e-9
 TAIL_SHARE = 0.7
 BIAS_STEP = 200e-12
 OSCILLATOR_STEP = 20e-12
+SETTLED_STEP = 10e-12
 QUIET_WINDOW = 20e-9
 QUIET_LIMIT = 5e-3
 VCTRL_HOLD = 20e-9
@@ -349,6 +350,8 @@ def settled_oscillator():
     The run starts from the operating point with everything on and a large kick, so the tank is at
     full swing within a few ns and vctrl has settled under it by SETTLED_WINDOW.
     """
+    # Hold the steps to 10 ps, because at ss_cold steps of up to 20 ps stopped with "timestep too small" at
+    # 3.9 ns, while the tank rang up from the kick; at tt the finer steps read the amplitude 0.4 % higher.
     supply = spice.vdd()
     deck = f"""* Cold start, settled oscillator
 {spice.header()}
@@ -357,7 +360,7 @@ def settled_oscillator():
 .control
 set num_threads=1
 save v(vctrl) v(tank_p) v(tank_n)
-tran 10p {SETTLED_WINDOW[1]:.6e} 0 {OSCILLATOR_STEP:.3e}
+tran 10p {SETTLED_WINDOW[1]:.6e} 0 {SETTLED_STEP:.3e}
 write startup_settled.raw v(vctrl) v(tank_p) v(tank_n)
 .endc
 .end
