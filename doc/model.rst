@@ -65,8 +65,8 @@ The model replays the logic's own sequence at clk_logic resolution, with the con
 1. Two edges of reset release and the start-up wait (``STARTUP_CYCLES``). When the measured
    start-up time ``startup_s`` exceeds that wait, the model raises and the bench leaves
    ``lock_time_us`` unprinted, so that row fails while the others are still judged. A loop that
-   does not lock, or loses lock, is treated the same way. A failed band search stops the bench,
-   because no row can be computed without a band.
+   does not lock, or loses lock, is treated the same way. A failed band search leaves every row
+   unprinted, because no row can be computed without a band (see When a part fails).
 2. The binary band search with its settle and count windows, on the band table at the preset
    vctrl of 0.6 V. The counts come from the fb edges of each window, sampled two clk_logic
    cycles late as in the RTL, and the band with the count nearest 256 is kept.
@@ -131,8 +131,9 @@ an estimate of noise. The parts are added linearly, which is the worst phase ali
 Parameters
 ----------
 
-Every key is required. A missing key raises ``KeyError``, and a malformed one raises
-``ValueError``.
+``model.evaluate`` needs every key: a missing key raises ``KeyError``, and a malformed one
+raises ``ValueError``. The bench calls ``model.evaluate_parts`` instead, which leaves out only
+the rows whose keys are missing (see When a part fails).
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +206,8 @@ for the noise that starts a real tank. It runs as three transients:
 1. The settled run starts from the operating point with everything on and one 1 mA kick, so
    the tank is at full swing within a few ns. The tank's amplitude and vctrl, averaged from 20
    to 40 ns, are the finals of the cold start. The bench fails if the amplitude moves by more
-   than 2 % within that window.
+   than 2 % within that window. Its steps are held to 10 ps, because at ss_cold steps of 20 ps
+   stopped with "timestep too small" while the tank rang up.
 2. The bias phase runs beside it, with gear and steps of up to 200 ps, until the tail gate
    (``xvco.pbias``) has moved 70 % of its way from the rail to its settled level, which an
    operating point with everything on gives. The tail then carries almost no current and the
@@ -224,6 +226,14 @@ amplitude staying above 90 % of its settled value. The amplitude is the largest
 ``|tank_p - tank_n|`` in each 0.5 ns, taken at the vertex of a parabola through the largest
 sample and its neighbours, because the largest sample alone reads up to 3 % low at 20 ps steps.
 The run from 90 % to 95 % shows that the amplitude stays above 90 %.
+
+The paths' decks (``towlok/paths.py``) pin the nodes that only leakage holds, because at ss and
+-40 C those nodes leave the matrix nearly singular and the solver gives up. Every transient
+starts with the detector cleared and div8's ring at zero (``.ic``). Every operating point and
+noise deck holds the detector's ``up_state`` and ``dn_state`` at 0 V with sources, which is the
+armed state that a reference edge finds, and the fb path's decks put div8's 31 fF input load in
+place of div8 unless the stage drives clk_2g or runs through div8's buffer. The failure note
+"Model bench: no figure at ss_cold" gives the figures before and after.
 
 Before 2026-12-21 the finals were taken over the last 50 ns of one run to 650 ns. At ss_hot the
 amplitude was then still 5 % below its settled value and rising, so the start-up time followed
@@ -257,6 +267,184 @@ change, the new runs those of the same command after it (2026-12-21, and again i
 run-time section below), and the middle column reads the old waveforms against the new settled
 run's finals. These are transistor figures of the cold-start circuit (schematics, extracted pump),
 not model figures.
+
+When a part fails
+-----------------
+
+A part of the bench that fails (an ngspice error, a measurement that finds no edge, a parameter
+out of range) is reported on its own line, ``part NAME failed: REASON``, and its parameters are
+left out of ``params.json``. The model then computes each group of rows that has its parameters,
+and prints ``ROWS not measured: REASON`` for each group that has not. A row left unprinted fails
+in sign-off as not measured, so no zero or stand-in figure is ever judged. A fault in the code
+itself (a ``TypeError``, say) still stops the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 52
+
+   * - Group
+     - Rows
+     - Parameters it needs
+   * - loop
+     - ``bw_mhz``, ``peaking_db``
+     - ``oscillator``, ``c_vctrl``, ``icp_a``, the filter
+   * - jitter
+     - ``jitter_rms_ps``
+     - the loop's, ``vco_pn``, ``pump_noise_a2_hz``, ``pump_on_s``, the three path jitters
+   * - supply
+     - ``dj_pp_ps``
+     - the loop's and every ``ripple`` key
+   * - lock
+     - ``lock_time_us``
+     - ``oscillator``, ``icp_a``, ``startup_s``, the filter and ``c_vctrl``
+
+A path's jitter uses its delay runs' edge slopes, so a failed delay run takes out both the jitter
+and the supply rows, and a failed noise deck only the jitter row. The pump's figures come from one
+part, so a failed pump run takes out every row.
+
+Corner results
+--------------
+
+The model bench at the five corners of the locked limits, each run alone with two ngspice runs at
+once (``TOWLOK_JOBS=2``, ``signoff sim signoff/towlok.toml model --corner CORNER -j 1``, from
+00:04 to 00:20 on 2026-12-22, schematics with the extracted pump). These are model figures on
+block measurements, and random jitter is an estimate. The jitter row is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - random jitter (ps rms, estimate)
+     - 0.3997
+     - 0.7661
+     - 0.3891
+     - 0.6601
+     - 0.6881
+   * - supply jitter (ps pp), at most 4
+     - 1.838
+     - 2.343
+     - 2.865
+     - 6.699 (missed)
+     - 2.500
+   * - oscillator's part of it (ps pp)
+     - 0.570
+     - 1.096
+     - 2.214
+     - 4.666
+     - 2.049
+   * - bandwidth (MHz), 5.6 to 10.4
+     - 8.096
+     - 7.630
+     - 6.175
+     - 9.721
+     - 2.572 (missed)
+   * - peaking (dB), at most 1.5
+     - 0.739
+     - 0.759
+     - 0.940
+     - 1.258
+     - 1.619 (missed)
+   * - lock time (us), at most 15
+     - 8.16
+     - 8.16
+     - 8.16
+     - 8.16
+     - 8.16
+   * - band, residual, pump code
+     - 9, 0, 9
+     - 10, -1, 6
+     - 8, 0, 8
+     - 10, 1, 8
+     - 9, 0, 9
+   * - Kvco at the lock point (MHz/V)
+     - -337.2
+     - -383.6
+     - -277.1
+     - -450.4
+     - -114.8
+   * - cold start (ns)
+     - 391.5
+     - 546.5
+     - 282.0
+     - 488.0
+     - 387.5
+   * - wall time (min)
+     - 2.37
+     - 2.29
+     - 2.36
+     - 2.82
+     - 2.11
+   * - ngspice CPU (min)
+     - 4.47
+     - 4.29
+     - 4.24
+     - 5.28
+     - 3.82
+
+At ss_cold the oscillator's pushing is 39.0 MHz/V at its lock point (31.2 MHz/V through vdd),
+against 5.2 MHz/V at tt, and its part alone exceeds the supply jitter's limit. At ff_hot the
+varactor's gain has fallen to -114.8 MHz/V, so the trim cannot hold the bandwidth
+(failure note "Oscillator gain halved at ff, 125 C and 1.14 V").
+
+R1 at a tenth
+~~~~~~~~~~~~~
+
+The planted fault ``r1_tenth`` draws R1 at a tenth of its length, which measures 0.110 to 0.115
+of its value at the five corners (the filter's AC run of ``towlok.trim.filter_values`` on the
+patched schematic). The model on each corner's ``params.json`` above, with that R1, reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure with the fault
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - bandwidth (MHz)
+     - 2.318
+     - 2.051
+     - 2.248
+     - 2.416
+     - 1.444
+   * - peaking (dB)
+     - 9.74
+     - 9.19
+     - 11.51
+     - 8.19
+     - 15.0
+   * - supply jitter (ps pp)
+     - 0.658
+     - 1.109
+     - 1.934
+     - 3.664
+     - 1.987
+   * - lock time (us)
+     - 8.16
+     - 8.16
+     - 8.16
+     - 8.16
+     - 8.16
+   * - random jitter (ps rms, estimate)
+     - 0.756
+     - 1.003
+     - 1.187
+     - 0.740
+     - 2.374
+
+Bandwidth and peaking fail by far at every corner, but both fail without the fault at ff_hot too,
+so neither can judge it there. The supply jitter falls with the narrower loop, the lock time does
+not move (the lock rule's summed counts stay within one of 256), and random jitter, judged at tt
+only, reads 0.756 ps against 1.5. No row of this bench fails with the fault and passes without it
+at all five corners. R1 at exactly a tenth gives the same verdicts (peaking 9.1 to 16.1 dB).
 
 Run time
 --------
@@ -326,7 +514,11 @@ peaking and step response, a proportional loop's exact decay, the continuous loo
 step, the sign of the oscillator curve, the jitter of a flat spectrum, the density of sampled
 edge jitter, the noise limits in and out of band, the supply jitter of a known pushing, the
 logic's timing for a known band table, a relock's trial of its held band, and failure on every
-missing or malformed input.
+missing or malformed input. It also checks that a missing path jitter, path delay or loop input
+leaves out only its own group of rows. ``tests/test_model_bench.py`` runs the bench's gathering
+and printing on stand-in block results: a failed path noise deck leaves ``jitter_rms_ps``
+unprinted with bandwidth, peaking, supply jitter and lock time printed, a failed delay deck takes
+the supply jitter too, and a failed cold start only the lock time.
 
 Drift after lock
 ----------------
