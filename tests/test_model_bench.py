@@ -1,6 +1,7 @@
 """Model bench: a failed part leaves only its own rows unprinted"""
 
 import importlib.util
+import json
 import re
 from pathlib import Path
 
@@ -124,3 +125,15 @@ def test_a_bug_in_a_part_is_no_measurement_failure(bench, monkeypatch):
     monkeypatch.setattr(oscillator, "c_vctrl", lambda band, vctrl: np.float64(1) / "x")
     with pytest.raises(TypeError):
         printed(bench)
+
+
+def test_whole_bench_with_a_failed_path_deck_prints_the_loop_rows(bench, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "launch", path_runs("path_fb_noise_4"))
+    bench.main()
+    text = capsys.readouterr().out
+    assert figure(text, "jitter_rms_ps") is None and "jitter_rms_ps not measured" in text
+    for name in ("bw_mhz", "peaking_db", "dj_pp_ps", "lock_time_us"):
+        assert figure(text, name) > 0
+    summary = json.loads((tmp_path / "model_summary.json").read_text())
+    assert "fb path jitter" in summary["failed_parts"] and set(summary["failed_rows"]) == {"jitter"}
+    assert not (tmp_path / "phase_noise.png").exists()
