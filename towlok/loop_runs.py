@@ -32,6 +32,25 @@ SETTLING_PROBES = {
 # before the detector's release gives the first pulses of the runs' 40 ns hold (the same charges to 0.01 fC at tt)
 PULSE_HOLD = 8e-9
 PULSE_CYCLES = 4
+# Nodes that only leakage holds at the start, while the detector is held in reset and the clocks are still.
+# At ss and -40 C that leaves the operating point nearly singular, so every deck that holds these cells starts
+# them cleared and at zero, as the detector's reset and div8's reset leave them before the release. The
+# oscillator decks hold only the bias, oscillator, div2 and driver, which have no such node.
+START_PINS = {
+    "pfd": ("up_state", "dn_state"),
+    "div8": ("q1", "q2", "q3", "q4", "first_reset", "first_stack1", "first_stack2", "second_stack2",
+             "third_stack2", "fourth_stack2"),
+    "div4": ("q1", "q2"),
+}
+
+
+def start_pins(instances, prefix=""):
+    """.ic lines holding START_PINS at zero for each instance, given as {instance: cell}."""
+    lines = []
+    for instance, cell in instances.items():
+        nodes = " ".join(f"v({prefix}{instance}.{node})=0" for node in START_PINS[cell])
+        lines.append(f".ic {nodes}")
+    return "\n".join(lines)
 
 
 def control(name, saved, stop, step="5p"):
@@ -146,6 +165,7 @@ xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
 vvcp vcp 0 {vcp:.5f}
 xdiv4 ref_in clk_rst clk_logic vdd 0 div4
 cclk clk_logic 0 20f
+{start_pins({"xpfd": "pfd", "xdiv4": "div4"})}
 {control("first_pulses", f"{SETTLING_PROBES['reference']} {SETTLING_PROBES['feedback']} i(vvcp)", stop, "20p")}"""
     vectors, _, _ = spice.launch_transient("first_pulses", deck)
     time = vectors["time"]
@@ -210,6 +230,7 @@ cpadp outp 0 0.5p
 cpadn outn 0 0.5p
 cclk clk_logic 0 20f
 .ic v(xtop.vcp)={start['vcp']:.5f} v(xtop.vctrl)={start['vctrl']:.5f} v(xtop.xlf.zero)={start['zero']:.5f}
+{start_pins({"xpfd": "pfd", "xdiv8": "div8", "xdiv4": "div4"}, "xtop.")}
 ikick 0 xtop.tank_p pulse(0 1m 0.2n 20p 20p 100p)
 * KLU would break .noise, which this deck does not run
 {control(name, saved, stop)}"""
@@ -240,6 +261,7 @@ xdiv4 ref_in clk_rst clk_logic vdd 0 div4
 cclk clk_logic 0 20f
 {model_line}
 .ic v(vcp)={start['vcp']:.5f} v(vctrl)={start['vctrl']:.5f} v(xlf.zero)={start['zero']:.5f}
+{start_pins({"xpfd": "pfd", "xdiv4": "div4"})}
 {control(name, saved, stop, "20p")}"""
 
 
