@@ -234,7 +234,7 @@ def transistor_run(header, band, start, first, reference_path):
 
     figures = {
         "count_error": measure.count_error(after_release, tank, WINDOW_CYCLES),
-        "transistor_lock_error_ps": measure.lock_error_ps(after_release, feedback, WINDOW_CYCLES),
+        "transistor_window_largest_offset_ps": measure.lock_error_ps(after_release, feedback, WINDOW_CYCLES),
         "swing_mvpp": measure.swing_mvpp(time, output, start_window, stop_window),
         "duty_pct": measure.duty_pct(time, output, start_window, stop_window),
         "power_mw": measure.average_power_mw(time, vectors["v(vdd)"], -vectors["i(vsupply)"], start_window, stop_window),
@@ -348,6 +348,7 @@ def two_runs(header, band, vctrl, slope, points):
         settling_error = measure.model_error_pct(settling_offsets, response, settling_offsets[0])
         own = fallback.step_response(params, band, PUMP_CODE, lock, relative[0], len(relative), first_errors, drift)
         transistor_error = measure.model_error_pct(relative, own, relative[0])
+        transistor_gap = measure.window_gap_ps(relative, own, WINDOW_CYCLES)
         correction = measure.correction_ratio(transistor_offsets, lock_offset, own)
 
         # The model without the transistor loop's disturbances, for the record
@@ -364,6 +365,7 @@ def two_runs(header, band, vctrl, slope, points):
             "oscillator_drift_mhz": float(drift[-1]) / 1e6,
             "model_error_settling_pct": settling_error, "model_error_transistor_pct": transistor_error,
             "model_error_pct": max(settling_error, transistor_error), "correction_ratio": correction,
+            "transistor_model_gap_ps": transistor_gap,
             "model_error_settling_plain_pct": measure.model_error_pct(settling_offsets, plain_settling,
                                                                       settling_offsets[0]),
             "model_error_transistor_plain_pct": measure.model_error_pct(relative, plain, relative[0]),
@@ -378,7 +380,7 @@ def two_runs(header, band, vctrl, slope, points):
               flush=True)
         report(figures, ["settling_equilibrium_offset_ps", "transistor_step_ps", "first_pulse_fc",
                          "first_pulse_offset_ps", "oscillator_drift_mhz", "model_error_settling_pct",
-                         "model_error_transistor_pct", "model_error_pct", "correction_ratio",
+                         "model_error_transistor_pct", "model_error_pct", "correction_ratio", "transistor_model_gap_ps",
                          "model_error_settling_plain_pct", "model_error_transistor_plain_pct"])
     print(f"runs side by side: {(clock.time() - started) / 60:.1f} min", flush=True)
     return figures, summary

@@ -206,6 +206,56 @@ def test_model_error_refuses_garbled_input():
         measure.model_error_pct(response, broken, 200e-12)
 
 
+def test_window_gap_of_a_known_offset():
+    model = second_order_response(4e6, cycles=33, step=60e-12)
+    measured = model + 3e-12
+    assert measure.window_gap_ps(measured, model, 20) == pytest.approx(3.0, abs=1e-9)
+    assert measure.window_gap_ps(model, model.copy(), 20) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, -9e-12), (-9e-12, 4e-12)])
+def test_window_gap_picks_the_largest_in_either_order(first, second):
+    model = second_order_response(4e6, cycles=33, step=60e-12)
+    measured = model.copy()
+    measured[15], measured[30] = model[15] + first, model[30] + second
+    assert measure.window_gap_ps(measured, model, 20) == pytest.approx(9.0, abs=1e-9)
+    assert measure.window_gap_ps(model, measured, 20) == pytest.approx(9.0, abs=1e-9)
+
+
+def test_window_gap_reads_only_the_last_cycles():
+    model = second_order_response(4e6, cycles=33, step=60e-12)
+    measured = model.copy()
+    measured[12] += 40e-12
+    assert measure.window_gap_ps(measured, model, 20) == pytest.approx(0.0, abs=1e-9)
+    assert measure.window_gap_ps(measured, model, 21) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_window_gap_of_a_dead_pump_and_a_pump_of_the_wrong_sign():
+    model = second_order_response(4e6, cycles=33, step=60e-12)
+    dead = np.full(33, 60e-12)
+    wrong = 60e-12 + (60e-12 - model)
+    assert measure.window_gap_ps(dead, model, 20) > 40
+    assert measure.window_gap_ps(wrong, model, 20) > 40
+
+
+def test_window_gap_refuses_garbled_or_short_input():
+    model = second_order_response(4e6, cycles=33, step=60e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps(model, model[:-1], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps(model[:19], model[:19], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps([], [], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps(model, model, 0)
+    broken = model.copy()
+    broken[-1] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps(broken, model, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.window_gap_ps(model, broken, 20)
+
+
 def varactor_step(capacitance=0.4e-12, ripple=1e-3):
     """Current into a node stepped from 0.55 to 0.65 V between 16 and 17 ns, with ripple at 8 GHz."""
     time = np.linspace(0, 32e-9, 320001)

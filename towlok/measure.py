@@ -211,6 +211,19 @@ def model_error_pct(measured, model, step):
     return float(np.max(np.abs(measured - model)) / abs(step)) * 100
 
 
+def window_gap_ps(measured, model, cycles):
+    """Largest |measured - model| over the last cycles offsets of a step response, in ps."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or model.shape != measured.shape:
+        raise MeasureError(f"{model.size} model offsets against {measured.size} measured")
+    if cycles < 1 or len(measured) < cycles:
+        raise MeasureError(f"{len(measured)} offsets, {cycles} needed")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("an offset is nan or inf")
+    return float(np.max(np.abs(measured[-cycles:] - model[-cycles:]))) * 1e12
+
+
 def step_capacitance(time, current, edges, before, after, step_v, least=10):
     """Capacitance from the charge that a node took over a voltage step (F).
 
