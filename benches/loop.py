@@ -61,6 +61,7 @@ def block_parameters(header, band, vctrl, points, capacitance=None):
     """Model parameters from this run's own measurements at the corner."""
     from towlok import pump, trim
 
+    spice.part("model inputs")
     filter_values = trim.filter_values()
     # Take the pump current at the loop's own vcp
     current = pump.icp_per_code([PUMP_CODE], vcp=round(vctrl, 3))
@@ -211,9 +212,20 @@ def settling_run(header, fitted, vctrl):
     return figures, run, offsets
 
 
-def transistor_run(header, band, start, first, reference_path):
+def transistor_run(header, band, start):
     """Every block on transistors, started in lock with fb LOCK_STEP late, for LOCK_CYCLES after the release."""
     started = clock.time()
+
+    # Find fb's first edge at the run's own start
+    # The tank runs 40 ns at the start voltage before the release, so a start away from the preset moves the tank's
+    # phase there, and the dividers can then let fb go a whole tank cycle later than in the probe at the preset.
+    if not start["vcp"] == start["zero"] == start["vctrl"]:
+        raise SystemExit("the transistor run's probe needs vcp, the zero and vctrl at one voltage")
+    spice.part("transistor probe")
+    _, first, reference_path, probe_cpu = probe(header, band, start["vctrl"], LATE_RELEASE, "transistor_probe")
+    spice.part("transistor")
+    print(f"transistor run's probe: first fb edge {first * 1e9:.4f} ns at {start['vctrl']:.4f} V", flush=True)
+
     # The lock offset of the settling run is not known yet, so the step is taken from a zero offset
     reference_delay = preset.reference_delay(first, reference_path, LOCK_STEP, PERIOD)
     vectors, cpu, _ = spice.launch_transient("transistor", loop_deck("transistor", header, band, start, reference_delay,
@@ -242,6 +254,8 @@ def transistor_run(header, band, start, first, reference_path):
         "transistor_last_offset_ps": offsets[-1] * 1e12,
         "transistor_sim_ns": TRANSISTOR_STOP * 1e9,
         "transistor_cpu_s": cpu,
+        "transistor_probe_cpu_s": probe_cpu,
+        "transistor_first_fb_ns": first * 1e9,
         "transistor_minutes": (clock.time() - started) / 60,
         "transistor_start_vcp_v": start["vcp"],
     }
@@ -305,8 +319,7 @@ def two_runs(header, band, vctrl, slope, points):
         # Settling run and transistor run
         # The transistor run starts at the fitted curve's lock voltage, moved to take out the gap between
         # the probe's count and the curve, with no current in the filter, so it needs nothing from the settling run.
-        transistor_job = pool.submit(task("transistor", transistor_run, header, band, start, fitted["first"],
-                                          fitted["reference_path"]))
+        transistor_job = pool.submit(task("transistor", transistor_run, header, band, start))
         settling_job = pool.submit(task("settling", settling_run, header, fitted, vctrl))
         settling, settling_summary, settling_offsets = settling_job.result()
         transistor, transistor_summary, transistor_offsets, after_release = transistor_job.result()

@@ -1,6 +1,7 @@
 """Reference spur in lock"""
 
 import json
+import resource
 import sys
 import threading
 import time as clock
@@ -67,7 +68,7 @@ def lock_run(header, vctrl, model_line, first, reference_path):
     stop = LATE_RELEASE + SETTLE
     start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
     deck = loop_runs.settling_deck("spur_lock", header, start, model_line, reference_delay, stop)
-    vectors, cpu, wall = held(lambda: spice.transient("spur_lock", deck))
+    vectors, cpu, wall = held(lambda: spice.launch_transient("spur_lock", deck))
     say(f"lock run: {stop * 1e9:.0f} ns in {wall / 60:.1f} min ({cpu:.0f} s CPU)")
     return vectors, stop
 
@@ -77,9 +78,11 @@ def main():
     header = spice.header()
 
     # Band and control voltage of the preset
+    spice.part("search")
     band, vctrl, _, points = loop_runs.search(header)
 
     # Oscillator fitted at the corner
+    spice.part("fit")
     points, fit, capacitance, edge, first, reference_path = fitted_oscillator(header, band, vctrl, points)
     model_line = fallback.instance(fit, capacitance, edge, spice.vdd())
     say(f"fitted model: f {fit['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V, slope {fit['slope'] / 1e6:.1f} MHz/V, "
@@ -87,6 +90,7 @@ def main():
         f"rise {edge['rise'] * 1e12:.1f} ps, duty {edge['duty'] * 100:.1f} %")
 
     # Lock run at the nominal pump code
+    spice.part("lock")
     vectors, stop = lock_run(header, vctrl, model_line, first, reference_path)
     time = vectors["time"]
     reference = loop_runs.edges(vectors, "reference", SETTLING_PROBES)
@@ -124,8 +128,12 @@ def main():
         "c_vctrl_ff": capacitance * 1e15,
         "window_cycles": WINDOW_CYCLES,
         "sim_ns": stop * 1e9,
-        "spur_minutes": (clock.time() - started) / 60,
     }
+    for name, (runs, cpu, wall) in spice.ledger_by_part().items():
+        say(f"{name}: {runs} ngspice runs, {cpu:.0f} s CPU, {wall / 60:.1f} min")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["spur_cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["spur_minutes"] = (clock.time() - started) / 60
     say(f"band {band}, pump code {loop_runs.PUMP_CODE}, started in lock and settled for {SETTLE * 1e9:.0f} ns, "
         f"ripple over the last {WINDOW_CYCLES} reference cycles")
     for key, value in figures.items():

@@ -269,11 +269,11 @@ def edges(vectors, probe, probes=PROBES):
     return measure.crossings(vectors["time"], vectors[probes[probe]], spice.vdd() / 2)
 
 
-def probe(header, band, vctrl, release=RELEASE):
+def probe(header, band, vctrl, release=RELEASE, name="loop_probe"):
     """A short run of the whole loop: the first fb edge after the release, and the reference path's delay."""
     start = {"vcp": vctrl, "zero": vctrl, "vctrl": vctrl}
-    deck = loop_deck("loop_probe", header, band, start, 1e-9, release + 6e-9, release)
-    vectors, cpu, _ = spice.launch_transient("loop_probe", deck)
+    deck = loop_deck(name, header, band, start, 1e-9, release + 6e-9, release)
+    vectors, cpu, _ = spice.launch_transient(name, deck)
     first = edges(vectors, "feedback")
     first = first[first > release]
     if len(first) == 0:
