@@ -309,7 +309,8 @@ def two_runs(header, band, vctrl, slope, points):
         loading = pool.submit(task("varactor", varactor_capacitance, header, band, vctrl))
         free = pool.submit(task("free running", free_running, header, band, vctrl, TRANSISTOR_STOP + PERIOD,
                                 after=[curve]))
-        pulses = pool.submit(task("first pulses", first_pulses, header, vctrl, LOCK_STEP, after=[loading]))
+        pulses = pool.submit(task("first pulses", lambda: first_pulses(header, vctrl, LOCK_STEP, probing.result()[2]),
+                                  after=[loading, probing]))
         frequency, capacitance, probed = curve.result(), loading.result(), probing.result()
         print(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V", flush=True)
         points = sorted(points + [(third, frequency)])

@@ -113,7 +113,7 @@ def test_the_pulse_deck_starts_the_detector_cleared_and_div4_at_zero(monkeypatch
 
     monkeypatch.setattr(loop_runs.spice, "launch_transient", capture)
     with pytest.raises(Captured):
-        loop_runs.first_pulses("* header", 0.6, 60e-12)
+        loop_runs.first_pulses("* header", 0.6, 60e-12, 0.7e-9)
     pins = leaf_pins(decks[0])
     assert pins["xpfd"] == DETECTOR
     assert pins["xdiv4"] == DIV4

@@ -132,7 +132,7 @@ ikick 0 tank_p pulse(0 1m 0.2n 20p 20p 100p)
     return measure.step_capacitance(time, -vectors["i(vvctrl)"], edges, (10e-9, 16e-9), (26e-9, 32e-9), high - low)
 
 
-def first_pulses(header, vcp, step, cycles=PULSE_CYCLES):
+def first_pulses(header, vcp, step, reference_path, cycles=PULSE_CYCLES):
     """Charge that the pump puts into a held vcp in each reference cycle after pfd_en rises, and fb's offsets.
 
     While the detector is held in reset, the cascodes of the pump's outputs pull their source nodes up
@@ -141,8 +141,8 @@ def first_pulses(header, vcp, step, cycles=PULSE_CYCLES):
     """
     supply = spice.vdd()
     reference = PULSE_HOLD + 0.8e-9
-    # fb stands a nominal reference path plus the step behind the reference; its measured offset is returned
-    feedback = reference + 0.6e-9 + step
+    # fb stands the probe's reference path plus the step behind the reference; its measured offset is returned
+    feedback = reference + reference_path + step
     stop = reference + (cycles + 0.5) * PERIOD + 1e-9
     deck = f"""* pump charge after the detector's release
 {header}
