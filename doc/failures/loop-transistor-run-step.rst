@@ -21,9 +21,8 @@ Cause
 
 Fix
    The transistor run first runs the probe's deck at its own start voltages (``transistor
-   probe``) and takes fb's first edge and the reference path
-   from it. That probe put fb's first edge at 41.1224 ns at ff_hot, where the transistor run
-   found it. The bench prints the probe's edge as ``transistor_first_fb_ns`` and the step from
+   probe``) and takes fb's first edge and the reference path from it. That probe put fb's first
+   edge at 41.1224 ns at ff_hot, where the transistor run found it. The bench prints the probe's edge as ``transistor_first_fb_ns`` and the step from
    the lock offset as ``transistor_step_ps``:
 
    ======= ================ ================ =========================== =========================
