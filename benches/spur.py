@@ -90,8 +90,12 @@ def main():
         f"rise {edge['rise'] * 1e12:.1f} ps, duty {edge['duty'] * 100:.1f} %")
 
     # Lock run at the nominal pump code
+    # Start the filter where the fitted oscillator runs at 4 GHz. The preset comes from a line through two points
+    # and stood 4.3 MHz off the curve at ff_hot, where the loop of about 2.6 MHz had not settled that by the window.
     spice.part("lock")
-    vectors, stop = lock_run(header, vctrl, model_line, first, reference_path)
+    start = fallback.lock_vctrl(fit)
+    say(f"lock run starts at {start:.4f} V, the fitted curve's 4 GHz point")
+    vectors, stop = lock_run(header, start, model_line, first, reference_path)
     time = vectors["time"]
     reference = loop_runs.edges(vectors, "reference", SETTLING_PROBES)
     feedback = loop_runs.edges(vectors, "feedback", SETTLING_PROBES)
@@ -125,6 +129,7 @@ def main():
         "drift_ps": measure.drift_ps(reference, feedback, DRIFT_CYCLES),
         "preset_band": band,
         "preset_vctrl_v": vctrl,
+        "start_vctrl_v": start,
         "c_vctrl_ff": capacitance * 1e15,
         "window_cycles": WINDOW_CYCLES,
         "sim_ns": stop * 1e9,
