@@ -61,6 +61,7 @@ def block_parameters(header, band, vctrl, points, capacitance=None):
     """Model parameters from this run's own measurements at the corner."""
     from towlok import pump, trim
 
+    spice.part("model inputs")
     filter_values = trim.filter_values()
     # Take the pump current at the loop's own vcp
     current = pump.icp_per_code([PUMP_CODE], vcp=round(vctrl, 3))
@@ -211,9 +212,20 @@ def settling_run(header, fitted, vctrl):
     return figures, run, offsets
 
 
-def transistor_run(header, band, start, first, reference_path):
+def transistor_run(header, band, start):
     """Every block on transistors, started in lock with fb LOCK_STEP late, for LOCK_CYCLES after the release."""
     started = clock.time()
+
+    # Find fb's first edge at the run's own start
+    # The tank runs 40 ns at the start voltage before the release, so a start away from the preset moves the tank's
+    # phase there, and the dividers can then let fb go a whole tank cycle later than in the probe at the preset.
+    if not start["vcp"] == start["zero"] == start["vctrl"]:
+        raise SystemExit("the transistor run's probe needs vcp, the zero and vctrl at one voltage")
+    spice.part("transistor probe")
+    _, first, reference_path, probe_cpu = probe(header, band, start["vctrl"], LATE_RELEASE, "transistor_probe")
+    spice.part("transistor")
+    print(f"transistor run's probe: first fb edge {first * 1e9:.4f} ns at {start['vctrl']:.4f} V", flush=True)
+
     # The lock offset of the settling run is not known yet, so the step is taken from a zero offset
     reference_delay = preset.reference_delay(first, reference_path, LOCK_STEP, PERIOD)
     vectors, cpu, _ = spice.launch_transient("transistor", loop_deck("transistor", header, band, start, reference_delay,
@@ -234,7 +246,7 @@ def transistor_run(header, band, start, first, reference_path):
 
     figures = {
         "count_error": measure.count_error(after_release, tank, WINDOW_CYCLES),
-        "transistor_lock_error_ps": measure.lock_error_ps(after_release, feedback, WINDOW_CYCLES),
+        "transistor_window_largest_offset_ps": measure.lock_error_ps(after_release, feedback, WINDOW_CYCLES),
         "swing_mvpp": measure.swing_mvpp(time, output, start_window, stop_window),
         "duty_pct": measure.duty_pct(time, output, start_window, stop_window),
         "power_mw": measure.average_power_mw(time, vectors["v(vdd)"], -vectors["i(vsupply)"], start_window, stop_window),
@@ -242,6 +254,8 @@ def transistor_run(header, band, start, first, reference_path):
         "transistor_last_offset_ps": offsets[-1] * 1e12,
         "transistor_sim_ns": TRANSISTOR_STOP * 1e9,
         "transistor_cpu_s": cpu,
+        "transistor_probe_cpu_s": probe_cpu,
+        "transistor_first_fb_ns": first * 1e9,
         "transistor_minutes": (clock.time() - started) / 60,
         "transistor_start_vcp_v": start["vcp"],
     }
@@ -295,7 +309,8 @@ def two_runs(header, band, vctrl, slope, points):
         loading = pool.submit(task("varactor", varactor_capacitance, header, band, vctrl))
         free = pool.submit(task("free running", free_running, header, band, vctrl, TRANSISTOR_STOP + PERIOD,
                                 after=[curve]))
-        pulses = pool.submit(task("first pulses", first_pulses, header, vctrl, LOCK_STEP, after=[loading]))
+        pulses = pool.submit(task("first pulses", lambda: first_pulses(header, vctrl, LOCK_STEP, probing.result()[2]),
+                                  after=[loading, probing]))
         frequency, capacitance, probed = curve.result(), loading.result(), probing.result()
         print(f"band {band}: {frequency / 1e9:.5f} GHz at {third:.3f} V", flush=True)
         points = sorted(points + [(third, frequency)])
@@ -305,8 +320,7 @@ def two_runs(header, band, vctrl, slope, points):
         # Settling run and transistor run
         # The transistor run starts at the fitted curve's lock voltage, moved to take out the gap between
         # the probe's count and the curve, with no current in the filter, so it needs nothing from the settling run.
-        transistor_job = pool.submit(task("transistor", transistor_run, header, band, start, fitted["first"],
-                                          fitted["reference_path"]))
+        transistor_job = pool.submit(task("transistor", transistor_run, header, band, start))
         settling_job = pool.submit(task("settling", settling_run, header, fitted, vctrl))
         settling, settling_summary, settling_offsets = settling_job.result()
         transistor, transistor_summary, transistor_offsets, after_release = transistor_job.result()
@@ -348,6 +362,7 @@ def two_runs(header, band, vctrl, slope, points):
         settling_error = measure.model_error_pct(settling_offsets, response, settling_offsets[0])
         own = fallback.step_response(params, band, PUMP_CODE, lock, relative[0], len(relative), first_errors, drift)
         transistor_error = measure.model_error_pct(relative, own, relative[0])
+        transistor_gap = measure.window_gap_ps(relative, own, WINDOW_CYCLES)
         correction = measure.correction_ratio(transistor_offsets, lock_offset, own)
 
         # The model without the transistor loop's disturbances, for the record
@@ -364,6 +379,7 @@ def two_runs(header, band, vctrl, slope, points):
             "oscillator_drift_mhz": float(drift[-1]) / 1e6,
             "model_error_settling_pct": settling_error, "model_error_transistor_pct": transistor_error,
             "model_error_pct": max(settling_error, transistor_error), "correction_ratio": correction,
+            "transistor_model_gap_ps": transistor_gap,
             "model_error_settling_plain_pct": measure.model_error_pct(settling_offsets, plain_settling,
                                                                       settling_offsets[0]),
             "model_error_transistor_plain_pct": measure.model_error_pct(relative, plain, relative[0]),
@@ -378,7 +394,7 @@ def two_runs(header, band, vctrl, slope, points):
               flush=True)
         report(figures, ["settling_equilibrium_offset_ps", "transistor_step_ps", "first_pulse_fc",
                          "first_pulse_offset_ps", "oscillator_drift_mhz", "model_error_settling_pct",
-                         "model_error_transistor_pct", "model_error_pct", "correction_ratio",
+                         "model_error_transistor_pct", "model_error_pct", "correction_ratio", "transistor_model_gap_ps",
                          "model_error_settling_plain_pct", "model_error_transistor_plain_pct"])
     print(f"runs side by side: {(clock.time() - started) / 60:.1f} min", flush=True)
     return figures, summary
