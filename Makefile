@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop loop-full bringup plots logic clean trim crossings drift layout layout-plot extract
+.PHONY: all netlist venv check loop loop-full ripple bringup plots logic clean trim crossings drift layout layout-plot extract
 
 all: loop
 
@@ -38,6 +38,19 @@ loop: venv netlist extract
 loop-full: venv netlist extract
 	signoff sim longruns/towlok.toml loop --corner tt -j 1 --out build/longruns; status=$$?; \
 	$(PYTHON) -m towlok.report build/longruns build/longruns/plots && exit $$status
+
+# Ripple bench, outside CI: the whole transistor loop in lock with and without 20 mV pp of 10 MHz on the
+# shared rail, two runs of 340 ns side by side, then the model's ripple inputs at the same corner
+# (doc/model.rst, Supply jitter). ff_cold takes about 30 minutes on two cores.
+RIPPLE_CORNERS ?= ff_cold
+ripple: venv netlist extract
+	@for corner in $(RIPPLE_CORNERS); do \
+	  echo "ripple bench at $$corner"; \
+	  TOWLOK_JOBS=$${TOWLOK_JOBS:-2} signoff sim longruns/ripple.toml ripple --corner $$corner -j 1 \
+	    --out build/ripple/$$corner || exit 1; \
+	  TOWLOK_JOBS=$${TOWLOK_JOBS:-2} signoff sim longruns/ripple.toml ripple_inputs --corner $$corner -j 1 \
+	    --out build/ripple/inputs_$$corner || exit 1; \
+	done
 
 # Bring-up: the loop at tt with every block as a stand-in ("none"), then with one block on transistors
 # and the others as stand-ins. The stand-ins are named on the bench's command line by the bring-up

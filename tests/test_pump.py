@@ -236,60 +236,97 @@ def test_a_missing_or_garbled_alignment_fails(printed_run, text):
         pump.alignment([1.17, 1.23])
 
 
+def ripple_vectors(offsets, lateness, current, step=1e-12):
+    """Waveforms of the pump's ripple run: one charge pulse a cycle and the flops' clock edges."""
+    cycles = len(offsets)
+    stop = 1e-9 + cycles * pump.PERIOD + 0.5e-9
+    time = np.arange(0.0, stop, step)
+    cycle = np.floor(time / pump.PERIOD).astype(int).clip(0, cycles - 1)
+    into = time - cycle * pump.PERIOD
+    edge = 1.5e-9
+
+    def clock(fall):
+        return 1.2 * (1 - np.clip((into - fall) / 20e-12, 0, 1) + np.clip((into - edge - 2e-9) / 20e-12, 0, 1))
+
+    reference, feedback = clock(edge), clock(edge + lateness[cycle])
+    # A 100 ps pulse carries current x (offset - lateness) into vcp
+    pulse = (into >= 2e-9) & (into < 2.1e-9)
+    charge = current * (np.asarray(offsets) - lateness)
+    return {"time": time, "i(vvcp)": np.where(pulse, charge[cycle] / 100e-12, 0.0),
+            "v(xpfd.ref_clock_n)": reference, "v(xpfd.fb_clock_n)": feedback}
+
+
 @pytest.fixture
 def pump_runs(tmp_path, monkeypatch):
-    """Replace each pump run by printed figures; returns the decks by name and a function that sets the rail charges."""
+    """Replace each pump run by printed figures or waveforms; returns the decks by name and a function that sets
+    the ripple run's offsets (s) of each cycle."""
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
                         ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.2")):
         monkeypatch.setenv(name, str(value))
-    decks, charges = {}, {"low": 1.2e-15, "high": 0.3e-15}
+    cycles = pump.RIPPLE_SETTLE_CYCLES + pump.RIPPLE_PERIODS * 25
+    starts = np.arange(cycles) * pump.PERIOD
+    decks = {}
+    wave = {"offsets": 3e-12 + 0.4e-12 * np.sin(2 * np.pi * 10e6 * starts + 0.7), "lateness": np.full(cycles, 2e-12)}
     frequencies = np.logspace(3, 9, 61)
     (tmp_path / "pump_noise.txt").write_text(noise_text(frequencies, np.full(61, 1e-22)))
 
     def fake(name, deck, where=None):
         decks[name] = deck
         if name == "pump_alignment":
-            return "shift_0 = 1e-11\nshift_1 = 2e-11\nshift_2 = 3e-11\n", 0.0
+            return "shift_0 = 1e-11\n", 0.0
         if name == "pump_icp":
             return "".join(f"up_{code} = {1e-4 + 2e-5 * code}\ndown_{code} = {1e-4 + 2e-5 * code}\n"
                            for code in range(16)), 0.0
         if name == "pump_on":
             return "up_charge = 5.1e-14\ndown_charge = -4.9e-14\n", 0.0
-        if name.startswith("pump_rail_"):
-            return f"charge = {charges[name.rsplit('_', 1)[1]]}\n", 0.0
         return "", 0.0
+
+    def fake_transient(name, deck, where=None):
+        decks[name] = deck
+        return ripple_vectors(wave["offsets"], wave["lateness"], 1e-4 + 2e-5 * 8), 0.0, 0.0
+
     monkeypatch.setattr(spice, "launch", fake)
-    return decks, charges.update
+    monkeypatch.setattr(spice, "launch_transient", fake_transient)
+    return decks, wave
 
 
-def test_model_inputs_scale_the_cycle_charges_by_the_code_8_current(pump_runs):
+def test_model_inputs_take_the_ripple_part_of_the_offset(pump_runs):
     decks, _ = pump_runs
     found = pump.model_inputs()
     current = 1e-4 + 2e-5 * 8
     assert found["icp_a"][8] == pytest.approx(current)
     assert found["pump_on_s"] == pytest.approx(5e-14 / current)
-    # 0.9 fC less net charge at the high rail, over 60 mV
-    assert found["pump_offset"] == pytest.approx(-0.9e-15 / current / 0.06)
+    # 0.8 ps pp of offset for 20 mV pp, the 2 ps of fb lateness taken out
+    assert found["pump_offset"] == pytest.approx(0.8e-12 / 0.02, rel=1e-3)
     assert len(found["pump_noise_a2_hz"]["psd"]) == 61
 
-    # Each cycle run takes the shift that the alignment found at its own rail
-    assert ".param fbshift=1e-11" in decks["pump_on"]
-    assert "vsupply vdd 0 1.17" in decks["pump_rail_low"] and ".param fbshift=2e-11" in decks["pump_rail_low"]
-    assert "vsupply vdd 0 1.23" in decks["pump_rail_high"] and ".param fbshift=3e-11" in decks["pump_rail_high"]
+    # The on-time and ripple runs take the shift found at the nominal rail, and the ripple rides the rail
+    assert ".param fbshift=1e-11" in decks["pump_on"] and ".param fbshift=1e-11" in decks["pump_ripple"]
+    assert "vsupply vdd 0 dc 1.2 sin(1.2 0.01 1e+07 0 0 0)" in decks["pump_ripple"]
     assert [line for line in decks["pump_on"].splitlines() if line.startswith("tran ")] == ["tran 2p 1.21e-08 0 5p"]
 
 
-def test_model_inputs_keep_the_offset_sign(pump_runs):
-    _, charges = pump_runs
-    charges(low=0.3e-15, high=1.2e-15)
-    assert pump.model_inputs()["pump_offset"] == pytest.approx(0.9e-15 / (1e-4 + 2e-5 * 8) / 0.06)
+def test_ripple_offset_reads_half_the_ripple_as_half(pump_runs):
+    _, wave = pump_runs
+    wave["offsets"] = 3e-12 + (wave["offsets"] - 3e-12) / 2
+    assert pump.model_inputs()["pump_offset"] == pytest.approx(0.4e-12 / 0.02, rel=1e-3)
 
 
-@pytest.mark.parametrize("high", ["lots", "nan"])
-def test_a_garbled_cycle_charge_fails(pump_runs, high):
-    _, charges = pump_runs
-    charges(high=high)
-    with pytest.raises((spice.SimulationError, pump.PumpError)):
+def test_ripple_offset_takes_out_the_moving_lateness(pump_runs):
+    # fb's lateness at the flops moves with the ripple too, and only the offset is the pump's
+    _, wave = pump_runs
+    wave["lateness"] = 1e-12 * np.sin(2 * np.pi * 10e6 * np.arange(len(wave["lateness"])) * pump.PERIOD)
+    assert pump.model_inputs()["pump_offset"] == pytest.approx(0.8e-12 / 0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "late"])
+def test_a_garbled_ripple_run_fails(pump_runs, garble):
+    _, wave = pump_runs
+    if garble == "nan":
+        wave["offsets"] = np.r_[wave["offsets"][:-1], math.nan]
+    else:
+        wave["lateness"] = np.full(len(wave["lateness"]), 1e-9)
+    with pytest.raises((spice.SimulationError, pump.PumpError, measure.MeasureError, ValueError)):
         pump.model_inputs()
 
 

@@ -204,6 +204,12 @@ write {name}.raw v(tank_p) v(tank_n)
 
 # ---- Model inputs at the band and vctrl where the loop will lock
 
+# The pushing and tail steps wait for the start-up drift of the tail gate and vvar, which runs for
+# about 100 ns after the tank starts. Stepped at 26 ns they read the drift as well: the model's supply
+# jitter moved from 2.86 to 3.72 ps pp at ff_cold when the steps waited 104 ns (design review E13).
+PUSHING_DWELL = 104e-9
+# A second start this much later checks that the first has settled (towlok.ripple.pushing_settled)
+LATER_START = 48e-9
 RIPPLE_HZ = 10e6
 BOLTZMANN = 1.380649e-23
 KICKS = 24
@@ -267,19 +273,21 @@ def step_charge(time, differential, current, before, after):
     return means[1] - means[0]
 
 
-def static_pushing(band, vctrl):
+def static_pushing(band, vctrl, start=PUSHING_DWELL):
     """Frequency sensitivity (Hz/V) to the oscillator's own supply, to vvar and to its ib node.
 
     The phase noise and the ripple both need it, so one run serves each corner, band and vctrl.
     """
-    return dict(_static_pushing(int(band), float(vctrl), spice.corner(), spice.vdd(), spice.temperature()))
+    return dict(_static_pushing(int(band), float(vctrl), spice.corner(), spice.vdd(), spice.temperature(),
+                                float(start)))
 
 
 @functools.cache
-def _static_pushing(band, vctrl, corner, rail, temperature):
+def _static_pushing(band, vctrl, corner, rail, temperature, start=PUSHING_DWELL):
     """Sensitivities and the frequency before the steps.
 
-    vctrl is held at the pin. The oscillator's supply is stepped by 30 mV, then about 25 uA is
+    vctrl is held at the pin. The first step comes start seconds after the tank's kick, once the
+    start-up drift has settled. The oscillator's supply is stepped by 30 mV, then about 25 uA is
     pushed into vvar and 5 uA into ib, each through a 40 kOhm rppd from a stepped source, and
     each state is held 16 ns. The three sensitivities solve the frequency change of each state
     against the measured means of the three nodes, as vvar keeps creeping on its filter.
@@ -288,7 +296,7 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
     sees about a third of the DC sensitivity to ib. That is close to what 10 MHz ripple sees, but
     it would read the tail's own noise low, so that noise goes through tail_pushing instead.
     """
-    ends = [FIRST_DWELL + index * STEP_DWELL for index in range(4)]
+    ends = [start + index * STEP_DWELL for index in range(4)]
     stop = ends[-1]
 
     def stepped(name, node, base, delta, when):
@@ -302,6 +310,7 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
         "xinject_var inject_var vvar 0 rppd w=0.5e-6 l=80e-6 b=0 m=1",
         stepped("vinject_ib", "inject_ib", 0.45, 0.2, ends[2]),
         "xinject_ib inject_ib ib_vco 0 rppd w=0.5e-6 l=80e-6 b=0 m=1"])
+    name = "static_pushing" if start == PUSHING_DWELL else f"static_pushing_{round(start * 1e9)}"
     deck = f"""* oscillator pushing, static
 {spice.header()}
 .option klu
@@ -310,20 +319,21 @@ def _static_pushing(band, vctrl, corner, rail, temperature):
 set num_threads=1
 save v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-write static_pushing.raw v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
+write {name}.raw v(tank_p) v(tank_n) v(vdd_osc) v(vvar) v(ib_vco)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.launch_transient("static_pushing", deck)
+    vectors, cpu, _ = spice.launch_transient(name, deck)
     time, differential = vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"]
     rows = []
     for end in ends:
-        start, end = end - WINDOW, min(end, time[-1])
-        rows.append([count_frequency(time, differential, start, end)]
-                    + [measure.time_average(time, vectors[f"v({node})"], start, end) for node in ("vdd_osc", "vvar", "ib_vco")])
+        begin, end = end - WINDOW, min(end, time[-1])
+        rows.append([count_frequency(time, differential, begin, end)]
+                    + [measure.time_average(time, vectors[f"v({node})"], begin, end) for node in ("vdd_osc", "vvar", "ib_vco")])
     sensitivity = solve_sensitivity(np.array(rows))
     sensitivity["frequency_hz"] = rows[0][0]
-    spice.say(f"static pushing: band {band}, vctrl {vctrl:.3f} V: vdd {sensitivity['vdd'] / 1e6:.2f}, "
+    spice.say(f"static pushing: band {band}, vctrl {vctrl:.3f} V, steps from {start * 1e9:.0f} ns: "
+              f"vdd {sensitivity['vdd'] / 1e6:.2f}, "
               f"vvar {sensitivity['vvar'] / 1e6:.1f}, ib {sensitivity['ib'] / 1e6:.1f} MHz/V, CPU {cpu:.1f} s")
     return tuple(sensitivity.items())
 
@@ -333,8 +343,8 @@ def tail_pushing(band, vctrl, vvar_hz_per_v):
 
     The tail's own noise enters there, so no gate filter stands between it and the frequency,
     which follows within a few ns. About 24 uA goes in through an 80 kOhm rppd from a source
-    stepped after the first dwell, and each state is counted over its last 5 ns. vvar's creep
-    over the step is taken out with its sensitivity from the pushing run.
+    stepped once the start-up drift has settled, and each state is counted over its last 5 ns.
+    vvar's creep over the step is taken out with its sensitivity from the pushing run.
     """
     return tail_result(band, vctrl, tail_states(band, vctrl), vvar_hz_per_v)
 
@@ -347,12 +357,13 @@ def tail_result(band, vctrl, states, vvar_hz_per_v):
     return sensitivity
 
 
-def tail_states(band, vctrl):
-    """The tail run of tail_pushing: [frequency, vvar, injected current] before and after the step."""
-    stop = FIRST_DWELL + STEP_DWELL
+def tail_states(band, vctrl, start=PUSHING_DWELL):
+    """The tail run of tail_pushing: [frequency, vvar, injected current] before and after the step at start."""
+    stop = start + STEP_DWELL
+    name = "tail_pushing" if start == PUSHING_DWELL else f"tail_pushing_{round(start * 1e9)}"
     controls = "\n".join([
         f"vctrl vctrl 0 {vctrl:.6g}", band_sources(band),
-        f"vinject_tail inject_tail 0 pwl(0 0.8 {FIRST_DWELL:.6e} 0.8 {FIRST_DWELL + EDGE:.6e} 2.8 {stop:.6e} 2.8)",
+        f"vinject_tail inject_tail 0 pwl(0 0.8 {start:.6e} 0.8 {start + EDGE:.6e} 2.8 {stop:.6e} 2.8)",
         "xinject_tail inject_tail oscillator_tail 0 rppd w=0.5e-6 l=160e-6 b=0 m=1"])
     circuit = neighbours(controls, through_filter=False).replace(" 0 vco\n", " 0 oscillator_tail vco_tail\n")
     deck = f"""* oscillator pushing by the tail current
@@ -364,21 +375,21 @@ def tail_states(band, vctrl):
 set num_threads=1
 save v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
 tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-write tail_pushing.raw v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
+write {name}.raw v(tank_p) v(tank_n) v(vvar) i(vinject_tail)
 .endc
 .end
 """
-    vectors, cpu, _ = spice.launch_transient("tail_pushing", deck)
+    vectors, cpu, _ = spice.launch_transient(name, deck)
     time, differential = vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"]
 
     # The source's own current is negative while it pushes current into the tail node
     states = []
-    for end in (FIRST_DWELL, min(stop, time[-1])):
-        start = end - WINDOW
-        states.append([count_frequency(time, differential, start, end),
-                       measure.time_average(time, vectors["v(vvar)"], start, end),
-                       -measure.time_average(time, vectors["i(vinject_tail)"], start, end)])
-    spice.say(f"tail run: band {band}, vctrl {vctrl:.3f} V, CPU {cpu:.1f} s")
+    for end in (start, min(stop, time[-1])):
+        begin = end - WINDOW
+        states.append([count_frequency(time, differential, begin, end),
+                       measure.time_average(time, vectors["v(vvar)"], begin, end),
+                       -measure.time_average(time, vectors["i(vinject_tail)"], begin, end)])
+    spice.say(f"tail run: band {band}, vctrl {vctrl:.3f} V, step at {start * 1e9:.0f} ns, CPU {cpu:.1f} s")
     return states
 
 
@@ -458,9 +469,8 @@ def ripple(band, vctrl):
     The frequency's static sensitivities come from a transient, and the ripple that reaches vvar
     and ib from an AC run of the bias point, because the bias cell filters vvar with a 70 ns time
     constant that a transient would need several hundred ns to settle. The tank follows its own
-    supply, vvar and ib within a few ns, so the static sensitivities hold at 10 MHz. A 330 ns
-    transient with 20 mV peak to peak on the shared rail read 12 to 13 % less at tt and ss_hot, so the
-    sum errs high.
+    supply, vvar and ib within a few ns, so the static sensitivities hold at 10 MHz. The ripple
+    bench (benches/ripple.py) checks the model's sum against the whole transistor loop in lock.
     """
     total, parts = combine_pushing(static_pushing(band, vctrl), rail_transfer(band, vctrl))
     spice.say(f"ripple: band {band}, vctrl {vctrl:.3f} V: {total / 1e6:.2f} MHz/V in all "

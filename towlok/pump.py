@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from towlok import measure, spice
+from towlok import measure, ripple, spice
 
 CODES = range(16)
 NOMINAL_CODE = 8
@@ -24,6 +24,10 @@ QUIET_WINDOW = 20e-9
 QUIET_LIMIT = 5e-3
 VCTRL_HOLD = 20e-9
 RAIL_STEP = 0.03
+# The ripple run of the pump's offset starts the ripple with the run, lets the first cycles settle the
+# pump's nodes and then reads whole ripple periods
+RIPPLE_SETTLE_CYCLES = 5
+RIPPLE_PERIODS = 1
 NOISE_START = 1e3
 NOISE_STOP = 1e9
 
@@ -607,41 +611,100 @@ echo "charge = $&vvcp_charge"
     return spice.printed(text, ["charge"])["charge"]
 
 
-def offset_per_volt(current=None, shifts=None):
-    """Change of the static phase offset (s) per volt of rail, detector and pump on the same rail.
+def ripple_run(shift, current):
+    """The pump's offset over whole periods of RIPPLE_VPP of 10 MHz on the rail of the detector, pump and bias.
 
-    The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
-    divided by the code 8 current (measured here unless given); positive means the loop must settle with fb late.
-    shifts are the alignments at the low and the high rail, found here unless given.
+    The detector sees equal inputs, fb shifted by the alignment at the nominal rail, and vcp is held
+    at 0.6 V. The charge into vcp is taken over each reference cycle from 1 ns ahead of the reference
+    edge, and fb's lateness at the detector's flops is added back to it (ripple.cycle_offsets).
     """
     supply = spice.vdd()
-    rails = [supply - RAIL_STEP, supply + RAIL_STEP]
+    cycles = RIPPLE_SETTLE_CYCLES + RIPPLE_PERIODS * ripple.CYCLES_PER_RIPPLE
+    stop = 1e-9 + cycles * PERIOD + 0.5e-9
+    saved = "i(vvcp) v(xpfd.ref_clock_n) v(xpfd.fb_clock_n)"
+    deck = f"""* Pump offset under 10 MHz rail ripple
+{spice.header()}
+.option klu
+{ripple.rail_source(supply)}
+ven en vdd 0
+vpfd_en pfd_en vdd 0
+vpreset preset 0 0
+vicp3 icp3 vdd 0
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
+{clock_sources(supply, shift)}
+xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
+{DETECTOR_CLEARED}
+xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
+xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
+vvcp vcp 0 0.6
+{bias_loads()}
+.control
+set num_threads=1
+save {saved}
+tran 2p {stop:.6e} 0 5p
+write pump_ripple.raw {saved}
+.endc
+.end
+"""
+    vectors, cpu, _ = spice.launch_transient("pump_ripple", deck)
+    time = vectors["time"]
+
+    # Take the flops' clock edges, both falling, and each cycle's charge
+    reference = measure.crossings(time, vectors["v(xpfd.ref_clock_n)"], supply / 2, rising=False)
+    feedback = measure.crossings(time, vectors["v(xpfd.fb_clock_n)"], supply / 2, rising=False)
+    starts = np.arange(cycles) * PERIOD
+    reference = np.array([first_inside(reference, begin, begin + PERIOD) for begin in starts])
+    charges = measure.window_charges(time, vectors["i(vvcp)"], starts, PERIOD)
+    offsets = ripple.cycle_offsets(charges, reference, feedback, current)
+    found = ripple.pump_offset(starts, offsets, RIPPLE_SETTLE_CYCLES * PERIOD, RIPPLE_PERIODS)
+    spice.say(f"pump ripple: {ripple.RIPPLE_VPP * 1e3:.0f} mV pp of {ripple.RIPPLE_HZ / 1e6:.0f} MHz, "
+              f"offset {found['fit_pp_s'] * 1e12:.3f} ps pp at 10 MHz ({found['fit_pp_s'] * current * 1e15:.3f} fC), "
+              f"{found['raw_pp_s'] * 1e12:.3f} ps pp cycle to cycle, {found['s_per_v'] * 1e9:.4f} ns/V, "
+              f"{cycles} cycles, CPU {cpu:.0f} s")
+    return found
+
+
+def first_inside(edges, start, stop):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if not len(inside):
+        raise PumpError(f"no reference edge at the detector from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return inside[0]
+
+
+def offset_per_volt(current=None, shift=None):
+    """Offset (s) per volt of 10 MHz ripple on the rail of the detector, pump and bias, as the model multiplies it.
+
+    The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
+    divided by the code 8 current (measured here unless given); the figure is the 10 MHz part of it
+    for RIPPLE_VPP of ripple, over that ripple. Static rail steps of 30 mV read about half of it.
+    """
     current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
-    shifts = alignment(rails) if shifts is None else shifts
-    low, high = spice.in_parallel(lambda job: rail_charge(*job), [(rails[0], shifts[0], "low"),
-                                                                   (rails[1], shifts[1], "high")])
-    return offset_slope(low, high, 2 * RAIL_STEP, current)
+    shift = alignment([spice.vdd()])[0] if shift is None else shift
+    return ripple_run(shift, current)["s_per_v"]
 
 
 def model_inputs():
     """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt.
 
-    The alignment comes first, then its three cycle runs go beside the current and noise runs, because
-    they need the code 8 current only to scale their charges.
+    The alignment comes first, then its cycle runs go beside the current and noise runs. The ripple run
+    needs the code 8 current to scale its charges, so it waits for the current.
     """
-    supply = spice.vdd()
-    rails = [supply, supply - RAIL_STEP, supply + RAIL_STEP]
+    shift = {}
 
-    def cycles():
-        shifts = alignment(rails)
-        return spice.in_parallel(lambda task: task(), [
-            lambda: on_charges(shifts[0]), lambda: rail_charge(rails[1], shifts[1], "low"),
-            lambda: rail_charge(rails[2], shifts[2], "high")])
+    def aligned():
+        shift["nominal"] = alignment([spice.vdd()])[0]
+        return on_charges(shift["nominal"])
 
-    ((up, down), low, high), icp, table = spice.in_parallel(lambda task: task(), [cycles, icp_per_code, noise])
+    def currents():
+        return icp_per_code()
+
+    (up, down), icp, table = spice.in_parallel(lambda task: task(), [aligned, currents, noise])
     current = icp[NOMINAL_CODE]
+    offset = ripple_run(shift["nominal"], current)
     return {"icp_a": icp, "pump_noise_a2_hz": table, "pump_on_s": on_seconds(up, down, current),
-            "pump_offset": offset_slope(low, high, 2 * RAIL_STEP, current)}
+            "pump_offset": offset["s_per_v"]}
 
 
 def offset_slope(low_charge, high_charge, rail_span, current):
