@@ -171,15 +171,18 @@ def model_inputs():
     rails = [supply, supply - pump.RAIL_STEP, supply + pump.RAIL_STEP]
     current = pump.icp_per_code(codes=[pump.NOMINAL_CODE])[pump.NOMINAL_CODE]
     shifts = pump.alignment(rails)
-    low, high, offset = spice.in_parallel(lambda job: job(), [
+    low, high, run, gain = spice.in_parallel(lambda job: job(), [
         lambda: pump.rail_charge(rails[1], shifts[1], "low"), lambda: pump.rail_charge(rails[2], shifts[2], "high"),
-        lambda: pump.ripple_run(shifts[0], current)])
+        lambda: pump.ripple_run(shifts[0]), lambda: pump.detector_gain(shifts[0])])
     static = pump.offset_slope(low, high, 2 * pump.RAIL_STEP, current)
+    offset = pump.ripple_offset(run, gain, current)
     figures.update({"pump_static_ns_per_v": static * 1e9, "pump_ripple_ns_per_v": offset["s_per_v"] * 1e9,
                     "pump_static_fc_pp": abs(static) * ripple.RIPPLE_VPP * current * 1e15,
-                    "pump_ripple_fc_pp": offset["fit_pp_s"] * current * 1e15,
-                    "pump_ripple_raw_fc_pp": offset["raw_pp_s"] * current * 1e15, "icp_ua": current * 1e6,
-                    "band": band, "vctrl_v": vctrl})
+                    "pump_ripple_fc_pp": offset["fit_pp_s"] * gain * 1e15,
+                    "pump_ripple_raw_fc_pp": offset["raw_pp_s"] * gain * 1e15,
+                    "pump_charge_fc_pp": ripple.ripple_fit(run["starts"][pump.RIPPLE_SETTLE_CYCLES:],
+                                                           run["charges"][pump.RIPPLE_SETTLE_CYCLES:]) * 1e15,
+                    "icp_ua": current * 1e6, "detector_gain_ua": gain * 1e6, "band": band, "vctrl_v": vctrl})
     print(f"model inputs at band {band}, vctrl {vctrl:.4f} V: pushing and tail steps from 26, "
           f"{starts[1] * 1e9:.0f} and {starts[2] * 1e9:.0f} ns; pump offset from rail steps of "
           f"{pump.RAIL_STEP * 1e3:.0f} mV and from the ripple", flush=True)

@@ -236,7 +236,7 @@ def test_a_missing_or_garbled_alignment_fails(printed_run, text):
         pump.alignment([1.17, 1.23])
 
 
-def ripple_vectors(offsets, lateness, current, step=1e-12):
+def ripple_vectors(offsets, lateness, gain, step=1e-12):
     """Waveforms of the pump's ripple run: one charge pulse a cycle and the flops' clock edges."""
     cycles = len(offsets)
     stop = 1e-9 + cycles * pump.PERIOD + 0.5e-9
@@ -249,9 +249,9 @@ def ripple_vectors(offsets, lateness, current, step=1e-12):
         return 1.2 * (1 - np.clip((into - fall) / 20e-12, 0, 1) + np.clip((into - edge - 2e-9) / 20e-12, 0, 1))
 
     reference, feedback = clock(edge), clock(edge + lateness[cycle])
-    # A 100 ps pulse carries current x (offset - lateness) into vcp
+    # A 100 ps pulse carries gain x (offset - lateness) into vcp
     pulse = (into >= 2e-9) & (into < 2.1e-9)
-    charge = current * (np.asarray(offsets) - lateness)
+    charge = gain * (np.asarray(offsets) - lateness)
     return {"time": time, "i(vvcp)": np.where(pulse, charge[cycle] / 100e-12, 0.0),
             "v(xpfd.ref_clock_n)": reference, "v(xpfd.fb_clock_n)": feedback}
 
@@ -266,7 +266,9 @@ def pump_runs(tmp_path, monkeypatch):
     cycles = pump.RIPPLE_SETTLE_CYCLES + pump.RIPPLE_PERIODS * 25
     starts = np.arange(cycles) * pump.PERIOD
     decks = {}
-    wave = {"offsets": 3e-12 + 0.4e-12 * np.sin(2 * np.pi * 10e6 * starts + 0.7), "lateness": np.full(cycles, 2e-12)}
+    # The detector's gain stands a tenth above the code 8 current, as at ff_cold
+    wave = {"offsets": 3e-12 + 0.4e-12 * np.sin(2 * np.pi * 10e6 * starts + 0.7), "lateness": np.full(cycles, 2e-12),
+            "gain": 1.1 * (1e-4 + 2e-5 * 8)}
     frequencies = np.logspace(3, 9, 61)
     (tmp_path / "pump_noise.txt").write_text(noise_text(frequencies, np.full(61, 1e-22)))
 
@@ -279,11 +281,14 @@ def pump_runs(tmp_path, monkeypatch):
                            for code in range(16)), 0.0
         if name == "pump_on":
             return "up_charge = 5.1e-14\ndown_charge = -4.9e-14\n", 0.0
+        if name in ("pump_rail_late", "pump_rail_early"):
+            side = 1 if name.endswith("late") else -1
+            return f"charge = {-side * wave['gain'] * pump.GAIN_STEP}\n", 0.0
         return "", 0.0
 
     def fake_transient(name, deck, where=None):
         decks[name] = deck
-        return ripple_vectors(wave["offsets"], wave["lateness"], 1e-4 + 2e-5 * 8), 0.0, 0.0
+        return ripple_vectors(wave["offsets"], wave["lateness"], wave["gain"]), 0.0, 0.0
 
     monkeypatch.setattr(spice, "launch", fake)
     monkeypatch.setattr(spice, "launch_transient", fake_transient)
@@ -300,8 +305,9 @@ def test_model_inputs_take_the_ripple_part_of_the_offset(pump_runs):
     assert found["pump_offset"] == pytest.approx(0.8e-12 / 0.02, rel=1e-3)
     assert len(found["pump_noise_a2_hz"]["psd"]) == 61
 
-    # The on-time and ripple runs take the shift found at the nominal rail, and the ripple rides the rail
+    # The on-time, ripple and gain runs take the shift found at the nominal rail, and the ripple rides the rail
     assert ".param fbshift=1e-11" in decks["pump_on"] and ".param fbshift=1e-11" in decks["pump_ripple"]
+    assert ".param fbshift=1.5e-11" in decks["pump_rail_late"] and ".param fbshift=5e-12" in decks["pump_rail_early"]
     assert "vsupply vdd 0 dc 1.2 sin(1.2 0.01 1e+07 0 0 0)" in decks["pump_ripple"]
     assert [line for line in decks["pump_on"].splitlines() if line.startswith("tran ")] == ["tran 2p 1.21e-08 0 5p"]
 
@@ -319,13 +325,25 @@ def test_ripple_offset_takes_out_the_moving_lateness(pump_runs):
     assert pump.model_inputs()["pump_offset"] == pytest.approx(0.8e-12 / 0.02, rel=1e-3)
 
 
-@pytest.mark.parametrize("garble", ["nan", "late"])
+def test_ripple_offset_scales_the_charge_by_the_detector_gain_not_the_current(pump_runs):
+    # Turned into time with the current, charges of a gain a tenth higher would keep a tenth of the lateness
+    decks, wave = pump_runs
+    wave["lateness"] = 1e-12 * np.sin(2 * np.pi * 10e6 * np.arange(len(wave["lateness"])) * pump.PERIOD)
+    found = pump.model_inputs()["pump_offset"]
+    wave["gain"] = 1e-4 + 2e-5 * 8
+    assert pump.model_inputs()["pump_offset"] == pytest.approx(found, rel=1e-3)
+    assert found == pytest.approx(0.8e-12 / 0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "late", "gain"])
 def test_a_garbled_ripple_run_fails(pump_runs, garble):
     _, wave = pump_runs
     if garble == "nan":
         wave["offsets"] = np.r_[wave["offsets"][:-1], math.nan]
-    else:
+    elif garble == "late":
         wave["lateness"] = np.full(len(wave["lateness"]), 1e-9)
+    else:
+        wave["gain"] = -wave["gain"]
     with pytest.raises((spice.SimulationError, pump.PumpError, measure.MeasureError, ValueError)):
         pump.model_inputs()
 

@@ -28,6 +28,8 @@ RAIL_STEP = 0.03
 # pump's nodes and then reads whole ripple periods
 RIPPLE_SETTLE_CYCLES = 5
 RIPPLE_PERIODS = 1
+# fb is moved this much either side of the alignment to read the detector's gain, well inside its linear range
+GAIN_STEP = 5e-12
 NOISE_START = 1e3
 NOISE_STOP = 1e9
 
@@ -611,12 +613,12 @@ echo "charge = $&vvcp_charge"
     return spice.printed(text, ["charge"])["charge"]
 
 
-def ripple_run(shift, current):
-    """The pump's offset over whole periods of RIPPLE_VPP of 10 MHz on the rail of the detector, pump and bias.
+def ripple_run(shift):
+    """Each reference cycle's start, net charge into vcp and the flops' clock edges, with RIPPLE_VPP of 10 MHz
+    on the rail of the detector, pump and bias.
 
     The detector sees equal inputs, fb shifted by the alignment at the nominal rail, and vcp is held
-    at 0.6 V. The charge into vcp is taken over each reference cycle from 1 ns ahead of the reference
-    edge, and fb's lateness at the detector's flops is added back to it (ripple.cycle_offsets).
+    at 0.6 V. The charge is taken over each reference cycle from 1 ns ahead of the reference edge.
     """
     supply = spice.vdd()
     cycles = RIPPLE_SETTLE_CYCLES + RIPPLE_PERIODS * ripple.CYCLES_PER_RIPPLE
@@ -657,13 +659,7 @@ write pump_ripple.raw {saved}
     starts = np.arange(cycles) * PERIOD
     reference = np.array([first_inside(reference, begin, begin + PERIOD) for begin in starts])
     charges = measure.window_charges(time, vectors["i(vvcp)"], starts, PERIOD)
-    offsets = ripple.cycle_offsets(charges, reference, feedback, current)
-    found = ripple.pump_offset(starts, offsets, RIPPLE_SETTLE_CYCLES * PERIOD, RIPPLE_PERIODS)
-    spice.say(f"pump ripple: {ripple.RIPPLE_VPP * 1e3:.0f} mV pp of {ripple.RIPPLE_HZ / 1e6:.0f} MHz, "
-              f"offset {found['fit_pp_s'] * 1e12:.3f} ps pp at 10 MHz ({found['fit_pp_s'] * current * 1e15:.3f} fC), "
-              f"{found['raw_pp_s'] * 1e12:.3f} ps pp cycle to cycle, {found['s_per_v'] * 1e9:.4f} ns/V, "
-              f"{cycles} cycles, CPU {cpu:.0f} s")
-    return found
+    return {"starts": starts, "charges": charges, "reference": reference, "feedback": feedback, "cpu_s": cpu}
 
 
 def first_inside(edges, start, stop):
@@ -673,36 +669,66 @@ def first_inside(edges, start, stop):
     return inside[0]
 
 
+def detector_gain(shift):
+    """Charge into vcp per second of fb lateness (A) around the alignment, at the nominal rail.
+
+    It reads about a tenth above the code 8 current at ff_cold (365 against 332 uA), and the ripple
+    run's charge must be turned into time with it: the reference path's own delay swings about
+    7 ps pp under the ripple there and leaves 9.5 ps pp of charge, of which the offset is the rest.
+    """
+    late, early = spice.in_parallel(lambda job: rail_charge(*job), [
+        (spice.vdd(), shift + GAIN_STEP, "late"), (spice.vdd(), shift - GAIN_STEP, "early")])
+    gain = (early - late) / (2 * GAIN_STEP)
+    if not math.isfinite(gain) or gain <= 0:
+        raise PumpError(f"the detector's gain reads {gain * 1e6:.1f} uA: fb late must take charge off vcp")
+    return gain
+
+
+def ripple_offset(run, gain, current):
+    """ripple.pump_offset of a ripple run, its charges turned into time with the detector's gain, reported."""
+    offsets = ripple.cycle_offsets(run["charges"], run["reference"], run["feedback"], gain)
+    found = ripple.pump_offset(run["starts"], offsets, RIPPLE_SETTLE_CYCLES * PERIOD, RIPPLE_PERIODS)
+    spice.say(f"pump ripple: {ripple.RIPPLE_VPP * 1e3:.0f} mV pp of {ripple.RIPPLE_HZ / 1e6:.0f} MHz, "
+              f"offset {found['fit_pp_s'] * 1e12:.3f} ps pp at 10 MHz ({found['fit_pp_s'] * gain * 1e15:.3f} fC), "
+              f"{found['raw_pp_s'] * 1e12:.3f} ps pp cycle to cycle, {found['s_per_v'] * 1e9:.4f} ns/V; "
+              f"detector gain {gain * 1e6:.1f} uA against {current * 1e6:.1f} uA at code {NOMINAL_CODE}, "
+              f"{len(run['starts'])} cycles, CPU {run['cpu_s']:.0f} s")
+    return found
+
+
 def offset_per_volt(current=None, shift=None):
     """Offset (s) per volt of 10 MHz ripple on the rail of the detector, pump and bias, as the model multiplies it.
 
     The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
-    divided by the code 8 current (measured here unless given); the figure is the 10 MHz part of it
-    for RIPPLE_VPP of ripple, over that ripple. Static rail steps of 30 mV read about half of it.
+    over the detector's gain, with fb's lateness at the flops added back; the figure is its 10 MHz
+    part for RIPPLE_VPP of ripple, over that ripple. Static rail steps of 30 mV read about a third of it
+    at ff_cold.
     """
     current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
     shift = alignment([spice.vdd()])[0] if shift is None else shift
-    return ripple_run(shift, current)["s_per_v"]
+    run, gain = spice.in_parallel(lambda task: task(), [lambda: ripple_run(shift), lambda: detector_gain(shift)])
+    return ripple_offset(run, gain, current)["s_per_v"]
 
 
 def model_inputs():
     """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt.
 
-    The alignment comes first, then its cycle runs go beside the current and noise runs. The ripple run
-    needs the code 8 current to scale its charges, so it waits for the current.
+    The alignment comes first, then the on-time, ripple and gain runs go beside the current and noise runs.
     """
     shift = {}
 
     def aligned():
         shift["nominal"] = alignment([spice.vdd()])[0]
-        return on_charges(shift["nominal"])
+        return spice.in_parallel(lambda task: task(), [
+            lambda: ripple_run(shift["nominal"]), lambda: on_charges(shift["nominal"]),
+            lambda: detector_gain(shift["nominal"])])
 
     def currents():
         return icp_per_code()
 
-    (up, down), icp, table = spice.in_parallel(lambda task: task(), [aligned, currents, noise])
+    (run, (up, down), gain), icp, table = spice.in_parallel(lambda task: task(), [aligned, currents, noise])
     current = icp[NOMINAL_CODE]
-    offset = ripple_run(shift["nominal"], current)
+    offset = ripple_offset(run, gain, current)
     return {"icp_a": icp, "pump_noise_a2_hz": table, "pump_on_s": on_seconds(up, down, current),
             "pump_offset": offset["s_per_v"]}
 

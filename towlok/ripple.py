@@ -55,23 +55,23 @@ def whole_periods(times, start, periods, frequency=RIPPLE_HZ):
 
 # Pump offset
 
-def cycle_offsets(charges, reference, feedback, current):
-    """Offset (s) of each reference cycle: its net charge into vcp over the current, plus fb's lateness at
-    the detector's flops.
+def cycle_offsets(charges, reference, feedback, gain):
+    """Offset (s) of each reference cycle: its net charge into vcp over the detector's gain (A), plus fb's
+    lateness at the detector's flops.
 
-    fb late makes the pump take charge off vcp, so a cycle's charge reads -current x lateness plus the
-    offset. Adding the lateness back leaves the offset alone, without the input paths' own delay
-    changes, which the model counts as the paths' part.
+    fb late makes the pump take charge off vcp, so a cycle's charge reads gain x (offset - lateness).
+    Adding the lateness back leaves the offset alone, without the input paths' own delay changes,
+    which the model counts as the paths' part.
     """
     charges, reference, feedback = (np.asarray(value, dtype=float) for value in (charges, reference, feedback))
-    if not current > 0 or not math.isfinite(current):
-        raise RippleError(f"a pump current of {current} A is not positive")
+    if not gain > 0 or not math.isfinite(gain):
+        raise RippleError(f"a detector gain of {gain} A is not positive")
     if len(charges) == 0 or charges.shape != reference.shape or not np.all(np.isfinite(charges)):
         raise RippleError("each cycle needs one finite charge and one reference edge")
     lateness = measure.phase_offsets(reference, feedback)
     if np.max(np.abs(lateness)) > REFERENCE_PERIOD / 8:
         raise RippleError(f"fb stands {np.max(np.abs(lateness)) * 1e12:.0f} ps from the reference at the detector")
-    return charges / current + lateness
+    return charges / gain + lateness
 
 
 def pump_offset(times, offsets, start, periods):
