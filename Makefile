@@ -41,7 +41,7 @@ loop-full: venv netlist extract
 
 # Ripple bench, outside CI: the whole transistor loop in lock with and without 20 mV pp of 10 MHz on the
 # shared rail, two runs of 340 ns side by side, then the model's ripple inputs at the same corner
-# (doc/model.rst, Supply jitter). ff_cold takes about 30 minutes on two cores.
+# (doc/model.rst, Ripple bench). ff_cold took 23 minutes on two cores.
 RIPPLE_CORNERS ?= ff_cold
 ripple: venv netlist extract
 	@for corner in $(RIPPLE_CORNERS); do \

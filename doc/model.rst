@@ -128,6 +128,70 @@ an estimate of noise. The parts are added linearly, which is the worst phase ali
 - pump offset: :math:`V_{pp} |S_{cp}|\,|H|`
 - driver delay: :math:`V_{pp} |S_{drv}|`
 
+The oscillator's sensitivities come from small steps taken 104 ns after the tank's kick
+(``PUSHING_DWELL`` in ``towlok/oscillator.py``), once the tail gate and vvar have finished their
+start-up drift. Steps taken 26 ns after the kick read 25 % less pushing at ff_cold, and steps
+taken 48 ns later than 104 ns agree within 2.4 % (failure note "Model: supply jitter inputs read
+before the start settled"). The pushing by the rail is the sum of the supply path and of the
+vvar and ib paths, each weighted by the rail's 10 MHz transfer to that node from an AC run.
+
+The pump's offset is read under the ripple itself. Detector, pump and bias sit on a rail that
+carries 20 mV pp of 10 MHz, with equal detector inputs and vcp held at 0.6 V, and the net charge
+into vcp is taken over each reference cycle of one ripple period. The charge is turned into time
+with the detector's own gain (charge per second of fb lateness, read 5 ps either side of the
+alignment), and fb's lateness at the detector's flops is added back, because the reference
+path's delay moves with the rail and belongs to the paths' part. :math:`S_{cp}` is the 10 MHz
+part of that offset over the ripple.
+
+Ripple bench
+~~~~~~~~~~~~
+
+The ripple bench checks the model against the whole transistor loop. You run it with::
+
+    make ripple RIPPLE_CORNERS="ff_cold tt"
+
+which runs ``benches/ripple.py`` through ``signoff sim longruns/ripple.toml`` at each corner
+(``ff_cold`` alone by default), two ngspice runs side by side unless ``TOWLOK_JOBS`` says
+otherwise. The bench finds the band and control voltage as the loop bench does, starts the loop
+in lock with the filter at rest and fb on the reference, and runs it twice, once with 20 mV pp of
+10 MHz on the shared rail (the supply of every block) and once without. Each run lasts 40 ns
+before div8's release and 75 reference cycles after it, with steps of at most 1.25 ps (200 a
+tank cycle). The first 25 cycles, one ripple period, let the start and the loop's response to the
+ripple's onset die out. Every zero crossing of the differential output (outp - outn), rising and
+falling, is paired with the same edge of the run without ripple, and the deterministic jitter is
+the peak to peak of their difference over the next two ripple periods. Taking the difference
+removes the start-up drift that both runs share. The bench fails if either run counts a wrong
+number of tank cycles over that window or if an edge moves by more than a quarter of a tank cycle.
+
+The bench's second part (``ripple_inputs``) steps the pushing and tail runs from 26, 104 and 152
+ns and reads the pump's offset from the rail steps and from the ripple, at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - Corner
+     - Ripple bench (ps pp, transistor)
+     - Each ripple period (ps pp)
+     - Model dj_pp_ps (ps pp)
+     - Bench CPU (s), wall (min)
+   * - ff_cold
+     - 2.39
+     - 2.33, 2.36
+     - 4.10
+     - 2311, 20.0
+
+The ff_cold run was made with ``make ripple`` on 2026-12-21 from 23:53 (the bench of commit
+89c4bf3, whose loop decks are unchanged since), on the schematics with the extracted pump. The two
+loop runs took 1127 and 1118 s of CPU side by side. The output's shift is a 10 MHz sine of 2.35
+ps pp, its second and third harmonics stay below 0.013 ps pp and what is left scatters by 0.022 ps
+rms, so the runs resolve the shift well below the figure. Both runs were in lock with a count
+error of 0, their offsets still drifting together from -36 to -18 ps over the window as the
+oscillator's bias settles. The model's figure is that of the model bench at the same corner and
+commit d0c7769 (failure note above). The model adds its four parts' magnitudes, and it reads 72 %
+above the transistor loop at ff_cold, so the supply_dj row, which judges the model, errs high
+there.
+
 Parameters
 ----------
 
@@ -152,7 +216,7 @@ Every key is required. A missing key raises ``KeyError``, and a malformed one ra
      - ``towlok.oscillator.phase_noise``
    * - ``ripple.vco_hz_per_v``, ``vco_parts``
      - pushing through vdd, vvar and ib
-     - ``towlok.oscillator.pushing``
+     - ``towlok.oscillator.ripple``
    * - ``icp_a``
      - pump current per code at vcp 0.6 V
      - ``towlok.pump.icp_per_code``
@@ -163,7 +227,7 @@ Every key is required. A missing key raises ``KeyError``, and a malformed one ra
      - time both sources conduct each cycle in lock
      - ``towlok.pump.on_time``
    * - ``ripple.pump_offset_s_per_v``
-     - pump offset per volt of rail
+     - pump offset per volt of 10 MHz ripple on the rail
      - ``towlok.pump.offset_per_volt``
    * - ``startup_s``
      - bias, oscillator and preset filter from en low to settled
@@ -193,7 +257,8 @@ injects about 24 uA at the tail device's drain, where its noise enters, through 
 rppd. The frequency follows that current within a few ns, and vvar's creep over the step is
 taken out with vvar's own sensitivity. The pushing run (``static_pushing``) still steps ib for
 the ripple, but its 16 ns step reaches the tail through the tail gate's 20 pF only in part, so
-it would read the tail's noise about ten times too low.
+it would read the tail's noise about ten times too low. Both runs step 104 ns after the tank's
+kick, once the start-up drift has settled (see Supply jitter).
 
 The cold start (``towlok.pump.startup``) starts the bias, the oscillator with its coil and
 loads, and the pump with preset asserted into the filter, all from 0 V, with ``en`` rising at
@@ -268,9 +333,9 @@ point, settled run beside the bias phase, then the oscillator run) and the oscil
 side with the varactor load next, and the two noise runs as soon as the kick run is in). Their
 runs take a free slot ahead of the pump's runs, which go ahead of the paths' runs, and a slot that
 a chain's run gives back is kept for that chain for 2 s (``towlok.spice.Slots``). The pump first
-lines fb up with the detector's reference replica in one run of the detector alone, at its rail
-and 30 mV either side, and then runs its on-time run and its two rail runs beside its current and
-noise runs. Each run's CPU and wall time is written to ``run_times.json`` in the run folder, and
+lines fb up with the detector's reference replica in one run of the detector alone at its rail,
+and then runs its on-time run, its ripple run and the two runs of the detector's gain beside its
+current and noise runs. Each run's CPU and wall time is written to ``run_times.json`` in the run folder, and
 the bench prints each part's minutes.
 
 The band table's cut falls ahead of band 4, so band 12 is still counted 12 ns after the bank's
@@ -327,6 +392,13 @@ step, the sign of the oscillator curve, the jitter of a flat spectrum, the densi
 edge jitter, the noise limits in and out of band, the supply jitter of a known pushing, the
 logic's timing for a known band table, a relock's trial of its held band, and failure on every
 missing or malformed input.
+
+``tests/test_ripple.py`` and the ripple cases of ``tests/test_pump.py`` hold the ripple
+measurements to known answers: the 10 MHz part of a sine under a mean and a slope, a known edge
+delay of either sign between two runs, the worst ripple period whichever comes first, the pump's
+offset from synthetic charges with a moving fb lateness and a detector gain a tenth above the
+current, the pushing and tail steps placed at 104 ns, and failure on runs a cycle apart, windows
+past the run and garbled charges.
 
 Drift after lock
 ----------------

@@ -18,8 +18,8 @@ COIL_PATH = spice.ROOT / "spice/coil.spice"
 # falling in the next. A point is counted over the last 5 ns of its dwell: 26 ns for the first
 # (start-up and vvar), 12 ns after a band change and 16 ns after a 0.1 V step of vcp. The
 # varactor's coupled nodes return to vvar through the bias cell's filter, and shorter dwells left
-# errors of 0.5 to 2 MHz (band 8, tt). The runs at the lock keep the 26 ns start too: with 16 ns
-# their small steps read the start-up drift (vdd pushing +21 instead of -2.9 MHz/V at tt).
+# errors of 0.5 to 2 MHz (band 8, tt). The kick and varactor runs at the lock keep the 26 ns start,
+# and the pushing and tail runs wait PUSHING_DWELL, because their small steps read the start-up drift.
 FIRST_DWELL = 26e-9
 BAND_DWELL = 12e-9
 STEP_DWELL = 16e-9
