@@ -57,11 +57,11 @@ let charges = vector(2)
 let index = 0
 
 * Find the offset of fb's first edge against the replica's first reference edge
-tran 2p 5.5n 0 5p
+tran 2p 5.5n 0 7p
 meas tran tfb when v(fb)=$&half rise=1 td=3.4n
 meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=0.5n
 let lead = tfb - tref
-let finish = tfb + 15.2n
+let finish = tfb + 15.1n
 set lead = "$&lead"
 set finish = "$&finish"
 destroy all
