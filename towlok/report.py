@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from towlok import tuning  # noqa: E402
 
-CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+CORNER_ORDER = {"tt": 0, "ss_hot": 1, "ff_cold": 2, "ss_cold": 3, "ff_hot": 4}
 # A sign-off folder also holds each planted fault's runs (faults/NAME/run/spec/...), which a recursive glob
 # finds first. Every plot and figure is read from the folder's own spec/BENCH/CORNER/ runs and nowhere else.
 SPEC = "spec"
@@ -22,7 +22,8 @@ FIGURES = [
     ("drift_ps", "Drift of the mean offset, last 10 against the 10 before", "ps", "max 2", "settling"),
     ("initial_step_ps", "Phase step at the divider's release", "ps", "min 150", "settling"),
     ("count_error", "Count error, last 20 reference cycles", "cycles", "max 0", "transistor"),
-    ("transistor_lock_error_ps", "Lock error, last 20 reference cycles", "ps", "max 50", "transistor"),
+    ("transistor_model_gap_ps", "Gap to the model's response to its own step, last 20 reference cycles", "ps",
+     "max 12", "transistor"),
     ("swing_mvpp", "Differential output swing", "mV pp", "min 400", "transistor"),
     ("duty_pct", "Duty cycle at the zero crossings, worst cycle", "%", "47 to 53", "transistor"),
     ("power_mw", "Power in lock, driver included", "mW", "max 36 (tt)", "transistor"),
