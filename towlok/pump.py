@@ -228,6 +228,10 @@ def settling_times(time, vctrl, differential, vctrl_final, amplitude_final, en_t
     return found
 
 
+# div8's input load on clk_2g, as in the oscillator's and the paths' decks
+DIVIDER_LOAD_F = "31f"
+
+
 def cold_start_circuit(sources, kick_delay=None, start_kick=False):
     """Bias, pump, filter and oscillator with the cells it drives, as in the cold start.
 
@@ -257,7 +261,7 @@ xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xvco vctrl vvar band3 band2 band1 band0 en ib_vco tank_p tank_n vdd 0 vco
 xcoil tank_p tank_n 0 coil
 xdiv2 tank_p tank_n ib_div2 clk_2g vdd 0 div2
-cdiv8 clk_2g 0 10f
+cdiv8 clk_2g 0 {DIVIDER_LOAD_F}
 xdrv tank_p tank_n ib_drv outp outn vdd 0 drv
 cpadp outp 0 0.5p
 cpadn outn 0 0.5p
