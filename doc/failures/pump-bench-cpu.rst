@@ -36,3 +36,12 @@ Attempts
       up to one step, a known leak of 1.5 uA read 24.2 and 16.4 ps against 20 (20.9 and 19.8 at
       7 ps), so the deck tests failed and the limit stays at 7 ps. Limits of 9 and 10 ps (2640 and
       2476 points) moved the zero at tt and 0.6 V by 0.04 and 0.05 ps.
+
+Result
+   In the sign-off run of 2026-12-22 from 01:06 (``signoff run signoff/towlok.toml``, commit
+   9831d39, 8 cores) the pump bench's 45 runs at five corners summed 23.8 run-minutes, none
+   longer than 0.9 minutes, and the amplifier_swap fault's 15 runs took 3.9 minutes. The figures
+   stand where they stood: 1.777 ps at tt and 0.6 V against 1.778 ps in the fourth cycle of the
+   runs of the note on the pump bench's start, and 12.345 ps for the worst of the mismatch run
+   against 12.347 ps. The 30 runs of the mismatch run each place fb for their own draw, so none
+   of them was dropped.
