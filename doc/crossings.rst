@@ -1,10 +1,13 @@
 Crossing corners
 ================
 
-CI judges Towlok at three corners, where process, supply, temperature and the passives move
+CI first judged Towlok at three corners, where process, supply, temperature and the passives move
 together: tt, ss_hot (ss, 1.14 V, 125 C, worst-case passives) and ff_cold (ff, 1.26 V, -40 C,
 best-case passives). The specification's ranges also allow corners where they move apart, and
 each block's shortest bench is run once at these crossings before the corners count as closed.
+Two of them, ss_cold and ff_hot_low (named ff_hot there), are now sign-off corners, so every bench
+runs at them in CI and the README's results table holds their figures. The runs below are those
+made before.
 
 .. list-table::
    :header-rows: 1

@@ -24,117 +24,109 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-21 from 20:47 (commit
-ad16c32), in ngspice at the three corners. The pump is simulated as its extracted layout
-(capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
-areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
-worst-case passives) and ff_cold (ff, 1.26 V, -40 C, best-case passives). Figures marked model
-come from the phase-domain model on block measurements of the same run; random jitter is an
-estimate. The loop is judged in two runs (see Benches): figures marked settling come from the
-settling run around a behavioural oscillator and dividers fitted at the corner, and figures marked
-transistor from the run with every block on transistors. The run ends SIGNOFF OPEN: the rows that
-are not met and the parts not built yet stand in `signoff/pending`.
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on CIRUN (commit CICOMMIT), in
+ngspice at the five corners. The pump is simulated as its extracted layout (capacitance only), and
+every other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
+loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives), ff_cold
+(ff, 1.26 V, -40 C, best-case passives), ss_cold (ss, 1.14 V, -40 C, worst-case passives) and
+ff_hot (ff, 1.14 V, 125 C, best-case passives). Figures marked model come from the phase-domain
+model on block measurements of the same run, and random jitter is an estimate. The loop is judged
+in two runs (see Benches). Figures marked settling come from the settling run around a behavioural
+oscillator and dividers fitted at the corner, and figures marked transistor from the run with
+every block on transistors. The run ends SIGNOFF OPEN. The rows that are not met and the parts not
+built yet stand in `signoff/pending`.
 
-| row | limit | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.92 | 3.603 | 3.520 | 3.677 | vco |
-| highest frequency of band 15 (GHz) | at least 4.08 | 4.370 | 4.334 | 4.375 | vco |
-| smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | vco |
-| Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | vco |
-| varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | model |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 | | | pump |
-| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | pump_alone (cp.toml) |
-| up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | pump_match |
-| error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | cp_loopgain |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.0 | -78.4 | -80.3 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) | | 163 | 151 | 153 | spur |
-| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 12.7 | 10.1 | 8.9 | spur |
-| div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | div8_states |
-| div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.400 | | | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.85 | 2.33 | 2.86 | model |
-| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | model |
-| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | model |
-| cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | model |
-| band, residual and pump code after the search (model) | | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 389 | 544.5 | 280.5 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.85 | 3.78 | 3.11 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.1 | loop |
-| count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | loop |
-| lock error, last 20 reference cycles (ps, transistor) | at most 50 (project row) | 12.8 | 12.8 | 12.9 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.97 | 0.98 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 7.1 | 11.6 | 3.8 | loop |
-| the same, model without the measured start disturbances (% of step) | | 16.7 | 15.2 | 9.9 | loop |
-| differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | loop |
-| duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
-| power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 | | | loop |
-| blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | loop |
-| logic bench failed checks, closed around the model | 0 | 0 of 181 | | | logic |
-| logic outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
+| row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| lowest frequency of band 0 (GHz) | at most 3.92 | 3.603 | 3.520 | 3.677 | 3.520 | 3.668 | vco |
+| highest frequency of band 15 (GHz) | at least 4.08 | 4.370 | 4.334 | 4.375 | 4.369 | 4.333 | vco |
+| smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | 1.45 | 0.63 | vco |
+| Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | -404 | -154 | vco |
+| varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | 385 | 599 | model |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | 7.59 | 9.16 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 |  |  |  |  | pump |
+| up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | 0.49 | 0.41 | pump_match |
+| error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | 56.2 | 85.4 | cp_loopgain |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.9 | -78.2 | -80.4 | -80.2 | -77.4 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) |  | 148 | 156 | 151 | 106 | 214 | spur |
+| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 28.4 | 6.3 | 10.6 | 49.9 | 2.2 | spur |
+| div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | 3 | 3 | div8_states |
+| div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | 4 | 4 | div8_states |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.404 |  |  |  |  | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 3.23 | 2.98 | 4.10 | 8.36 | 2.85 | model |
+| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | 9.72 | 2.57 | model |
+| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | 1.26 | 1.62 | model |
+| cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | 8.16 | 8.16 | model |
+| band, residual and pump code after the search (model) |  | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | 10, 1, 8 | 9, 0, 9 | model |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 546.5 | 282.0 | 488.0 | 387.5 | model |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.86 | 3.80 | 3.12 | 5.63 | 6.92 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | 0.16 | 0.33 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.2 | 200.0 | 203.8 | 200.4 | loop |
+| count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | 0 | 0 | loop |
+| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 4.4 | 7.0 | 2.2 | 7.4 | 3.1 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.98 | 0.98 | 0.95 | 0.96 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 7.3 | 11.9 | 3.5 | 11.1 | 5.2 | loop |
+| the same, model without the measured start disturbances (% of step) |  | 17.5 | 16.0 | 10.4 | 12.3 | 9.9 | loop |
+| differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | 550 | 463 | loop |
+| duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 | loop |
+| power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 |  |  |  |  | loop |
+| blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | 0 | 0 | loop |
+| logic bench failed checks, closed around the model | 0 | 0 |  |  |  |  | logic |
+| logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
-Against the run of 13:57 (commit 3b60e81), five changes move figures. The pump bench and the
-model's pump decks start the detector cleared and div8's ring at zero (design review E8). The
-detector's output inverters went from 2u/1u to 3u/1.5u, and the pump's error amplifier got new
-compensation with its tails cut to a quarter (E3 and E4). The model's path delay runs stay inside
-the supply range and let div8 go at 4.8 ns (failure note on the fb path delay runs at ss_cold).
-div8's twist takes a static not q3 (design review D5), which moves fb's edge by 0.01 ps.
-The static phase error's worst nominal figure fell from 4.81, 7.64 and 3.46 ps to 1.78, 4.43 and
-1.97 ps, and the mismatch run's from 14.03 to 12.35 ps. The mismatch run of 19:32, on the same
-pump before div8's two new devices shifted every later device's random draw, read 8.04 ps. The amplifier's least phase margin rose
-from 43.5, 44.4 and 32.2 degrees (signoff sim of 15:09) to 83.8, 56.6 and 63.3. The current
-mismatch at ss_hot rose from 0.32 to 1.15 %, because the smaller nmos tail leaves rep 34 mV below
-vcp at 0.8 V. The supply jitter moved from 1.67, 2.17 and 2.79 to 1.85, 2.33 and 2.86 ps pp, and
-the model's gap to the transistor run from 4.2, 9.8 and 4.7 % to 7.1, 11.6 and 3.8 %. Every figure
-of the oscillator bench is as before to the digits given.
+Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 4.10
+ps pp at ff_cold and 8.36 at ss_cold against 4. The model adds its four parts' magnitudes, and the
+whole transistor loop with the same ripple at ff_cold moved the output's edges by 2.39 ps pp
+(`make ripple`, run of 2026-12-21 from 23:53, doc/model.rst, Ripple bench). At ff_hot the
+varactor's gain falls to -115 MHz/V at the lock point, so bandwidth (2.57 MHz) and peaking (1.62
+dB) miss. Because both rows fail there without it, the planted R1 fault cannot be judged.
 
-The whole transistor loop for 1 us at tt (`make loop-full`, run of 2026-12-21 from 06:51 on the
-extracted pump, before this table's bench changes, which leave that run's deck as it was) locked
-with a lock error of 4.84 ps, count error 0, drift 0.24 ps, a model gap of 6.3 % of the 200 ps step
-and a swing of 577 mV, in 48 minutes (2816 s of CPU). It takes over 30 minutes, so the sign-off
-loop stays on the two-run fallback.
+Against the run of 2026-12-21 from 20:47 the pushing and tail steps of the model's oscillator
+come 104 ns after its start instead of 26 ns, and the pump's ripple offset comes from a run with
+the ripple on its rail (design review E13). The supply jitter moved from 1.85, 2.33 and 2.86 ps pp
+to 3.23, 2.98 and 4.10 at tt, ss_hot and ff_cold, and the random jitter estimate at tt from 0.400
+to 0.404 ps rms. The transistor run's lock row is now its gap to the model's response to its own
+step (E11). The loop, spur and model benches now start with the leakage-only nodes pinned (E14).
+The spur bench starts its lock run at the fitted curve's 4 GHz point instead of the preset line's,
+which moved its spur from -80.0, -78.4 and -80.3 dBc to -80.9, -78.2 and -80.4 and the wander of
+vctrl from 12.7, 10.1 and 8.9 to 28.4, 6.3 and 10.6 uV pp. The settling run's lock error and
+phase step moved by 0.1 ps at most, the model's gap to the loop by 0.3 points (0.8 without the
+start disturbances), and the cold start by 2.5 ns at most, because its settled run now takes steps
+of at most 10 ps. Every other figure at the three earlier corners is
+as before to the digits given.
+
+The whole transistor loop for 1 us (`make loop-full`, design review E12) was run on today's
+netlists at tt (commit ab6308c, run of 2026-12-21 from 23:44) and at ss_cold (`signoff sim
+longruns/towlok.toml loop --corner ss_cold`, run of 2026-12-22 from 00:25), on the extracted pump:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| lock error, last 20 reference cycles (ps) | 3.23 | 7.04 |
+| count error | 0 | 0 |
+| drift of the mean offset (ps) | 0.25 | 0.17 |
+| model gap (% of the 200 ps step) | 5.2 | 15.7 |
+| differential output swing (mV pp) | 576.5 | 550 |
+| power in lock (mW) | 14.91 | 12.5 |
+| band and vctrl in lock | 8, 0.478 V | 10, 0.660 V |
+| wall time (min) and CPU (s) | 16.1, 960 | 18.1, 1083 |
+
+Both took under 30 minutes on this machine, and 48 minutes at tt on the machine of 2026-12-21 from
+06:51, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
 
 The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml`, SIGNOFF PASS, 3 minutes, in the same CI run).
+(`signoff run signoff/cp.toml`, SIGNOFF PASS, CPMIN minutes, in the same CI run).
 
-The logic synthesises to 1200 cells and 18768 um2 on the kit's standard cells at the typical
+The logic synthesises to 1231 cells and 19030 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
-each corner's calibration, reaches lock 8.15 us after `rst_n` rises at every corner, and rides
-through an fb outage of 5 us with no `band_fail` and of 20 us with `band_fail` raised and lowered
-again (design review E5).
+each corner's calibration, passes all 204 of its checks. It reaches lock 8.15 us after `rst_n`
+rises at every corner, rides through an fb outage of 5 us with no `band_fail` and of 20 us with
+`band_fail` raised and lowered again (design review E5), and at ff_cold a relock searches again
+instead of keeping a held band that the trim table cannot serve (E15).
 
 ### CI time
 
-The run took 44 minutes on 8 cores: build and tests 1 (`make check`, 513 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 3, the spec check of `signoff/towlok.toml` 28.7 and its faults
-check 9.8, which caught all four planted faults. The limits set for CI are 45 minutes in all, 30
-for the spec check and 8 for the faults, so the faults check misses its limit (open item
-`ci-time-margin`). The bench minutes, from each run folder's file times, were:
-
-| bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
-|---|---|---|---|---|---|
-| loop | 3 | 19.9 | 58.3 | 0.0 | 19.9 |
-| spur | 3 | 10.8 | 27.4 | 0.0 | 16.6 |
-| model | 3 | 10.9 | 31.8 | 0.0 | 10.9 |
-| pump | 39 | 2.4 | 67.6 | 10.5 | 23.8 |
-| vco | 3 | 5.7 | 16.8 | 22.3 | 28.7 |
-| logic | 1 | 1.4 | 1.4 | 23.2 | 24.6 |
-| div8_states | 3 | 2.6 | 7.3 | 23.2 | 26.3 |
-| pump_match | 9 | 0.1 | 0.6 | 23.8 | 24.4 |
-| cp_loopgain | 9 | 0.2 | 1.1 | 24.4 | 25.1 |
-
-The planted faults' runs took 7.0 (amplifier_swap), 1.7 (band_search_side), 4.1
-(div8_plain_twist) and 9.7 minutes (r1_tenth, the model bench at three corners).
-
-The loop bench took 1147 to 1168 s of ngspice CPU a corner, as in the run of 15:49 (1143 to 1166
-s), which took 36 minutes (spec check 24.5, faults 6.2). At that machine speed the changes since
-then cost about 8 minutes: the model bench's CPU rose from 11.6 to 12.1 minutes a corner to 14.2
-to 14.5 (its path runs now stay inside the supply range and let div8 go later), the amplifier_swap
-fault took 7.0 minutes against 4.9 with the pump's slower amplifier, and div8_states runs two more
-starts. A run of 19:32 on a busier machine took 46 minutes. The run of 13:57 took 29 minutes, the
-run of 10:22 47 and the run of 02:11 74.
+CITIME
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
@@ -162,6 +154,7 @@ and cocotb 2.
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
 | `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
 | `make loop-full` | runs the whole transistor loop for 1 us at tt, outside CI (`longruns/towlok.toml`) |
+| `make ripple` | runs the whole transistor loop in lock with and without 20 mV pp of 10 MHz on the shared rail at ff_cold, outside CI (`longruns/ripple.toml`, `doc/model.rst`) |
 | `make drift` | runs the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model's drift case between them (lock at one end, ramp to the other, relock on and off), outside CI (`doc/model.rst`) |
 | `make bringup` | runs the loop at tt with stand-ins, one block on transistors at a time (`bringup/towlok.toml`) |
 | `signoff run signoff/towlok.toml` | runs every bench at every corner and judges each row of the specification |
@@ -249,7 +242,8 @@ free-running frequency over the 14 ns before the release. These short runs go si
 most three ngspice runs at once.
 
 The loop is then judged in two runs, as the specification allows where the whole transistor settle
-passes 30 minutes a corner (`make loop-full` took 48 minutes at tt on 2026-12-21). The settling run
+passes 30 minutes a corner. `make loop-full` took 48 minutes at tt on the machine of 2026-12-21
+from 06:51, and 16.1 minutes on the machine of the run of 23:44 (open item `loop-full-in-signoff`). The settling run
 has the bias, detector, pump, filter and div4 on transistors around a behavioural oscillator and
 dividers (`benches/loop_model.spice`) fitted at the corner. fb comes from an integrated phase, so no
 4 GHz waveform is simulated. The run takes the 200 ps step from the preset (row `initial_step`, at
@@ -260,8 +254,11 @@ cycles and the 10 before). The transistor run has every block on transistors and
 settling run. It starts with vcp, the filter's zero node and vctrl at the voltage where the fitted
 curve crosses 4 GHz, moved to take out the free-running gap, so no current flows in the filter, and
 with fb 60 ps late. It runs 33 reference cycles, and its last 20 give the count, swing, duty cycle
-(of the output cycle farthest from 50 %), power, stand-in and lock error rows (project row
-`transistor_lock`, at most 50 ps). The part of the step that the pump removed, against the model's
+(of the output cycle farthest from 50 %), power and stand-in rows. Its lock is judged against the
+model's response to the run's own step over the same 20 cycles (project row `transistor_model_gap`,
+at most 12 ps, the model agreement's 20 % of the 60 ps step), because those cycles still hold the
+step's undershoot. The run first probes fb's first edge at its own start voltages, so the step is
+60 ps at every corner. The part of the step that the pump removed, against the model's
 part over the same cycles, is held to 0.5 to 1.5 (row `lock_correction`). The model's response is
 compared with each run's own step, and `model_agreement` takes the larger gap. The model of each run
 carries two start disturbances that the bench measures at the corner: the free-running oscillator's
