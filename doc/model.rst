@@ -343,6 +343,11 @@ and prints ``ROWS not measured: REASON`` for each group that has not. A row left
 in sign-off as not measured, so no zero or stand-in figure is ever judged. A fault in the code
 itself (a ``TypeError``, say) still stops the bench.
 
+Note that the bench exits 0 after a failed part. The sign-off command asks a command bench to exit
+non-zero when a simulation fails, and it counts such a run as failed as a whole, so the loop rows
+would fall with a failed path deck. The part's own rows still fail as not measured, and the open
+item ``model-bench-exit`` records the departure.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 28 52
