@@ -96,22 +96,26 @@ of at most 10 ps. Every other figure at the three earlier corners is
 as before to the digits given.
 
 The whole transistor loop for 1 us (`make loop-full`, design review E12) was run on today's
-netlists at tt (commit ab6308c, run of 2026-12-21 from 23:44) and at ss_cold (`signoff sim
-longruns/towlok.toml loop --corner ss_cold`, run of 2026-12-22 from 00:25), on the extracted pump:
+netlists at tt (commit bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim
+longruns/towlok.toml loop --corner ss_cold` on the loop bench of commit 5e82b25, run of 2026-12-22
+from 00:25), on the extracted pump:
 
 | figure | tt | ss_cold |
 |---|---|---|
-| lock error, last 20 reference cycles (ps) | 3.23 | 7.04 |
+| lock error, last 20 reference cycles (ps) | 3.20 | 7.04 |
 | count error | 0 | 0 |
 | drift of the mean offset (ps) | 0.25 | 0.17 |
 | model gap (% of the 200 ps step) | 5.2 | 15.7 |
 | differential output swing (mV pp) | 576.5 | 550 |
+| duty cycle, worst cycle (%) | 49.99 | |
 | power in lock (mW) | 14.91 | 12.5 |
-| band and vctrl in lock | 8, 0.478 V | 10, 0.660 V |
-| wall time (min) and CPU (s) | 16.1, 960 | 18.1, 1083 |
+| band and vctrl in lock | 8, 0.481 V | 10, 0.660 V |
+| wall time (min) and CPU (s) | 16.8, 1009 | 18.1, 1083 |
 
-Both took under 30 minutes on this machine, and 48 minutes at tt on the machine of 2026-12-21 from
-06:51, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
+A run at tt on commit ab6308c (2026-12-21 from 23:44), before the loop bench's pinned starts, read
+3.23 ps, 0, 0.25 ps and 5.2 % in 16.1 minutes.
+Both took under 30 minutes on this machine, while the run of 2026-12-21 from 06:51 took 48 minutes
+at tt on a slower one, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
 
 The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
@@ -243,7 +247,7 @@ most three ngspice runs at once.
 
 The loop is then judged in two runs, as the specification allows where the whole transistor settle
 passes 30 minutes a corner. `make loop-full` took 48 minutes at tt on the machine of 2026-12-21
-from 06:51, and 16.1 minutes on the machine of the run of 23:44 (open item `loop-full-in-signoff`). The settling run
+from 06:51, and 16.8 minutes at tt on 2026-12-22 from 01:38 (open item `loop-full-in-signoff`). The settling run
 has the bias, detector, pump, filter and div4 on transistors around a behavioural oscillator and
 dividers (`benches/loop_model.spice`) fitted at the corner. fb comes from an integrated phase, so no
 4 GHz waveform is simulated. The run takes the 200 ps step from the preset (row `initial_step`, at
