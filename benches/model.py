@@ -152,9 +152,10 @@ def gather(logic, parts):
     ripple = {}
     if pumped is not None:
         params.update({key: pumped[key] for key in ("icp_a", "pump_noise_a2_hz", "pump_on_s")})
-        ripple["pump_offset_s_per_v"] = pumped["pump_offset"]
+        ripple.update(pump_offset_s_per_v=pumped["pump_offset"], pump_offset_iq_s_per_v=pumped["pump_offset_iq"])
     if pushing is not None:
-        ripple.update(vco_hz_per_v=pushing["vco_hz_per_v"], vco_parts=pushing["vco_parts"])
+        ripple.update({key: pushing[key] for key in ("vco_hz_per_v", "vco_iq_hz_per_v", "vco_parts",
+                                                     "vco_static_hz_per_v", "vco_static_iq_hz_per_v")})
     jitter, delays = timing["jitter"], timing["delays"]
     for path, key in (("ref", "ref_path_jitter_s"), ("fb", "fb_path_jitter_s"), ("drv", "drv_jitter_s")):
         if jitter[path] is not None:

@@ -124,6 +124,10 @@ def loop_ripple():
     figures = {"ripple_dj_pp_ps": found["pp_s"] * 1e12, "ripple_dj_fit_pp_ps": found["fit_pp_s"] * 1e12,
                **{f"ripple_dj_period{index}_pp_ps": value * 1e12 for index, value in enumerate(found["period_pp_s"])},
                "ripple_mean_shift_ps": found["mean_s"] * 1e12,
+               # The 10 MHz shift against the rail's ripple: in phase is later while the rail is high
+               "ripple_dj_inphase_ps": found["phasor_s"].real * 1e12,
+               "ripple_dj_quadrature_ps": found["phasor_s"].imag * 1e12,
+               "ripple_dj_phase_deg": float(np.degrees(np.angle(found["phasor_s"]))),
                "rail_pp_mv": float(np.ptp(rippled["v(vdd)"][inside])) * 1e3,
                "output_edges": int(np.count_nonzero((times >= window[0]) & (times < window[1]))),
                "preset_band": band, "sim_ns": STOP * 1e9, **figures}
@@ -154,9 +158,12 @@ def model_inputs():
     figures = {}
     for start, sensitivity, states in zip(starts, pushing, tails):
         total, parts = oscillator.combine_pushing(sensitivity, transfer)
+        signed = sum(oscillator.pushing_phasors(sensitivity, transfer).values())
         tail = oscillator.tail_sensitivity(states, sensitivity["vvar"])
         label = f"{round(start * 1e9)}ns"
         figures.update({f"pushing_{label}_mhz_per_v": total / 1e6,
+                        f"pushing_{label}_inphase_mhz_per_v": signed.real / 1e6,
+                        f"pushing_{label}_quadrature_mhz_per_v": signed.imag / 1e6,
                         **{f"pushing_{label}_{name}_mhz_per_v": value / 1e6 for name, value in parts.items()},
                         f"tail_{label}_mhz_per_ma": tail / 1e9})
     later = [f"{round(start * 1e9)}ns" for start in starts[1:]]
@@ -177,6 +184,8 @@ def model_inputs():
     static = pump.offset_slope(low, high, 2 * pump.RAIL_STEP, current)
     offset = pump.ripple_offset(run, gain, current)
     figures.update({"pump_static_ns_per_v": static * 1e9, "pump_ripple_ns_per_v": offset["s_per_v"] * 1e9,
+                    "pump_ripple_inphase_ns_per_v": offset["phasor_s_per_v"].real * 1e9,
+                    "pump_ripple_quadrature_ns_per_v": offset["phasor_s_per_v"].imag * 1e9,
                     "pump_static_fc_pp": abs(static) * ripple.RIPPLE_VPP * current * 1e15,
                     "pump_ripple_fc_pp": offset["fit_pp_s"] * gain * 1e15,
                     "pump_ripple_raw_fc_pp": offset["raw_pp_s"] * gain * 1e15,

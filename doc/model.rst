@@ -119,29 +119,72 @@ Supply jitter
 -------------
 
 Supply jitter is the output's peak-to-peak time error for 20 mV pp of 10 MHz ripple on the
-shared rail. It is a model figure built from sensitivities that the block benches simulate, not
-an estimate of noise. The parts are added linearly, which is the worst phase alignment:
+shared rail. It is a model figure built from sensitivities that the block benches simulate, and a
+deterministic one: it is no estimate of noise. The loop is linear at 20 mV, so a single tone moves
+the output's edges by a 10 MHz sine, and the figure is twice that sine's amplitude. Each block's
+part is a complex edge shift per volt of ripple against the ripple itself: the rail is
+:math:`v \sin(\omega t)`, and a part :math:`a + jb` moves the edges by
+:math:`v (a \sin\omega t + b \cos\omega t)`, later for a shift above zero. With :math:`H` and
+:math:`E` the closed-loop and error transfers at 10 MHz, :math:`f_0` = 4 GHz and
+:math:`\omega = 2\pi \cdot 10` MHz:
 
-- oscillator pushing :math:`K_p`, integrated to phase: :math:`V_{pp} K_p |E| / (2\pi f_m f_0)`
-- fb path against the reference path: :math:`V_{pp} |S_{fb} - S_{ref}|\,|H|`, because both
-  ride the same rail and the detector sees their difference
-- pump offset: :math:`V_{pp} |S_{cp}|\,|H|`
-- driver delay: :math:`V_{pp} |S_{drv}|`
+- oscillator pushing :math:`K_p` (Hz/V, complex), integrated to phase. A phase ahead brings the
+  edges earlier, so the shift is :math:`-K_p E / (j \omega f_0)`
+- reference path against the fb path: :math:`(S_{ref} - S_{fb}) H`. A later reference at the
+  detector's flops makes the loop pull fb and the output later, and a later fb pulls them earlier
+- pump offset: :math:`S_{cp} H`, complex, positive for charge into vcp with fb on time, as fb early
+  gives; the loop settles where fb's lateness takes it back off, so the output follows it later
+- driver delay: :math:`S_{drv}`, straight to the output
 
-The oscillator's sensitivities come from small steps taken 104 ns after the tank's kick
-(``PUSHING_DWELL`` in ``towlok/oscillator.py``), once the tail gate and vvar have finished their
-start-up drift. Steps taken 26 ns after the kick read 25 % less pushing at ff_cold, and steps
-taken 48 ns later than 104 ns agree within 2.4 % (failure note "Model: supply jitter inputs read
-before the start settled"). The pushing by the rail is the sum of the supply path and of the
-vvar and ib paths, each weighted by the rail's 10 MHz transfer to that node from an AC run.
+and the figure is :math:`V_{pp}` times the magnitude of their sum. Each part's own peak to peak
+(``dj_vco_pp_ps``, ``dj_pump_pp_ps``, ``dj_paths_pp_ps``, ``dj_driver_pp_ps``) is printed beside it,
+with their plain sum (``dj_aligned_pp_ps``, the worst phase alignment, which the model printed as
+its figure before) and the phase of the total against the ripple (``dj_phase_deg``).
 
-The pump's offset is read under the ripple itself. Detector, pump and bias sit on a rail that
+The oscillator's pushing is read under the ripple itself (``towlok.oscillator.ripple_pushing``).
+The oscillator with its bias, coil, div2 and driver runs twice with vctrl held, once on a quiet
+rail and once with 20 mV pp of 10 MHz on the rail that they share. Each tank edge of the rippled
+run less the same edge of the quiet one gives the time shift, and its 10 MHz part over two whole
+ripple periods from 104 ns after the tank's kick (``PUSHING_DWELL``) turns into frequency. The
+bench fails if the two periods' pushing differs by more than a tenth. The static sensitivities of
+small steps (``static_pushing``), each weighted by the rail's 10 MHz transfer to its node from an
+AC run, are kept beside it in the parameters (``vco_static_iq_hz_per_v``) but no longer make the
+figure: they read the tail gate and vvar, which follow the rail through filters of tens of ns, at
+one instant after a step, and so miss the phase that those paths take at 10 MHz. At ff_cold they
+put the pushing's quadrature part on the wrong side (failure note "Model: supply jitter inputs
+read before the start settled").
+
+The pump's offset is read under the ripple as well. Detector, pump and bias sit on a rail that
 carries 20 mV pp of 10 MHz, with equal detector inputs and vcp held at 0.6 V, and the net charge
 into vcp is taken over each reference cycle of one ripple period. The charge is turned into time
 with the detector's own gain (charge per second of fb lateness, read 5 ps either side of the
 alignment), and fb's lateness at the detector's flops is added back, because the reference
 path's delay moves with the rail and belongs to the paths' part. :math:`S_{cp}` is the 10 MHz
-part of that offset over the ripple.
+part of that offset over the ripple's amplitude, with its sign and phase, each cycle placed at its
+reference edge at the flops.
+
+The paths' and the driver's delays per volt come from settled rail steps, so they are taken in
+phase with the ripple.
+
+The model bench with the complex sum, ``TOWLOK_JOBS=2 signoff sim signoff/towlok.toml model
+--corner CORNER -j 1`` at tt and ff_hot and ``TOWLOK_JOBS=1`` at the others (2026-12-22 from 01:57
+to 02:27, 46abf92 with that change before its commit, schematics with the extracted pump), in ps
+pp of deterministic jitter, against the plain sum of the sign-off run of 2026-12-22 from 01:06
+(commit 9831d39):
+
+======== ============ =============== ========== ===== ===== ======
+corner   parts added  complex sum     oscillator pump  paths driver
+======== ============ =============== ========== ===== ===== ======
+tt       3.23         1.66, -23 deg   1.00       1.62  0.44  0.09
+ss_hot   2.98         2.96, -17 deg   0.62       2.48  0.02  0.14
+ff_cold  4.10         2.47, -83 deg   2.66       0.85  0.25  0.06
+ss_cold  8.36         6.95, +45 deg   3.62       4.23  0.35  0.22
+ff_hot   2.85         2.00, -100 deg  1.93       0.37  0.15  0.07
+======== ============ =============== ========== ===== ===== ======
+
+The ripple bench below checks the complex sum at ff_cold and ss_cold only. The two pushing runs
+add about a minute and a half of wall time to the model bench with two ngspice runs at once (tt
+took 4.76 minutes).
 
 Ripple bench
 ~~~~~~~~~~~~
@@ -163,34 +206,69 @@ the peak to peak of their difference over the next two ripple periods. Taking th
 removes the start-up drift that both runs share. The bench fails if either run counts a wrong
 number of tank cycles over that window or if an edge moves by more than a quarter of a tank cycle.
 
+The bench also prints the 10 MHz part of the shift against the ripple, its in-phase and
+quadrature amplitudes (``ripple_dj_inphase_ps``, ``ripple_dj_quadrature_ps``, a positive in-phase
+part later while the rail is high) and its phase (``ripple_dj_phase_deg``), which the model's
+``dj_phase_deg`` should match. Both runs are noiseless transients, so the figure is deterministic
+jitter from the schematics with the extracted pump, never random jitter.
+
 The bench's second part (``ripple_inputs``) steps the pushing and tail runs from 26, 104 and 152
 ns and reads the pump's offset from the rail steps and from the ripple, at the same corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22 22 20
+   :widths: 10 24 13 15 12 14 12
 
    * - Corner
-     - Ripple bench (ps pp, transistor)
+     - Run
+     - Ripple bench (ps pp)
+     - 10 MHz sine (ps pp, phase)
      - Each ripple period (ps pp)
-     - Model dj_pp_ps (ps pp)
+     - Model dj_pp_ps (ps pp, phase)
      - Bench CPU (s), wall (min)
    * - ff_cold
+     - 2026-12-21 from 23:53, bench of 89c4bf3
      - 2.39
+     - 2.35, not read
      - 2.33, 2.36
-     - 4.10
+     - 4.10, parts added (d0c7769)
      - 2311, 20.0
+   * - ff_cold
+     - 2026-12-22 from 01:35, 46abf92
+     - 2.39
+     - 2.37, -80 deg
+     - 2.33, 2.36
+     - 2.47, -83 deg
+     - 2399, 20.6
+   * - ss_cold
+     - 2026-12-22 from 01:56, 46abf92 with this bench
+     - 4.49 (missed)
+     - 4.43, +46 deg
+     - 4.49, 4.41
+     - 6.95, +45 deg (missed)
+     - 2474, 21.1
 
-The ff_cold run was made with ``make ripple`` on 2026-12-21 from 23:53 (the bench of commit
-89c4bf3, whose loop decks are unchanged since), on the schematics with the extracted pump. The two
-loop runs took 1127 and 1118 s of CPU side by side. The output's shift is a 10 MHz sine of 2.35
-ps pp, its second and third harmonics stay below 0.013 ps pp and what is left scatters by 0.022 ps
-rms, so the runs resolve the shift well below the figure. Both runs were in lock with a count
-error of 0, their offsets still drifting together from -36 to -18 ps over the window as the
-oscillator's bias settles. The model's figure is that of the model bench at the same corner and
-commit d0c7769 (failure note above). The model adds its four parts' magnitudes, and it reads 72 %
-above the transistor loop at ff_cold, so the supply_dj row, which judges the model, errs high
-there.
+Every run is from the schematics with the extracted pump, and every figure is deterministic
+jitter of noiseless runs. The first ff_cold run was made with ``make ripple`` (the bench of commit
+89c4bf3, whose loop decks are unchanged since); its two loop runs took 1127 and 1118 s of CPU side
+by side. The output's shift is a 10 MHz sine of 2.35 ps pp, its second and third harmonics stay
+below 0.013 ps pp and what is left scatters by 0.022 ps rms, so the runs resolve the shift well
+below the figure. Both runs were in lock with a count error of 0, their offsets still drifting
+together from -36 to -18 ps over the window as the oscillator's bias settles. The later runs were
+made with ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner CORNER -j 1`` (the
+ss_cold one with this bench's phase figures, whose loop decks are those of 46abf92), each loop
+run taking 1156 to 1203 s of CPU; the ff_cold run read its phase from its raw files with the same
+fit. The phase is that of the shift's sine against the rail's, so -80 degrees puts the latest
+edges 80 degrees of the ripple (22 ns) after the rail's peak.
+
+The transistor loop itself misses the supply_dj row at ss_cold: its edges move by 4.49 ps pp,
+against at most 4. The model's figures in the later rows are those of the model bench with the
+complex sum and the pushing read under the ripple (``TOWLOK_JOBS=1``, 2026-12-22 from 01:57 at
+ff_cold and 02:06 at ss_cold, 46abf92 with that change before its commit). At ff_cold the model
+reads 4 % above the transistor loop and 2 degrees from its phase. At ss_cold its phase agrees
+within a degree, but it reads 55 % above the transistor loop: the gap lies on the detector's side,
+in the pump's offset and the paths' difference, and is not found yet (failure note "Model: supply
+jitter inputs read before the start settled", Open). There the model errs high.
 
 Parameters
 ----------
@@ -215,8 +293,12 @@ the rows whose keys are missing (see When a part fails).
    * - ``vco_pn``
      - free-running phase noise at 4 GHz (estimate)
      - ``towlok.oscillator.phase_noise``
-   * - ``ripple.vco_hz_per_v``, ``vco_parts``
-     - pushing through vdd, vvar and ib
+   * - ``ripple.vco_hz_per_v``, ``vco_iq_hz_per_v``
+     - pushing by 10 MHz on the shared rail, read under the ripple: its magnitude, and its
+       in-phase and quadrature parts against the ripple
+     - ``towlok.oscillator.ripple_pushing``
+   * - ``ripple.vco_parts``, ``vco_static_hz_per_v``, ``vco_static_iq_hz_per_v``
+     - pushing from the static steps through vdd, vvar and ib, kept beside it and not used
      - ``towlok.oscillator.ripple``
    * - ``icp_a``
      - pump current per code at vcp 0.6 V
@@ -227,9 +309,10 @@ the rows whose keys are missing (see When a part fails).
    * - ``pump_on_s``
      - time both sources conduct each cycle in lock
      - ``towlok.pump.on_time``
-   * - ``ripple.pump_offset_s_per_v``
-     - pump offset per volt of 10 MHz ripple on the rail
-     - ``towlok.pump.offset_per_volt``
+   * - ``ripple.pump_offset_s_per_v``, ``pump_offset_iq_s_per_v``
+     - pump offset per volt of 10 MHz ripple on the rail, its magnitude and its in-phase and
+       quadrature parts against the ripple
+     - ``towlok.pump.model_inputs``
    * - ``startup_s``
      - bias, oscillator and preset filter from en low to settled
      - ``towlok.pump.startup``
@@ -256,8 +339,8 @@ The oscillator's phase noise takes the noise of vvar and of the tail current as 
 modulation. The sensitivity to the tail current (Hz/A) comes from ``tail_pushing``, which
 injects about 24 uA at the tail device's drain, where its noise enters, through an 80 kOhm
 rppd. The frequency follows that current within a few ns, and vvar's creep over the step is
-taken out with vvar's own sensitivity. The pushing run (``static_pushing``) still steps ib for
-the ripple, but its 16 ns step reaches the tail through the tail gate's 20 pF only in part, so
+taken out with vvar's own sensitivity. The pushing run (``static_pushing``) steps ib as well,
+but its 16 ns step reaches the tail through the tail gate's 20 pF only in part, so
 it would read the tail's noise about ten times too low. Both runs step 104 ns after the tank's
 kick, once the start-up drift has settled (see Supply jitter).
 
@@ -373,7 +456,9 @@ Corner results
 The model bench at the five corners of the locked limits, each run alone with two ngspice runs at
 once (``TOWLOK_JOBS=2``, ``signoff sim signoff/towlok.toml model --corner CORNER -j 1``, from
 00:04 to 00:20 on 2026-12-22, schematics with the extracted pump). These are model figures on
-block measurements, and random jitter is an estimate. The jitter row is judged at tt only.
+block measurements, and random jitter is an estimate. The jitter row is judged at tt only. The
+supply jitter rows predate the pump's offset read under the ripple and the complex sum of the
+parts; Supply jitter gives the figures with both.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,7 @@
 """Phase-domain model against closed forms"""
 
+import math
+
 import numpy as np
 import pytest
 from numpy.polynomial import polynomial
@@ -172,8 +174,8 @@ def noisy(**changes):
         pump_noise_a2_hz={"freq_hz": [1e3, 1e9], "psd": [1e-22, 1e-22]},
         ref_path_jitter_s=100e-15, fb_path_jitter_s=100e-15, drv_jitter_s=50e-15,
         ripple={"vco_hz_per_v": 20e6, "vco_parts": {"vdd": 20e6, "vvar": 0.0, "ib": 0.0},
-                "fb_delay_s_per_v": 0.45e-9, "ref_delay_s_per_v": 0.40e-9,
-                "pump_offset_s_per_v": 0.0, "drv_delay_s_per_v": 0.0})
+                "vco_iq_hz_per_v": [20e6, 0.0], "fb_delay_s_per_v": 0.45e-9, "ref_delay_s_per_v": 0.40e-9,
+                "pump_offset_s_per_v": 0.0, "pump_offset_iq_s_per_v": [0.0, 0.0], "drv_delay_s_per_v": 0.0})
     values.update(changes)
     return values
 
@@ -259,6 +261,78 @@ def test_path_delays_subtract_in_either_order(fb, reference, expected):
     parts, transfer = model.supply_jitter(params, ICP, KVCO)
     assert parts["paths"] / transfer["closed"] == pytest.approx(expected, rel=1e-6)
     assert parts["driver"] == pytest.approx(0.4, rel=1e-6)
+
+
+def signed_ripple(params, pushing=0j, offset=0j, fb=0.0, reference=0.0, driver=0.0):
+    params["ripple"].update(vco_hz_per_v=abs(pushing), vco_iq_hz_per_v=[pushing.real, pushing.imag],
+                            pump_offset_s_per_v=abs(offset), pump_offset_iq_s_per_v=[offset.real, offset.imag],
+                            fb_delay_s_per_v=fb, ref_delay_s_per_v=reference, drv_delay_s_per_v=driver)
+    return params
+
+
+def test_supply_jitter_is_twice_the_amplitude_of_the_complex_sum():
+    params = signed_ripple(noisy(), pushing=20e6 + 5e6j, offset=0.1e-9 - 0.05e-9j, fb=0.45e-9, reference=0.40e-9,
+                           driver=0.02e-9)
+    parts, found = model.supply_jitter(params, ICP, KVCO)
+    closed, error = model.transfers(np.array([10e6]), model.loop_values(params, ICP, KVCO))
+    closed, error = closed[0], error[0]
+    omega = 2 * np.pi * 10e6
+    expected = (-(20e6 + 5e6j) / (1j * omega * 4e9) * error + (0.1e-9 - 0.05e-9j) * closed
+                + (0.40e-9 - 0.45e-9) * closed + 0.02e-9)
+    assert found["pp"] == pytest.approx(0.02 * abs(expected) * 1e12, rel=1e-9)
+    assert found["aligned_pp"] == pytest.approx(sum(parts.values()), rel=1e-12)
+    assert found["pp"] <= found["aligned_pp"]
+    # Each part keeps its own magnitude, as before
+    assert parts["vco"] == pytest.approx(0.02 * abs(20e6 + 5e6j) / (omega * 4e9) * abs(error) * 1e12, rel=1e-9)
+    assert parts["pump"] == pytest.approx(0.02 * abs(0.1e-9 - 0.05e-9j) * abs(closed) * 1e12, rel=1e-9)
+
+
+def test_supply_jitter_signs():
+    # Far below the loop's bandwidth the loop follows: a pump offset that puts charge in while the
+    # rail is high (as fb early would) leaves the output later then, and so does a slower reference
+    # path; a slower fb path leaves it earlier. The driver's delay goes straight out.
+    slow = 10e3
+    original = model.RIPPLE_HZ
+    try:
+        model.RIPPLE_HZ = slow
+        for keys, sign in (({"offset": 1e-9 + 0j}, 1), ({"reference": 1e-9}, 1), ({"fb": 1e-9}, -1),
+                           ({"driver": 1e-9}, 1)):
+            _, found = model.supply_jitter(signed_ripple(noisy(), **keys), ICP, KVCO)
+            real, imaginary = found["shifts"]["total"]
+            assert sign * real > 0 and abs(imaginary) < 0.05 * abs(real)
+        # Pushing the frequency up while the rail is high leaves the edges earliest a quarter period after
+        # the rail's peak: a shift in quadrature, which the error transfer passes nearly whole far above
+        # the loop's bandwidth
+        model.RIPPLE_HZ = 1e9
+        _, found = model.supply_jitter(signed_ripple(noisy(), pushing=20e6 + 0j), ICP, KVCO)
+        real, imaginary = found["shifts"]["vco"]
+        assert imaginary > 0 and abs(real) < 0.05 * imaginary
+    finally:
+        model.RIPPLE_HZ = original
+
+
+def test_opposite_parts_cancel():
+    params = signed_ripple(noisy(), offset=1e-9 + 0j, fb=1e-9)
+    parts, found = model.supply_jitter(params, ICP, KVCO)
+    assert parts["pump"] == pytest.approx(parts["paths"], rel=1e-12) and parts["pump"] > 0
+    assert found["pp"] == pytest.approx(0.0, abs=1e-9)
+    assert found["aligned_pp"] == pytest.approx(2 * parts["pump"], rel=1e-12)
+
+
+@pytest.mark.parametrize("key, value", [("vco_iq_hz_per_v", [20e6]), ("vco_iq_hz_per_v", [21e6, 0.0]),
+                                        ("pump_offset_iq_s_per_v", "none"), ("pump_offset_iq_s_per_v", [math.nan, 0.0])])
+def test_a_signed_part_that_does_not_hold_fails(key, value):
+    params = noisy()
+    params["ripple"][key] = value
+    with pytest.raises(model.ModelError):
+        model.supply_jitter(params, ICP, KVCO)
+
+
+def test_a_missing_signed_part_fails():
+    params = noisy()
+    del params["ripple"]["pump_offset_iq_s_per_v"]
+    with pytest.raises(KeyError):
+        model.supply_jitter(params, ICP, KVCO)
 
 
 # Cold start

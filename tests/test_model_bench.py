@@ -34,12 +34,13 @@ def bench(monkeypatch, tmp_path):
         "offset_hz": [1e3, 1e6, 1e9], "dbc_hz": [-50.0, -110.0, -170.0]})
     monkeypatch.setattr(oscillator, "c_vctrl", lambda band, vctrl: 0.417e-12)
     monkeypatch.setattr(oscillator, "ripple", lambda band, vctrl: {
-        "vco_hz_per_v": 20e6, "vco_parts": {"vdd": 20e6, "vvar": 0.0, "ib": 0.0}})
+        "vco_hz_per_v": 20e6, "vco_parts": {"vdd": 20e6, "vvar": 0.0, "ib": 0.0}, "vco_iq_hz_per_v": [20e6, 0.0],
+        "vco_static_hz_per_v": 20e6, "vco_static_iq_hz_per_v": [20e6, 0.0]})
     monkeypatch.setattr(pump, "startup", lambda: 0.5e-6)
     monkeypatch.setattr(pump, "model_inputs", lambda: {
         "icp_a": {code: 150e-6 + 18e-6 * code for code in range(16)},
         "pump_noise_a2_hz": {"freq_hz": [1e3, 1e9], "psd": [1e-22, 1e-22]}, "pump_on_s": 150e-12,
-        "pump_offset": 1e-10})
+        "pump_offset": 1e-10, "pump_offset_iq": [0.6e-10, -0.8e-10]})
     return module
 
 

@@ -344,3 +344,54 @@ def test_probe_copy_reads_the_tail_current():
         oscillator.probed_oscillator(netlist.replace("XM6 tail pbias", "XM6 foot pbias"))
     with pytest.raises(oscillator.OscillatorError):
         oscillator.probed_oscillator("* no cell\n")
+
+
+def pushed_tank(pushing, step=1e-12, frequency=4e9, drift=0.0):
+    """Tank vectors of the pushing runs: a rail ripple of RIPPLE_VPP moves the frequency by pushing (Hz/V, complex
+    against the ripple), on top of a slow start-up drift that both runs share."""
+    stop = oscillator.PUSHING_DWELL + oscillator.RIPPLE_PERIODS / 10e6 + 6e-9
+    time = np.arange(0.0, stop, step)
+    omega = 2 * np.pi * 10e6
+    # The rail is 10 mV sin(wt); a frequency of Im(pushing 10 mV e^jwt) integrates to this phase in cycles
+    phase = frequency * time + drift * time ** 2 + (0.01 * pushing * (np.exp(1j * omega * time) - 1) / (1j * omega)).imag
+
+    def run(cycles):
+        return {"time": time, "v(tank_p)": 0.6 + 0.25 * np.sin(2 * np.pi * cycles),
+                "v(tank_n)": 0.6 - 0.25 * np.sin(2 * np.pi * cycles)}
+    return {"pushing_quiet": run(frequency * time + drift * time ** 2), "pushing_rippled": run(phase)}
+
+
+@pytest.mark.parametrize("pushing", [-24.7e6 + 9.2e6j, 29.7e6 - 0.7e6j, 20e6j])
+def test_ripple_pushing_reads_sign_and_phase(monkeypatch, pushing):
+    runs = pushed_tank(pushing, drift=1e13)
+    decks = {}
+
+    def fake(name, deck, where=None):
+        decks[name] = deck
+        return runs[name], 1.0, 1.0
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(oscillator.spice, "header", lambda: "* header")
+    monkeypatch.setattr(oscillator.spice, "launch_transient", fake)
+    monkeypatch.setattr(oscillator.spice, "in_parallel", lambda function, items: [function(item) for item in items])
+    total, each = oscillator.ripple_pushing(8, 0.6)
+    assert total == pytest.approx(pushing, abs=0.01 * abs(pushing))
+    assert len(each) == oscillator.RIPPLE_PERIODS
+    # The ripple rides the rail that every block shares, and the quiet run's rail is flat
+    assert "vsupply vdd 0 dc 1.2 sin(1.2 0.01 1e+07 0 0 0)" in decks["pushing_rippled"]
+    assert "vsupply vdd 0 1.2\n" in decks["pushing_quiet"]
+    assert "vctrl vctrl 0 0.6" in decks["pushing_rippled"] and "xlf" not in decks["pushing_rippled"]
+
+
+def test_ripple_pushing_fails_when_its_periods_disagree(monkeypatch):
+    runs = pushed_tank(-24.7e6 + 9.2e6j)
+    later = pushed_tank(-12e6 + 9.2e6j)
+    # The second period pushes half as hard in phase, as an unsettled start would
+    second = runs["pushing_rippled"]["time"] >= oscillator.PUSHING_DWELL + 100e-9
+    for node in ("v(tank_p)", "v(tank_n)"):
+        runs["pushing_rippled"][node] = np.where(second, later["pushing_rippled"][node], runs["pushing_rippled"][node])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(oscillator.spice, "header", lambda: "* header")
+    monkeypatch.setattr(oscillator.spice, "launch_transient", lambda name, deck, where=None: (runs[name], 1.0, 1.0))
+    monkeypatch.setattr(oscillator.spice, "in_parallel", lambda function, items: [function(item) for item in items])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.ripple_pushing(8, 0.6)

@@ -312,6 +312,17 @@ def test_model_inputs_take_the_ripple_part_of_the_offset(pump_runs):
     assert [line for line in decks["pump_on"].splitlines() if line.startswith("tran ")] == ["tran 2p 1.21e-08 0 5p"]
 
 
+def test_ripple_offset_keeps_its_phase_against_the_ripple(pump_runs):
+    # Each cycle's offset is read at its reference edge at the flops, 1.5 ns into the cycle here
+    _, wave = pump_runs
+    edges = np.arange(len(wave["offsets"])) * pump.PERIOD + 1.5e-9
+    wave["offsets"] = 3e-12 + 0.4e-12 * np.sin(2 * np.pi * 10e6 * edges + 0.7)
+    found = pump.model_inputs()
+    expected = 0.4e-12 * complex(math.cos(0.7), math.sin(0.7)) / 0.01
+    assert complex(*found["pump_offset_iq"]) == pytest.approx(expected, rel=2e-3)
+    assert abs(complex(*found["pump_offset_iq"])) == pytest.approx(found["pump_offset"], rel=1e-9)
+
+
 def test_ripple_offset_reads_half_the_ripple_as_half(pump_runs):
     _, wave = pump_runs
     wave["offsets"] = 3e-12 + (wave["offsets"] - 3e-12) / 2

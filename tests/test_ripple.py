@@ -93,6 +93,22 @@ def test_pump_offset_scales_the_ripple_part_to_a_volt():
     assert found["raw_pp_s"] <= 1e-12 + 1e-18
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.5 * np.pi, np.pi, -2.0])
+def test_ripple_phasor_reads_the_phase_against_the_rail(phase):
+    # The rail's ripple is a sine from time 0: a shift a sin(wt) + b cos(wt) reads a + jb
+    times = np.arange(40) * PERIOD + 0.3e-9
+    found = ripple.ripple_phasor(times, sine(times, 1e-12, phase) + 2e-12 + 1e-15 * times / PERIOD)
+    assert found == pytest.approx(1e-12 * complex(np.cos(phase), np.sin(phase)), abs=1e-18)
+    assert ripple.ripple_fit(times, sine(times, 1e-12, phase)) == pytest.approx(2 * abs(found), rel=1e-6)
+
+
+def test_pump_offset_keeps_the_sign_of_its_ripple_part():
+    starts = np.arange(30) * PERIOD
+    found = ripple.pump_offset(starts, -sine(starts, 0.5e-12, phase=0.0), 5 * PERIOD, 1)
+    assert found["phasor_s_per_v"] == pytest.approx(-0.5e-12 / (ripple.RIPPLE_VPP / 2), rel=1e-6)
+    assert abs(found["phasor_s_per_v"]) == pytest.approx(found["s_per_v"], rel=1e-9)
+
+
 def tank(times, frequency=4e9, shift=None):
     shift = np.zeros_like(times) if shift is None else shift
     return np.sin(2 * np.pi * frequency * (times - shift))

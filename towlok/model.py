@@ -551,25 +551,63 @@ def output_noise(params, icp, kvco, frequency=None):
     return frequency, parts
 
 
+def signed_part(ripple, key, magnitude_key):
+    """A ripple sensitivity's [in phase, quadrature] pair as a complex number, checked against its magnitude."""
+    (pair,) = required(ripple, key)
+    try:
+        value = complex(float(pair[0]), float(pair[1]))
+    except (TypeError, ValueError, IndexError):
+        raise ModelError(f"ripple parameter {key!r} must be [in phase, quadrature], not {pair!r}") from None
+    if len(pair) != 2 or not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise ModelError(f"ripple parameter {key!r} must be two finite numbers, not {pair!r}")
+    (magnitude,) = required(ripple, magnitude_key)
+    if not math.isclose(abs(value), abs(float(magnitude)), rel_tol=1e-6, abs_tol=1e-30):
+        raise ModelError(f"{key} has a magnitude of {abs(value):.6g}, where {magnitude_key} reads {magnitude}")
+    return value
+
+
 def supply_jitter(params, icp, kvco):
-    """Peak-to-peak output jitter (ps) of each block for 20 mV pp of 10 MHz ripple on the rail."""
+    """Peak-to-peak output jitter (ps) of each block for 20 mV pp of 10 MHz ripple on the rail, and their sum.
+
+    Every part is a complex output edge shift per volt of ripple against the ripple itself
+    (towlok.ripple.ripple_phasor): the rail is v sin(wt), a part a + jb moves the output's edges by
+    v (a sin(wt) + b cos(wt)), and a shift above zero is an edge later than without ripple. The loop
+    is linear at 20 mV, so the single tone's jitter is twice the amplitude of the parts' complex
+    sum, which is RIPPLE_VPP times its magnitude. Each part's own peak to peak is kept beside it;
+    their plain sum is the worst phase alignment (aligned_pp).
+    """
     (ripple,) = required(params, "ripple")
-    names = ("vco_hz_per_v", "fb_delay_s_per_v", "ref_delay_s_per_v", "pump_offset_s_per_v", "drv_delay_s_per_v")
+    names = ("fb_delay_s_per_v", "ref_delay_s_per_v", "drv_delay_s_per_v")
     values = dict(zip(names, (float(value) for value in required(ripple, *names))))
     if not all(math.isfinite(value) for value in values.values()):
         raise ModelError("a ripple sensitivity is not finite")
+    pushing = signed_part(ripple, "vco_iq_hz_per_v", "vco_hz_per_v")
+    offset = signed_part(ripple, "pump_offset_iq_s_per_v", "pump_offset_s_per_v")
     closed, error = transfers(np.array([RIPPLE_HZ]), loop_values(params, icp, kvco))
-    closed, error = abs(closed[0]), abs(error[0])
+    closed, error = complex(closed[0]), complex(error[0])
+    omega = 2 * np.pi * RIPPLE_HZ
 
-    # Frequency pushing integrates to phase, so its time deviation falls as 1/f
-    vco = RIPPLE_VPP * abs(values["vco_hz_per_v"]) / (2 * np.pi * RIPPLE_HZ * TARGET_HZ) * error
-    parts = {
-        "vco": vco,
-        "paths": RIPPLE_VPP * abs(values["fb_delay_s_per_v"] - values["ref_delay_s_per_v"]) * closed,
-        "pump": RIPPLE_VPP * abs(values["pump_offset_s_per_v"]) * closed,
-        "driver": RIPPLE_VPP * abs(values["drv_delay_s_per_v"]),
+    # Pushing raises the frequency by pushing Hz a volt, whose phase in cycles is its integral, pushing / (j w).
+    # A phase ahead brings the edges earlier, so the open-loop edge shift is -pushing / (j w f0), and the
+    # loop's error transfer passes it to the output.
+    # The detector compares the reference at its flops with fb at its flops. Each input's delay
+    # passes the closed-loop transfer: a later reference makes the loop pull fb and the output later,
+    # a later fb makes it pull them earlier. The pump's offset is positive for charge into vcp with fb
+    # on time, as fb early gives (towlok.ripple.pump_offset); the loop settles where fb's lateness
+    # takes that charge back off, so the output follows the offset later through the closed-loop
+    # transfer too. The driver's delay goes straight to the output.
+    shifts = {
+        "vco": -pushing / (1j * omega * TARGET_HZ) * error,
+        "pump": offset * closed,
+        "paths": (values["ref_delay_s_per_v"] - values["fb_delay_s_per_v"]) * closed,
+        "driver": complex(values["drv_delay_s_per_v"]),
     }
-    return {name: value * 1e12 for name, value in parts.items()}, {"closed": closed, "error": error}
+    total = sum(shifts.values())
+    parts = {name: RIPPLE_VPP * abs(value) * 1e12 for name, value in shifts.items()}
+    return parts, {"closed": abs(closed), "error": abs(error), "pp": RIPPLE_VPP * abs(total) * 1e12,
+                   "aligned_pp": sum(parts.values()), "phase_deg": math.degrees(math.atan2(total.imag, total.real)),
+                   "shifts": {name: [RIPPLE_VPP / 2 * value.real * 1e12, RIPPLE_VPP / 2 * value.imag * 1e12]
+                              for name, value in {**shifts, "total": total}.items()}}
 
 
 # Row figures
@@ -647,10 +685,12 @@ def evaluate_parts(params, logic, codes=None):
 
     # Supply ripple
     def supply_rows():
-        dj_parts, dj_transfers = supply_jitter(params, lock["icp"], lock["kvco"])
-        figures["dj_pp_ps"] = sum(dj_parts.values())
+        dj_parts, dj_sum = supply_jitter(params, lock["icp"], lock["kvco"])
+        figures["dj_pp_ps"] = dj_sum["pp"]
         figures.update({f"dj_{name}_pp_ps": value for name, value in dj_parts.items()})
-        figures.update(closed_10mhz=dj_transfers["closed"], error_10mhz=dj_transfers["error"])
+        figures.update(dj_aligned_pp_ps=dj_sum["aligned_pp"], dj_phase_deg=dj_sum["phase_deg"],
+                       closed_10mhz=dj_sum["closed"], error_10mhz=dj_sum["error"])
+        details["supply_shifts_ps"] = dj_sum["shifts"]
 
     # Cold start
     def lock_rows():

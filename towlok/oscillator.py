@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from towlok import measure, raw, spice
+from towlok import measure, raw, ripple as rail_ripple, spice
 
 BANDS = 16
 COIL_PATH = spice.ROOT / "spice/coil.spice"
@@ -293,8 +293,9 @@ def _static_pushing(band, vctrl, corner, rail, temperature, start=PUSHING_DWELL)
     against the measured means of the three nodes, as vvar keeps creeping on its filter.
 
     The tail gate's 20 pF to vdd follows ib with a time constant near 40 ns, so the 16 ns step
-    sees about a third of the DC sensitivity to ib. That is close to what 10 MHz ripple sees, but
-    it would read the tail's own noise low, so that noise goes through tail_pushing instead.
+    sees about a third of the DC sensitivity to ib. It would read the tail's own noise low, so that
+    noise goes through tail_pushing instead, and 10 MHz ripple is read under the ripple itself
+    (ripple_pushing).
     """
     ends = [start + index * STEP_DWELL for index in range(4)]
     stop = ends[-1]
@@ -456,26 +457,105 @@ echo ib_im = $&ib_im
     return {"vvar": complex(found["vvar_re"], found["vvar_im"]), "ib": complex(found["ib_re"], found["ib_im"])}
 
 
+def pushing_phasors(sensitivity, transfer):
+    """Pushing by rail ripple of each path (Hz/V), complex against the rail's ripple: the frequency rises
+    with the rail where the real part is above zero."""
+    return {"vdd": sensitivity["vdd"] + 0j, "vvar": sensitivity["vvar"] * transfer["vvar"],
+            "ib": sensitivity["ib"] * transfer["ib"]}
+
+
 def combine_pushing(sensitivity, transfer):
     """Pushing by rail ripple (Hz/V): each path alone, and all together with their phases."""
-    paths = {"vdd": sensitivity["vdd"] + 0j, "vvar": sensitivity["vvar"] * transfer["vvar"],
-             "ib": sensitivity["ib"] * transfer["ib"]}
+    paths = pushing_phasors(sensitivity, transfer)
     return abs(sum(paths.values())), {name: abs(value) for name, value in paths.items()}
 
 
-def ripple(band, vctrl):
-    """{"vco_hz_per_v", "vco_parts": {"vdd", "vvar", "ib"}}: pushing by 10 MHz ripple on the shared rail.
+# Pushing under the ripple itself: a quiet and a rippled run of the oscillator with its neighbours,
+# vctrl held, read over whole ripple periods from PUSHING_DWELL, once the start-up drift has settled
+RIPPLE_PERIODS = 2
+RIPPLE_PERIOD_SPREAD = 0.1
 
-    The frequency's static sensitivities come from a transient, and the ripple that reaches vvar
-    and ib from an AC run of the bias point, because the bias cell filters vvar with a 70 ns time
-    constant that a transient would need several hundred ns to settle. The tank follows its own
-    supply, vvar and ib within a few ns, so the static sensitivities hold at 10 MHz. The ripple
-    bench (benches/ripple.py) checks the model's sum against the whole transistor loop in lock.
+
+def ripple_pushing(band, vctrl):
+    """Pushing by 10 MHz ripple on the shared rail (Hz/V), complex against the ripple (towlok.ripple.ripple_phasor),
+    and each ripple period's alone.
+
+    The oscillator, its bias, coil, divider and driver run twice with vctrl held, once on a quiet rail
+    and once with RIPPLE_VPP of 10 MHz on the rail that they all share. Each tank edge of the rippled
+    run less the same edge of the quiet one gives the time shift, whose 10 MHz part over whole ripple
+    periods turns into frequency: a phase of -f0 times the shift in cycles, whose rate is the
+    frequency's change. The steps of static_pushing read the tail gate and vvar, which follow the rail
+    through filters of tens of ns, at one instant after a step, and so miss the phase that they
+    take at 10 MHz (failure note "Model: supply jitter inputs read before the start settled").
     """
-    total, parts = combine_pushing(static_pushing(band, vctrl), rail_transfer(band, vctrl))
-    spice.say(f"ripple: band {band}, vctrl {vctrl:.3f} V: {total / 1e6:.2f} MHz/V in all "
-              f"(vdd {parts['vdd'] / 1e6:.2f}, vvar {parts['vvar'] / 1e6:.2f}, ib {parts['ib'] / 1e6:.2f})")
-    return {"vco_hz_per_v": total, "vco_parts": parts}
+    supply = spice.vdd()
+    stop = PUSHING_DWELL + RIPPLE_PERIODS / rail_ripple.RIPPLE_HZ + 6e-9
+    controls = f"vctrl vctrl 0 {vctrl:.6g}\n" + band_sources(band)
+    decks = {}
+    for name, rail in (("pushing_quiet", f"vsupply vdd 0 {supply:.6g}"),
+                       ("pushing_rippled", rail_ripple.rail_source(supply))):
+        decks[name] = f"""* oscillator pushing under 10 MHz rail ripple
+{spice.header()}
+.option klu
+{neighbours(controls, supply=rail, through_filter=False)}
+.control
+set num_threads=1
+save v(tank_p) v(tank_n)
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+write {name}.raw v(tank_p) v(tank_n)
+.endc
+.end
+"""
+    runs = dict(zip(decks, spice.in_parallel(lambda name: spice.launch_transient(name, decks[name]), decks)))
+    edges = {name: rail_ripple.output_edges(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"])
+             for name, (vectors, _, _) in runs.items()}
+    shifts = rail_ripple.edge_shifts(edges["pushing_rippled"], edges["pushing_quiet"])
+    times = edges["pushing_rippled"][0]
+    quiet = edges["pushing_quiet"][0][edges["pushing_quiet"][1] > 0]
+    quiet = quiet[(quiet >= PUSHING_DWELL) & (quiet < stop - 6e-9)]
+    if len(quiet) < 2:
+        raise OscillatorError("the quiet pushing run has no tank cycles in its window")
+    frequency = (len(quiet) - 1) / (quiet[-1] - quiet[0])
+    omega = 2 * np.pi * rail_ripple.RIPPLE_HZ
+
+    def pushing(start, periods):
+        inside = rail_ripple.whole_periods(times, start, periods)
+        shift = rail_ripple.ripple_phasor(times[inside], shifts[inside])
+        return complex(-1j * omega * frequency * shift / (rail_ripple.RIPPLE_VPP / 2))
+
+    total = pushing(PUSHING_DWELL, RIPPLE_PERIODS)
+    each = [pushing(PUSHING_DWELL + index / rail_ripple.RIPPLE_HZ, 1) for index in range(RIPPLE_PERIODS)]
+    spread = max(abs(value - total) for value in each)
+    cpu = sum(run[1] for run in runs.values())
+    spice.say(f"ripple pushing: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e9:.4f} GHz: in phase "
+              f"{total.real / 1e6:+.2f}, quadrature {total.imag / 1e6:+.2f} MHz/V ({abs(total) / 1e6:.2f}); each period "
+              + ", ".join(f"{value.real / 1e6:+.2f} {value.imag / 1e6:+.2f}j" for value in each) + f"; CPU {cpu:.0f} s")
+    if spread > RIPPLE_PERIOD_SPREAD * abs(total):
+        raise OscillatorError(f"the ripple periods' pushing differs by {spread / 1e6:.2f} MHz/V, more than "
+                              f"{RIPPLE_PERIOD_SPREAD:.0%} of {abs(total) / 1e6:.2f}: the start has not settled")
+    return total, each
+
+
+def ripple(band, vctrl):
+    """{"vco_hz_per_v", "vco_iq_hz_per_v", "vco_parts": {"vdd", "vvar", "ib"}, "vco_static_hz_per_v",
+    "vco_static_iq_hz_per_v"}: pushing by 10 MHz ripple on the shared rail.
+
+    The model takes the pushing read under the ripple (ripple_pushing), its magnitude and its in-phase
+    and quadrature parts against the ripple. The sum of the static sensitivities, each weighted by the
+    rail's 10 MHz transfer to its node from an AC run of the bias point, is kept beside it with each
+    path's magnitude: it reads the tail gate's and vvar's slow response at one instant after a step,
+    and at ff_cold it put the pushing's quadrature part on the wrong side (failure note "Model: supply
+    jitter inputs read before the start settled").
+    """
+    sensitivity, transfer = static_pushing(band, vctrl), rail_transfer(band, vctrl)
+    total, parts = combine_pushing(sensitivity, transfer)
+    static = sum(pushing_phasors(sensitivity, transfer).values())
+    measured, _ = ripple_pushing(band, vctrl)
+    spice.say(f"ripple: band {band}, vctrl {vctrl:.3f} V: {abs(measured) / 1e6:.2f} MHz/V under the ripple; from the "
+              f"static steps {total / 1e6:.2f} MHz/V (vdd {parts['vdd'] / 1e6:.2f}, vvar {parts['vvar'] / 1e6:.2f}, "
+              f"ib {parts['ib'] / 1e6:.2f}), in phase {static.real / 1e6:+.2f}, quadrature {static.imag / 1e6:+.2f}")
+    return {"vco_hz_per_v": abs(measured), "vco_iq_hz_per_v": [measured.real, measured.imag], "vco_parts": parts,
+            "vco_static_hz_per_v": total, "vco_static_iq_hz_per_v": [static.real, static.imag]}
 
 
 # ---- Phase noise estimate

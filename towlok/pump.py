@@ -690,10 +690,13 @@ def detector_gain(shift):
 def ripple_offset(run, gain, current):
     """ripple.pump_offset of a ripple run, its charges turned into time with the detector's gain, reported."""
     offsets = ripple.cycle_offsets(run["charges"], run["reference"], run["feedback"], gain)
-    found = ripple.pump_offset(run["starts"], offsets, RIPPLE_SETTLE_CYCLES * PERIOD, RIPPLE_PERIODS)
+    # Each cycle's offset is placed at its reference edge at the flops, where the detector decides, so
+    # that its phase against the ripple holds; the cycle's charge is taken from 1 ns ahead of that edge.
+    found = ripple.pump_offset(run["reference"], offsets, RIPPLE_SETTLE_CYCLES * PERIOD, RIPPLE_PERIODS)
     spice.say(f"pump ripple: {ripple.RIPPLE_VPP * 1e3:.0f} mV pp of {ripple.RIPPLE_HZ / 1e6:.0f} MHz, "
               f"offset {found['fit_pp_s'] * 1e12:.3f} ps pp at 10 MHz ({found['fit_pp_s'] * gain * 1e15:.3f} fC), "
-              f"{found['raw_pp_s'] * 1e12:.3f} ps pp cycle to cycle, {found['s_per_v'] * 1e9:.4f} ns/V; "
+              f"{found['raw_pp_s'] * 1e12:.3f} ps pp cycle to cycle, {found['s_per_v'] * 1e9:.4f} ns/V "
+              f"(in phase {found['phasor_s_per_v'].real * 1e9:+.4f}, quadrature {found['phasor_s_per_v'].imag * 1e9:+.4f}); "
               f"detector gain {gain * 1e6:.1f} uA against {current * 1e6:.1f} uA at code {NOMINAL_CODE}, "
               f"{len(run['starts'])} cycles, CPU {run['cpu_s']:.0f} s")
     return found
@@ -714,7 +717,8 @@ def offset_per_volt(current=None, shift=None):
 
 
 def model_inputs():
-    """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt.
+    """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt,
+    as a magnitude and as its in-phase and quadrature parts against the ripple (ripple.pump_offset).
 
     The alignment comes first, then the on-time, ripple and gain runs go beside the current and noise runs.
     """
@@ -732,8 +736,9 @@ def model_inputs():
     (run, (up, down), gain), icp, table = spice.in_parallel(lambda task: task(), [aligned, currents, noise])
     current = icp[NOMINAL_CODE]
     offset = ripple_offset(run, gain, current)
+    phasor = offset["phasor_s_per_v"]
     return {"icp_a": icp, "pump_noise_a2_hz": table, "pump_on_s": on_seconds(up, down, current),
-            "pump_offset": offset["s_per_v"]}
+            "pump_offset": offset["s_per_v"], "pump_offset_iq": [phasor.real, phasor.imag]}
 
 
 def offset_slope(low_charge, high_charge, rail_span, current):

@@ -26,6 +26,17 @@ def rail_source(level, name="vsupply", node="vdd", vpp=RIPPLE_VPP, frequency=RIP
 
 def ripple_fit(times, values, frequency=RIPPLE_HZ, trend=True):
     """Peak to peak of the sine at frequency in samples at times, a mean and a straight line taken out with it."""
+    return 2 * abs(ripple_phasor(times, values, frequency, trend))
+
+
+def ripple_phasor(times, values, frequency=RIPPLE_HZ, trend=True):
+    """The sine at frequency in samples at times as a complex amplitude against the ripple of rail_source.
+
+    The ripple is a sin(2 pi f t) from time 0, so a sample sequence a sin(2 pi f t) + b cos(2 pi f t)
+    gives a + jb: the real part moves with the rail (up when the rail is up), the imaginary part a
+    quarter period ahead of it. Its magnitude is half the peak to peak, and a mean and a straight line
+    are taken out with it.
+    """
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     if times.shape != values.shape or times.ndim != 1 or not np.all(np.isfinite(values)) \
             or not np.all(np.isfinite(times)):
@@ -38,7 +49,7 @@ def ripple_fit(times, values, frequency=RIPPLE_HZ, trend=True):
     if trend:
         columns.append((times - times.mean()) / span)
     coefficients, *_ = np.linalg.lstsq(np.array(columns).T, values, rcond=None)
-    return 2 * math.hypot(coefficients[1], coefficients[2])
+    return complex(coefficients[2], coefficients[1])
 
 
 def whole_periods(times, start, periods, frequency=RIPPLE_HZ):
@@ -75,16 +86,21 @@ def cycle_offsets(charges, reference, feedback, gain):
 
 
 def pump_offset(times, offsets, start, periods):
-    """{"s_per_v", "fit_pp_s", "raw_pp_s"}: the pump's offset for RIPPLE_VPP of ripple, over whole periods from start.
+    """{"s_per_v", "phasor_s_per_v", "fit_pp_s", "raw_pp_s"}: the pump's offset for RIPPLE_VPP of ripple, over
+    whole periods from start.
 
-    The model multiplies s_per_v by the ripple, so it is the 10 MHz part of the offset. The raw peak to
-    peak of the cycles is kept beside it.
+    s_per_v is the 10 MHz part of the offset over the ripple, and phasor_s_per_v the same part with its
+    sign and phase (ripple_phasor) over the ripple's amplitude: its magnitude is s_per_v. An offset
+    is positive when the pump puts charge into vcp with fb on time, as fb early does. The raw peak to
+    peak of the cycles is kept beside them.
     """
     times, offsets = np.asarray(times, dtype=float), np.asarray(offsets, dtype=float)
     inside = whole_periods(times, start, periods)
-    fitted = ripple_fit(times[inside], offsets[inside])
+    phasor = ripple_phasor(times[inside], offsets[inside])
+    fitted = 2 * abs(phasor)
     raw = float(np.ptp(offsets[inside]))
-    return {"s_per_v": fitted / RIPPLE_VPP, "fit_pp_s": fitted, "raw_pp_s": raw}
+    return {"s_per_v": fitted / RIPPLE_VPP, "phasor_s_per_v": phasor / (RIPPLE_VPP / 2), "fit_pp_s": fitted,
+            "raw_pp_s": raw}
 
 
 # Output edges
@@ -125,10 +141,13 @@ def edge_shifts(ripple_edges, quiet_edges, limit=TANK_PERIOD / 4):
 
 
 def deterministic_jitter(times, shifts, start, periods):
-    """{"pp_s", "period_pp_s", "fit_pp_s", "mean_s"} of the edge shifts over whole ripple periods from start.
+    """{"pp_s", "period_pp_s", "fit_pp_s", "phasor_s", "mean_s"} of the edge shifts over whole ripple periods
+    from start.
 
     pp_s is the peak to peak of every shift in the window, period_pp_s that of each period alone, and
-    fit_pp_s the 10 MHz part with the mean and a straight line taken out.
+    fit_pp_s the 10 MHz part with the mean and a straight line taken out. phasor_s is that part with
+    its phase against the rail's ripple (ripple_phasor): a shift is positive when the rippled run's
+    edge comes later, so a real part above zero means edges later while the rail is high.
     """
     times, shifts = np.asarray(times, dtype=float), np.asarray(shifts, dtype=float)
     inside = whole_periods(times, start, periods)
@@ -140,5 +159,6 @@ def deterministic_jitter(times, shifts, start, periods):
         if len(one) < 2:
             raise RippleError(f"ripple period {index} holds {len(one)} output edges")
         each.append(float(np.ptp(one)))
-    return {"pp_s": float(np.ptp(moved)), "period_pp_s": each, "fit_pp_s": ripple_fit(edges, moved),
-            "mean_s": float(np.mean(moved))}
+    phasor = ripple_phasor(edges, moved)
+    return {"pp_s": float(np.ptp(moved)), "period_pp_s": each, "fit_pp_s": 2 * abs(phasor),
+            "phasor_s": phasor, "mean_s": float(np.mean(moved))}
