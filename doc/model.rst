@@ -168,7 +168,8 @@ phase with the ripple.
 
 The model bench with the complex sum, ``TOWLOK_JOBS=2 signoff sim signoff/towlok.toml model
 --corner CORNER -j 1`` at tt and ff_hot and ``TOWLOK_JOBS=1`` at the others (2026-12-22 from 01:57
-to 02:27, 46abf92 with that change before its commit, schematics with the extracted pump), in ps
+to 02:27, the code of commit b1608bc run before it was committed, schematics with the extracted
+pump), in ps
 pp of deterministic jitter, against the plain sum of the sign-off run of 2026-12-22 from 01:06
 (commit 9831d39):
 
@@ -241,34 +242,35 @@ ns and reads the pump's offset from the rail steps and from the ripple, at the s
      - 2.47, -83 deg
      - 2399, 20.6
    * - ss_cold
-     - 2026-12-22 from 01:56, 46abf92 with this bench
+     - 2026-12-22 from 01:56, code of b1608bc
      - 4.49 (missed)
      - 4.43, +46 deg
      - 4.49, 4.41
      - 6.95, +45 deg (missed)
      - 2474, 21.1
 
-Every run is from the schematics with the extracted pump, and every figure is deterministic
-jitter of noiseless runs. The first ff_cold run was made with ``make ripple`` (the bench of commit
+Every run is from the schematics with the extracted pump, and every figure is deterministic jitter
+of noiseless runs. The first ff_cold run was made with ``make ripple`` (the bench of commit
 89c4bf3, whose loop decks are unchanged since); its two loop runs took 1127 and 1118 s of CPU side
 by side. The output's shift is a 10 MHz sine of 2.35 ps pp, its second and third harmonics stay
 below 0.013 ps pp and what is left scatters by 0.022 ps rms, so the runs resolve the shift well
 below the figure. Both runs were in lock with a count error of 0, their offsets still drifting
 together from -36 to -18 ps over the window as the oscillator's bias settles. The later runs were
 made with ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner CORNER -j 1`` (the
-ss_cold one with this bench's phase figures, whose loop decks are those of 46abf92), each loop
-run taking 1156 to 1203 s of CPU; the ff_cold run read its phase from its raw files with the same
-fit. The phase is that of the shift's sine against the rail's, so -80 degrees puts the latest
-edges 80 degrees of the ripple (22 ns) after the rail's peak.
+ss_cold one on the code of commit b1608bc with the phase figures, whose loop decks are those of
+46abf92), each loop run taking 1156 to 1203 s of CPU; the ff_cold run's phase was read afterwards
+from its raw files with the same fit (``towlok.ripple.ripple_phasor``), outside the bench. The phase is that of the shift's sine against the rail's, so -80 degrees
+puts the latest edges 80 degrees of the ripple (22 ns) after the rail's peak.
 
 The transistor loop itself misses the supply_dj row at ss_cold: its edges move by 4.49 ps pp,
 against at most 4. The model's figures in the later rows are those of the model bench with the
 complex sum and the pushing read under the ripple (``TOWLOK_JOBS=1``, 2026-12-22 from 01:57 at
-ff_cold and 02:06 at ss_cold, 46abf92 with that change before its commit). At ff_cold the model
-reads 4 % above the transistor loop and 2 degrees from its phase. At ss_cold its phase agrees
-within a degree, but it reads 55 % above the transistor loop: the gap lies on the detector's side,
-in the pump's offset and the paths' difference, and is not found yet (failure note "Model: supply
-jitter inputs read before the start settled", Open). There the model errs high.
+ff_cold and 02:06 at ss_cold, the code of commit b1608bc run before it was committed). At ff_cold
+the model reads 4 % above the transistor loop and 2 degrees from its phase. At ss_cold its phase
+agrees within a degree, but it reads 55 % above the transistor loop: the gap lies on the
+detector's side, in the pump's offset and the paths' difference, and is not found yet (failure
+note "Model: supply jitter inputs read before the start settled", Open). There the model errs
+high.
 
 Parameters
 ----------

@@ -81,7 +81,8 @@ run, each cycle placed at its reference edge at the flops, and the pushing the c
 three paths. The ripple bench now prints the in-phase and quadrature parts of the output's 10 MHz
 shift, and its two loop runs' raw files give the tank's shift, fb's and the reference's at the
 detector and vctrl's 10 MHz part beside it. The same sum on the model bench's inputs at ff_cold
-(commit 46abf92 with this change, not yet committed, ``TOWLOK_JOBS=1``, 2026-12-22 from 01:37)
+(46abf92 with the complex sum and still the static pushing, a state never committed,
+``TOWLOK_JOBS=1``, 2026-12-22 from 01:37)
 read 3.11 ps pp, its shift 49 degrees behind the ripple, against the transistor loop's 2.37 ps pp
 80 degrees behind (ripple bench at ff_cold, 2026-12-22 from 01:35, commit 46abf92). Signed, ps of
 amplitude for 10 mV of amplitude, a positive real part later while the rail is high:
@@ -124,12 +125,12 @@ runs, 147 s of CPU).
 
 Runs, in ps pp, ``signoff sim signoff/towlok.toml model --corner CORNER -j 1`` on the schematics
 with the extracted pump; "signed, static" is the complex sum with the static steps' pushing
-(``TOWLOK_JOBS=1``, 2026-12-22 from 01:37 at ff_cold and 01:44 at ss_cold), "signed, under
-ripple" the complex sum with the pushing read under the ripple (``TOWLOK_JOBS=1``, from 01:57 at
-ff_cold and 02:06 at ss_cold), both on 46abf92 with this change before its commit; the ripple
-bench is ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner CORNER -j 1``
-(2026-12-22 from 01:35 at ff_cold on 46abf92, from 01:56 at ss_cold with this change's bench,
-whose loop decks are those of 46abf92):
+(``TOWLOK_JOBS=1``, 2026-12-22 from 01:37 at ff_cold and 01:44 at ss_cold, the state above),
+"signed, under ripple" the complex sum with the pushing read under the ripple (``TOWLOK_JOBS=1``,
+from 01:57 at ff_cold and 02:06 at ss_cold, the code of commit b1608bc run before it was
+committed); the ripple bench is ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner
+CORNER -j 1`` (2026-12-22 from 01:35 at ff_cold on 46abf92, from 01:56 at ss_cold on the code of
+b1608bc, whose loop decks are those of 46abf92):
 
 ======== ============ =============== ===================== =========== ====================
 corner   parts added  signed, static  signed, under ripple  oscillator  ripple bench (fit)
@@ -151,8 +152,9 @@ tank shift asks for 2.67 mV pp of 10 MHz on vctrl where the loop shows 1.18 mV p
 against 1.06): the pump's part, the largest there (4.23 ps pp), reads high.
 
 The model bench with this change at the other corners (``TOWLOK_JOBS=2`` at tt from 02:18 and
-ff_hot from 02:23, ``TOWLOK_JOBS=1`` at ss_hot from 02:18, 2026-12-22, 46abf92 with this change
-before its commit), against the sign-off run of 2026-12-22 from 01:06 (commit 9831d39), ps pp:
+ff_hot from 02:23, ``TOWLOK_JOBS=1`` at ss_hot from 02:18, 2026-12-22, the code of commit b1608bc
+run before it was committed), against the sign-off run of 2026-12-22 from 01:06 (commit 9831d39),
+ps pp:
 
 ======== ============== ============== ========== ===== ===== ======
 corner   before (added) after, phase   oscillator pump  paths driver
