@@ -267,10 +267,11 @@ against at most 4. The model's figures in the later rows are those of the model 
 complex sum and the pushing read under the ripple (``TOWLOK_JOBS=1``, 2026-12-22 from 01:57 at
 ff_cold and 02:06 at ss_cold, the code of commit b1608bc run before it was committed). At ff_cold
 the model reads 4 % above the transistor loop and 2 degrees from its phase. At ss_cold its phase
-agrees within a degree, but it reads 55 % above the transistor loop: the gap lies on the
-detector's side, in the pump's offset and the paths' difference, and is not found yet (failure
-note "Model: supply jitter inputs read before the start settled", Open). There the model errs
-high.
+agrees within a degree, but it reads 55 % above the transistor loop. The gap lies on the
+detector's side: fb's path delay read under the ripple moves 10 % more than its settled rail steps
+say, and with it the sum would read 5.41 ps pp, which takes 1.5 of the 2.5 ps pp; the rest is not
+found (failure note "Model: supply jitter inputs read before the start settled", Open). There the
+model errs high.
 
 Parameters
 ----------

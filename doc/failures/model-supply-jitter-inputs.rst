@@ -68,11 +68,12 @@ random jitter estimate from 0.389 to 0.407 ps rms at ff_cold and from 0.400 to 0
 through the settled tail sensitivity. The bench took 5.93 instead of 4.35 minutes of ngspice CPU
 at ff_cold and 6.03 instead of 4.37 at tt.
 
-Parts added without their phases -------------------------------- The whole transistor loop in
-lock with the same ripple (``make ripple``, "Phase-domain model", Ripple bench) moved the output's
-edges by 2.39 ps pp at ff_cold, against the model's 4.10. The model added its parts' magnitudes,
-which is their worst phase alignment, and its oscillator part alone (2.95 ps pp) exceeded what the
-transistor loop showed.
+Parts added without their phases
+--------------------------------
+The whole transistor loop in lock with the same ripple (``make ripple``, "Phase-domain model",
+Ripple bench) moved the output's edges by 2.39 ps pp at ff_cold, against the model's 4.10. The
+model added its parts' magnitudes, which is their worst phase alignment, and its oscillator part
+alone (2.95 ps pp) exceeded what the transistor loop showed.
 
 A single tone through a linear loop moves the edges by a sine, so the figure is twice the
 amplitude of the parts' complex sum, each part signed against the ripple ("Phase-domain model",
@@ -82,10 +83,10 @@ three paths. The ripple bench now prints the in-phase and quadrature parts of th
 shift, and its two loop runs' raw files give the tank's shift, fb's and the reference's at the
 detector and vctrl's 10 MHz part beside it. The same sum on the model bench's inputs at ff_cold
 (46abf92 with the complex sum and still the static pushing, a state never committed,
-``TOWLOK_JOBS=1``, 2026-12-22 from 01:37)
-read 3.11 ps pp, its shift 49 degrees behind the ripple, against the transistor loop's 2.37 ps pp
-80 degrees behind (ripple bench at ff_cold, 2026-12-22 from 01:35, commit 46abf92). Signed, ps of
-amplitude for 10 mV of amplitude, a positive real part later while the rail is high:
+``TOWLOK_JOBS=1``, 2026-12-22 from 01:37) read 3.11 ps pp, its shift 49 degrees behind the ripple,
+against the transistor loop's 2.37 ps pp 80 degrees behind (ripple bench at ff_cold, 2026-12-22
+from 01:35, commit 46abf92). Signed, ps of amplitude for 10 mV of amplitude, a positive real part
+later while the rail is high:
 
 ================== ================= ================
 shift              model             transistor loop
@@ -168,17 +169,30 @@ ff_hot   2.85           2.00, -100 deg 1.93       0.37  0.15  0.07
 
 No ripple bench ran at tt, ss_hot or ff_hot, so the figures there rest on the two corners above.
 
-Open ---- At ss_cold the model reads 6.95 ps pp against the transistor loop's 4.49, with the same
-phase. The detector's side is where the two part: the pump's offset and the paths' difference are
-each a small rest of large figures that come from separate benches. In the pump's ripple run the
-charge over the detector's gain reads -1.367 +0.196j ns/V and fb's lateness at the flops +1.119
-ns/V (the reference side's own delay), which leave the offset's -0.248 +0.193j; the paths' steps
-give -1.109 ns/V for the reference path and -1.082 for fb's. In the loop, the reference edge at
-the detector's replica moves by -1.228 ns/V and fb from div8 by -1.183 ns/V against the tank, both
-nearly in phase. A tenth of error in the gain or in one path's sensitivity moves the sum by as
-much as the gap. Holding vcp at the lock's 0.664 V instead of 0.6 V in the pump's ripple run
-(-0.209 +0.221j ns/V), and then also moving fb by the 8.65 ps that brings its mean charge to zero
-(-0.208 +0.215j), left the offset within a sixth of itself (ngspice runs of the model bench's pump
-decks at ss_cold with vcp and fb so changed, outside any bench). What takes the rest is not found.
-Until it is, the model's figure at ss_cold errs high, and the transistor loop misses the row there
-by itself.
+Open
+----
+At ss_cold the model reads 6.95 ps pp against the transistor loop's 4.49, with the same phase. The two
+part on the detector's side: the pump's offset and the paths' difference are each a
+small rest of large figures that come from separate benches. In the pump's ripple run the charge
+over the detector's gain reads -1.367 +0.196j ns/V and fb's lateness at the flops +1.119 ns/V (the
+reference side's own delay), which leave the offset's -0.248 +0.193j; the paths' steps give -1.109
+ns/V for the reference path and -1.082 for fb's. In the loop, the reference edge at the detector's
+replica moves by -1.228 ns/V and fb from div8 by -1.183 ns/V against the tank, both nearly in
+phase. A tenth of error in the gain or in one path's sensitivity moves the sum by as much as the
+gap. Holding vcp at the lock's 0.664 V instead of 0.6 V in the pump's ripple run (-0.209 +0.221j
+ns/V), and then also moving fb by the 8.65 ps that brings its mean charge to zero (-0.208
++0.215j), left the offset within a sixth of itself (ngspice runs of the model bench's pump decks
+at ss_cold with vcp and fb so changed, outside any bench).
+
+The paths' delays read differently under the ripple. The fb path's delay deck of the model bench at ss_cold (1.14 V),
+run for 230 ns once on a quiet rail and once with the ripple (ngspice outside any bench,
+2026-12-22 from 02:32), moves fb at the flops by -1.188 ns/V and the reference at the flops by
+-1.098 ns/V, both in phase, against the settled steps' -1.082 and -1.109 ns/V. The reference
+path's own deck stopped with "timestep too small" at 35 ns in that run, with trap and with gear,
+so the reference figure is the one of the fb deck, whose detector takes the same reference. Under
+the ripple the reference path's delay less fb's reads +0.090 ns/V instead of -0.026, and with that
+difference the model's sum at ss_cold would read 5.41 ps pp 43 degrees ahead of the ripple,
+against the transistor loop's 4.49 at 46 degrees; this was worked out from the runs and is not in
+the model. Reading the paths' delays under the ripple, as the pushing now is, is the next step; it
+has not run at ff_cold or at the other corners. The rest of the gap is not found. Until it is, the
+model's figure at ss_cold errs high, and the transistor loop misses the row there by itself.
