@@ -184,15 +184,21 @@ ns/V), and then also moving fb by the 8.65 ps that brings its mean charge to zer
 +0.215j), left the offset within a sixth of itself (ngspice runs of the model bench's pump decks
 at ss_cold with vcp and fb so changed, outside any bench).
 
-The paths' delays read differently under the ripple. The fb path's delay deck of the model bench at ss_cold (1.14 V),
-run for 230 ns once on a quiet rail and once with the ripple (ngspice outside any bench,
-2026-12-22 from 02:32), moves fb at the flops by -1.188 ns/V and the reference at the flops by
--1.098 ns/V, both in phase, against the settled steps' -1.082 and -1.109 ns/V. The reference
-path's own deck stopped with "timestep too small" at 35 ns in that run, with trap and with gear,
-so the reference figure is the one of the fb deck, whose detector takes the same reference. Under
-the ripple the reference path's delay less fb's reads +0.090 ns/V instead of -0.026, and with that
-difference the model's sum at ss_cold would read 5.41 ps pp 43 degrees ahead of the ripple,
-against the transistor loop's 4.49 at 46 degrees; this was worked out from the runs and is not in
-the model. Reading the paths' delays under the ripple, as the pushing now is, is the next step; it
-has not run at ff_cold or at the other corners. The rest of the gap is not found. Until it is, the
-model's figure at ss_cold errs high, and the transistor loop misses the row there by itself.
+The paths' delays read differently under the ripple. The fb path's delay deck of the model bench
+at ss_cold (1.14 V), run for 230 ns once on a quiet rail and once with the ripple (ngspice outside
+any bench, 2026-12-22 from 02:32), moves fb at the flops by -1.188 ns/V and the reference at the
+flops by -1.098 ns/V, both in phase, against the settled steps' -1.082 and -1.109 ns/V. The
+reference path's own deck stopped with "timestep too small" at 35 ns in that run, with trap and
+with gear, so the reference figure is the one of the fb deck, whose detector takes the same
+reference. Under the ripple the reference path's delay less fb's reads +0.090 ns/V instead of
+-0.026, and with that difference the model's sum at ss_cold would read 5.41 ps pp 43 degrees ahead
+of the ripple, against the transistor loop's 4.49 at 46 degrees; this was worked out from the runs
+and is not in the model. At ff_cold the same runs of the fb and driver decks (1.26 V, from 02:37)
+give -0.366 and -0.332 ns/V for fb and the reference, as the settled steps' -0.367 and -0.336, and
+-5.6 -2.2j ps/V for the driver against the steps' -2.8 ps/V, nearer the loop's output less tank
+(-8.9 -1.3j ps/V); with both the sum there would read 2.52 ps pp 84 degrees behind. ss_cold's rail
+is the lowest of the supply range, so its steps go upward only and the delay's slope is taken at
+the end of a parabola, where 10 MHz ripple also reaches below the rail. Reading the paths' and the
+driver's delays under the ripple, as the pushing now is, is the next step; it has not run at the
+other corners. The rest of the gap is not found. Until it is, the model's figure at ss_cold errs
+high, and the transistor loop misses the row there by itself.
