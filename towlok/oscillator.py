@@ -175,13 +175,12 @@ def band_table(bands, vctrls, name="band_table", groups=1):
     return table
 
 
-def held_points(name, points):
-    """{(band, vctrl): frequency} of the points of one plan, counted in one transient."""
-    stop = points[-1][3]
-    deck = f"""* oscillator band table
+def tank_deck(title, circuit, name, stop):
+    """A transient of the circuit to stop that writes the tank's two nodes to name.raw."""
+    return f"""* {title}
 {spice.header()}
 .option klu
-{neighbours(sources(points, spice.vdd()))}
+{circuit}
 .control
 set num_threads=1
 save v(tank_p) v(tank_n)
@@ -190,6 +189,12 @@ write {name}.raw v(tank_p) v(tank_n)
 .endc
 .end
 """
+
+
+def held_points(name, points):
+    """{(band, vctrl): frequency} of the points of one plan, counted in one transient."""
+    stop = points[-1][3]
+    deck = tank_deck("oscillator band table", neighbours(sources(points, spice.vdd())), name, stop)
     vectors, cpu, wall = spice.launch_transient(name, deck)
 
     # Count every point in its window
@@ -494,18 +499,8 @@ def ripple_pushing(band, vctrl):
     decks = {}
     for name, rail in (("pushing_quiet", f"vsupply vdd 0 {supply:.6g}"),
                        ("pushing_rippled", rail_ripple.rail_source(supply))):
-        decks[name] = f"""* oscillator pushing under 10 MHz rail ripple
-{spice.header()}
-.option klu
-{neighbours(controls, supply=rail, through_filter=False)}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n)
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-write {name}.raw v(tank_p) v(tank_n)
-.endc
-.end
-"""
+        decks[name] = tank_deck("oscillator pushing under 10 MHz rail ripple",
+                                neighbours(controls, supply=rail, through_filter=False), name, stop)
     runs = dict(zip(decks, spice.in_parallel(lambda name: spice.launch_transient(name, decks[name]), decks)))
     edges = {name: rail_ripple.output_edges(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"])
              for name, (vectors, _, _) in runs.items()}
@@ -689,18 +684,7 @@ def isf(band, vctrl, frequency):
     times = kick_times(period, FIRST_DWELL + 1e-9)
     stop = times[-1] + KICK_SPACING_CYCLES * period
     controls = f"vctrl vctrl 0 {vctrl:.6g}\n{band_sources(band)}\n{kick_source(times, KICK_CHARGE)}"
-    deck = f"""* oscillator impulse sensitivity
-{spice.header()}
-.option klu
-{neighbours(controls, through_filter=False)}
-.control
-set num_threads=1
-save v(tank_p) v(tank_n)
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-write isf.raw v(tank_p) v(tank_n)
-.endc
-.end
-"""
+    deck = tank_deck("oscillator impulse sensitivity", neighbours(controls, through_filter=False), "isf", stop)
     vectors, cpu, _ = spice.launch_transient("isf", deck)
     time, positive, negative = vectors["time"], vectors["v(tank_p)"], vectors["v(tank_n)"]
     differential = positive - negative

@@ -588,13 +588,9 @@ def on_seconds(up_charge, down_charge, current):
     return seconds
 
 
-def rail_charge(rail, shift, tag):
-    """Net charge (C) that the pump delivers into vcp in one reference cycle with equal detector inputs,
-    detector and pump on a rail of the given voltage."""
-    deck = f"""* Pump offset at a rail of {rail:.4f} V
-{spice.header()}
-.option klu
-vsupply vdd 0 {rail}
+def pump_on_rail(rail_source, supply, shift):
+    """Detector, pump and bias at code 8 on the given rail source, equal inputs with fb shifted, vcp held at 0.6 V."""
+    return f"""{rail_source}
 ven en vdd 0
 vpfd_en pfd_en vdd 0
 vpreset preset 0 0
@@ -602,13 +598,22 @@ vicp3 icp3 vdd 0
 vicp2 icp2 0 0
 vicp1 icp1 0 0
 vicp0 icp0 0 0
-{clock_sources(spice.vdd(), shift)}
+{clock_sources(supply, shift)}
 xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
 {DETECTOR_CLEARED}
 xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
 xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
 vvcp vcp 0 0.6
-{bias_loads()}
+{bias_loads()}"""
+
+
+def rail_charge(rail, shift, tag):
+    """Net charge (C) that the pump delivers into vcp in one reference cycle with equal detector inputs,
+    detector and pump on a rail of the given voltage."""
+    deck = f"""* Pump offset at a rail of {rail:.4f} V
+{spice.header()}
+.option klu
+{pump_on_rail(f"vsupply vdd 0 {rail}", spice.vdd(), shift)}
 .control
 set num_threads=1
 {chr(10).join(cycle_charges(['vvcp']))}
@@ -634,21 +639,7 @@ def ripple_run(shift):
     deck = f"""* Pump offset under 10 MHz rail ripple
 {spice.header()}
 .option klu
-{ripple.rail_source(supply)}
-ven en vdd 0
-vpfd_en pfd_en vdd 0
-vpreset preset 0 0
-vicp3 icp3 vdd 0
-vicp2 icp2 0 0
-vicp1 icp1 0 0
-vicp0 icp0 0 0
-{clock_sources(supply, shift)}
-xpfd ref_in fb pfd_en up upb dn dnb vdd 0 pfd
-{DETECTOR_CLEARED}
-xbias en ib_cp ib_vco ib_div2 ib_drv vmid vvar vdd 0 bias
-xcp dn dnb up upb icp3 icp2 icp1 icp0 ib_cp vmid preset vcp vdd 0 cp
-vvcp vcp 0 0.6
-{bias_loads()}
+{pump_on_rail(ripple.rail_source(supply), supply, shift)}
 .control
 set num_threads=1
 save {saved}
