@@ -74,18 +74,19 @@ built yet stand in `signoff/pending`.
 | logic bench failed checks, closed around the model | 0 | 0 |  |  |  |  | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
-Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 4.10
-ps pp at ff_cold and 8.36 at ss_cold against 4. The model adds its four parts' magnitudes, and the
-whole transistor loop with the same ripple at ff_cold moved the output's edges by 2.39 ps pp
-(`make ripple`, run of 2026-12-21 from 23:53, doc/model.rst, Ripple bench). At ff_hot the
-varactor's gain falls to -115 MHz/V at the lock point, so bandwidth (2.57 MHz) and peaking (1.62
-dB) miss. Because both rows fail there without it, the planted R1 fault cannot be judged.
+Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 6.95
+ps pp at ss_cold against 4, and the whole transistor loop with the same ripple misses there too,
+with 4.49 ps pp (`make ripple`, run of 2026-12-22 from 01:56, doc/model.rst, Supply jitter). At
+ff_cold the same bench read 2.39 ps pp against the model's 2.47. At ff_hot the varactor's gain
+falls to -115 MHz/V at the lock point, so bandwidth (2.57 MHz) and peaking (1.62 dB) miss. Because
+both rows fail there without it, the planted R1 fault cannot be judged.
 
 Against the run of 2026-12-21 from 20:47 the pushing and tail steps of the model's oscillator
-come 104 ns after its start instead of 26 ns, and the pump's ripple offset comes from a run with
-the ripple on its rail (design review E13). The supply jitter moved from 1.85, 2.33 and 2.86 ps pp
-to 3.23, 2.98 and 4.10 at tt, ss_hot and ff_cold, and the random jitter estimate at tt from 0.400
-to 0.404 ps rms. The transistor run's lock row is now its gap to the model's response to its own
+come 104 ns after its start instead of 26 ns, the oscillator's pushing and the pump's offset are
+read under the ripple itself, and the model adds its parts as complex shifts against the ripple
+instead of adding their magnitudes (design review E13). The supply jitter moved from 1.85, 2.33
+and 2.86 ps pp to 1.66, 2.96 and 2.47 at tt, ss_hot and ff_cold, and the random jitter estimate at
+tt from 0.400 to 0.404 ps rms. The transistor run's lock row is now its gap to the model's response to its own
 step (E11). The loop, spur and model benches now start with the leakage-only nodes pinned (E14).
 The spur bench starts its lock run at the fitted curve's 4 GHz point instead of the preset line's,
 which moved its spur from -80.0, -78.4 and -80.3 dBc to -80.9, -78.2 and -80.4 and the wander of
