@@ -103,3 +103,11 @@ corner, as at 15:49, so at that speed the day's later changes cost about 8 minut
 bench's CPU grew by 2.1 to 2.9 minutes a corner, and the amplifier_swap, r1_tenth and
 div8_plain_twist faults took 7.0, 9.7 and 4.1 minutes against 4.9, 6.1 and 2.4.
 
+
+A fifth run, of commit 746bc27 from 2026-12-22 02:42 with the five-corner lock, took 34 minutes:
+build and tests 1, ``signoff/cp.toml`` 1, spec check 20.3 and faults 10.9, within the 60, 40 and 12
+minutes set for five corners. Its loop bench took 597 to 641 s of CPU a corner. The pump bench's
+45 runs summed 25.1 run-minutes with its first run at a 7 ps step limit and its long runs ending
+0.1 ns after the fourth cycle's window (failure note on the pump bench's CPU). The faults check is
+set by the r1_tenth fault, whose model bench at five corners took 10.8 minutes, 1.2 minutes inside
+its limit.

@@ -24,7 +24,7 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on CIRUN (commit CICOMMIT), in
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-22 from 02:42 (commit 746bc27), in
 ngspice at the five corners. The pump is simulated as its extracted layout (capacitance only), and
 every other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
 loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives), ff_cold
@@ -45,6 +45,7 @@ built yet stand in `signoff/pending`.
 | varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | 385 | 599 | model |
 | static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | 7.59 | 9.16 | pump |
 | static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 |  |  |  |  | pump |
+| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | 5.65 | 9.15 | pump_alone (cp.toml) |
 | up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | 0.49 | 0.41 | pump_match |
 | error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | 56.2 | 85.4 | cp_loopgain |
 | reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.9 | -78.2 | -80.4 | -80.2 | -77.4 | spur |
@@ -53,12 +54,12 @@ built yet stand in `signoff/pending`.
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | 3 | 3 | div8_states |
 | div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | 4 | 4 | div8_states |
 | random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.404 |  |  |  |  | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 3.23 | 2.98 | 4.10 | 8.36 | 2.85 | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.66 | 2.96 | 2.47 | 6.95 | 2.00 | model |
 | bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | 9.72 | 2.57 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | 1.26 | 1.62 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) |  | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | 10, 1, 8 | 9, 0, 9 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 546.5 | 282.0 | 488.0 | 387.5 | model |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 546.5 | 281.5 | 488.5 | 388.0 | model |
 | lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.86 | 3.80 | 3.12 | 5.63 | 6.92 | loop |
 | drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | 0.16 | 0.33 | loop |
 | phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.2 | 200.0 | 203.8 | 200.4 | loop |
@@ -71,7 +72,7 @@ built yet stand in `signoff/pending`.
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 |  |  |  |  | loop |
 | blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | 0 | 0 | loop |
-| logic bench failed checks, closed around the model | 0 | 0 |  |  |  |  | logic |
+| logic bench failed checks, closed around the model | 0 | 0 of 204 |  |  |  |  | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
 Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 6.95
@@ -120,7 +121,7 @@ at tt on a slower one, so the sign-off keeps the two runs (open item `loop-full-
 
 The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml`, SIGNOFF PASS, CPMIN minutes, in the same CI run).
+(`signoff run signoff/cp.toml`, SIGNOFF PASS, 1 minute, in the same CI run).
 
 The logic synthesises to 1231 cells and 19030 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
@@ -131,7 +132,35 @@ instead of keeping a held band that the trim table cannot serve (E15).
 
 ### CI time
 
-CITIME
+The run took 34 minutes on 8 cores: build and tests 1 (`make check`, 606 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 1, the spec check of `signoff/towlok.toml` 20.3 and its faults
+check 10.9, which caught three of the four planted faults and left `r1_tenth` open (see Results).
+The limits set for CI at five corners are 60 minutes in all, 40 for the spec check and 12 for the
+faults. The loop bench, the machine's measure of speed, took 597 to 641 s of ngspice CPU a corner
+(1147 to 1168 s in the three-corner run of 2026-12-21 from 20:47, which took 44 minutes). The
+bench minutes, from each run folder's file times, were:
+
+| bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
+|---|---|---|---|---|---|
+| loop | 5 | 12.6 | 61.0 | 0.0 | 12.6 |
+| model | 5 | 8.6 | 37.5 | 0.0 | 14.7 |
+| spur | 5 | 3.3 | 13.9 | 8.6 | 14.8 |
+| pump | 45 | 1.0 | 25.1 | 12.3 | 17.6 |
+| vco | 5 | 3.3 | 15.7 | 16.7 | 20.3 |
+| logic | 1 | 1.3 | 1.3 | 17.3 | 18.6 |
+| div8_states | 5 | 1.4 | 6.3 | 17.5 | 20.1 |
+| pump_match | 15 | 0.0 | 0.3 | 19.9 | 20.0 |
+| cp_loopgain | 15 | 0.0 | 0.4 | 20.0 | 20.1 |
+
+The planted faults' runs took 4.6 (amplifier_swap), 0.6 (band_search_side), 2.3
+(div8_plain_twist) and 10.8 minutes (r1_tenth, the model bench at five corners). The pump bench's
+45 runs, its 30 mismatch runs among them, summed 25.1 run-minutes against 67.6 for 39 runs at
+20:47 (failure note on the pump bench's CPU). A sign-off run of commit 9831d39 on the same
+machine (2026-12-22 from 01:06) took 23.7 minutes, spec check 16.9 and faults 6.8, with the loop
+bench at 524 to 557 s a corner. Since then the model bench reads the oscillator's pushing under
+the ripple, two more runs of about 150 s of CPU a corner, and its longest run went from 5.5 to 8.6
+minutes and the r1_tenth fault from 6.8 to 10.8. No run separates that from the machine's speed,
+which ran the unchanged loop bench 14 % slower in the CI run.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
