@@ -24,8 +24,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-22 from 02:42 (commit 746bc27), in
-ngspice at the five corners. The pump is simulated as its extracted layout (capacitance only), and
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-22 from 02:42 (commit
+746bc27), in ngspice at the five corners. The pump is simulated as its extracted layout (capacitance only), and
 every other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
 loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives), ff_cold
 (ff, 1.26 V, -40 C, best-case passives), ss_cold (ss, 1.14 V, -40 C, worst-case passives) and
@@ -87,15 +87,15 @@ come 104 ns after its start instead of 26 ns, the oscillator's pushing and the p
 read under the ripple itself, and the model adds its parts as complex shifts against the ripple
 instead of adding their magnitudes (design review E13). The supply jitter moved from 1.85, 2.33
 and 2.86 ps pp to 1.66, 2.96 and 2.47 at tt, ss_hot and ff_cold, and the random jitter estimate at
-tt from 0.400 to 0.404 ps rms. The transistor run's lock row is now its gap to the model's response to its own
-step (E11). The loop, spur and model benches now start with the leakage-only nodes pinned (E14).
+tt from 0.400 to 0.404 ps rms. The transistor run's lock row is now its gap to the model's
+response to its own step (E11). The loop, spur and model benches now start with the leakage-only nodes pinned (E14).
 The spur bench starts its lock run at the fitted curve's 4 GHz point instead of the preset line's,
 which moved its spur from -80.0, -78.4 and -80.3 dBc to -80.9, -78.2 and -80.4 and the wander of
 vctrl from 12.7, 10.1 and 8.9 to 28.4, 6.3 and 10.6 uV pp. The settling run's lock error and
 phase step moved by 0.1 ps at most, the model's gap to the loop by 0.3 points (0.8 without the
 start disturbances), and the cold start by 2.5 ns at most, because its settled run now takes steps
-of at most 10 ps. Every other figure at the three earlier corners is
-as before to the digits given.
+of at most 10 ps. Every other figure at the three earlier corners is as before to the digits
+given.
 
 The whole transistor loop for 1 us (`make loop-full`, design review E12) was run on today's
 netlists at tt (commit bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim
@@ -115,8 +115,7 @@ from 00:25), on the extracted pump:
 | wall time (min) and CPU (s) | 16.8, 1009 | 18.1, 1083 |
 
 A run at tt on commit ab6308c (2026-12-21 from 23:44), before the loop bench's pinned starts, read
-3.23 ps, 0, 0.25 ps and 5.2 % in 16.1 minutes.
-Both took under 30 minutes on this machine, while the run of 2026-12-21 from 06:51 took 48 minutes
+3.23 ps, 0, 0.25 ps and 5.2 % in 16.1 minutes. All three took under 30 minutes on this machine, while the run of 2026-12-21 from 06:51 took 48 minutes
 at tt on a slower one, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
 
 The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
