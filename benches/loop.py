@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 import time as clock
 import traceback
@@ -16,14 +15,13 @@ sys.path.insert(0, str(ROOT))
 
 from towlok import fallback, loop_runs, measure, preset, spice, standins as standin_library  # noqa: E402
 from towlok.loop_runs import (  # noqa: E402
-    LATE_RELEASE, PERIOD, PROBES, PUMP_CODE, RELEASE, SETTLING_PROBES, edges, first_pulses, free_running, loop_deck,
-    oscillator_frequency, probe, search, settling_deck, varactor_capacitance)
+    LATE_RELEASE, PERIOD, PROBES, PUMP_CODE, RELEASE, SETTLING_PROBES, counted_before_release, edges, first_pulses,
+    free_running, loop_deck, oscillator_frequency, probe, search, settling_deck, tank_edges, varactor_capacitance)
 
 # Run lengths
 # The search's oscillator runs count from 18 to 30 ns, once the varactor bias has taken up the tank's
 # rectified current. The probe runs 6 ns past the release, which holds the two fb edges that give
-# the model's edge shape, and counts the oscillator over the FREE_RUN before the release.
-FREE_RUN = 14e-9
+# the model's edge shape, and counts the oscillator over the 14 ns before the release.
 # The specification's settling run goes on 1 us past the release, and its lock rows read its last 20 cycles.
 SETTLE = 1.0e-6
 STEP = 200e-12
@@ -114,7 +112,7 @@ def full_loop(header, standins, band, vctrl, slope, points):
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
-    tank = measure.crossings(time, vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    tank = tank_edges(vectors)
 
     # Keep reference edges with a feedback edge on either side inside the run
     reference = reference[reference < stop - PERIOD / 2]
@@ -233,7 +231,7 @@ def transistor_run(header, band, start):
     time = vectors["time"]
     reference = edges(vectors, "reference")
     feedback = edges(vectors, "feedback")
-    tank = measure.crossings(time, vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    tank = tank_edges(vectors)
     reference = reference[reference < TRANSISTOR_STOP - PERIOD / 2]
     after_release = reference[reference > LATE_RELEASE]
     if len(after_release) < WINDOW_CYCLES + 1:
@@ -268,8 +266,7 @@ def fitted_model(band, vctrl, points, capacitance, probed):
     """The behavioural oscillator's fit and instance line, the probe's fb edge and the free-running gap."""
     vectors, first, reference_path, _ = probed
     edge = fallback.fb_edge(vectors["time"], vectors[PROBES["feedback"]], LATE_RELEASE, spice.vdd())
-    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
-    free_running_hz = measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    free_running_hz = counted_before_release(tank_edges(vectors))
     fit = fallback.curve(points, vctrl)
     print(f"fitted model: f {fit['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V, slope {fit['slope'] / 1e6:.1f} MHz/V, "
           f"bend {fit['bend'] / 1e6:.0f} MHz/V2, c_vctrl {capacitance * 1e15:.0f} fF, first fb edge "
@@ -283,7 +280,7 @@ def fitted_model(band, vctrl, points, capacitance, probed):
 def disturbances(free_edges, after_release, cycles, pulse_charges, current):
     """The transistor loop's drift (Hz a cycle) and first-pulse phase errors (s) for the model."""
     # Drift from the count before the release, in each of the transistor run's reference cycles
-    counted = measure.oscillator_frequency(free_edges[free_edges < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    counted = counted_before_release(free_edges)
     drift = measure.window_frequencies(free_edges, after_release[:cycles], PERIOD) - counted
 
     # Extra charge into vcp in the first cycles, as the phase error that would take it off
@@ -409,8 +406,7 @@ def cpu_by_run(figures):
             figures[key] = cpu
             print(f"{key} = {cpu:.6g}", flush=True)
     # Every child has ended, so this holds the block measurements of the model too
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["bench_cpu_s"] = spice.children_cpu_s()
     print(f"bench_cpu_s = {figures['bench_cpu_s']:.6g}", flush=True)
 
 

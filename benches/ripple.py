@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -20,7 +19,6 @@ from towlok.loop_runs import LATE_RELEASE, PERIOD  # noqa: E402
 # period lets the start and the loop's own response to the ripple's onset die out.
 SETTLE_CYCLES = ripple.CYCLES_PER_RIPPLE
 PERIODS = 2
-FREE_RUN = 14e-9
 # Edge times need 200 steps a tank cycle, where the loop bench's frequency runs take 50
 MAX_STEP = "1.25p"
 STOP = LATE_RELEASE + (SETTLE_CYCLES + PERIODS * ripple.CYCLES_PER_RIPPLE) * PERIOD + 1e-9
@@ -64,8 +62,7 @@ def lock_point(header):
         lambda: loop_runs.oscillator_frequency(header, band, third)])
     vectors, first, reference_path, _ = probed
     points = sorted(points + [(third, frequency)])
-    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
-    free_running = measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
+    free_running = loop_runs.counted_before_release(loop_runs.tank_edges(vectors))
     start, lock, gap = fallback.lock_start(fallback.curve(points, vctrl), free_running, vctrl)
     delay = preset.reference_delay(first, reference_path, 0.0, PERIOD)
     print(f"lock point: band {band}, preset {vctrl:.4f} V, lock on the fitted curve {lock:.4f} V, "
@@ -77,7 +74,7 @@ def in_lock(name, vectors, window):
     """Count error and largest offset over the window; a run out of lock ends the bench."""
     reference = loop_runs.edges(vectors, "reference")
     feedback = loop_runs.edges(vectors, "feedback")
-    tank = measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+    tank = loop_runs.tank_edges(vectors)
     reference = reference[(reference >= window[0]) & (reference <= window[1])]
     cycles = len(reference) - 1
     count = measure.count_error(reference, tank, cycles)
@@ -205,10 +202,9 @@ def main():
         model_inputs()
     else:
         loop_ripple()
-    for name, (runs, cpu, wall) in spice.ledger_by_part().items():
-        print(f"{name}: {runs} ngspice runs, {cpu:.0f} s CPU, {wall / 60:.1f} min", flush=True)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.6g}", flush=True)
+    for line in spice.ledger_lines():
+        print(line, flush=True)
+    print(f"bench_cpu_s = {spice.children_cpu_s():.6g}", flush=True)
     print(f"bench_minutes = {(clock.time() - started) / 60:.3g}", flush=True)
 
 

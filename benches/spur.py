@@ -1,7 +1,6 @@
 """Reference spur in lock"""
 
 import json
-import resource
 import sys
 import threading
 import time as clock
@@ -134,10 +133,9 @@ def main():
         "window_cycles": WINDOW_CYCLES,
         "sim_ns": stop * 1e9,
     }
-    for name, (runs, cpu, wall) in spice.ledger_by_part().items():
-        say(f"{name}: {runs} ngspice runs, {cpu:.0f} s CPU, {wall / 60:.1f} min")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["spur_cpu_s"] = usage.ru_utime + usage.ru_stime
+    for line in spice.ledger_lines():
+        say(line)
+    figures["spur_cpu_s"] = spice.children_cpu_s()
     figures["spur_minutes"] = (clock.time() - started) / 60
     say(f"band {band}, pump code {loop_runs.PUMP_CODE}, started in lock and settled for {SETTLE * 1e9:.0f} ns, "
         f"ripple over the last {WINDOW_CYCLES} reference cycles")

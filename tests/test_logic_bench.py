@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from towlok import logic_bench, loop
+from towlok import logic_bench, loop, model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -88,9 +88,9 @@ def test_codes_for_both_measurable_counts():
 
 
 def test_code_inside_the_pump_range():
-    assert [code for code in range(16) if logic_bench.code_inside(code)] == list(range(1, 15))
-    assert not logic_bench.code_inside(0)
-    assert not logic_bench.code_inside(15)
+    assert [code for code in range(16) if model.code_inside(code)] == list(range(1, 15))
+    assert not model.code_inside(0)
+    assert not model.code_inside(15)
 
 
 # Loop after a relock

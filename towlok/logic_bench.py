@@ -18,7 +18,6 @@ TARGET_COUNT = 256
 VMID = 0.6
 BANDS = range(16)
 PARAMETER_KEYS = ("oscillator", "icp_a", "c_vctrl", "r1", "c1", "c2", "r3", "c3")
-CODES = range(16)
 
 
 class BenchError(ValueError):
@@ -122,11 +121,6 @@ def trim_code(trim, band, residual):
 def acceptable_codes(trim, band, exact):
     low, high = count_range(exact)
     return sorted({trim_code(trim, band, count - TARGET_COUNT) for count in range(low, high + 1)})
-
-
-def code_inside(code):
-    """True for a pump code short of both ends of its range, where the trim has not run out."""
-    return CODES[0] < code < CODES[-1]
 
 
 # Loop after a relock

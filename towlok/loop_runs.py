@@ -12,6 +12,8 @@ RELEASE = 20e-9
 # The two runs release div8 later, so that the oscillator's slow bias nodes have moved less of their
 # way by the transistor run, and the probe counts the free-running oscillator just before the release
 LATE_RELEASE = 40e-9
+# The probe counts the oscillator over this time before the late release
+FREE_RUN = 14e-9
 # KLU takes a fifth off the transistor runs, but it stops the stand-ins' XSPICE bridges with a time
 # step too small, so the loop bench drops it for bring-up
 SOLVER = ".option method=trap klu"
@@ -267,6 +269,16 @@ cclk clk_logic 0 20f
 
 def edges(vectors, probe, probes=PROBES):
     return measure.crossings(vectors["time"], vectors[probes[probe]], spice.vdd() / 2)
+
+
+def tank_edges(vectors):
+    """Rising zero crossings of the whole loop's differential tank."""
+    return measure.crossings(vectors["time"], vectors["v(xtop.tank_p)"] - vectors["v(xtop.tank_n)"], 0.0)
+
+
+def counted_before_release(tank):
+    """The oscillator's frequency from its edges over the FREE_RUN before the late release."""
+    return measure.oscillator_frequency(tank[tank < LATE_RELEASE], after=LATE_RELEASE - FREE_RUN)
 
 
 def probe(header, band, vctrl, release=RELEASE, name="loop_probe"):

@@ -15,6 +15,7 @@ TARGET_HZ = DIVIDE * loop.REFERENCE_HZ
 BOLTZMANN = 1.380649e-23
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3", "c_vctrl")
 PRESET_V = 0.6
+PUMP_CODES = range(16)
 
 
 class ModelError(ValueError):
@@ -270,6 +271,11 @@ class OpenCounter:
         return math.floor(phase + 1e-9)
 
 
+def code_inside(code):
+    """True for a pump code short of both ends of its range, where the trim has not run out."""
+    return PUMP_CODES[0] < code < PUMP_CODES[-1]
+
+
 def band_search(params, constants, held=None, codes=None):
     """The sequencer's search on the band table at the preset; returns the chosen band and the edge it ends on.
 
@@ -300,7 +306,7 @@ def band_search(params, constants, held=None, codes=None):
             raise ModelError("a relock's search needs the trim table")
         count, edge = trial_count(edge, held)
         if abs(count - target) <= constants["HELD_BAND_COUNTS"]:
-            if 0 < trim_code(codes, constants, held, count - target) < 15:
+            if code_inside(trim_code(codes, constants, held, count - target)):
                 return {"band": held, "residual": count - target, "trials": trials, "edge": edge}
 
             # Refused at the trim step, one edge before the search starts

@@ -4,6 +4,7 @@ import math
 import threading
 
 from towlok import spice
+from towlok.loop_runs import start_pins
 from towlok.pump import DETECTOR_CLEARED
 
 STEP = 0.05
@@ -29,9 +30,7 @@ RELEASE = 4.8e-9
 # noise run holds the detector's state nodes at zero with sources, which is its armed state at a reference
 # edge, and puts div8's input load in place of div8 unless the stage reaches div8 (DIVIDER_STAGES). Left to
 # leakage at tt, the solver had put the detector half reset (up_state 1.2 V, reset_n 0.70 V).
-RING_AT_ZERO = """.ic v(xdiv8.q1)=0 v(xdiv8.q2)=0 v(xdiv8.q3)=0 v(xdiv8.q4)=0
-.ic v(xdiv8.first_reset)=0 v(xdiv8.first_stack1)=0
-.ic v(xdiv8.first_stack2)=0 v(xdiv8.second_stack2)=0 v(xdiv8.third_stack2)=0 v(xdiv8.fourth_stack2)=0"""
+RING_AT_ZERO = start_pins({"xdiv8": "div8"})
 DIVIDER_LOAD = 31e-15
 
 # fb stages that reach div8: clk_2g drives its input, and its buffer drives fb from q2

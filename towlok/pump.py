@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from towlok import measure, ripple, spice
+from towlok.loop_runs import start_pins
 
 CODES = range(16)
 NOMINAL_CODE = 8
@@ -45,7 +46,7 @@ START_LIMIT = 1.2e-6
 # Start the detector cleared, as the loop releases it
 # With ref and fb low, its state nodes have no DC path but leakage, which at ss and -40 C is too small for the
 # solver, and the operating point of the decks with pumps on its outputs fails.
-DETECTOR_CLEARED = ".ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0"
+DETECTOR_CLEARED = start_pins({"xpfd": "pfd"})
 
 
 class PumpError(ValueError):
@@ -697,38 +698,18 @@ def ripple_offset(run, gain, current):
     return found
 
 
-def offset_per_volt(current=None, shift=None):
-    """Offset (s) per volt of 10 MHz ripple on the rail of the detector, pump and bias, as the model multiplies it.
-
-    The offset is the net charge that the pump delivers into vcp per cycle with equal detector inputs,
-    over the detector's gain, with fb's lateness at the flops added back; the figure is its 10 MHz
-    part for RIPPLE_VPP of ripple, over that ripple. Static rail steps of 30 mV read about a third of it
-    at ff_cold.
-    """
-    current = icp_per_code(codes=[NOMINAL_CODE])[NOMINAL_CODE] if current is None else current
-    shift = alignment([spice.vdd()])[0] if shift is None else shift
-    run, gain = spice.in_parallel(lambda task: task(), [lambda: ripple_run(shift), lambda: detector_gain(shift)])
-    return ripple_offset(run, gain, current)["s_per_v"]
-
-
 def model_inputs():
     """Every pump figure of the model: the current of each code, the noise, the on-time and the offset per volt,
     as a magnitude and as its in-phase and quadrature parts against the ripple (ripple.pump_offset).
 
     The alignment comes first, then the on-time, ripple and gain runs go beside the current and noise runs.
     """
-    shift = {}
-
     def aligned():
-        shift["nominal"] = alignment([spice.vdd()])[0]
+        shift = alignment([spice.vdd()])[0]
         return spice.in_parallel(lambda task: task(), [
-            lambda: ripple_run(shift["nominal"]), lambda: on_charges(shift["nominal"]),
-            lambda: detector_gain(shift["nominal"])])
+            lambda: ripple_run(shift), lambda: on_charges(shift), lambda: detector_gain(shift)])
 
-    def currents():
-        return icp_per_code()
-
-    (run, (up, down), gain), icp, table = spice.in_parallel(lambda task: task(), [aligned, currents, noise])
+    (run, (up, down), gain), icp, table = spice.in_parallel(lambda task: task(), [aligned, icp_per_code, noise])
     current = icp[NOMINAL_CODE]
     offset = ripple_offset(run, gain, current)
     phasor = offset["phasor_s_per_v"]

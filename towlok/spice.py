@@ -216,6 +216,18 @@ def ledger_by_part():
     return totals
 
 
+def ledger_lines():
+    """A line for each part of the ledger: its ngspice runs, CPU seconds and wall minutes."""
+    return [f"{name}: {runs} ngspice runs, {cpu:.0f} s CPU, {wall / 60:.1f} min"
+            for name, (runs, cpu, wall) in ledger_by_part().items()]
+
+
+def children_cpu_s():
+    """CPU seconds of every child process that has ended, the ngspice runs of the whole bench among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def in_parallel(function, items):
     """function(item) for every item, each in its own thread under this thread's part name and rank; the results
     in order."""

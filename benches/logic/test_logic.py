@@ -12,7 +12,7 @@ from environment import (BAND_FAIL, BAND_FAILED, BAND_OVERRIDE, CLOCK_PS, CODES,
                          COUNT_LOW, ICP_OVERRIDE, LOCK_LOST, LOCKED, MANUAL_BAND, MANUAL_ICP, NO_RELOCK,
                          REFERENCE_LOST, REFERENCE_PS, RESET_OUTPUTS, RESTART, START_CLOSED, STATE,
                          STATUS, WINDOW_CYCLES, Checks, Surroundings, now_ps)
-from towlok import logic_bench, logic_params
+from towlok import logic_bench, logic_params, model
 
 CALIBRATION = logic_bench.read_calibration(os.environ["LOGIC_BENCH_CALIBRATION"])
 TRIM = CALIBRATION["trim"]
@@ -584,7 +584,7 @@ async def relock_in_drifted_band(checks, surroundings, number, phase, held, limi
     checks.note(f"relock {number}: held band {held} read {read[0] if read else 'nothing'}, then band {band}, "
                 f"icp {icp}, trial bands {sorted(relocked[1])}")
     checks(f"relock {number}: band {held} left, or kept with a pump code inside its range",
-           band != held or logic_bench.code_inside(icp), f"band {band}, icp {icp}")
+           band != held or model.code_inside(icp), f"band {band}, icp {icp}")
     checks(f"relock {number}: icp from the trim table", icp in logic_bench.acceptable_codes(TRIM, band, counts[band]),
            f"icp {icp}, table {logic_bench.acceptable_codes(TRIM, band, counts[band])}")
     try:
