@@ -2,15 +2,16 @@
 
 .param vdd=1.2
 .param vctrl=0.6
+.param code=8
 
-* Supply, nominal pump code 8, preset off
+* Supply, pump code, preset off
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vpreset preset 0 0
-vicp3 icp3 0 {vdd}
-vicp2 icp2 0 0
-vicp1 icp1 0 0
-vicp0 icp0 0 0
+vicp3 icp3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vicp2 icp2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vicp1 icp1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vicp0 icp0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * Switch drives, set by alter below
 vup up 0 0
