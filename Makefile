@@ -77,7 +77,7 @@ trim: venv netlist
 
 # Crossing corners, outside CI: the short benches through signoff, then every block deck
 # The target ends with a failure while any crossing case is open.
-CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs ss_bcs_hot
 CROSSING_JOBS ?= 4
 crossings: venv netlist
 	@mkdir -p build/crossings

@@ -7,7 +7,8 @@ best-case passives). The specification's ranges also allow corners where they mo
 each block's shortest bench is run once at these crossings before the corners count as closed.
 Two of them, ss_cold and ff_hot_low (named ff_hot there), are now sign-off corners, so every bench
 runs at them in CI and the README's results table holds their figures. The runs below are those
-made before.
+made before. The fifth crossing, ss_bcs_hot, was added for the pump's up current and the
+amplifier's loop gain at code 15 (design review E9 and E10), and no run of it is recorded here yet.
 
 .. list-table::
    :header-rows: 1
@@ -37,15 +38,22 @@ made before.
      - wcs
      - 27
      - 1.2
+   * - ss_bcs_hot
+     - ss
+     - bcs
+     - 125
+     - 1.14
 
 Running the crossings
 ---------------------
 
-Run ``make crossings``. It runs ``signoff run crossings/crossings.toml``, which holds the four
+Run ``make crossings``. It runs ``signoff run crossings/crossings.toml``, which holds the five
 crossings in its own limits file (``crossings/crossings.limits.toml``, not locked) with the same
-rows and limits as ``signoff/towlok.toml`` for the benches it runs: vco, pump, pump_match and
-div8_states. It then runs every deck of ``benches/blocks/`` at each crossing through
-``benches/blocks/run``, and ``towlok/crossings.py`` collects the verdicts and the block figures.
+rows and limits as ``signoff/towlok.toml`` for the benches it runs: vco, pump, pump_match,
+cp_loopgain and div8_states. The pump_match and cp_loopgain benches run at codes 8 and 15 (rows
+``pump_current_match``, ``amplifier_phase_margin`` and ``amplifier_dc_gain``). The target then
+runs every deck of ``benches/blocks/`` at each crossing through ``benches/blocks/run``, and
+``towlok/crossings.py`` collects the verdicts and the block figures.
 At most ``CROSSING_JOBS`` (default 4) simulations run at once. The target ends with a failure
 while any row is missed or any deck fails.
 

@@ -1,8 +1,14 @@
 """Reading the crossing-corner logs."""
 
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from towlok import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LOG = """== bias_dc at ss_cold
 ib_cp_ua = 49.8
@@ -36,7 +42,7 @@ def test_deck_table_marks_a_failed_corner():
     decks = {corner: crossings.block_results(LOG.replace("ss_cold", corner), corner) for corner in crossings.CORNERS}
     decks["ff_wcs"]["div4_tran"] = None
     table = crossings.deck_table(decks, "div4_tran")
-    assert "FAILED" in table and table.count("ran") == 3
+    assert "FAILED" in table and table.count("ran") == len(crossings.CORNERS) - 1
     assert "| ratio " in table and "50.1" in table
 
 
@@ -66,3 +72,23 @@ def test_run_figures_lists_runs_without_a_value(tmp_path):
                      "low": {"sf_wcs": "3.612", "ss_bcs": "3.755"}}
     with pytest.raises(crossings.CrossingError):
         crossings.run_figures(tmp_path, {"join": "div8_states.join_cycles"})
+
+
+def test_every_reader_of_the_crossings_knows_the_same_corners():
+    limits = tomllib.loads((ROOT / "crossings/crossings.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    print(f"crossing corners: {', '.join(corners)}")
+    assert list(crossings.CORNERS) == list(corners)
+
+    # Check the Makefile's list
+    found = re.search(r"(?m)^CROSSING_CORNERS := (.*)$", (ROOT / "Makefile").read_text())
+    assert found is not None and found.group(1).split() == list(corners)
+
+    # Check the block runner's models, temperature and supply
+    runner = (ROOT / "benches/blocks/run").read_text()
+    for name, corner in corners.items():
+        case = re.search(rf"(?m)^  {name}\) +set -- mos_(\w+) res_(\w+) cap_(\w+) (\S+) (\S+) ", runner)
+        assert case is not None, f"benches/blocks/run has no case for {name}"
+        process, res, cap, temp, vdd = case.groups()
+        assert (process, res, cap) == (corner["process"], corner["res"], corner["cap"])
+        assert (float(temp), float(vdd)) == (corner["temp"], corner["vdd"])

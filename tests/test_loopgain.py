@@ -166,9 +166,32 @@ def test_phase_that_turns_a_whole_circle_fails():
         loopgain.margins(frequency, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase)))
 
 
-def test_gain_below_unity_at_the_start_fails():
-    with pytest.raises(loopgain.LoopGainError, match="no unity crossing"):
-        loopgain.margins(FREQUENCY, two_pole(0.5, 1e4, 20e6))
+def test_gain_below_unity_everywhere_reads_its_dc_gain_and_no_margin():
+    result = loopgain.margins(FREQUENCY, two_pole(0.5, 1e4, 20e6))
+    assert result["dc_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert result["phase_margin_deg"] is None and result["unity_gain_hz"] is None
+    assert result["crossings"] == 0
+
+    # The report gives the reason in place of the margin
+    lines = loopgain.report(log_text(FREQUENCY, node_impedances(1e-8, 1e-4)))
+    found = figures(lines)
+    assert found["dc_gain_db"] == pytest.approx(-20, abs=0.01)
+    assert "phase_margin_deg" not in found and "unity_gain_mhz" not in found
+    assert any(line.startswith("phase margin not measured") and "no unity crossing" in line for line in lines)
+
+
+def test_gain_that_rises_through_unity_from_below_fails():
+    frequency = np.logspace(3, 10, 141)
+    decades = np.log10(frequency)
+    magnitude_db = np.interp(decades, [3, 4, 6, 7, 10], [-5, -5, 10, 0, -60])
+    phase = np.interp(decades, [3, 4, 7, 10], [0, 30, -90, -200])
+    with pytest.raises(loopgain.LoopGainError, match="rises above unity"):
+        loopgain.margins(frequency, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase)))
+
+
+def test_gain_below_unity_above_its_first_pole_fails():
+    with pytest.raises(loopgain.LoopGainError, match="first pole"):
+        loopgain.margins(FREQUENCY[80:], two_pole(0.5, 1e4, 20e6, FREQUENCY[80:]))
 
 
 def test_sweep_starting_above_the_first_pole_fails():
@@ -222,3 +245,14 @@ def test_script_fails_on_a_log_without_points(tmp_path):
     run = subprocess.run([sys.executable, "-m", "towlok.loopgain", str(log)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "phase_margin_deg" not in run.stdout
+
+
+def test_script_prints_the_dc_gain_of_a_loop_without_crossing(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(log_text(FREQUENCY, node_impedances(1e-8, 1e-4)))
+    run = subprocess.run([sys.executable, "-m", "towlok.loopgain", str(log)], capture_output=True, text=True)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    assert "dc_gain_db = -20.00" in run.stdout
+    assert "phase_margin_deg" not in run.stdout
+    assert "phase margin not measured" in run.stdout

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
+CORNERS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs", "ss_bcs_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) *= *(\S+)\s*$")
 
 

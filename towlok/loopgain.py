@@ -83,8 +83,10 @@ def _crossing(frequency, values, index, level):
 def margins(frequency, gain):
     """Phase margin, unity-gain frequency, DC gain and gain margin of a loop gain.
 
-    Every unity crossing is judged and the one with the least phase margin is kept. The gain margin
-    is None where the phase never reaches -180 degrees with the gain below unity."""
+    Every unity crossing is judged and the one with the least phase margin is kept. A loop that stays
+    below unity over the whole sweep has no crossing, so its phase margin and unity-gain frequency are
+    None while its DC gain is still read. The gain margin is None where the phase never reaches -180
+    degrees with the gain below unity."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.shape != gain.shape or len(frequency) < 2:
@@ -100,29 +102,37 @@ def margins(frequency, gain):
     if abs(phase[0]) >= 90:
         raise LoopGainError(f"the loop gain's phase at {frequency[0]:g} Hz is {phase[0]:.1f} degrees: "
                             "positive feedback")
-    if magnitude_db[0] <= 0:
-        raise LoopGainError(f"the loop gain at {frequency[0]:g} Hz is {magnitude_db[0]:.2f} dB: "
-                            "no unity crossing")
     if abs(magnitude_db[1] - magnitude_db[0]) > 0.1:
         step = magnitude_db[1] - magnitude_db[0]
         raise LoopGainError(f"the loop gain moves {step:.2f} dB between the two lowest frequencies, "
                             "so the sweep starts above its first pole")
-    if magnitude_db[-1] >= 0:
-        raise LoopGainError(f"the loop gain is still {magnitude_db[-1]:.2f} dB at {frequency[-1]:g} Hz: "
-                            "a crossing may lie beyond the sweep")
 
-    # Judge every unity crossing
-    crossings = []
-    for index in range(len(frequency) - 1):
-        above, next_above = magnitude_db[index] >= 0, magnitude_db[index + 1] >= 0
-        if above != next_above:
-            hertz, fraction = _crossing(frequency, magnitude_db, index, 0.0)
-            angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-            crossings.append((180 + angle, hertz))
-    phase_margin, unity_hz = min(crossings)
-    if not -180 < phase_margin <= 180:
-        raise LoopGainError(f"phase margin {phase_margin:.1f} degrees at {unity_hz:g} Hz: the phase "
-                            "turned a whole circle from the lowest frequency")
+    # Keep the DC gain of a loop that never reaches unity
+    # A loop that starts below unity and rises through it later has crossings whose margin means
+    # nothing, so it fails like any other unreadable sweep.
+    if magnitude_db[0] <= 0:
+        if np.any(magnitude_db > 0):
+            rise = frequency[np.argmax(magnitude_db > 0)]
+            raise LoopGainError(f"the loop gain is {magnitude_db[0]:.2f} dB at {frequency[0]:g} Hz and "
+                                f"rises above unity at {rise:g} Hz: its margin cannot be read")
+        phase_margin, unity_hz, crossings = None, None, []
+    else:
+        if magnitude_db[-1] >= 0:
+            raise LoopGainError(f"the loop gain is still {magnitude_db[-1]:.2f} dB at {frequency[-1]:g} Hz: "
+                                "a crossing may lie beyond the sweep")
+
+        # Judge every unity crossing
+        crossings = []
+        for index in range(len(frequency) - 1):
+            above, next_above = magnitude_db[index] >= 0, magnitude_db[index + 1] >= 0
+            if above != next_above:
+                hertz, fraction = _crossing(frequency, magnitude_db, index, 0.0)
+                angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+                crossings.append((180 + angle, hertz))
+        phase_margin, unity_hz = min(crossings)
+        if not -180 < phase_margin <= 180:
+            raise LoopGainError(f"phase margin {phase_margin:.1f} degrees at {unity_hz:g} Hz: the phase "
+                                "turned a whole circle from the lowest frequency")
 
     # Gain margin where the phase passes -180 degrees below unity gain
     gain_margins = []
@@ -138,21 +148,30 @@ def margins(frequency, gain):
         "phase_margin_deg": phase_margin,
         "unity_gain_hz": unity_hz,
         "dc_gain_db": magnitude_db[0],
+        "peak_gain_db": magnitude_db.max(),
         "gain_margin_db": gain_margin,
         "crossings": len(crossings),
     }
 
 
 def report(text):
-    """The bench's figures as printable lines."""
+    """The bench's figures as printable lines.
+
+    A loop without a unity crossing prints its DC gain and a line that gives the reason in place of
+    phase_margin_deg, so the margin row reads no value and fails while the gain row is judged."""
     frequency, impedances = points(text)
     result = margins(frequency, loop_gain(*impedances))
-    lines = [
-        f"unity crossings: {result['crossings']}",
-        f"phase_margin_deg = {result['phase_margin_deg']:.2f}",
-        f"unity_gain_mhz = {result['unity_gain_hz'] / 1e6:.3f}",
-        f"dc_gain_db = {result['dc_gain_db']:.2f}",
-    ]
+    lines = [f"unity crossings: {result['crossings']}"]
+    if result["phase_margin_deg"] is None:
+        lines.append(f"phase margin not measured: the loop gain stays below unity from {frequency[0]:g} "
+                     f"to {frequency[-1]:g} Hz (at most {result['peak_gain_db']:.2f} dB), "
+                     "so it has no unity crossing")
+    else:
+        lines += [
+            f"phase_margin_deg = {result['phase_margin_deg']:.2f}",
+            f"unity_gain_mhz = {result['unity_gain_hz'] / 1e6:.3f}",
+        ]
+    lines.append(f"dc_gain_db = {result['dc_gain_db']:.2f}")
     if result["gain_margin_db"] is None:
         lines.append(f"gain margin: the phase stays above -180 degrees up to {frequency[-1]:g} Hz")
     else:

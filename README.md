@@ -46,8 +46,9 @@ built yet stand in `signoff/pending`.
 | static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | 7.59 | 9.16 | pump |
 | static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 |  |  |  |  | pump |
 | static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | 5.65 | 9.15 | pump_alone (cp.toml) |
-| up/down current mismatch, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | 0.49 | 0.41 | pump_match |
-| error amplifier's phase margin, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | 56.2 | 85.4 | cp_loopgain |
+| up/down current mismatch, codes 8 and 15, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | 0.49 | 0.41 | pump_match |
+| error amplifier's phase margin, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | 56.2 | 85.4 | cp_loopgain |
+| error amplifier's DC loop gain, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (dB) | at least 30 (project row) |  |  |  |  |  | cp_loopgain |
 | reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.9 | -78.2 | -80.4 | -80.2 | -77.4 | spur |
 | ripple on vctrl at 250 MHz in lock (uV) |  | 148 | 156 | 151 | 106 | 214 | spur |
 | wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 28.4 | 6.3 | 10.6 | 49.9 | 2.2 | spur |
@@ -81,6 +82,10 @@ with 4.49 ps pp (`make ripple`, run of 2026-12-22 from 01:56, doc/model.rst, Sup
 ff_cold the same bench read 2.39 ps pp against the model's 2.47. At ff_hot the varactor's gain
 falls to -115 MHz/V at the lock point, so bandwidth (2.57 MHz) and peaking (1.62 dB) miss. Because
 both rows fail there without it, the planted R1 fault cannot be judged.
+
+This run predates the pump rows at code 15 and the row `amplifier_dc_gain` (commit 0a39365). The
+pump_match and cp_loopgain figures above are therefore at code 8 alone, and the DC loop gain has no
+figure from it.
 
 Against the run of 2026-12-21 from 20:47 the pushing and tail steps of the model's oscillator
 come 104 ns after its start instead of 26 ns, the oscillator's pushing and the pump's offset are
@@ -185,7 +190,7 @@ and cocotb 2.
 | `make layout-plot` | draws `doc/plots/cp_layout.png` from the pump's GDS |
 | `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
-| `make crossings` | runs the short benches at the four crossing corners, outside CI (`doc/crossings.rst`) |
+| `make crossings` | runs the short benches at the five crossing corners, outside CI (`doc/crossings.rst`) |
 | `make loop-full` | runs the whole transistor loop for 1 us at tt, outside CI (`longruns/towlok.toml`) |
 | `make ripple` | runs the whole transistor loop in lock with and without 20 mV pp of 10 MHz on the shared rail at ff_cold, outside CI (`longruns/ripple.toml`, `doc/model.rst`) |
 | `make drift` | runs the oscillator bench at tt and 1.2 V at -40 and 125 C, then the model's drift case between them (lock at one end, ramp to the other, relock on and off), outside CI (`doc/model.rst`) |
@@ -257,8 +262,8 @@ entry; the logic joins that run through d_cosim later.
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
 | `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through copies of the detector's output stage, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
 | `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
-| `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl |
-| `benches/cp_loopgain.sp` | the pump's error-amplifier loop with the switches in lock and vcp held at vctrl: an ac current into vpg and then into rep, and `towlok/loopgain.py` forms the return ratio of the two-node loop from the four transfer impedances and prints its phase margin, unity-gain frequency and DC gain |
+| `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl, at codes 8 and 15 (the deck's `code` parameter sets icp[3:0]) |
+| `benches/cp_loopgain.sp` | the pump's error-amplifier loop at codes 8 and 15 with the switches in lock and vcp held at vctrl. An ac current goes into vpg and then into rep, and `towlok/loopgain.py` forms the return ratio of the two-node loop from the four transfer impedances and prints its DC gain (at 1 Hz), phase margin and unity-gain frequency. A loop that stays below unity gain over the whole sweep prints its DC gain and a line that says why the phase margin is not measured, so row `amplifier_phase_margin` fails as not measured while `amplifier_dc_gain` reads its figure |
 | `benches/cp_headroom.sp` | the pump's output mirrors and cascodes and their replica: Vds less Vdsat of each at the corner's supply and 1.14 V, codes 8 and 15 and vcp 0.4 and 0.8 V, and code 15's up current against its down current; a hand deck on the schematic (devices are renumbered in the extraction), with its table in `doc/cp_headroom.rst` |
 | `benches/div8_states.sp` | div8 started from each of its 16 states; `towlok/states.py` prints the most clock cycles until fb runs at clock / 8 |
 | `benches/model.py` | every block measured at the corner (`towlok/oscillator.py`, `pump.py`, `paths.py`, the filter), at most three ngspice runs side by side, then the phase-domain model (`towlok/model.py`, `doc/model.rst`) |

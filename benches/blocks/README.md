@@ -29,6 +29,7 @@ path of the log and exits with status 1 after the remaining decks.
 | ff_hot_low | mos_ff | res_bcs, cap_bcs | 125 | 1.14 |
 | ss_bcs | mos_ss | res_bcs, cap_bcs | 27 | 1.2 |
 | ff_wcs | mos_ff | res_wcs, cap_wcs | 27 | 1.2 |
+| ss_bcs_hot | mos_ss | res_bcs, cap_bcs | 125 | 1.14 |
 
 A full set takes about three minutes at one corner, most of it in `pfd_tran` and `div8_fmax`.
 
