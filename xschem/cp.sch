@@ -146,13 +146,13 @@ C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=vpg}
 C {lab_pin.sym} 1820 430 0 1 {name=l91 lab=upm}
 C {lab_pin.sym} 1820 400 0 1 {name=l92 lab=vdd}
 T {amplifier sets its gate} 1840 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MPSW l=0.13u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MPSW l=0.13u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l93 lab=upm}
 C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=upb}
 C {lab_pin.sym} 2120 430 0 1 {name=l95 lab=upo}
 C {lab_pin.sym} 2120 400 0 1 {name=l96 lab=vdd}
-T {about 0.08 V at 300 uA} 2140 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPDUMP l=0.13u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {16 um: at 8 um it took 0.26 of the 0.34 V at code 15, ss, 125 C} 2140 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPDUMP l=0.13u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l97 lab=upm}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=up}
 C {lab_pin.sym} 20 630 0 1 {name=l99 lab=upd}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=vpg}
 C {lab_pin.sym} 1820 630 0 1 {name=l123 lab=upr}
 C {lab_pin.sym} 1820 600 0 1 {name=l124 lab=vdd}
 T {half of MPOUT} 1840 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPREPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPREPS l=0.13u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l125 lab=upr}
 C {lab_pin.sym} 2080 600 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 2120 630 0 1 {name=l127 lab=uprc}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2120 600 0 1 {name=l128 lab=vdd}
 T {half of MPSW, held on} 2140 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPREPC l=0.13u w=6.4u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l129 lab=uprc}
-C {lab_pin.sym} -20 800 0 0 {name=l130 lab=pcas}
+C {lab_pin.sym} -20 800 0 0 {name=l130 lab=pcasu}
 C {lab_pin.sym} 20 830 0 1 {name=l131 lab=rep}
 C {lab_pin.sym} 20 800 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNTAIL l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -215,16 +215,16 @@ C {lab_pin.sym} 580 800 0 0 {name=l138 lab=rep}
 C {lab_pin.sym} 620 830 0 1 {name=l139 lab=tn}
 C {lab_pin.sym} 620 800 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MNINN l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l141 lab=vpg}
+C {lab_pin.sym} 920 770 0 1 {name=l141 lab=an2}
 C {lab_pin.sym} 880 800 0 0 {name=l142 lab=vcp}
 C {lab_pin.sym} 920 830 0 1 {name=l143 lab=tn}
 C {lab_pin.sym} 920 800 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPLD1 l=0.52u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPLD1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l146 lab=an1}
 C {lab_pin.sym} 1220 830 0 1 {name=l147 lab=an1}
 C {lab_pin.sym} 1220 800 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MPLD2 l=0.52u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MPLD2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1480 800 0 0 {name=l150 lab=an1}
 C {lab_pin.sym} 1520 830 0 1 {name=l151 lab=vpg}
@@ -235,6 +235,12 @@ C {lab_pin.sym} 1780 800 0 0 {name=l154 lab=vpc}
 C {lab_pin.sym} 1820 830 0 1 {name=l155 lab=tp}
 C {lab_pin.sym} 1820 800 0 1 {name=l156 lab=vdd}
 T {5 uA, cut with MNTAIL} 1840 730 0 0 0.2 0.2 {}
+T {2 um long, so the offset of unequal drain voltages stays small} 1240 730 0 0 0.2 0.2 {}
+T {equal to MPLD1} 1540 730 0 0 0.2 0.2 {}
+T {drains into MPLD3, not vpg} 940 730 0 0 0.2 0.2 {}
+T {equal to MPSW} 40 530 0 0 0.2 0.2 {}
+T {2 um long like the PMOS loads} 340 930 0 0 0.2 0.2 {}
+T {equal to MNLD1} 640 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MPINP l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l157 lab=tp}
 C {lab_pin.sym} 2080 800 0 0 {name=l158 lab=rep}
@@ -245,12 +251,12 @@ C {lab_pin.sym} 20 970 0 1 {name=l161 lab=tp}
 C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=vcp}
 C {lab_pin.sym} 20 1030 0 1 {name=l163 lab=vpg}
 C {lab_pin.sym} 20 1000 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNLD1 l=0.52u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNLD1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l165 lab=ap1}
 C {lab_pin.sym} 280 1000 0 0 {name=l166 lab=ap1}
 C {lab_pin.sym} 320 1030 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNLD2 l=0.52u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNLD2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l169 lab=vpg}
 C {lab_pin.sym} 580 1000 0 0 {name=l170 lab=ap1}
 C {lab_pin.sym} 620 1030 0 1 {name=l171 lab=vss}
@@ -306,7 +312,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1600 0 0 {name=CIBO model=cap_cmim w=30e-6 l=30e
 C {lab_pin.sym} 1300 1570 0 1 {name=l197 lab=ibo}
 C {lab_pin.sym} 1300 1630 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=RPCO w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1570 0 1 {name=l199 lab=pcas}
+C {lab_pin.sym} 1600 1570 0 1 {name=l199 lab=pcasu}
 C {lab_pin.sym} 1600 1630 0 1 {name=l200 lab=pcaso}
 C {sg13g2_pr/cap_cmim.sym} 1900 1600 0 0 {name=CPCO model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1570 0 1 {name=l201 lab=pcaso}
@@ -403,3 +409,49 @@ C {lab_pin.sym} 1820 1430 0 1 {name=l285 lab=vss}
 C {lab_pin.sym} 1820 1400 0 1 {name=l286 lab=vss}
 T {minimum inverter} 1840 1330 0 0 0.2 0.2 {}
 T {The output stage is held off until the bias runs, so an unbiased first stage cannot pull vcp to vdd at power-up.} 0 2030 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNCB l=0.52u w=3.2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l293 lab=pcasu}
+C {lab_pin.sym} -20 2300 0 0 {name=l294 lab=nd}
+C {lab_pin.sym} 20 2330 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 20 2300 0 1 {name=l296 lab=vss}
+T {Icp/24, follows the code like MNOUT} 40 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2300 0 0 {name=MPCBS l=0.13u w=0.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 280 2300 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 320 2330 0 1 {name=l299 lab=pcbs}
+C {lab_pin.sym} 320 2300 0 1 {name=l300 lab=vdd}
+T {MPSW/24, held on, copies the switch drop} 340 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MPCBD l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l301 lab=pcbs}
+C {lab_pin.sym} 580 2300 0 0 {name=l302 lab=pcasu}
+C {lab_pin.sym} 620 2330 0 1 {name=l303 lab=pcasu}
+C {lab_pin.sym} 620 2300 0 1 {name=l304 lab=vdd}
+T {MPOUTC/96: four times its density} 640 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2300 0 0 {name=MPLD3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 880 2300 0 0 {name=l306 lab=an2}
+C {lab_pin.sym} 920 2330 0 1 {name=l307 lab=an2}
+C {lab_pin.sym} 920 2300 0 1 {name=l308 lab=vdd}
+T {diode for MNINN} 940 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=MPLD4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 1180 2300 0 0 {name=l310 lab=an2}
+C {lab_pin.sym} 1220 2330 0 1 {name=l311 lab=an3}
+C {lab_pin.sym} 1220 2300 0 1 {name=l312 lab=vdd}
+T {equal to MPLD3} 1240 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2300 0 0 {name=MNLD3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2270 0 1 {name=l313 lab=an3}
+C {lab_pin.sym} 1480 2300 0 0 {name=l314 lab=an3}
+C {lab_pin.sym} 1520 2330 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 1520 2300 0 1 {name=l316 lab=vss}
+T {equal to MNLD1} 1540 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2300 0 0 {name=MNLD4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2270 0 1 {name=l317 lab=vpg}
+C {lab_pin.sym} 1780 2300 0 0 {name=l318 lab=an3}
+C {lab_pin.sym} 1820 2330 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1820 2300 0 1 {name=l320 lab=vss}
+T {pulls vpg down to about 0.1 V} 1840 2230 0 0 0.2 0.2 {}
+T {Up cascode gate from a branch of the same code: Icp/24 through a copy of the up switch and a diode} 0 2080 0 0 0.25 0.25 {}
+T {at four times the output cascode's density, so MPOUT keeps about one overdrive above the switch drop.} 0 2110 0 0 0.25 0.25 {}
+T {With the fixed gate from RP the up current stopped near 330 to 365 uA at ss and 125 C. MPCC keeps pcas.} 0 2140 0 0 0.25 0.25 {}
+T {The NMOS half of the amplifier drives vpg through mirrors, so vpg can fall to about 0.1 V at vcp 0.8 V with gain.} 0 2420 0 0 0.25 0.25 {}
