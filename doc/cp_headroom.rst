@@ -5,9 +5,14 @@ The pump's output stacks are a mirror, a switch and a cascode on each side (``MP
 ``MPSW``, ``MPOUTC`` up and ``MNOUT``, ``MNSW``, ``MNOUTC`` down), and the replica branch
 copies them at half width (``MPREP``, ``MPREPS``, ``MPREPC`` and ``MNREP``, ``MNREPS``,
 ``MNREPC``). At vcp 0.8 V and a 1.14 V supply the up stack has 0.34 V for its three devices, and
-at vcp 0.4 V the down stack has 0.4 V. The mirrors and cascodes must stay in saturation there
-up to code 15, so that the up current follows the replica and the amplifier sees a mirror with
-gain. The switches run in triode by design and are not judged.
+at vcp 0.4 V the down stack has 0.4 V. The up cascodes take their gate ``pcasu`` from a branch
+that carries Icp/24 of the same code (``MNCB``, ``MPCBS``, ``MPCBD``), so the gate falls as the
+code raises the current, and the 16 um up switches drop 0.03 to 0.08 V at code 15.
+
+The replica copies each stack's drain voltages, so the error amplifier sets the up current equal
+to the down current whether or not a mirror is in saturation, as long as the amplifier keeps its
+gain. That gain is judged by its own row (``amplifier_dc_gain``, at least 30 dB at codes 8 and
+15), and the current match by ``pump_current_match``. This deck shows where each device sits.
 
 Bench
 -----
@@ -28,35 +33,39 @@ figure                    meaning
 ========================  ==========================================================================
 
 Each point's margins, vpg, rep and the two currents are also printed on ``point`` lines, so you
-can see where a device leaves saturation. The deck is not yet listed in the sign-off
-configurations. To run it by hand, include the kit's corner libraries and the bias and pump
-netlists as the run deck of a ``signoff sim`` run does.
+can see where a device leaves saturation. No row reads the deck, so the sign-off configurations
+do not list it. To run it, add it as a deck bench (``name = "cp_headroom"``) to a copy of
+``signoff/towlok.toml`` or ``crossings/crossings.toml`` and run ``signoff sim`` on that copy.
 
 Results
 -------
 
-The table is from hand runs of the deck on the schematic netlist (``build/netlist/cp.spice``,
-with the amplifier's new compensation), 2026-12-21 from 19:30, at five corners: tt, ss_hot (ss, 1.14 V, 125 C, wcs), ff_cold (ff,
-1.26 V, -40 C, bcs), ss_cold (ss, 1.14 V, -40 C, wcs) and ff_hot (ff, 1.14 V, 125 C, bcs).
-Margins are in mV, and each is the smallest over the points of that corner.
+The table is from ``signoff sim`` runs of the deck on the schematic netlist (a configuration
+that lists the deck as a bench, 2026-12-22 near 06:30), at the five corners and at the crossing
+ss_bcs_hot (ss, bcs passives, 1.14 V, 125 C). Margins are in mV, and each is the smallest over
+the points of that corner.
 
-=========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
-corner     MPOUT  MPOUTC  MPREP  MPREPC  MNOUT  MNOUTC  MNREP  MNREPC  code 15 short %
-=========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
-tt         -478   34      -476   41      -95    85      -96    80      13.0
-ss_hot     -569   7       -566   39      -162   38      -167   -96     23.9
-ff_cold    -354   60      -353   63      -80    124     -81    128     6.4
-ss_cold    -502   94      -500   107     -56    101     -66    -78     23.5
-ff_hot     -363   -25     -361   -23     -209   65      -209   75      6.8
-=========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+corner      MPOUT  MPOUTC  MPREP  MPREPC  MNOUT  MNOUTC  MNREP  MNREPC  code 15 short %
+==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
+tt          -102   -32     -103   -38     -95    85      -95    94      0.28
+ss_hot      -128   -146    -128   -152    -162   38      -162   48      0.72
+ff_cold     -82    4       -82    -2      -80    124     -80    133     0.30
+ss_cold     -110   40      -110   38      -56    101     -56    106     0.09
+ff_hot      -101   -221    -102   -230    -209   65      -209   87      1.09
+ss_bcs_hot  -141   -237    -141   -241    -228   16      -228   24      0.82
+==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
 
-Both mirrors run in triode at every corner, and the up mirror deeply so at code 15. At vcp
-0.8 V and 1.14 V the amplifier pulls vpg to 0.08 V at tt and to its rail at ss_hot and ss_cold,
-so rep is no longer held at vcp. The up current at code 15 then falls short by up to 23.9 %
-(ss_hot, vcp 0.8 V, 1.14 V). The cascodes keep a small margin, except the up cascode at ff_hot
-(vcp 0.8 V, code 8) and the down replica cascode at the slow corners (code 15). The
-stacks are therefore not yet in saturation. The attempts to widen them are in the failure note
-"Pump stacks out of saturation".
+The amplifier holds vpg between 0.46 and 0.73 V and rep within 2 to 23 mV of vcp at every point,
+so the up current follows the replica at codes 8 and 15 (at most 1.09 % short). Both mirrors run
+in triode, and at the hot corners so does the up cascode at code 15 and vcp 0.8 V. Its gate falls
+with the code so that the mirror keeps enough drain voltage for the amplifier's gain, and the
+shortfall moves to the cascode. With the branch's diode twice as wide (3.2 um, a gate about 60 mV
+higher) the up cascode came within 21 to 86 mV of saturation at tt, ff_cold and ss_cold, but
+stayed 95 to 222 mV short at the hot corners while the mirror lost another 70 to 85 mV, so the
+1.6 um diode was kept (hand run of this deck on a netlist copy, 2026-12-22 near 06:40). The
+committed pump before this change kept its up cascode in saturation except at ff_hot, but left the
+up mirror 354 to 569 mV short, the amplifier on its rail and code 15 up to 23.9 % short.
 
 Saturation floor of the up stack
 --------------------------------
@@ -124,3 +133,9 @@ switches above, ff_hot     15     -42     14     -52     -1     37      3       
 
 The bias tap's runs are hand runs of this deck and of the pump bench on the schematic netlist
 with the kit's corner libraries, 2026-12-21 from 18:15.
+
+Two more stacks met the current match, the amplifier's gain and margin and the static phase error
+on the schematic, but with less margin than the committed one (failure notes "Pump without the up
+output cascode" and "Wider pump switches for code 15"). The first drops the up cascodes and holds the up dump
+node at vcp with a second amplifier, and the second keeps the fixed cascode gate with 32 um up
+switches, 24 um down switches and a long NMOS input pair.
