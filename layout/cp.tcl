@@ -113,17 +113,18 @@ lappend rows [list n up {} {} [list \
     [list seg 1 0.13 {d2 nd} icp2] \
     [list seg 1 0.13 {d1 nd} icp1] \
     [list seg 1 0.13 {d0 nd} icp0] \
-    [list seg 0.5 0.52 {ap1 ap1 vss vpg vss ap1 ap1} ap1] \
+    [list seg 2 2 {ap1 ap1 vss vpg vss ap1 ap1} ap1] \
+    [list seg 2 2 {an3 an3 vss vpg vss an3 an3} an3] \
     [list seg 0.5 0.13 {vss presetb} preset] \
     [list seg 1 0.13 {nb nbp} preset] \
     [list seg 1 0.13 {vss nbp} presetb] \
     [list seg 0.5 0.13 {vss kb} k]]]
 
-# Down mirror: output, replica and diode interdigitated
+# Down mirror: output, replica and diode interdigitated, one MNCB finger at each inner end
 lappend rows [list n up {} {} [list \
-    [list mseg 3.2 0.52 [pairs vss $nmirror_half] nd] \
+    [list mseg 3.2 0.52 [list {*}[pairs vss $nmirror_half] pcasu] nd] \
     axis tap \
-    [list mseg 3.2 0.52 [pairs vss [lreverse $nmirror_half]] nd]]]
+    [list mseg 3.2 0.52 [list pcasu {*}[pairs vss [lreverse $nmirror_half]]] nd]]]
 
 # Down switches, dump on both sides of the output switch
 lappend rows [list n up {} {} [list \
@@ -144,12 +145,12 @@ lappend rows [list n up {first dno last {vss vcp}} {first {vss vcp vss}} [list \
     tap \
     [list mseg 1.6 0.26 [alternate dnd vdd 24] ibo] \
     [list seg 2 0.13 {vcp pre} preset] \
-    [list seg 2 0.26 {an1 an1 tn vpg tn an1 an1} {an1 rep vcp vcp rep an1}] \
+    [list seg 2 0.26 {an1 an1 tn an2 tn an1 an1} {an1 rep vcp vcp rep an1}] \
     [list seg 4 1 {bd bd bt bo bt bd bd} {bd vcp vmid vmid vcp bd}]]]
 
 # Up cascodes, facing the down cascodes across the vcp channel
 lappend rows [list p down {first upo last {vss vcp}} {first {vss vcp vss}} [list \
-    [list mseg 6.4 0.13 [alternate uprc rep 12] pcas] \
+    [list mseg 6.4 0.13 [alternate uprc rep 12] pcasu] \
     tap \
     [list mseg 6.4 0.13 [alternate upd vss 12] pcaso] \
     tap \
@@ -159,12 +160,15 @@ lappend rows [list p down {first upo last {vss vcp}} {first {vss vcp vss}} [list
     [list seg 4 0.13 {vcp pre} presetb] \
     [list seg 4 0.26 {ap1 ap1 tp vpg tp ap1 ap1} {ap1 rep vcp vcp rep ap1}]]]
 
-# Up switches
+# Coded branch's switch and diode, then the up switches, dump on both sides of the output switch
+# Every switch finger shares its drain column with its neighbour, so upo and upd carry equal junctions.
 lappend rows [list p down {} {} [list \
-    [list seg 4 0.13 {upr uprc} vss] \
-    [list seg 4 0.13 {upd upm} up] \
-    axis [list seg 4 0.13 {upo upm upo} upb] \
-    [list seg 4 0.13 {upm upd} up]]]
+    [list seg 0.67 0.13 {vdd pcbs} vss] \
+    [list seg 1.6 0.13 {pcbs pcasu} pcasu] \
+    [list seg 4 0.13 {upr uprc upr} vss] \
+    [list seg 4 0.13 {upm upd upm} up] \
+    axis [list seg 4 0.13 {upm upo upm upo upm} upb] \
+    [list seg 4 0.13 {upm upd upm} up]]]
 
 # Up mirror
 lappend rows [list p down {} {} [list \
@@ -181,7 +185,8 @@ lappend rows [list p down {} {} [list \
 # Small pmos: bias cascode, amplifier loads, preset buffer and logic
 lappend rows [list p down {} {} [list \
     [list seg 6.4 0.13 {xpc vpc} pcas] \
-    [list seg 1 0.52 {an1 an1 vdd vpg vdd an1 an1} an1] \
+    [list seg 4 2 {an1 an1 vdd vpg vdd an1 an1} an1] \
+    [list seg 4 2 {an2 an2 vdd an3 vdd an2 an2} an2] \
     [list seg 1 0.13 {vdd presetb} preset] \
     [list seg 4 1 {bd vdd bo} bd] \
     [list seg 1 0.13 {vdd bo} kb] \
@@ -191,7 +196,7 @@ lappend rows [list p down {} {} [list \
 
 # Resistors, one per row except the three short ones
 lappend rows [list r up {} {} [list [list res 96 {ib ibo}]]]
-lappend rows [list r up {} {} [list [list res 96 {pcas pcaso}]]]
+lappend rows [list r up {} {} [list [list res 96 {pcasu pcaso}]]]
 lappend rows [list r up {} {} [list [list res 32 {vpc pcas}] [list res 18 {ib nb}] [list res 7 {ccz rep}]]]
 
 # Capacitors: name, size, top plate net, bottom plate net

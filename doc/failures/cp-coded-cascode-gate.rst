@@ -129,7 +129,8 @@ Attempts
   replica cascode ``MNREPC`` is now in saturation at every corner, because rep is held at vcp.
 
 Status
-  Closed in the schematic by variant 5, and the layout is not yet redrawn. The coded gate alone (variant 3) meets every row except
+  Closed by variant 5, in the schematic and in the layout ("Charge pump layout", where the
+  extraction is compared with the schematic). The coded gate alone (variant 3) meets every row except
   the amplifier's DC loop gain at ss_bcs_hot, code 15, vcp 0.8 V, which reads 18.28 dB against 30
   with the current match there at 0.02 %. At that point the 8 um up switch takes 0.26 V of the
   0.34 V, and the rest of the stack runs in triode whatever its gate. With ``pcasu`` replaced by a

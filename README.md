@@ -123,9 +123,10 @@ A run at tt on commit ab6308c (2026-12-21 from 23:44), before the loop bench's p
 3.23 ps, 0, 0.25 ps and 5.2 % in 16.1 minutes. All three took under 30 minutes on this machine, while the run of 2026-12-21 from 06:51 took 48 minutes
 at tt on a slower one, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
 
-The drawn pump measures 178.0 x 219.0 um (38997 um2, `cp.area_um2`) with 1543 fF of extracted
+The drawn pump measures 178.0 x 225.0 um (40065 um2, `cp.area_um2`) with 1622 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml`, SIGNOFF PASS, 1 minute, in the same CI run).
+(`signoff run signoff/cp.toml -j 3` on 2026-12-22 from 06:53, SIGNOFF PASS, 3 minutes, after the
+layout was redrawn for the coded up cascode gate; see `doc/layout.rst`).
 
 The logic synthesises to 1231 cells and 19030 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
