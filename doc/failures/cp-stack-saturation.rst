@@ -70,8 +70,10 @@ Status
      0.8 V, because the cascode no longer cuts off between pulses ("Pump headroom", Other stacks
      tried).
 
-  The pending rows ``pump-stack-saturation`` and ``pump-code-15`` hold the committed pump's
-  figures. The amplifier's phase margin and the static phase error are judged by their own rows.
+  The pending rows ``pump-stack-saturation`` and ``pump-code-15`` held the pump's figures at the
+  time. The coded cascode gate of design review E9 then closed code 15 (failure note "Up cascode
+  gate from a coded branch"), and ``pump-stack-saturation`` now holds the up cascode's shortfall
+  at the hot corners with the figures of "Pump headroom".
 
 Run
   Hand runs in ``build/hand/`` of the working copy, 2026-12-21 from 14:55: the headroom deck

@@ -244,7 +244,11 @@ up source, two switches held on and a replica down source) at vcp by driving the
 current mirror. The up current then equals the down current at the output's own voltage, over
 0.4 to 0.8 V and over the supply. The output switches sit below the cascodes, and each steers its
 source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
-node sees only its own branch. The amplifier's Miller capacitor has a nulling resistor in series,
+node sees only its own branch. The up cascodes take their gate from a small branch that carries
+Icp/24 of the same code through a copy of the up switch and a diode, so the gate falls as the code
+raises the current and the amplifier keeps its gain up to code 15 at 1.14 V and 125 C. Its NMOS
+input pair drives vpg through mirrors, so vpg can fall below the pair's tail when vcp is high.
+The amplifier's Miller capacitor has a nulling resistor in series,
 and a second capacitor holds the mirror gate vpg to vdd, because the up mirror runs in triode and
 without them the loop had no phase margin at ss_hot. While `preset` is high, a two-stage amplifier in the pump holds vcp
 at vmid through the preset gate, and it draws nothing once `preset` falls.
