@@ -44,8 +44,11 @@ cvvar vvar 0 1p
 .ic v(xdiv8.first_reset)=0 v(xdiv8.first_stack1)=0
 .ic v(xdiv8.first_stack2)=0 v(xdiv8.second_stack2)=0 v(xdiv8.third_stack2)=0 v(xdiv8.fourth_stack2)=0
 
-* Hold gmin stepping to ten steps, because on the transistors only source stepping finds the operating point
-.option gminsteps=10 noopiter
+* Find the operating point by dynamic gmin stepping
+* Source stepping and a fixed gmin ladder both stall where the bias cell's beta multiplier turns on, near 0.18 V
+* of supply at ss and -40 C, and some mismatch samples never get past it. Dynamic gmin stepping ends at the
+* same gmin, so it finds the same operating point wherever the other methods converge.
+.option gminsteps=1 noopiter
 
 .control
 set num_threads=1
