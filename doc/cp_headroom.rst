@@ -41,31 +41,32 @@ Results
 -------
 
 The table is from ``signoff sim`` runs of the deck on the schematic netlist (a configuration
-that lists the deck as a bench, 2026-12-22 near 06:30), at the five corners and at the crossing
+that lists the deck as a bench, 2026-12-23 near 01:15), at the five corners and at the crossing
 ss_bcs_hot (ss, bcs passives, 1.14 V, 125 C). Margins are in mV, and each is the smallest over
 the points of that corner.
 
 ==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
 corner      MPOUT  MPOUTC  MPREP  MPREPC  MNOUT  MNOUTC  MNREP  MNREPC  code 15 short %
 ==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
-tt          -102   -32     -103   -38     -95    85      -95    94      0.28
-ss_hot      -128   -146    -128   -152    -162   38      -162   48      0.72
-ff_cold     -82    4       -82    -2      -80    124     -80    133     0.30
-ss_cold     -110   40      -110   38      -56    101     -56    106     0.09
-ff_hot      -101   -221    -102   -230    -209   65      -209   87      1.09
-ss_bcs_hot  -141   -237    -141   -241    -228   16      -228   24      0.82
+tt          -121   1       -122   -5      -63    65      -63    73      0.23
+ss_hot      -135   -79     -136   -86     -118   13      -118   22      0.47
+ff_cold     -97    35      -97    29      -50    107     -50    117     0.24
+ss_cold     -125   57      -125   56      -29    82      -29    86      0.08
+ff_hot      -116   -117    -117   -127    -150   42      -150   64      0.85
+ss_bcs_hot  -153   -178    -153   -183    -168   -9      -168   -1      0.74
 ==========  =====  ======  =====  ======  =====  ======  =====  ======  ===============
 
-The amplifier holds vpg between 0.46 and 0.73 V and rep within 2 to 23 mV of vcp at every point,
-so the up current follows the replica at codes 8 and 15 (at most 1.09 % short). Both mirrors run
-in triode, and at the hot corners so does the up cascode at code 15 and vcp 0.8 V. Its gate falls
-with the code so that the mirror keeps enough drain voltage for the amplifier's gain, and the
-shortfall moves to the cascode. With the branch's diode twice as wide (3.2 um, a gate about 60 mV
-higher) the up cascode came within 21 to 86 mV of saturation at tt, ff_cold and ss_cold, but
-stayed 95 to 222 mV short at the hot corners while the mirror lost another 70 to 85 mV, so the
-1.6 um diode was kept (hand run of this deck on a netlist copy, 2026-12-22 near 06:40). The
-committed pump before this change kept its up cascode in saturation except at ff_hot, but left the
-up mirror 354 to 569 mV short, the amplifier on its rail and code 15 up to 23.9 % short.
+The amplifier holds vpg between 0.45 and 0.73 V and rep within 2 to 23 mV of vcp at every point,
+so the up current follows the replica at codes 8 and 15 (at most 0.85 % short). Both mirrors run
+in triode, and at the hot corners so does the up cascode at code 15 and vcp 0.8 V. At ss_bcs_hot
+and vcp 0.4 V the down cascode and its replica sit 9 and 1 mV inside triode, where the replica
+copies them as it copies the mirrors. The up cascode's gate falls with the code so that the
+mirror keeps enough drain voltage for the amplifier's gain, and the shortfall moves to the
+cascode. With the branch's diode twice as wide (3.2 um, a gate about 60 mV higher) the up cascode
+came within 21 to 86 mV of saturation at tt, ff_cold and ss_cold, but stayed 95 to 222 mV short
+at the hot corners while the mirror lost another 70 to 85 mV, so the 1.6 um diode was kept (hand
+run of this deck on a netlist copy of the pump with 1.6 um down cascode fingers, 2026-12-22 near
+06:40).
 
 Saturation floor of the up stack
 --------------------------------

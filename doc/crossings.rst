@@ -449,8 +449,46 @@ about 3 ps further towards fb early, and its spread is about the same (sigma 8.1
 samples). Both runs are ``signoff sim`` of the pump bench with ``--samples 10`` from the copy of
 the crossings configuration with the pump's extraction, 2026-12-22 from 07:05 (new pump) and
 07:15 (the pump of commit 4251331). At tt the mismatch row of the sign-off reads at most 12.03 ps
-on the extracted pump (30 runs, same day from 07:15). The slow, cold corner is not a corner of
-that row, and the miss stands in ``signoff/pending`` as ``pump-mismatch-ss-cold``.
+on the extracted pump (30 runs, same day from 07:15). That pump therefore missed the static phase
+error row in the mismatch run at ss_cold, which is one of the row's corners.
+
+Pump with the wider down cascodes
+---------------------------------
+
+The down cascodes are now 1.5 times as wide on 3.2 um fingers, the down dump switches are wider
+than the output switch, and the up output cascode's end dummies stand on vcp (failure note on the
+mismatch run at ff_hot and ss_cold). ss_cold and ff_hot are sign-off corners, where the project
+row ``static_phase_error_mismatch_corners`` runs the pump bench's mismatch samples. On the
+extracted pump, with nominal devices and code 8 for the pump bench and codes 8 and 15 for the
+others, the other crossings read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Static phase error (signed ps, vctrl 0.4 / 0.6 / 0.8 V)
+     - Current match, worst (%)
+     - Loop gain, least (dB)
+     - Phase margin, least (degrees)
+   * - ss_bcs
+     - -0.82 / -2.93 / -2.30
+     - 0.13
+     - 52.2
+     - 89.4
+   * - ff_wcs
+     - +9.35 / +5.75 / +4.28
+     - 0.31
+     - 56.7
+     - 76.4
+   * - ss_bcs_hot
+     - +4.35 / +0.13 / -4.92
+     - 0.69
+     - 40.6
+     - 85.2
+
+Every row is met at every crossing. These are ``signoff sim`` runs of the pump, pump_match and
+cp_loopgain benches from a copy of ``crossings/crossings.toml`` that names the pump's extraction,
+2026-12-23 from 01:10.
 
 Open cases
 ----------

@@ -14,9 +14,12 @@ Floorplan
 ---------
 
 The devices stand in rows of one kind, from the bottom up. Every row is a string of generator
-calls (segments) that share diffusion inside a segment, with substrate or well ties between
-segments no more than 30 um apart. The rows that carry the output path are centred on one
-vertical axis, so that the down and up sides, their switches and the output lie above each other.
+calls (segments) that share diffusion inside a segment. A substrate or well tie is placed before
+any segment that would end more than 30 um past the last tie, so ties stand at most 30.2 um apart
+wherever the segments are shorter than that. Each half of the down mirror is one segment of
+37.2 um, and its ties stand 38.9 um apart. The rows that carry the output path are centred on one
+vertical axis, 65 um from the cell's left edge, so that the down and up sides, their switches and
+the output lie above each other.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +90,62 @@ the two devices share. The loads are 2 um long, in 2 um fingers in row 2 and 4 u
 row 10.
 
 The output switch stands between two halves of its dump switch, and the output cascode between two
-halves of its dump cascode, on both sides, so the dump side is the mirror image of the output side.
+halves of its dump cascode, on both sides, and each pair of halves is symmetric about its output
+device.
 On the up side every switch finger shares its drain column with its neighbour. ``MPSW`` (four 4 um
 fingers) has two ``upo`` columns between three ``upm`` columns, each half of ``MPDUMP`` has one
-``upd`` column between two ``upm`` columns, and ``MPREPS`` has one ``uprc`` column. The extraction
-gives ``upo`` and ``upd`` the same junction, 3.04 um2 with 17.5 um of perimeter. The down switches
-keep their two fingers around a shared ``dnm`` column.
+``upd`` column between two ``upm`` columns, and ``MPREPS`` has one ``uprc`` column. The down switch
+``MNSW`` keeps its two 2 um fingers around a shared ``dnm`` column, with one 2.7 um ``MNDUMP``
+finger on each side.
+
+The cascodes are drawn in the fingers below, one segment per device or half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Finger (um)
+     - Segments
+     - Outer columns
+   * - ``MNOUTC``
+     - 3.2/0.26
+     - one of 36 fingers, on the axis
+     - ``dno``
+   * - ``MNDUMPC``
+     - 3.2/0.26
+     - two halves of 18
+     - ``dnd``
+   * - ``MNREPC``
+     - 3.2/0.26
+     - one of 18
+     - ``dnrc``
+   * - ``MNDNC``
+     - 3.2/0.26
+     - one of 3, with no dummies
+     - ``xndc`` at the left, ``nd`` at the right
+   * - ``MPOUTC``
+     - 6.4/0.13
+     - one of 24, on the axis
+     - ``vcp``
+   * - ``MPDUMPC``
+     - 6.4/0.13
+     - two halves of 12
+     - ``upd``
+   * - ``MPREPC``
+     - 6.4/0.13
+     - one of 12
+     - ``uprc``
+
+In every cascode segment the drain columns (``vcp``, ``vdd``, ``vss``, ``rep`` or ``nd``) alternate
+with the source columns. The 3.2 um down fingers need half the ``dno`` columns and stubs that
+1.6 um fingers of the same total width would, and ``MPOUTC`` starts and ends on ``vcp``, so that
+its end dummies do not stand on ``upo`` (see End dummies in the extraction). Substrate ties stand
+on both sides of ``MNOUTC``, so the down cascode row keeps its ties within 30.2 um.
 
 Every matched segment ends in one dummy finger at each side. Its gate is tied to the column it
-shares, so it is off, and LVS drops it as a shorted device. Note that a dummy whose gate sits on
-the mirror gate is a live device to LVS (failure note "Pump dummies kept as devices by LVS").
+shares, and its outer column is on the same net, so it is off, and LVS drops it as a shorted
+device. Note that a dummy whose gate sits on the mirror gate is a live device to LVS (failure note
+"Pump dummies kept as devices by LVS").
 
 Wiring
 ------
@@ -111,11 +160,12 @@ The output ``vcp`` leaves the down and up cascodes on the two tracks in the midd
 between rows 5 and 6, each with a grounded track on its outer side. The devices on ``vcp`` (the
 preset gate, the amplifier's input pairs and the preset buffer's pair) stand right of the dump
 cascodes in the same two rows. The preset gate joins the output tracks, and the input pairs see
-``vcp`` on a gate track between two grounded tracks, below row 5 and above row 6. One Metal3 trunk, 67.6 um from the cell's left edge and
-32.4 um long over the output cascodes, joins the four tracks, with a grounded Metal3 trunk 0.6 um
-on each side over its whole length. The four ``vcp`` tracks are 46, 50, 24 and 20 um long. The
-switch drives (``dn``, ``dnb``, ``up``, ``upb``) stay in the channels on the far sides of the
-switch rows, 16 um or more from any ``vcp`` wire, and their trunks do not reach the cascode rows.
+``vcp`` on a gate track between two grounded tracks, below row 5 and above row 6. One Metal3
+trunk, 67.0 um from the cell's left edge and 32.4 um long over the output cascodes, joins the four
+tracks, with a grounded Metal3 trunk 0.6 um on each side over its whole length. From the bottom
+up, the four ``vcp`` tracks are 38.2, 38.7, 24.5 and 28.6 um long. The switch drives (``dn``,
+``dnb``, ``up``, ``upb``) stay in the channels on the far sides of the switch rows, 15.6 um or
+more from any ``vcp`` wire, and their trunks do not reach the cascode rows.
 
 Magic writes no EXTBlock (111/0) over ``rppd``, so ``layout/extblock.py`` adds it over each
 resistor's p+ implant after Magic has written the GDS, as the kit's own cell draws it. Resistors
@@ -125,10 +175,9 @@ Results
 -------
 
 The figures below come from ``make layout`` and ``make extract`` and from
-``signoff run signoff/cp.toml -j 3`` on 2026-12-22 from 06:53 (SIGNOFF PASS), on the pump with
-the up cascode gate ``pcasu`` from the coded branch and 16 um up switches. Capacitances are
-extracted wiring capacitance (``Cw`` in ``build/extracted/cp.spice``), without the junctions,
-which the device lines carry.
+``signoff run signoff/cp.toml -j 3`` on 2026-12-23 from 01:10 (SIGNOFF PASS, 3.1 minutes).
+Capacitances are extracted wiring capacitance (``Cw`` in ``build/extracted/cp.spice``), without
+the junctions, which the device lines carry.
 
 .. list-table::
    :header-rows: 1
@@ -140,41 +189,193 @@ which the device lines carry.
    * - LVS against ``build/netlist/cp.spice``
      - match, 78 devices and 14 ports
    * - Cell size
-     - 178.0 x 225.0 um (``cp.area_um2`` = 40065)
+     - 178.0 x 225.05 um (``cp.area_um2`` = 40083, from the GDS bounding box of 178.06 x 225.11 um)
    * - Joined extraction (``build/layout/cp_joined.spice``)
-     - 511 fingers in 117 devices
+     - 480 fingers, 40 of them end dummies, in 118 devices
    * - Wiring capacitance (``cp.wiring_fF``)
-     - 1622 fF
+     - 1561 fF
    * - ``vcp``
-     - 126 fF (62 to vss, 27 to ``upo``, 21 to ``dno``)
+     - 118 fF (57 to vss, 27 to ``upo``, 16 to ``dno``)
    * - ``dno``, ``upo``
-     - 45 fF (21 to ``vcp``), 45 fF (27 to ``vcp``)
+     - 36 fF (16 to ``vcp``), 37 fF (27 to ``vcp``)
+   * - ``dnd``, ``upd``
+     - 67 fF, 62 fF
    * - ``nd``
-     - 106 fF
+     - 104 fF
    * - ``vpg``
      - 127 fF (54 to vdd, 47 to vss)
    * - ``rep``
-     - 75 fF (16 to ``dnrc``, 16 to ``uprc``)
+     - 68 fF (12 to ``dnrc``, 16 to ``uprc``)
    * - ``ccz`` (between ``XCC`` and ``XRZ``)
      - 35 fF
    * - ``pcas``, ``pcasu``
-     - 31 fF, 37 fF
+     - 30 fF, 37 fF
    * - ``ib``
-     - 53 fF
+     - 39 fF
    * - ``dn``, ``dnb``, ``up``, ``upb``
-     - 1.3, 1.8, 3.0, 2.5 fF
+     - 1.3, 2.4, 3.0, 2.5 fF
    * - ``vcp`` or ``rep`` to any of the four drives
      - none extracted
    * - ``pump_alone``, worst static phase error over the five corners
-     - 16.1 ps (ff_hot, vctrl 0.8 V), limit 20 ps
+     - 12.7 ps (ff_cold, vctrl 0.4 V), limit 20 ps
+
+Leaving the dummies aside, the extraction gives ``upo`` and ``upd`` the same junctions, 3.04 um2
+with 17.5 um of perimeter on the switch fingers and 29.2 um2 with 162.7 um on the cascode
+fingers. ``dno`` and ``dnd`` carry 21.9 um2 with 128.9 um each on the cascode fingers, and 1.36
+against 1.84 um2 on the switch fingers.
+
+End dummies in the extraction
+-----------------------------
+
+An end dummy has its gate and both columns on one net. Magic's extraction with the kit's technology
+file writes each of the 40 dummies with one terminal that takes both channel edges but the area of
+only one of its columns, and with a second, empty terminal (no length, no area). ext2spice fills
+that empty terminal, as ``as`` and ``ps``, with the Metal1 area and perimeter of the whole net for
+the first dummy on each net in the netlist, and with zero for every further one. The Metal1 figures
+are the third resistance class of the net's node in Magic's ``.ext`` file. The extract section of
+the kit's technology file lists that class as metal1, and its ndiff and pdiff classes are commented
+out. The netlist that the sign-off simulates (``build/extracted/cp.spice``, and the joined deck
+made from it) therefore carries on each such net one junction that no drawn diffusion accounts for.
+
+In this drawing 15 nets carry such a junction: ``vss`` and ``vdd``, where it lies across zero
+volts, ``an1``, ``an2``, ``an3``, ``ap1``, ``bd``, ``d0`` and ``pcasu``, and the nets in the table
+below. On each net of the table it is larger than the junctions of all the net's other fingers
+together. ``upo`` carries none, because ``MPOUTC`` ends on ``vcp``. The capacitance column is the
+difference between the dummy with and without its ``as`` and ``ps`` in a hand deck at tt, 27 C and
+0.3 V of reverse bias (2026-12-23 from 01:28).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - ``as`` (um2)
+     - ``ps`` (um)
+     - Junction capacitance added (fF)
+     - Wiring capacitance (fF)
+   * - ``dno``
+     - 31.86
+     - 258.1
+     - 33
+     - 36
+   * - ``dnd``
+     - 55.14
+     - 439.8
+     - 58
+     - 67
+   * - ``dnrc``
+     - 23.36
+     - 187.5
+     - 24
+     - 30
+   * - ``upd``
+     - 52.45
+     - 415.9
+     - 51
+     - 62
+   * - ``uprc``
+     - 22.48
+     - 179.2
+     - 21
+     - 28
+   * - ``vcp``
+     - 128.15
+     - 1009.2
+     - 129
+     - 118
+
+Both pump benches hold ``vcp`` with a source, so its junction acts only in the benches that
+close the loop. On the
+floating nodes it adds about as much capacitance as the wiring does, and it makes the dump side
+heavier than the output side in the simulated netlist (``dnd`` against ``dno``, ``upd`` against
+``upo``). The ``pump_alone`` figures below are given with and without it.
 
 Static phase error on the extraction
 ------------------------------------
 
-The pump bench of ``signoff/towlok.toml`` was run on the joined extraction and on the schematic
-with ``signoff sim signoff/towlok.toml pump --corner tt,ss_cold --samples 0 -j 3`` (``--out
-build/pump_ext``, then ``--schematic --out build/pump_sch``) on 2026-12-22 from 06:39. The
-bench reports the magnitude of the static phase error.
+The ``pump_alone`` bench of ``signoff/cp.toml`` runs the pump at code 8. Its extraction figures
+come from the sign-off run above, and its schematic figures from ``signoff sim signoff/cp.toml
+pump_alone --schematic --samples 0 -j 3`` (2026-12-23 from 01:21). The figures without the dummy
+junctions are hand runs (2026-12-23 from 01:33) of the sign-off run's decks, with the ``as`` and
+``ps`` of the 15 dummies above set to zero and the kit's ``.spiceinit`` beside each deck. The same
+hand run of one unchanged deck gave the sign-off run's figure. The figures are signed
+(``static_phase_error_signed_ps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, netlist
+     - vctrl 0.4 V (ps)
+     - 0.6 V (ps)
+     - 0.8 V (ps)
+   * - tt, extraction
+     - +11.9
+     - +8.5
+     - +8.6
+   * - tt, extraction without dummy junctions
+     - +15.5
+     - +12.0
+     - +11.7
+   * - tt, schematic
+     - +17.0
+     - +14.2
+     - +14.4
+   * - ss_hot, extraction
+     - +6.2
+     - +0.6
+     - -2.8
+   * - ss_hot, extraction without dummy junctions
+     - +10.6
+     - +5.1
+     - -0.3
+   * - ss_hot, schematic
+     - +4.5
+     - -0.2
+     - -4.8
+   * - ff_cold, extraction
+     - +12.7
+     - +8.9
+     - +7.7
+   * - ff_cold, extraction without dummy junctions
+     - +15.1
+     - +11.3
+     - +10.0
+   * - ff_cold, schematic
+     - +17.5
+     - +14.0
+     - +13.3
+   * - ss_cold, extraction
+     - -2.0
+     - -3.2
+     - +0.4
+   * - ss_cold, extraction without dummy junctions
+     - +0.5
+     - -0.8
+     - +0.5
+   * - ss_cold, schematic
+     - -6.0
+     - -5.9
+     - -4.1
+   * - ff_hot, extraction
+     - +8.1
+     - +4.5
+     - -2.5
+   * - ff_hot, extraction without dummy junctions
+     - +12.9
+     - +9.2
+     - +2.0
+   * - ff_hot, schematic
+     - +15.0
+     - +11.8
+     - +4.9
+
+The dummy junctions lower every figure, by 0.1 to 4.8 ps. Without them the worst figure is
++15.5 ps at tt and vctrl 0.4 V instead of +12.7 ps at ff_cold, against +17.5 ps on the schematic.
+
+The pump bench of ``signoff/towlok.toml`` was run on the joined extraction with ``signoff sim
+signoff/towlok.toml pump --samples 0 -j 3`` (2026-12-23 from 01:16) and on the schematic with
+``--schematic`` added (01:22). Its figures are signed here, the offset at zero net charge taken
+from the two runs that each ``run.log`` reports (``fb minus reference (s)`` and ``net charge
+(C)``). Its extraction runs carry the dummy junctions.
 
 .. list-table::
    :header-rows: 1
@@ -185,70 +386,60 @@ bench reports the magnitude of the static phase error.
      - 0.8 V (ps)
      - Charge slope at 0.6 V (uA)
    * - tt, extraction
-     - 0.25
-     - 1.45
-     - 1.17
-     - 325.5
+     - +5.8
+     - +2.9
+     - +2.6
+     - 319.0
    * - tt, schematic
-     - 2.60
-     - 0.75
-     - 0.82
-     - 335.7
+     - +9.4
+     - +7.0
+     - +7.0
+     - 324.7
+   * - ss_hot, extraction
+     - +8.2
+     - +3.6
+     - -0.7
+     - 305.3
+   * - ss_hot, schematic
+     - +10.8
+     - +6.9
+     - +3.3
+     - 311.7
+   * - ff_cold, extraction
+     - +6.3
+     - +3.8
+     - +2.9
+     - 349.8
+   * - ff_cold, schematic
+     - +10.6
+     - +8.3
+     - +7.7
+     - 351.7
    * - ss_cold, extraction
-     - 9.25
-     - 9.81
-     - 7.56
-     - 308.4
+     - -2.7
+     - -4.1
+     - -2.8
+     - 303.5
    * - ss_cold, schematic
-     - 11.33
-     - 11.98
-     - 9.77
-     - 316.9
-
-The extraction moves the error by at most 2.4 ps. Its charge slope is 3 % lower at both corners,
-while the DC up and down currents at tt, 0.6 V agree with the schematic's within 0.01 %, so the
-loss is dynamic. With the wiring capacitance of the switch and mirror nodes (``upo``, ``upd``,
-``upm``, ``dno``, ``dnd``, ``dnm`` and the replica's) left out of the extracted deck, the slope at
-tt, 0.6 V is 336.0 uA again. Such decks are copies of a run's deck with some ``Cw`` lines removed,
-run by hand with ngspice.
-
-The ``pump_alone`` bench of ``signoff/cp.toml`` moves more at ff_hot. Its extraction figures come
-from the sign-off run above, and its schematic figures from ``signoff sim signoff/cp.toml
-pump_alone --corner ff_hot,ss_cold --schematic --samples 0 -j 3 --out build/pa_sch`` (06:48).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, netlist
-     - vctrl 0.4 V (ps)
-     - 0.6 V (ps)
-     - 0.8 V (ps)
+     - -3.3
+     - -4.1
+     - -1.7
+     - 309.9
    * - ff_hot, extraction
-     - -6.9
-     - -8.1
-     - -16.1
+     - +5.6
+     - +2.5
+     - -3.9
+     - 350.0
    * - ff_hot, schematic
-     - +1.6
-     - 0.0
-     - -7.2
-   * - ss_cold, extraction
-     - -13.0
-     - -8.4
-     - -5.5
-   * - ss_cold, schematic
-     - -12.6
-     - -12.7
-     - -11.1
+     - +11.1
+     - +8.3
+     - +2.0
+     - 355.3
 
-The figures are signed. At ff_hot the extraction shifts the error by 8 to 9 ps. The cause is the
-wiring on ``dno``, the node between ``MNSW`` and ``MNOUTC``. Its 45 fF, of which 21 fF face
-``vcp`` along the 48 interleaved cascode columns, must be pulled down through the switch each time
-it turns on, which delays the down current. With only the ``Cw`` lines of ``dno`` removed, ff_hot
-at 0.6 V reads +1.2 ps. The down side is drawn as before, and the previous layout with its own
-schematic (commit ``d3dbcab``, same commands) shifted by the same 8 to 9 ps at ff_hot: +6.3, +7.1
-and -0.3 ps on the schematic against -2.8, -1.1 and -9.1 ps on the extraction.
+On this bench the extraction moves the error by at most 5.9 ps (ff_hot, vctrl 0.8 V), and its
+charge slope at 0.6 V is 0.5 to 2.1 % lower than the schematic's.
 
-The planted fault ``tests/faults/cp_cascode_width.patch`` draws ``MNOUTC`` with 1.5 um fingers,
-and LVS must refuse it (``[[fault]]`` in ``signoff/cp.toml``). The faults check of the same run
-passed. On a patched copy of the project, ``signoff run signoff/cp.toml --only lvs`` reported
-``XMNOUTC`` with W = 72 um in the layout against 76.8 um in the schematic.
+The planted fault ``tests/faults/cp_cascode_width.patch`` draws ``MNOUTC`` with 3.0 um fingers,
+and LVS must refuse it (``[[fault]]`` in ``signoff/cp.toml``). The faults check of the sign-off
+run above caught it, reporting ``XMNOUTC`` with W = 108 um in the layout against 115.2 um in the
+schematic.

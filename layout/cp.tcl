@@ -130,31 +130,33 @@ lappend rows [list n up {} {} [list \
 lappend rows [list n up {} {} [list \
     [list seg 0.33 0.13 {xnd xndc} vdd] \
     [list seg 2 0.13 {dnr dnrc} vdd] \
-    [list seg 2 0.13 {dnd dnm} dnb] \
+    [list seg 2.7 0.13 {dnd dnm} dnb] \
     axis [list seg 2 0.13 {dno dnm dno} dn] \
-    [list seg 2 0.13 {dnm dnd} dnb]]]
+    [list seg 2.7 0.13 {dnm dnd} dnb]]]
 
 # Down cascodes, then the devices on vcp beside them, which keeps vcp short
+# Tall fingers halve the columns and stubs on dno, the output cascode's floating source.
 lappend rows [list n up {first dno last {vss vcp}} {first {vss vcp vss}} [list \
-    [list seg 1.6 0.26 [alternate xndc nd 4] ib] \
-    [list mseg 1.6 0.26 [alternate dnrc rep 24] ib] \
+    [list seg 3.2 0.26 [alternate xndc nd 3] ib] \
+    [list mseg 3.2 0.26 [alternate dnrc rep 18] ib] \
     tap \
-    [list mseg 1.6 0.26 [alternate dnd vdd 24] ibo] \
+    [list mseg 3.2 0.26 [alternate dnd vdd 18] ibo] \
     tap \
-    axis [list mseg 1.6 0.26 [alternate dno vcp 48] ibo] \
+    axis [list mseg 3.2 0.26 [alternate dno vcp 36] ibo] \
     tap \
-    [list mseg 1.6 0.26 [alternate dnd vdd 24] ibo] \
+    [list mseg 3.2 0.26 [alternate dnd vdd 18] ibo] \
     [list seg 2 0.13 {vcp pre} preset] \
     [list seg 2 0.26 {an1 an1 tn an2 tn an1 an1} {an1 rep vcp vcp rep an1}] \
     [list seg 4 1 {bd bd bt bo bt bd bd} {bd vcp vmid vmid vcp bd}]]]
 
 # Up cascodes, facing the down cascodes across the vcp channel
+# The output cascode's end dummies stand on vcp, not on its floating source upo.
 lappend rows [list p down {first upo last {vss vcp}} {first {vss vcp vss}} [list \
     [list mseg 6.4 0.13 [alternate uprc rep 12] pcasu] \
     tap \
     [list mseg 6.4 0.13 [alternate upd vss 12] pcaso] \
     tap \
-    axis [list mseg 6.4 0.13 [alternate upo vcp 24] pcaso] \
+    axis [list mseg 6.4 0.13 [alternate vcp upo 24] pcaso] \
     tap \
     [list mseg 6.4 0.13 [alternate upd vss 12] pcaso] \
     [list seg 4 0.13 {vcp pre} presetb] \

@@ -29,7 +29,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=nb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=xib}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {density of MNOUTC} 340 -70 0 0 0.2 0.2 {}
+T {1.5 x the density of MNOUTC at code 8} 340 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNM l=0.5u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=pcas}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=nb}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2120 230 0 1 {name=l63 lab=xnd}
 C {lab_pin.sym} 2120 200 0 1 {name=l64 lab=vss}
 T {MNSW/12, held on} 2140 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNDNC l=0.26u w=1.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNDNC l=0.26u w=3.2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l65 lab=nd}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l67 lab=xndc}
@@ -123,18 +123,19 @@ C {lab_pin.sym} 580 400 0 0 {name=l74 lab=dn}
 C {lab_pin.sym} 620 430 0 1 {name=l75 lab=dnm}
 C {lab_pin.sym} 620 400 0 1 {name=l76 lab=vss}
 T {about 1 V of drive at any vcp} 640 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNDUMP l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNDUMP l=0.13u w=2.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l77 lab=dnd}
 C {lab_pin.sym} 880 400 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 920 430 0 1 {name=l79 lab=dnm}
 C {lab_pin.sym} 920 400 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNOUTC l=0.26u w=1.6u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNOUTC l=0.26u w=3.2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l81 lab=vcp}
 C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=ibo}
 C {lab_pin.sym} 1220 430 0 1 {name=l83 lab=dno}
 C {lab_pin.sym} 1220 400 0 1 {name=l84 lab=vss}
-T {never leaves vcp} 1240 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MNDUMPC l=0.26u w=1.6u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
+T {wider than MNSW: dnm steps down at each turn-on} 940 330 0 0 0.2 0.2 {}
+T {115 um: its source swings less between pulses at 125 C} 1240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MNDUMPC l=0.26u w=3.2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=ibo}
 C {lab_pin.sym} 1520 430 0 1 {name=l87 lab=dnd}
@@ -181,7 +182,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1220 630 0 1 {name=l115 lab=dnr}
 C {lab_pin.sym} 1220 600 0 1 {name=l116 lab=vss}
 T {half of MNSW, held on} 1240 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNREPC l=0.26u w=1.6u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNREPC l=0.26u w=3.2u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l117 lab=rep}
 C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 1520 630 0 1 {name=l119 lab=dnrc}

@@ -123,10 +123,10 @@ A run at tt on commit ab6308c (2026-12-21 from 23:44), before the loop bench's p
 3.23 ps, 0, 0.25 ps and 5.2 % in 16.1 minutes. All three took under 30 minutes on this machine, while the run of 2026-12-21 from 06:51 took 48 minutes
 at tt on a slower one, so the sign-off keeps the two runs (open item `loop-full-in-signoff`).
 
-The drawn pump measures 178.0 x 225.0 um (40065 um2, `cp.area_um2`) with 1622 fF of extracted
+The drawn pump measures 178.0 x 225.05 um (40083 um2, `cp.area_um2`) with 1561 fF of extracted
 wiring capacitance, passes the kit's DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/cp.toml -j 3` on 2026-12-22 from 06:53, SIGNOFF PASS, 3 minutes, after the
-layout was redrawn for the coded up cascode gate; see `doc/layout.rst`).
+(`signoff run signoff/cp.toml -j 3` on 2026-12-23 from 01:10, SIGNOFF PASS, 3.1 minutes; see the
+design note Charge pump layout, Results).
 
 The logic synthesises to 1231 cells and 19030 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
@@ -244,7 +244,11 @@ up source, two switches held on and a replica down source) at vcp by driving the
 current mirror. The up current then equals the down current at the output's own voltage, over
 0.4 to 0.8 V and over the supply. The output switches sit below the cascodes, and each steers its
 source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
-node sees only its own branch. The up cascodes take their gate from a small branch that carries
+node sees only its own branch. Between pulses each output cascode's source floats, and at turn-on its
+switch draws the charge that brings it back. The down cascodes are 115 um wide on 3.2 um fingers,
+and the down dump switches are wider than the output switch, which balances the two sides'
+switching charge to within 8.3 ps of static phase error at the five corners with nominal devices
+(failure note on the mismatch run at ff_hot and ss_cold). The up cascodes take their gate from a small branch that carries
 Icp/24 of the same code through a copy of the up switch and a diode, so the gate falls as the code
 raises the current and the amplifier keeps its gain up to code 15 at 1.14 V and 125 C. Its NMOS
 input pair drives vpg through mirrors, so vpg can fall below the pair's tail when vcp is high.
