@@ -122,8 +122,11 @@ Attempts
   first drawing, so the real pump sits that much further towards fb late than its extraction.
 
 Status
-  Closed by attempt 4 on the extraction, with 3.3 ps left at the worst sample (ff_hot, 0.8 V).
-  The figures of the sign-off run are in the README.
+  Met by attempt 4. In the CI run of 2026-12-23 from 01:58 on a clean clone (commit 9580e16) the
+  row reads at most 13.41 ps at ff_hot (vctrl 0.4 V) and 18.74 ps at ss_cold (vctrl 0.6 V,
+  sample 4), with the nominal figures of the table above to the digits given. The margin at
+  ss_cold is 1.3 ps. The two placements of the same rows drew different samples, and their worst
+  ss_cold sample moved by 2.6 ps, so the margin rests on the draw as much as on the design.
 
 Run
   Hand runs in ``build/hand/h/`` of the working copy, 2026-12-22 from 23:26 to 2026-12-23
