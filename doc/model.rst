@@ -248,6 +248,13 @@ ns and reads the pump's offset from the rail steps and from the ripple, at the s
      - 4.49, 4.41
      - 6.95, +45 deg (missed)
      - 2474, 21.1
+   * - ss_cold
+     - 2026-12-23 from 07:50, 4ff20f7
+     - 2.31
+     - 2.26, +39 deg
+     - 2.23, 2.31
+     - 5.07, +41 deg (missed)
+     - 5242, 44.8
 
 Every run is from the schematics with the extracted pump, and every figure is deterministic jitter
 of noiseless runs. The first ff_cold run was made with ``make ripple`` (the bench of commit
@@ -255,23 +262,36 @@ of noiseless runs. The first ff_cold run was made with ``make ripple`` (the benc
 by side. The output's shift is a 10 MHz sine of 2.35 ps pp, its second and third harmonics stay
 below 0.013 ps pp and what is left scatters by 0.022 ps rms, so the runs resolve the shift well
 below the figure. Both runs were in lock with a count error of 0, their offsets still drifting
-together from -36 to -18 ps over the window as the oscillator's bias settles. The later runs were
-made with ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner CORNER -j 1`` (the
+together from -36 to -18 ps over the window as the oscillator's bias settles. The second and third
+runs were made with ``TOWLOK_JOBS=2 signoff sim longruns/ripple.toml ripple --corner CORNER -j 1`` (the
 ss_cold one on the code of commit b1608bc with the phase figures, whose loop decks are those of
 46abf92), each loop run taking 1156 to 1203 s of CPU; the ff_cold run's phase was read afterwards
 from its raw files with the same fit (``towlok.ripple.ripple_phasor``), outside the bench. The phase is that of the shift's sine against the rail's, so -80 degrees
 puts the latest edges 80 degrees of the ripple (22 ns) after the rail's peak.
 
-The transistor loop itself misses the supply_dj row at ss_cold: its edges move by 4.49 ps pp,
-against at most 4. The model's figures in the later rows are those of the model bench with the
-complex sum and the pushing read under the ripple (``TOWLOK_JOBS=1``, 2026-12-22 from 01:57 at
-ff_cold and 02:06 at ss_cold, the code of commit b1608bc run before it was committed). At ff_cold
-the model reads 4 % above the transistor loop and 2 degrees from its phase. At ss_cold its phase
-agrees within a degree, but it reads 55 % above the transistor loop. The gap lies on the
-detector's side: fb's path delay read under the ripple moves 10 % more than its settled rail steps
-say, and with it the sum would read 5.41 ps pp, which takes 1.5 of the 2.5 ps pp; the rest is not
-found (failure note "Model: supply jitter inputs read before the start settled", Open). There the
-model errs high.
+The first three rows are of the pump before its last two redraws (the coded up cascode gate,
+then the wider down cascodes and dump switches), and the last is of the landed pump. Its run is
+``make ripple RIPPLE_CORNERS=ss_cold`` on commit 4ff20f7, stopped once the ripple part had ended,
+so its ``ripple_inputs`` part has no figures. Its loop runs took 2540 and 2546 s of CPU, against
+1156 to 1203 s before, on a machine that ran the CI run's oscillator bench, whose cells have not
+changed, at about half the speed of the CI run of commit 746bc27. Both of its
+loop runs were in lock with a count error of 0 over 49 reference cycles. Its model figure is that
+of the CI run of 2026-12-23 from 06:30 on the same commit.
+
+On the landed pump the transistor loop meets the supply_dj row at ss_cold: its edges move by 2.31
+ps pp against at most 4. The model reads 5.07, 2.2 times as much, with its phase 2 degrees from the
+loop's, so there the model errs high, and the row, which sign-off judges on the model, stays
+missed. The gap on the landed pump is not traced.
+
+On the earlier pump the transistor loop missed the row at ss_cold, with 4.49 ps pp. The model's
+figures in the earlier rows are those of the model bench with the complex sum and the pushing read
+under the ripple (``TOWLOK_JOBS=1``, 2026-12-22 from 01:57 at ff_cold and 02:06 at ss_cold, the
+code of commit b1608bc run before it was committed). At ff_cold the model read 4 % above the
+transistor loop and 2 degrees from its phase. At ss_cold its phase agreed within a degree, but it
+read 55 % above the transistor loop. That gap lay on the detector's side: fb's path delay read
+under the ripple moved 10 % more than its settled rail steps said, and with it the sum would have
+read 5.41 ps pp, which takes 1.5 of the 2.5 ps pp; the rest was not found (failure note "Model:
+supply jitter inputs read before the start settled", Open).
 
 Parameters
 ----------
@@ -854,8 +874,9 @@ vctrl then sits below 0.4 V, where the pump's rows are not judged. The search at
 10 here (band 9 at 0.6 V is 28 MHz low on this curve, against 13 MHz on the two-point line), and
 its lock at 0.683 V lies where the curve has flattened to -217 MHz/V. With code 8 the bandwidth is
 then 4.62 MHz, below the specification's lower limit of 5.6 MHz. The tt corner at 125 C is not
-one of the sign-off corners, and the failure note "Oscillator gain low at tt and 125 C after a
-search there" records the case. Here Kvco is the slope of the curve's segment at the lock vctrl,
+one of the five sign-off corners, but it is a corner of the specification's ranges, so the
+bandwidth row misses there (pending ``vco-gain-tt-hot``); the failure note "Oscillator gain low
+at tt and 125 C after a search there" records the case. Here Kvco is the slope of the curve's segment at the lock vctrl,
 and the bandwidth and peaking are those of the loop gain above with that Kvco.
 
 What the case leaves out

@@ -111,3 +111,15 @@ minutes set for five corners. Its loop bench took 597 to 641 s of CPU a corner. 
 0.1 ns after the fourth cycle's window (failure note on the pump bench's CPU). The faults check is
 set by the r1_tenth fault, whose model bench at five corners took 10.8 minutes, 1.2 minutes inside
 its limit.
+
+A sixth run, of commit 4ff20f7 from 2026-12-23 06:30 (the landed pump, with the mismatch row at
+ss_cold and ff_hot), took 75 minutes: build and tests 1, ``signoff/cp.toml`` 2, spec check 50.0 and
+faults 20.6, so it missed all three limits. The oscillator bench, whose cells, deck and code are
+those of 746bc27, took 7.3 minutes at its longest against 3.3, and the loop bench 1150 to 1256 s
+of CPU a corner against 597 to 641, so the machine ran at about half the speed of the fifth run.
+The pump bench's 105 runs summed 136.9 run-minutes: 18.3 for the 15 nominal runs, 36.6 for the 30
+mismatch runs at tt and 81.9 for the 60 of the project row at ss_cold and ff_hot, whose longest run
+took 3.3 minutes. The r1_tenth fault took 20.4 minutes. The CI run of commit 9580e16 (2026-12-23
+from 01:58), with the same circuits and benches, took about 36 minutes in all, 33 of them for
+``signoff/towlok.toml``, within the 60 minutes in all; its spec and faults checks were not
+recorded apart.

@@ -10,9 +10,10 @@ Symptom
   only -217 MHz/V from 0.6 to 0.7 V, against about -345 MHz/V there at 27 C. A cold start at
   125 C searches band 10 (residual +1), which crosses 4.000 GHz at vctrl 0.683 V, and the trim
   table gives code 8. The model then puts the bandwidth at 4.62 MHz, below the specification's
-  lower limit of 5.6 MHz. Cooled to -40 C in lock, the same loop reaches 5.60 MHz. The three
-  sign-off corners are not affected, because each is trimmed at its own temperature and ss_hot
-  keeps its steep region near 0.6 V.
+  lower limit of 5.6 MHz. Cooled to -40 C in lock, the same loop reaches 5.60 MHz. The
+  specification asks for the bandwidth at every corner, so the row misses at this one, which is
+  not one of the five sign-off corners. Of those, ff_hot misses for the same cause (failure note
+  on the oscillator's gain at ff, 125 C and 1.14 V); ss_hot keeps its steep region near 0.6 V.
 
 Cause
   The same as the gain loss at ff, 125 C and 1.14 V: the bias vvar does not follow the

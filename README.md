@@ -24,17 +24,18 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-22 from 02:42 (commit
-746bc27), in ngspice at the five corners. The pump is simulated as its extracted layout (capacitance only), and
-every other cell as its schematic (xschem netlists with the kit's junction areas and estimated wire
-loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, worst-case passives), ff_cold
-(ff, 1.26 V, -40 C, best-case passives), ss_cold (ss, 1.14 V, -40 C, worst-case passives) and
-ff_hot (ff, 1.14 V, 125 C, best-case passives). Figures marked model come from the phase-domain
-model on block measurements of the same run, and random jitter is an estimate. The loop is judged
-in two runs (see Benches). Figures marked settling come from the settling run around a behavioural
-oscillator and dividers fitted at the corner, and figures marked transistor from the run with
-every block on transistors. The run ends SIGNOFF OPEN. The rows that are not met and the parts not
-built yet stand in `signoff/pending`.
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-23 from 06:30 (commit
+4ff20f7, the pump with the wider down cascodes and dump switches), in ngspice at the five corners,
+unless its row or paragraph names another run. The pump is simulated as its extracted layout
+(capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
+areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
+worst-case passives), ff_cold (ff, 1.26 V, -40 C, best-case passives), ss_cold (ss, 1.14 V, -40 C,
+worst-case passives) and ff_hot (ff, 1.14 V, 125 C, best-case passives). Figures marked model come
+from the phase-domain model on block measurements of the same run, and random jitter is an
+estimate. The loop is judged in two runs (see Benches). Figures marked settling come from the
+settling run around a behavioural oscillator and dividers fitted at the corner, and figures marked
+transistor from the run with every block on transistors. The run ends SIGNOFF OPEN. The rows that
+are not met and the parts not built yet stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -43,32 +44,33 @@ built yet stand in `signoff/pending`.
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | 1.45 | 0.63 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | -404 | -154 | vco |
 | varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | 385 | 599 | model |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 1.78 | 4.43 | 1.97 | 7.59 | 9.16 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.35 |  |  |  |  | pump |
-| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 5.33 | 6.49 | 3.26 | 5.65 | 9.15 | pump_alone (cp.toml) |
-| up/down current mismatch, codes 8 and 15, worst (%) | at most 2 (project row) | 0.07 | 1.15 | 0.12 | 0.49 | 0.41 | pump_match |
-| error amplifier's phase margin, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 83.8 | 56.6 | 63.3 | 56.2 | 85.4 | cp_loopgain |
-| error amplifier's DC loop gain, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (dB) | at least 30 (project row) |  |  |  |  |  | cp_loopgain |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -80.9 | -78.2 | -80.4 | -80.2 | -77.4 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) |  | 148 | 156 | 151 | 106 | 214 | spur |
-| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 28.4 | 6.3 | 10.6 | 49.9 | 2.2 | spur |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 5.77 | 8.23 | 6.32 | 4.15 | 5.65 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 13.94 |  |  |  |  | pump |
+| static phase error, 10 mismatch samples at ss_cold and at ff_hot, worst of 30 each (ps) | at most 20 (project row) |  |  |  | 18.74 | 13.41 | pump |
+| static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 11.88 | 6.17 | 12.66 | 3.18 | 8.12 | pump_alone (cp.toml) |
+| up/down current mismatch, codes 8 and 15, worst (%) | at most 2 (project row) | 0.20 | 0.45 | 0.23 | 0.09 | 0.83 | pump_match |
+| error amplifier's phase margin, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 81.9 | 88.0 | 72.5 | 84.0 | 83.9 | cp_loopgain |
+| error amplifier's DC loop gain, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (dB) | at least 30 (project row) | 56.2 | 46.3 | 60.0 | 52.9 | 41.9 | cp_loopgain |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -81.9 | -78.5 | -85.2 | -81.5 | -79.7 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) |  | 131 | 151 | 87 | 92 | 165 | spur |
+| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 20.9 | 9.8 | 106.1 | 96.7 | 7.0 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | 3 | 3 | div8_states |
 | div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | 4 | 4 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.404 |  |  |  |  | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 1.66 | 2.96 | 2.47 | 6.95 | 2.00 | model |
-| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.10 | 7.63 | 6.18 | 9.72 | 2.57 | model |
-| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.76 | 0.94 | 1.26 | 1.62 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.403 |  |  |  |  | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 2.78 | 2.80 | 3.04 | 5.07 | 2.23 | model |
+| bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.00 | 7.55 | 6.13 | 9.71 | 2.54 | model |
+| peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.75 | 0.94 | 1.25 | 1.63 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) |  | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | 10, 1, 8 | 9, 0, 9 | model |
-| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 546.5 | 281.5 | 488.5 | 388.0 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 1.86 | 3.80 | 3.12 | 5.63 | 6.92 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.11 | 0.12 | 0.09 | 0.16 | 0.33 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.2 | 200.0 | 203.8 | 200.4 | loop |
+| cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 547.0 | 282.0 | 488.0 | 387.5 | model |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 7.83 | 4.11 | 6.87 | 1.55 | 2.89 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.22 | 0.13 | 0.24 | 0.12 | 0.30 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.4 | 203.8 | 200.4 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | 0 | 0 | loop |
-| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 4.4 | 7.0 | 2.2 | 7.4 | 3.1 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.00 | 0.98 | 0.98 | 0.95 | 0.96 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 7.3 | 11.9 | 3.5 | 11.1 | 5.2 | loop |
-| the same, model without the measured start disturbances (% of step) |  | 17.5 | 16.0 | 10.4 | 12.3 | 9.9 | loop |
+| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 6.9 | 6.7 | 5.4 | 8.6 | 3.6 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 0.99 | 1.05 | 0.98 | 1.00 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 13.3 | 11.5 | 10.4 | 13.7 | 6.6 | loop |
+| the same, model without the measured start disturbances (% of step) |  | 22.1 | 15.1 | 17.4 | 15.5 | 10.6 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | 550 | 463 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 |  |  |  |  | loop |
@@ -76,36 +78,27 @@ built yet stand in `signoff/pending`.
 | logic bench failed checks, closed around the model | 0 | 0 of 204 |  |  |  |  | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
-Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 6.95
-ps pp at ss_cold against 4, and the whole transistor loop with the same ripple misses there too,
-with 4.49 ps pp (`make ripple`, run of 2026-12-22 from 01:56, doc/model.rst, Supply jitter). At
-ff_cold the same bench read 2.39 ps pp against the model's 2.47. At ff_hot the varactor's gain
-falls to -115 MHz/V at the lock point, so bandwidth (2.57 MHz) and peaking (1.62 dB) miss. Because
-both rows fail there without it, the planted R1 fault cannot be judged.
+Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 5.07
+ps pp at ss_cold against 4 (model), where the oscillator's part (3.62 ps pp) and the pump's
+ripple offset (3.06) are its largest parts. The whole transistor loop with the same ripple on
+the landed pump moves the output's edges by 2.31 ps pp there, within the limit, with its phase 2
+degrees from the model's (`make ripple RIPPLE_CORNERS=ss_cold` on commit 4ff20f7, run of
+2026-12-23 from 07:50, doc/model.rst, Ripple bench), so the model errs high at ss_cold; sign-off
+judges the row on the model, and it stays missed until the model meets it. At ff_hot the varactor's gain falls to
+-115 MHz/V at the lock point (band 9, 0.651 V), so bandwidth (2.54 MHz) and peaking (1.63 dB) miss.
+The bandwidth row also misses at tt, 1.2 V and 125 C (4.62 MHz, model on the calibrate bench's
+curves). Because both rows fail at ff_hot without it, the planted R1 fault cannot be judged.
 
-This run predates the pump rows at code 15 and the row `amplifier_dc_gain` (commit 0a39365). The
-pump_match and cp_loopgain figures above are therefore at code 8 alone, and the DC loop gain has no
-figure from it.
+The static phase error rows hold with at least 6 ps of margin (13.94 ps with mismatch at tt, 12.66
+for the pump alone at ff_cold), except the mismatch run at ss_cold, whose worst sample (vctrl 0.6
+V, sample 4) reads 18.74 ps against 20. The settling run's lock error is mostly
+its steady offset in lock (7.67 ps of the 7.83 at tt, `settling_lock_offset_ps`).
 
-Against the run of 2026-12-21 from 20:47 the pushing and tail steps of the model's oscillator
-come 104 ns after its start instead of 26 ns, the oscillator's pushing and the pump's offset are
-read under the ripple itself, and the model adds its parts as complex shifts against the ripple
-instead of adding their magnitudes (design review E13). The supply jitter moved from 1.85, 2.33
-and 2.86 ps pp to 1.66, 2.96 and 2.47 at tt, ss_hot and ff_cold, and the random jitter estimate at
-tt from 0.400 to 0.404 ps rms. The transistor run's lock row is now its gap to the model's
-response to its own step (E11). The loop, spur and model benches now start with the leakage-only nodes pinned (E14).
-The spur bench starts its lock run at the fitted curve's 4 GHz point instead of the preset line's,
-which moved its spur from -80.0, -78.4 and -80.3 dBc to -80.9, -78.2 and -80.4 and the wander of
-vctrl from 12.7, 10.1 and 8.9 to 28.4, 6.3 and 10.6 uV pp. The settling run's lock error and
-phase step moved by 0.1 ps at most, the model's gap to the loop by 0.3 points (0.8 without the
-start disturbances), and the cold start by 2.5 ns at most, because its settled run now takes steps
-of at most 10 ps. Every other figure at the three earlier corners is as before to the digits
-given.
-
-The whole transistor loop for 1 us (`make loop-full`, design review E12) was run on today's
-netlists at tt (commit bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim
-longruns/towlok.toml loop --corner ss_cold` on the loop bench of commit 5e82b25, run of 2026-12-22
-from 00:25), on the extracted pump:
+The whole transistor loop for 1 us (`make loop-full`, design review E12) was run at tt (commit
+bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim longruns/towlok.toml loop
+--corner ss_cold` on the loop bench of commit 5e82b25, run of 2026-12-22 from 00:25), on the
+extracted pump as it was drawn before its last two redraws (the coded up cascode gate, then the
+wider down cascodes and dump switches). It has not been run on the landed pump:
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -131,41 +124,41 @@ design note Charge pump layout, Results).
 The logic synthesises to 1231 cells and 19030 um2 on the kit's standard cells at the typical
 Liberty corner (`make logic` in the same CI run). The logic bench, closed around the model with
 each corner's calibration, passes all 204 of its checks. It reaches lock 8.15 us after `rst_n`
-rises at every corner, rides through an fb outage of 5 us with no `band_fail` and of 20 us with
+rises in its cold starts at tt, ss_hot and ff_cold, rides through an fb outage of 5 us with no `band_fail` and of 20 us with
 `band_fail` raised and lowered again (design review E5), and at ff_cold a relock searches again
 instead of keeping a held band that the trim table cannot serve (E15).
 
 ### CI time
 
-The run took 34 minutes on 8 cores: build and tests 1 (`make check`, 606 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 1, the spec check of `signoff/towlok.toml` 20.3 and its faults
-check 10.9, which caught three of the four planted faults and left `r1_tenth` open (see Results).
-The limits set for CI at five corners are 60 minutes in all, 40 for the spec check and 12 for the
-faults. The loop bench, the machine's measure of speed, took 597 to 641 s of ngspice CPU a corner
-(1147 to 1168 s in the three-corner run of 2026-12-21 from 20:47, which took 44 minutes). The
-bench minutes, from each run folder's file times, were:
+The run took 75 minutes on 8 cores: build and tests 1 (`make check`, 620 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 2, the spec check of `signoff/towlok.toml` 50.0 and its faults
+check 20.6, which caught three of the four planted faults and left `r1_tenth` open (see Results).
+It misses all three limits set for CI at five corners: 60 minutes in all, 40 for the spec check
+and 12 for the faults. The machine ran at about half the speed of the run of commit 746bc27
+(2026-12-22 from 02:42, 34 minutes in all, spec check 20.3 and faults 10.9): the oscillator bench,
+whose cells, deck and code have not changed since, took 7.3 minutes at its longest against 3.3
+and 35.6 run-minutes against 15.7, and the loop bench took 1150 to 1256 s of ngspice CPU a corner
+against 597 to 641. The CI run of commit 9580e16 (2026-12-23 from 01:58), whose circuits and
+benches are those of this run, took about 36 minutes, 33 of them for `signoff/towlok.toml`. The
+bench minutes of this run, from each run folder's file times (`towlok.bench_times`, printed by
+`.ci/run`), were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| loop | 5 | 12.6 | 61.0 | 0.0 | 12.6 |
-| model | 5 | 8.6 | 37.5 | 0.0 | 14.7 |
-| spur | 5 | 3.3 | 13.9 | 8.6 | 14.8 |
-| pump | 45 | 1.0 | 25.1 | 12.3 | 17.6 |
-| vco | 5 | 3.3 | 15.7 | 16.7 | 20.3 |
-| logic | 1 | 1.3 | 1.3 | 17.3 | 18.6 |
-| div8_states | 5 | 1.4 | 6.3 | 17.5 | 20.1 |
-| pump_match | 15 | 0.0 | 0.3 | 19.9 | 20.0 |
-| cp_loopgain | 15 | 0.0 | 0.4 | 20.0 | 20.1 |
+| loop | 5 | 24.5 | 118.5 | 0.0 | 24.5 |
+| model | 5 | 15.7 | 70.2 | 0.0 | 28.1 |
+| spur | 5 | 7.0 | 27.4 | 15.7 | 28.6 |
+| pump | 105 | 3.3 | 136.9 | 24.1 | 49.4 |
+| vco | 5 | 7.3 | 35.6 | 33.0 | 40.9 |
+| logic | 1 | 2.8 | 2.8 | 34.1 | 36.9 |
+| div8_states | 5 | 1.1 | 5.0 | 48.5 | 50.0 |
+| pump_match | 30 | 0.1 | 0.9 | 49.1 | 49.5 |
+| cp_loopgain | 30 | 0.1 | 1.4 | 49.5 | 49.9 |
 
-The planted faults' runs took 4.6 (amplifier_swap), 0.6 (band_search_side), 2.3
-(div8_plain_twist) and 10.8 minutes (r1_tenth, the model bench at five corners). The pump bench's
-45 runs, its 30 mismatch runs among them, summed 25.1 run-minutes against 67.6 for 39 runs at
-20:47 (failure note on the pump bench's CPU). A sign-off run of commit 9831d39 on the same
-machine (2026-12-22 from 01:06) took 23.7 minutes, spec check 16.9 and faults 6.8, with the loop
-bench at 524 to 557 s a corner. Since then the model bench reads the oscillator's pushing under
-the ripple, two more runs of about 150 s of CPU a corner, and its longest run went from 5.5 to 8.6
-minutes and the r1_tenth fault from 6.8 to 10.8. No run separates that from the machine's speed,
-which ran the unchanged loop bench 14 % slower in the CI run.
+The planted faults' runs took 9.1 (amplifier_swap), 1.2 (band_search_side), 4.0
+(div8_plain_twist) and 20.4 minutes (r1_tenth, the model bench at five corners). The pump bench's
+105 runs, the 30 mismatch runs at tt and the 60 of the project row at ss_cold and ff_hot among
+them, summed 136.9 run-minutes against 25.1 for 45 runs in the run of 746bc27.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
