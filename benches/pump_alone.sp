@@ -33,7 +33,7 @@ rdn_state dn_source dn_state 200
 vup_state up_source 0 pulse(0 {vdd} {start + shift} {edge} {edge} {width + max(-shift, 0)} 4n)
 rup_state up_source up_state 200
 
-* Output stages sized as the detector's: two inverters for the true output, a pass gate and an inverter for the complement
+* Output stages of the detector's form, alike on both sides: two inverters for the true output, a pass gate and an inverter for the complement
 xdn_first_p dn_inner dn_state vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xdn_first_n dn_inner dn_state 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xdn_out_p dn dn_inner vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1

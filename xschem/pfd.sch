@@ -139,13 +139,13 @@ C {lab_pin.sym} 2020 720 0 1 {name=l87 lab=dn_state}
 C {lab_pin.sym} 2020 780 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 1980 750 0 0 {name=l89 lab=dn_arm}
 C {lab_pin.sym} 2020 750 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M_up_first_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M_up_first_p l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 1030 0 1 {name=l92 lab=up_inner}
 C {lab_pin.sym} -20 1000 0 0 {name=l93 lab=up_state}
 C {lab_pin.sym} 20 1000 0 1 {name=l94 lab=vdd}
-T {1.5u/0.6u: crossing within 1 ps of the pass gate branch} 60 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M_up_first_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.2u/0.9u: with the dn pass gate, centres the pump's zero over corners} 60 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M_up_first_n l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l95 lab=up_inner}
 C {lab_pin.sym} 420 1030 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=up_state}
@@ -183,13 +183,13 @@ C {lab_pin.sym} 420 1220 0 1 {name=l119 lab=upb}
 C {lab_pin.sym} 420 1280 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 380 1250 0 0 {name=l121 lab=up_passed}
 C {lab_pin.sym} 420 1250 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=M_dn_first_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=M_dn_first_p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 820 1280 0 1 {name=l124 lab=dn_inner}
 C {lab_pin.sym} 780 1250 0 0 {name=l125 lab=dn_state}
 C {lab_pin.sym} 820 1250 0 1 {name=l126 lab=vdd}
-T {1.5u/0.6u: crossing within 1 ps of the pass gate branch} 860 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M_dn_first_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.6u/0.65u: dn against dnb, set with the dn pass gate} 860 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M_dn_first_n l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1220 0 1 {name=l127 lab=dn_inner}
 C {lab_pin.sym} 1220 1280 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 1180 1250 0 0 {name=l129 lab=dn_state}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 2020 1220 0 1 {name=l135 lab=dn}
 C {lab_pin.sym} 2020 1280 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1980 1250 0 0 {name=l137 lab=dn_inner}
 C {lab_pin.sym} 2020 1250 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M_dn_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M_dn_pass_n l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l139 lab=dn_passed}
 C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=dn_state}
 C {lab_pin.sym} -20 1500 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 20 1500 0 1 {name=l142 lab=vss}
-T {0.5u/1u pass gate in place of the first inverter} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M_dn_pass_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.05u/2.1u pass gate: moves the zero at ss_hot 1.4 times as far as at ss_cold} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M_dn_pass_p l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l143 lab=dn_state}
 C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=dn_passed}
 C {lab_pin.sym} 380 1500 0 0 {name=l145 lab=vss}

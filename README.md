@@ -262,7 +262,7 @@ entry; the logic joins that run through d_cosim later.
 |---|---|
 | `benches/vco.py` | the 16 bands at vctrl 0.4 and 0.8 V, each of the 32 starts from rest (three ngspice runs side by side) counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
 | `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
-| `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through copies of the detector's output stage, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
+| `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through output stages of the detector's form, alike on both sides, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
 | `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl, at codes 8 and 15 (the deck's `code` parameter sets icp[3:0]) |
 | `benches/cp_loopgain.sp` | the pump's error-amplifier loop at codes 8 and 15 with the switches in lock and vcp held at vctrl. An ac current goes into vpg and then into rep, and `towlok/loopgain.py` forms the return ratio of the two-node loop from the four transfer impedances and prints its DC gain (at 1 Hz), phase margin and unity-gain frequency. A loop that stays below unity gain over the whole sweep prints its DC gain and a line that says why the phase margin is not measured, so row `amplifier_phase_margin` fails as not measured while `amplifier_dc_gain` reads its figure |
