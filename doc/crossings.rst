@@ -471,24 +471,25 @@ others, the other crossings read:
      - Loop gain, least (dB)
      - Phase margin, least (degrees)
    * - ss_bcs
-     - -0.82 / -2.93 / -2.30
+     - -2.82 / -5.06 / -4.23
      - 0.13
      - 52.2
      - 89.4
    * - ff_wcs
-     - +9.35 / +5.75 / +4.28
+     - +11.55 / +7.46 / +5.52
      - 0.31
      - 56.7
      - 76.4
    * - ss_bcs_hot
-     - +4.35 / +0.13 / -4.92
+     - -3.08 / -7.20 / -12.34
      - 0.69
      - 40.6
      - 85.2
 
 Every row is met at every crossing. These are ``signoff sim`` runs of the pump, pump_match and
 cp_loopgain benches from a copy of ``crossings/crossings.toml`` that names the pump's extraction,
-2026-12-23 from 01:10.
+2026-12-23 from 01:10, and the pump bench's again from 18:13 with the detector's output branches as
+resized for the mismatch run at ss_hot (failure note on that run).
 
 Open cases
 ----------

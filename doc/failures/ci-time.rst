@@ -123,3 +123,8 @@ took 3.3 minutes. The r1_tenth fault took 20.4 minutes. The CI run of commit 958
 from 01:58), with the same circuits and benches, took about 36 minutes in all, 33 of them for
 ``signoff/towlok.toml``, within the 60 minutes in all; its spec and faults checks were not
 recorded apart.
+
+A seventh run, of commit 6036aa8 from 2026-12-23 18:03 (the mismatch row at the four corners other
+than tt, 165 pump runs), took 51 minutes: build and tests 1, ``signoff/cp.toml`` 1, spec check 32.5
+and faults 11.1, within all three limits. The pump bench's runs summed 115.4 run-minutes with the
+longest at 1.5 minutes, and the r1_tenth fault took 11.0 minutes, 1.0 minute inside its limit.

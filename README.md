@@ -24,8 +24,8 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-23 from 06:30 (commit
-4ff20f7, the pump with the wider down cascodes and dump switches), in ngspice at the five corners,
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-23 from 18:03 (commit
+6036aa8, the detector's output branches resized for the mismatch run at ss_hot), in ngspice at the five corners,
 unless its row or paragraph names another run. The pump is simulated as its extracted layout
 (capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
 areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
@@ -44,33 +44,33 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | 1.45 | 0.63 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | -404 | -154 | vco |
 | varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | 385 | 599 | model |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 5.77 | 8.23 | 6.32 | 4.15 | 5.65 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 13.94 |  |  |  |  | pump |
-| static phase error, 10 mismatch samples at ss_cold and at ff_hot, worst of 30 each (ps) | at most 20 (project row) |  |  |  | 18.74 | 13.41 | pump |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 5.25 | 6.25 | 7.80 | 5.66 | 6.48 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.95 |  |  |  |  | pump |
+| static phase error, 10 mismatch samples at each corner but tt, worst of 30 each (ps) | at most 20 (project row) |  | 16.76 | 13.17 | 18.33 | 12.12 | pump |
 | static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 11.88 | 6.17 | 12.66 | 3.18 | 8.12 | pump_alone (cp.toml) |
 | up/down current mismatch, codes 8 and 15, worst (%) | at most 2 (project row) | 0.20 | 0.45 | 0.23 | 0.09 | 0.83 | pump_match |
 | error amplifier's phase margin, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 81.9 | 88.0 | 72.5 | 84.0 | 83.9 | cp_loopgain |
 | error amplifier's DC loop gain, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (dB) | at least 30 (project row) | 56.2 | 46.3 | 60.0 | 52.9 | 41.9 | cp_loopgain |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -81.9 | -78.5 | -85.2 | -81.5 | -79.7 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) |  | 131 | 151 | 87 | 92 | 165 | spur |
-| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 20.9 | 9.8 | 106.1 | 96.7 | 7.0 | spur |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -82.0 | -78.4 | -85.0 | -81.0 | -80.0 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) |  | 130 | 152 | 89 | 97 | 159 | spur |
+| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 13.2 | 43.0 | 2.5 | 114.0 | 2.6 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | 3 | 3 | div8_states |
 | div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | 4 | 4 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.403 |  |  |  |  | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 2.78 | 2.80 | 3.04 | 5.07 | 2.23 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.412 |  |  |  |  | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 2.85 | 2.82 | 3.07 | 5.25 | 2.28 | model |
 | bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.00 | 7.55 | 6.13 | 9.71 | 2.54 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.75 | 0.94 | 1.25 | 1.63 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) |  | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | 10, 1, 8 | 9, 0, 9 | model |
 | cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 547.0 | 282.0 | 488.0 | 387.5 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 7.83 | 4.11 | 6.87 | 1.55 | 2.89 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.22 | 0.13 | 0.24 | 0.12 | 0.30 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 200.4 | 203.8 | 200.4 | loop |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 6.96 | 1.64 | 8.29 | 3.34 | 0.78 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.20 | 0.13 | 0.13 | 0.12 | 0.62 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 201.0 | 203.8 | 200.4 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | 0 | 0 | loop |
-| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 6.9 | 6.7 | 5.4 | 8.6 | 3.6 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 0.99 | 1.05 | 0.98 | 1.00 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 13.3 | 11.5 | 10.4 | 13.7 | 6.6 | loop |
-| the same, model without the measured start disturbances (% of step) |  | 22.1 | 15.1 | 17.4 | 15.5 | 10.6 | loop |
+| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 6.4 | 6.9 | 5.6 | 8.0 | 2.8 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 1.00 | 1.06 | 0.98 | 1.00 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 12.2 | 10.7 | 11.0 | 12.3 | 5.1 | loop |
+| the same, model without the measured start disturbances (% of step) |  | 20.9 | 14.4 | 18.6 | 14.6 | 8.8 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | 550 | 463 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 | loop |
 | power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 |  |  |  |  | loop |
@@ -78,10 +78,12 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | logic bench failed checks, closed around the model | 0 | 0 of 204 |  |  |  |  | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
-Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 5.07
+Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 5.25
 ps pp at ss_cold against 4 (model), where the oscillator's part (3.62 ps pp) and the pump's
-ripple offset (3.06) are its largest parts. The whole transistor loop with the same ripple on
-the landed pump moves the output's edges by 2.31 ps pp there, within the limit, with its phase 2
+ripple offset (3.20) are its largest parts. The detector's output branches as resized for the
+mismatch run at ss_hot raised it from 5.07, and every size tried that brings it back moves
+ss_cold's zero towards the mismatch row's limit (failure note on the mismatch run at ss_hot).
+The whole transistor loop with the same ripple on the pump before that change moves the output's edges by 2.31 ps pp there, within the limit, with its phase 2
 degrees from the model's (`make ripple RIPPLE_CORNERS=ss_cold` on commit 4ff20f7, run of
 2026-12-23 from 07:50, doc/model.rst, Ripple bench), so the model errs high at ss_cold; sign-off
 judges the row on the model, and it stays missed until the model meets it. At ff_hot the varactor's gain falls to
@@ -89,16 +91,18 @@ judges the row on the model, and it stays missed until the model meets it. At ff
 The bandwidth row also misses at tt, 1.2 V and 125 C (4.62 MHz, model on the calibrate bench's
 curves). Because both rows fail at ff_hot without it, the planted R1 fault cannot be judged.
 
-The static phase error rows hold with at least 6 ps of margin (13.94 ps with mismatch at tt, 12.66
-for the pump alone at ff_cold), except the mismatch run at ss_cold, whose worst sample (vctrl 0.6
-V, sample 4) reads 18.74 ps against 20. The settling run's lock error is mostly
-its steady offset in lock (7.67 ps of the 7.83 at tt, `settling_lock_offset_ps`).
+The static phase error rows hold with at least 6 ps of margin (12.95 ps with mismatch at tt, 12.66
+for the pump alone at ff_cold), except the mismatch runs at ss_cold and ss_hot. Their worst samples
+read 18.33 ps at ss_cold (vctrl 0.6 V, sample 4) and 16.76 ps at ss_hot (vctrl 0.4 V, sample 5)
+against 20. The detector's output branches are sized to centre the pump's zero over the corners
+(failure note on the mismatch run at ss_hot). The settling run's lock error is mostly
+its steady offset in lock (6.81 ps of the 6.96 at tt, `settling_lock_offset_ps`).
 
 The whole transistor loop for 1 us (`make loop-full`, design review E12) was run at tt (commit
 bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim longruns/towlok.toml loop
 --corner ss_cold` on the loop bench of commit 5e82b25, run of 2026-12-22 from 00:25), on the
 extracted pump as it was drawn before its last two redraws (the coded up cascode gate, then the
-wider down cascodes and dump switches). It has not been run on the landed pump:
+wider down cascodes and dump switches). It has not been run on the landed pump and detector:
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -130,35 +134,30 @@ instead of keeping a held band that the trim table cannot serve (E15).
 
 ### CI time
 
-The run took 75 minutes on 8 cores: build and tests 1 (`make check`, 620 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 2, the spec check of `signoff/towlok.toml` 50.0 and its faults
-check 20.6, which caught three of the four planted faults and left `r1_tenth` open (see Results).
-It misses all three limits set for CI at five corners: 60 minutes in all, 40 for the spec check
-and 12 for the faults. The machine ran at about half the speed of the run of commit 746bc27
-(2026-12-22 from 02:42, 34 minutes in all, spec check 20.3 and faults 10.9): the oscillator bench,
-whose cells, deck and code have not changed since, took 7.3 minutes at its longest against 3.3
-and 35.6 run-minutes against 15.7, and the loop bench took 1150 to 1256 s of ngspice CPU a corner
-against 597 to 641. The CI run of commit 9580e16 (2026-12-23 from 01:58), whose circuits and
-benches are those of this run, took about 36 minutes, 33 of them for `signoff/towlok.toml`. The
-bench minutes of this run, from each run folder's file times (`towlok.bench_times`, printed by
-`.ci/run`), were:
+The run took 51 minutes on 8 cores: build and tests 1 (`make check`, 620 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 1, the spec check of `signoff/towlok.toml` 32.5 and its faults
+check 11.1, which caught three of the four planted faults and left `r1_tenth` open (see Results).
+It meets the three limits set for CI at five corners: 60 minutes in all, 40 for the spec check
+and 12 for the faults. The pump bench now runs 165 times, with ten mismatch samples at each of the
+five corners, against 105 before. The bench minutes of this run, from each run folder's file
+times (`towlok.bench_times`, printed by `.ci/run`), were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| loop | 5 | 24.5 | 118.5 | 0.0 | 24.5 |
-| model | 5 | 15.7 | 70.2 | 0.0 | 28.1 |
-| spur | 5 | 7.0 | 27.4 | 15.7 | 28.6 |
-| pump | 105 | 3.3 | 136.9 | 24.1 | 49.4 |
-| vco | 5 | 7.3 | 35.6 | 33.0 | 40.9 |
-| logic | 1 | 2.8 | 2.8 | 34.1 | 36.9 |
-| div8_states | 5 | 1.1 | 5.0 | 48.5 | 50.0 |
-| pump_match | 30 | 0.1 | 0.9 | 49.1 | 49.5 |
-| cp_loopgain | 30 | 0.1 | 1.4 | 49.5 | 49.9 |
+| loop | 5 | 13.4 | 64.8 | 0.0 | 13.4 |
+| model | 5 | 8.9 | 39.1 | 0.0 | 15.5 |
+| spur | 5 | 3.8 | 14.8 | 8.9 | 15.6 |
+| pump | 165 | 1.5 | 115.4 | 13.3 | 32.0 |
+| vco | 5 | 3.7 | 17.4 | 17.9 | 21.9 |
+| logic | 1 | 1.3 | 1.3 | 18.6 | 19.9 |
+| div8_states | 5 | 0.8 | 3.7 | 31.3 | 32.4 |
+| pump_match | 30 | 0.0 | 0.7 | 31.8 | 32.1 |
+| cp_loopgain | 30 | 0.0 | 1.0 | 32.1 | 32.3 |
 
-The planted faults' runs took 9.1 (amplifier_swap), 1.2 (band_search_side), 4.0
-(div8_plain_twist) and 20.4 minutes (r1_tenth, the model bench at five corners). The pump bench's
-105 runs, the 30 mismatch runs at tt and the 60 of the project row at ss_cold and ff_hot among
-them, summed 136.9 run-minutes against 25.1 for 45 runs in the run of 746bc27.
+The planted faults' runs took 5.1 (amplifier_swap), 0.8 (band_search_side), 2.4
+(div8_plain_twist) and 11.0 minutes (r1_tenth, the model bench at five corners). The pump bench's
+165 runs, the 30 mismatch runs at tt and the 120 of the project row at the other four corners
+among them, summed 115.4 run-minutes.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
@@ -239,9 +238,10 @@ current mirror. The up current then equals the down current at the output's own 
 source's current either to vcp or to a rail, so the mirror drains never collapse and the replica
 node sees only its own branch. Between pulses each output cascode's source floats, and at turn-on its
 switch draws the charge that brings it back. The down cascodes are 115 um wide on 3.2 um fingers,
-and the down dump switches are wider than the output switch, which balances the two sides'
-switching charge to within 8.3 ps of static phase error at the five corners with nominal devices
-(failure note on the mismatch run at ff_hot and ss_cold). The up cascodes take their gate from a small branch that carries
+and the down dump switches are wider than the output switch. With the detector's output branches
+sized to match, the two sides' switching charge balances to within 7.8 ps of static phase error at
+the five corners with nominal devices (failure notes on the mismatch runs at ff_hot and ss_cold, and
+at ss_hot). The up cascodes take their gate from a small branch that carries
 Icp/24 of the same code through a copy of the up switch and a diode, so the gate falls as the code
 raises the current and the amplifier keeps its gain up to code 15 at 1.14 V and 125 C. Its NMOS
 input pair drives vpg through mirrors, so vpg can fall below the pair's tail when vcp is high.
