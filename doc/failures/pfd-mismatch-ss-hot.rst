@@ -108,7 +108,8 @@ Status
   ten samples                             12.95  16.76  13.17   18.33   12.12
   ======================================= ====== ====== ======= ======= ======
 
-  The worst sample is ss_cold's sample 4 at 0.6 V (-18.33 ps, 1.7 ps inside the limit), and
+  The CI run of commit 6036aa8 on a clean clone (2026-12-23 from 18:03) read the same figures to
+  the digits given, and the supply jitter of 5.25 ps pp at ss_cold. The worst sample is ss_cold's sample 4 at 0.6 V (-18.33 ps, 1.7 ps inside the limit), and
   ss_hot's sample 5 at 0.4 V reads 16.76 ps. The margin at ss_cold rests on the draw as much as on
   the design, as the failure note on the mismatch spread found for tt.
 
