@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist venv check loop loop-full ripple bringup plots logic clean trim crossings drift layout layout-plot extract
+.PHONY: all netlist venv check loop loop-full ripple bringup plots logic clean trim crossings drift layout layout-plot extract ref-path-table
 
 all: loop
 
@@ -67,6 +67,11 @@ bringup: venv netlist
 	@for block in none $(BRINGUP); do echo "== $$block"; grep "^loop tt" build/bringup/$$block.log || echo "no result, see build/bringup/$$block.log"; done
 
 # Pump-trim table: the calibrate bench at the three corners, then the table
+# Nominal delay of the detector's reference replica path at each corner and vctrl, which the pump
+# bench takes out of its pin zero; rerun it after any change to the detector, div8 or the bias
+ref-path-table: venv netlist extract
+	$(PYTHON) -m towlok.refpath --table
+
 # Each corner takes about 15 minutes of one core; TRIM_JOBS=3 runs them side by side.
 TRIM_CORNERS := tt ss_hot ff_cold
 TRIM_JOBS ?= 1

@@ -52,11 +52,12 @@ cvvar vvar 0 1p
 
 .control
 set num_threads=1
-save v(fb) v(xpfd.ref_late) i(vvcp)
+save v(fb) v(ref) v(xpfd.ref_late) i(vvcp)
 * Vectors made before the first analysis outlive each destroy
 let half = @vsupply[dc] / 2
 let offsets = vector(2)
 let charges = vector(2)
+let paths = vector(2)
 let index = 0
 
 * Find the offset of fb's first edge against the replica's first reference edge
@@ -82,8 +83,11 @@ foreach step -30e-12 30e-12
   let start = tfb - 1n
   let stop = tfb + 3n
   meas tran tref when v(xpfd.ref_late)=$&half rise=1 td=$&start
+  let pin_start = tref - 2n
+  meas tran tpin when v(ref)=$&half rise=1 td=$&pin_start
   meas tran charge integ i(vvcp) from=$&start to=$&stop
   let offsets[index] = tfb - tref
+  let paths[index] = tref - tpin
   let charges[index] = charge
   let index = index + 1
   destroy all
@@ -94,10 +98,15 @@ let slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
 let zero = offsets[0] - charges[0] / slope
 let static_phase_error = abs(zero) * 1e12
 let pump_slope = abs(slope) * 1e6
+let signed_zero = zero * 1e12
+let ref_path = (paths[0] + paths[1]) / 2 * 1e12
 let signed_slope = slope * 1e6
 echo "fb minus reference (s): $&offsets"
 echo "net charge (C): $&charges"
 echo "static_phase_error_ps = $&static_phase_error"
+echo "signed_zero_ps = $&signed_zero"
+* Reference pin to ref_late, the replica path that the zero above leaves out
+echo "ref_path_ps = $&ref_path"
 echo "charge_slope_ua = $&pump_slope"
 * Negative in the loop's sense: a later fb gives a longer up pulse, which drives the pump's down
 echo "charge_slope_signed_ua = $&signed_slope"

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PIN = re.compile(r"v\(([\w.]+)\)=")
 INSTANCE = re.compile(r"(?m)^(x\w+) (?:.*\n\+ )*.* (\w+)$")
 START = {"vcp": 0.6, "zero": 0.6, "vctrl": 0.6}
-DETECTOR = {"up_state", "dn_state"}
+DETECTOR = {"up_state", "dn_state", "ref_stack"}
 DIV8 = {"q1", "q2", "q3", "q4", "first_reset", "first_stack1", "first_stack2", "second_stack2", "third_stack2",
         "fourth_stack2"}
 DIV4 = {"q1", "q2"}

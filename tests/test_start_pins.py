@@ -45,7 +45,7 @@ def test_every_pin_of_the_pump_bench_is_a_net():
 
 def test_every_pin_of_the_model_decks_is_a_net():
     pins = pinned(pump.DETECTOR_CLEARED)
-    assert sorted(node for _, node in pins) == ["dn_state", "up_state"]
+    assert sorted(node for _, node in pins) == ["dn_state", "ref_stack", "up_state"]
     assert missing(pins, {"xpfd": "pfd"}, {"pfd": netlist("pfd")}) == []
 
 

@@ -37,9 +37,11 @@ PULSE_CYCLES = 4
 # Nodes that only leakage holds at the start, while the detector is held in reset and the clocks are still.
 # At ss and -40 C that leaves the operating point nearly singular, so every deck that holds these cells starts
 # them cleared and at zero, as the detector's reset and div8's reset leave them before the release. The
-# oscillator decks hold only the bias, oscillator, div2 and driver, which have no such node.
+# oscillator decks hold only the bias, oscillator, div2 and driver, which have no such node. The replica flop's
+# stack node is driven, but with the replica's eight copies the pump's ripple deck at ss_cold found no
+# operating point until it was pinned at zero, where the replica sits before the reference's first edge.
 START_PINS = {
-    "pfd": ("up_state", "dn_state"),
+    "pfd": ("up_state", "dn_state", "ref_stack"),
     "div8": ("q1", "q2", "q3", "q4", "first_reset", "first_stack1", "first_stack2", "second_stack2",
              "third_stack2", "fourth_stack2"),
     "div4": ("q1", "q2"),

@@ -182,6 +182,7 @@ and cocotb 2.
 | `make extract` | extracts the pump (`signoff extract`) and joins its equal fingers for the loop's benches (`build/layout/cp_joined.spice`) |
 | `make layout-plot` | draws `doc/plots/cp_layout.png` from the pump's GDS |
 | `make logic` | synthesises the control logic with Yosys onto the kit's standard cells, and fails on a latch or an unmapped cell |
+| `make ref-path-table` | runs the pump bench with nominal devices at the five corners and writes the detector's nominal ref pin to `ref_late` delays to `benches/pump_ref_path.csv`; rerun it after a change to the detector, div8 or the bias, since a nominal pump run fails while its delay differs from the table by more than 0.05 ps |
 | `make trim` | runs the calibration bench at tt, ss_hot and ff_cold and regenerates the pump-trim table (`rtl/trim_table.svh`, `towlok/calibration.json`) |
 | `make crossings` | runs the short benches at the five crossing corners, outside CI (`doc/crossings.rst`) |
 | `make loop-full` | runs the whole transistor loop for 1 us at tt, outside CI (`longruns/towlok.toml`) |
@@ -261,7 +262,7 @@ entry; the logic joins that run through d_cosim later.
 | bench | what it runs |
 |---|---|
 | `benches/vco.py` | the 16 bands at vctrl 0.4 and 0.8 V, each of the 32 starts from rest (three ngspice runs side by side) counted from 22 ns with its differential swing at the start and end of the count, and Kvco and the capacitance on vctrl at 0.6 V, with the bias, divide-by-2 and driver as real neighbours; `towlok/tuning.py` fails a band whose swing falls or sits below twice div2's input sensitivity, and turns the band table into range and overlap |
-| `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error |
+| `benches/pump.sp` | detector, pump, bias and divide-by-8: the reference is moved 30 ps either side of the fb edge, and the zero of the line through the fourth cycle's net pump charge at those two offsets is the static phase error, timed from fb to the replica's reference edge (`ref_late`), which leaves the reference path's mismatch out; `towlok.refpath` then refers it to the `ref` pin (`pin_zero_ps`) by adding the change of the ref pin to `ref_late` delay from its nominal value at that corner and vctrl, which `make ref-path-table` writes to `benches/pump_ref_path.csv` |
 | `benches/pump_alone.sp` | the pump alone (`signoff/cp.toml`), its up and down inputs driven through output stages of the detector's form, alike on both sides, vcp held at vctrl; the zero of the net charge over fb 20 ps early and late is the pump's own static phase error |
 | `benches/spur.py` | the settling run's blocks around the fitted oscillator, started in lock at code 8 and settled for 320 ns; `towlok/spur.py` takes vctrl over the last 32 reference cycles by a Hann-windowed DFT and turns its 250, 500 and 750 MHz ripple into sidebands with Kvco at the locked vctrl |
 | `benches/pump_match.sp` | up against down current with each switch on alone, vcp held at vctrl, at codes 8 and 15 (the deck's `code` parameter sets icp[3:0]) |
