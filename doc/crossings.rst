@@ -489,7 +489,9 @@ others, the other crossings read:
 Every row is met at every crossing. These are ``signoff sim`` runs of the pump, pump_match and
 cp_loopgain benches from a copy of ``crossings/crossings.toml`` that names the pump's extraction,
 2026-12-23 from 01:10, and the pump bench's again from 18:13 with the detector's output branches as
-resized for the mismatch run at ss_hot (failure note on that run).
+resized for the mismatch run at ss_hot (failure note on that run). The pump bench has not been
+run at the crossings on the detector as split for the static phase error at the reference pin
+(failure note on that error), so its column above belongs to the earlier detector.
 
 Open cases
 ----------

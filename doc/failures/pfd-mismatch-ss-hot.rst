@@ -98,8 +98,14 @@ Attempts
   0.4 V and 33.4 ps at ss_cold and 0.8 V, against 26.1 and 35.8 ps before.
 
 Status
-  Met. ``signoff sim signoff/towlok.toml pump --samples 10`` on the schematic with the joined pump
-  extraction (2026-12-23 from 16:40) reads, worst over vctrl 0.4, 0.6 and 0.8 V, in ps:
+  Met on the ten fixed draws alone. Other draws of the same statistics read past 20 ps at every
+  corner, because the ten draws span 23.7 ps at ss_hot and 0.4 V and 33.4 ps at ss_cold and 0.8 V
+  about a centre up to 7.8 ps off zero, and the bench timed the reference at ``ref_late``, so the
+  mismatch of the detector's reference replica path was not in the figure. Referred to the
+  ``ref`` pin and judged as mean +- 3 sigma, the row misses, and the detector has since been
+  resized again (failure note on the static phase error at the reference pin). On the sizes of
+  this note, ``signoff sim signoff/towlok.toml pump --samples 10`` on the schematic with the
+  joined pump extraction (2026-12-23 from 16:40) read, worst over vctrl 0.4, 0.6 and 0.8 V, in ps:
 
   ======================================= ====== ====== ======= ======= ======
   figure                                  tt     ss_hot ff_cold ss_cold ff_hot

@@ -24,8 +24,9 @@ from the busy digital die beside it does not turn into pump mismatch.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/cp.toml` and
-`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-23 from 18:03 (commit
-6036aa8, the detector's output branches resized for the mismatch run at ss_hot), in ngspice at the five corners,
+`signoff/towlok.toml` that `.ci/run` made on a clean clone on 2026-12-26 from 18:02 (commit
+4072ac5, the detector and its reference replica path split into separate instances for the static
+phase error at the `ref` pin), in ngspice at the five corners,
 unless its row or paragraph names another run. The pump is simulated as its extracted layout
 (capacitance only), and every other cell as its schematic (xschem netlists with the kit's junction
 areas and estimated wire loads). The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C,
@@ -44,59 +45,75 @@ are not met and the parts not built yet stand in `signoff/pending`.
 | smallest overlap of adjacent bands (steps) | at least 0.25 | 1.27 | 1.11 | 1.27 | 1.45 | 0.63 | vco |
 | Kvco at vctrl 0.6 V, band nearest 4 GHz (MHz/V) | (350 planned) | -358 | -375 | -312 | -404 | -154 | vco |
 | varactor capacitance on vctrl at the lock point (fF) | (part of C3) | 423 | 381 | 464 | 385 | 599 | model |
-| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 5.25 | 6.25 | 7.80 | 5.66 | 6.48 | pump |
-| static phase error, 10 mismatch samples at tt, worst of 30 (ps) | at most 20 | 12.95 |  |  |  |  | pump |
-| static phase error, 10 mismatch samples at each corner but tt, worst of 30 each (ps) | at most 20 (project row) |  | 16.76 | 13.17 | 18.33 | 12.12 | pump |
+| static phase error, nominal devices, vctrl 0.4/0.6/0.8 V, worst (ps) | at most 20 | 5.45 | 6.26 | 6.53 | 2.57 | 9.04 | pump |
+| static phase error, 10 mismatch samples at tt, worst of 30, timed at `ref_late` (ps) | at most 20 | 8.97 |  |  |  |  | pump |
+| static phase error, 10 mismatch samples at each corner but tt, worst of 30 each, timed at `ref_late` (ps) | at most 20 (project row) |  | 16.33 | 8.36 | 12.30 | 18.11 | pump |
+| static phase error at the `ref` pin, 10 mismatch samples, mean +- 3 sigma, worst vctrl (ps) | -20 to 20 (project row) | +19.38 | -29.67 | +16.36 | -22.93 | -29.07 | pump |
 | static phase error of the pump alone, code 8, vctrl 0.4/0.6/0.8 V, worst (ps, Magic's netlist) | at most 20 | 11.88 | 6.17 | 12.66 | 3.18 | 8.12 | pump_alone (cp.toml) |
 | up/down current mismatch, codes 8 and 15, worst (%) | at most 2 (project row) | 0.20 | 0.45 | 0.23 | 0.09 | 0.83 | pump_match |
 | error amplifier's phase margin, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (degrees) | at least 45 (project row) | 81.9 | 88.0 | 72.5 | 84.0 | 83.9 | cp_loopgain |
 | error amplifier's DC loop gain, codes 8 and 15, vctrl 0.4/0.6/0.8 V, least (dB) | at least 30 (project row) | 56.2 | 46.3 | 60.0 | 52.9 | 41.9 | cp_loopgain |
-| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -82.0 | -78.4 | -85.0 | -81.0 | -80.0 | spur |
-| ripple on vctrl at 250 MHz in lock (uV) |  | 130 | 152 | 89 | 97 | 159 | spur |
-| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 13.2 | 43.0 | 2.5 | 114.0 | 2.6 | spur |
+| reference spur at 4 GHz +- 250 MHz (dBc) | at most -42 | -81.1 | -77.7 | -84.1 | -80.9 | -79.2 | spur |
+| ripple on vctrl at 250 MHz in lock (uV) |  | 145 | 164 | 98 | 99 | 174 | spur |
+| wander of vctrl in lock, over 32 reference cycles (uV pp) | at most 620 (project row) | 10.5 | 13.5 | 8.3 | 38.8 | 2.2 | spur |
 | div8 from any of its 16 states to the count (cycles) | at most 8 (project row) | 3 | 3 | 3 | 3 | 3 | div8_states |
 | div8 let go one edge into a clock high for 270 ps, to the count (cycles) | at most 8 (project row) | 4 | 4 | 4 | 4 | 4 | div8_states |
-| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.412 |  |  |  |  | model |
-| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 2.85 | 2.82 | 3.07 | 5.25 | 2.28 | model |
+| random jitter 10 kHz to 100 MHz, estimate (ps rms, model) | at most 1.5 (tt) | 0.363 |  |  |  |  | model |
+| supply jitter, 20 mV pp of 10 MHz on the rail (ps pp, model) | at most 4 | 2.98 | 3.04 | 3.28 | 5.76 | 2.31 | model |
 | bandwidth after trim (MHz, model) | 5.6 to 10.4 | 8.00 | 7.55 | 6.13 | 9.71 | 2.54 | model |
 | peaking after trim (dB, model) | at most 1.5 | 0.74 | 0.75 | 0.94 | 1.25 | 1.63 | model |
 | cold start to lock, search included (us, model) | at most 15 | 8.16 | 8.16 | 8.16 | 8.16 | 8.16 | model |
 | band, residual and pump code after the search (model) |  | 9, 0, 9 | 10, -1, 6 | 8, 0, 8 | 10, 1, 8 | 9, 0, 9 | model |
 | cold start of bias, oscillator and preset filter (ns) | below the 1024 ns wait | 391.5 | 547.0 | 282.0 | 488.0 | 387.5 | model |
-| lock error, last 20 reference cycles (ps, settling) | at most 50 | 6.96 | 1.64 | 8.29 | 3.34 | 0.78 | loop |
-| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.20 | 0.13 | 0.13 | 0.12 | 0.62 | loop |
-| phase step at the release (ps, settling) | at least 150 (project row) | 200.8 | 205.1 | 201.0 | 203.8 | 200.4 | loop |
+| lock error, last 20 reference cycles (ps, settling) | at most 50 | 4.99 | 3.10 | 7.38 | 4.57 | 1.06 | loop |
+| drift of the mean offset (ps, settling) | at most 2 (project row) | 0.15 | 0.15 | 0.09 | 0.18 | 0.30 | loop |
+| phase step at the release (ps, settling) | at least 150 (project row) | 201.4 | 205.6 | 201.3 | 204.7 | 200.3 | loop |
 | count error, last 20 reference cycles (transistor) | 0 | 0 | 0 | 0 | 0 | 0 | loop |
-| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 6.4 | 6.9 | 5.6 | 8.0 | 2.8 | loop |
-| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.06 | 1.00 | 1.06 | 0.98 | 1.00 | loop |
-| model against the loop, largest gap of the two runs (% of step) | at most 20 | 12.2 | 10.7 | 11.0 | 12.3 | 5.1 | loop |
-| the same, model without the measured start disturbances (% of step) |  | 20.9 | 14.4 | 18.6 | 14.6 | 8.8 | loop |
+| gap to the model's response to its own 60 ps step, last 20 cycles (ps, transistor) | at most 12 (project row) | 3.4 | 7.0 | 4.9 | 8.3 | 2.9 | loop |
+| part of a 60 ps step removed, against the model's (transistor) | 0.5 to 1.5 (project row) | 1.04 | 1.03 | 1.07 | 1.01 | 1.02 | loop |
+| model against the loop, largest gap of the two runs (% of step) | at most 20 | 6.6 | 11.9 | 9.5 | 14.5 | 5.9 | loop |
+| the same, model without the measured start disturbances (% of step) |  | 14.8 | 15.8 | 17.6 | 17.4 | 9.0 | loop |
 | differential output swing, 0.5 pF a pin (mV pp, transistor) | at least 400 | 576 | 490 | 590 | 550 | 463 | loop |
 | duty cycle of the worst output cycle (%, transistor) | 47 to 53 | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 | loop |
-| power in lock, driver included (mW, transistor) | at most 36 (tt) | 14.9 |  |  |  |  | loop |
+| power in lock, driver included (mW, transistor) | at most 36 (tt) | 15.4 |  |  |  |  | loop |
 | blocks as stand-ins (transistor) | 0 (project row) | 0 | 0 | 0 | 0 | 0 | loop |
 | logic bench failed checks, closed around the model | 0 | 0 of 204 |  |  |  |  | logic |
 | logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |  |  | logic |
 
-Three rows miss at the five corners and stand in `signoff/pending`. The supply jitter reads 5.25
-ps pp at ss_cold against 4 (model), where the oscillator's part (3.62 ps pp) and the pump's
-ripple offset (3.20) are its largest parts. The detector's output branches as resized for the
-mismatch run at ss_hot raised it from 5.07, and every size tried that brings it back moves
-ss_cold's zero towards the mismatch row's limit (failure note on the mismatch run at ss_hot).
-The whole transistor loop with the same ripple on the pump before that change moves the output's edges by 2.31 ps pp there, within the limit, with its phase 2
-degrees from the model's (`make ripple RIPPLE_CORNERS=ss_cold` on commit 4ff20f7, run of
-2026-12-23 from 07:50, doc/model.rst, Ripple bench), so the model errs high at ss_cold; sign-off
-judges the row on the model, and it stays missed until the model meets it. At ff_hot the varactor's gain falls to
--115 MHz/V at the lock point (band 9, 0.651 V), so bandwidth (2.54 MHz) and peaking (1.63 dB) miss.
-The bandwidth row also misses at tt, 1.2 V and 125 C (4.62 MHz, model on the calibrate bench's
+Four rows miss and stand in `signoff/pending`. The static phase error at the `ref` pin, judged
+as mean +- 3 sigma over the ten mismatch samples, reads -29.67 ps at ss_hot (vctrl 0.8 V), -22.93
+at ss_cold (0.6 V) and -29.07 at ff_hot (0.8 V) against 20 in magnitude, and holds at tt (+19.38)
+and ff_cold (+16.36). The two rows that judge every one of the ten samples are met only on those
+fixed draws, and they time the reference at `ref_late`, so the mismatch of the detector's
+reference replica path is not in their figure. Before this change the ten draws spanned 23.7 ps at
+ss_hot and 33.4 ps at ss_cold, and mean +- 3 sigma at the pin passed 20 ps at every corner (from
++21.09 at ff_cold to -30.63 at ss_hot, runs of 2026-12-26 from 15:14 and 16:20), so other draws
+of the same statistics read past 20 ps. The replica path and the detector's flops, output branches and reset gate are now split
+into separate instances, which narrows the spread at the pin at ss_hot from about 8.3 to about
+5.7 ps rms (hand runs with one group's draws on at a time). On ten other draws at ss_hot
+(`--seed 1000`) the row reads +28.74 ps at 0.4 V. What remains is the pump's mirror mismatch over
+the reset pulse, the detector's and the replica path's own spread, and a nominal zero that moves
+by up to 12.4 ps from vctrl 0.4 to 0.8 V at the hot corners (failure note on the static phase error
+at the reference pin). The worst nominal zero is 9.04 ps (ff_hot, 0.8 V), and the worst fixed
+sample 18.11 ps (ff_hot, 0.8 V, sample 2).
+
+The supply jitter reads 5.76 ps pp at ss_cold against 4 (model), where the oscillator's part
+(3.62 ps pp) and the pump's ripple offset (3.66) are its largest parts. It was 5.07 before the
+detector's output branches were resized for the mismatch run at ss_hot and 5.25 before the
+detector was split for the static phase error at the pin. That row binds at every corner and now
+holds at two of them, so it was weighed above this growth at one corner where the supply row
+already missed. The whole transistor loop with the same ripple on the pump and detector of commit
+4ff20f7 moved the output's edges by 2.31 ps pp there, within the limit, with its phase 2 degrees
+from the model's (`make ripple RIPPLE_CORNERS=ss_cold`, run of 2026-12-23 from 07:50,
+doc/model.rst, Ripple bench), so the model errs high at ss_cold; sign-off judges the row on the
+model, and it stays missed until the model meets it. At ff_hot the varactor's gain falls to -115
+MHz/V at the lock point (band 9, 0.651 V), so bandwidth (2.54 MHz) and peaking (1.63 dB) miss. The
+bandwidth row also misses at tt, 1.2 V and 125 C (4.62 MHz, model on the calibrate bench's
 curves). Because both rows fail at ff_hot without it, the planted R1 fault cannot be judged.
 
-The static phase error rows hold with at least 6 ps of margin (12.95 ps with mismatch at tt, 12.66
-for the pump alone at ff_cold), except the mismatch runs at ss_cold and ss_hot. Their worst samples
-read 18.33 ps at ss_cold (vctrl 0.6 V, sample 4) and 16.76 ps at ss_hot (vctrl 0.4 V, sample 5)
-against 20. The detector's output branches are sized to centre the pump's zero over the corners
-(failure note on the mismatch run at ss_hot). The settling run's lock error is mostly
-its steady offset in lock (6.81 ps of the 6.96 at tt, `settling_lock_offset_ps`).
+The other static phase error rows hold, the pump alone with 7.3 ps of margin (12.66 ps at
+ff_cold). The settling run's lock error is mostly its steady offset in lock (4.86 ps of the 4.99
+at tt, `settling_lock_offset_ps`).
 
 The whole transistor loop for 1 us (`make loop-full`, design review E12) was run at tt (commit
 bf52e48, run of 2026-12-22 from 01:38) and at ss_cold (`signoff sim longruns/towlok.toml loop
@@ -134,30 +151,33 @@ instead of keeping a held band that the trim table cannot serve (E15).
 
 ### CI time
 
-The run took 51 minutes on 8 cores: build and tests 1 (`make check`, 620 tests, `make logic` and
-`make extract`), `signoff/cp.toml` 1, the spec check of `signoff/towlok.toml` 32.5 and its faults
-check 11.1, which caught three of the four planted faults and left `r1_tenth` open (see Results).
-It meets the three limits set for CI at five corners: 60 minutes in all, 40 for the spec check
-and 12 for the faults. The pump bench now runs 165 times, with ten mismatch samples at each of the
-five corners, against 105 before. The bench minutes of this run, from each run folder's file
-times (`towlok.bench_times`, printed by `.ci/run`), were:
+The run took 80 minutes on 8 cores: build and tests 1 (`make check`, 629 tests, `make logic` and
+`make extract`), `signoff/cp.toml` 2, the spec check of `signoff/towlok.toml` 58.8 and its faults
+check 16.9, which caught three of the four planted faults and left `r1_tenth` open (see Results).
+It misses the three limits set for CI at five corners (60 minutes in all, 40 for the spec check
+and 12 for the faults), and the miss stands in `signoff/pending` as `ci-time`. For its first 45
+minutes a second-draw run of the pump bench took two more cores beside it. The bench minutes of
+this run, from each run folder's file times (`towlok.bench_times`, printed by `.ci/run`), were:
 
 | bench | runs | longest run (min) | run minutes summed | from (min) | to (min) |
 |---|---|---|---|---|---|
-| loop | 5 | 13.4 | 64.8 | 0.0 | 13.4 |
-| model | 5 | 8.9 | 39.1 | 0.0 | 15.5 |
-| spur | 5 | 3.8 | 14.8 | 8.9 | 15.6 |
-| pump | 165 | 1.5 | 115.4 | 13.3 | 32.0 |
-| vco | 5 | 3.7 | 17.4 | 17.9 | 21.9 |
-| logic | 1 | 1.3 | 1.3 | 18.6 | 19.9 |
-| div8_states | 5 | 0.8 | 3.7 | 31.3 | 32.4 |
-| pump_match | 30 | 0.0 | 0.7 | 31.8 | 32.1 |
-| cp_loopgain | 30 | 0.0 | 1.0 | 32.1 | 32.3 |
+| loop | 5 | 25.4 | 124.4 | 0.0 | 25.4 |
+| model | 5 | 13.3 | 61.1 | 0.0 | 24.5 |
+| spur | 5 | 8.5 | 27.6 | 13.3 | 29.2 |
+| pump | 165 | 2.9 | 218.9 | 24.5 | 57.9 |
+| vco | 5 | 5.0 | 23.3 | 34.4 | 39.8 |
+| logic | 1 | 1.8 | 1.8 | 35.9 | 37.7 |
+| div8_states | 5 | 1.7 | 7.8 | 56.8 | 58.8 |
+| pump_match | 30 | 0.0 | 0.7 | 57.3 | 57.7 |
+| cp_loopgain | 30 | 0.1 | 1.1 | 57.7 | 58.1 |
 
-The planted faults' runs took 5.1 (amplifier_swap), 0.8 (band_search_side), 2.4
-(div8_plain_twist) and 11.0 minutes (r1_tenth, the model bench at five corners). The pump bench's
-165 runs, the 30 mismatch runs at tt and the 120 of the project row at the other four corners
-among them, summed 115.4 run-minutes.
+The planted faults' runs took 10.5 (amplifier_swap), 0.9 (band_search_side), 6.2
+(div8_plain_twist) and 16.8 minutes (r1_tenth, the model bench at five corners). Every bench took
+about 1.9 times its minutes of the CI run of commit 6036aa8 on 2026-12-23 (the loop bench's longest
+corner 25.4 against 13.4 minutes, the pump bench's 165 runs 218.9 against 115.4 run-minutes), the
+loop bench among them, whose cells changed only in the detector. How much of the pump bench's
+growth comes from the detector's larger netlist (182 devices against 66) was not separated from
+the machine's speed and load.
 
 ![Transistor loop at tt](doc/plots/lock_tt.png)
 ![Oscillator bands](doc/plots/tuning.png)
@@ -240,9 +260,9 @@ source's current either to vcp or to a rail, so the mirror drains never collapse
 node sees only its own branch. Between pulses each output cascode's source floats, and at turn-on its
 switch draws the charge that brings it back. The down cascodes are 115 um wide on 3.2 um fingers,
 and the down dump switches are wider than the output switch. With the detector's output branches
-sized to match, the two sides' switching charge balances to within 7.8 ps of static phase error at
-the five corners with nominal devices (failure notes on the mismatch runs at ff_hot and ss_cold, and
-at ss_hot). The up cascodes take their gate from a small branch that carries
+sized to match, the two sides' switching charge balances to within 9.1 ps of static phase error at
+the five corners with nominal devices (failure notes on the mismatch runs at ff_hot and ss_cold, at
+ss_hot, and on the static phase error at the reference pin). The up cascodes take their gate from a small branch that carries
 Icp/24 of the same code through a copy of the up switch and a diode, so the gate falls as the code
 raises the current and the amplifier keeps its gain up to code 15 at 1.14 V and 125 C. Its NMOS
 input pair drives vpg through mirrors, so vpg can fall below the pair's tail when vcp is high.
