@@ -66,12 +66,12 @@ bringup: venv netlist
 	done; wait
 	@for block in none $(BRINGUP); do echo "== $$block"; grep "^loop tt" build/bringup/$$block.log || echo "no result, see build/bringup/$$block.log"; done
 
-# Pump-trim table: the calibrate bench at the three corners, then the table
 # Nominal delay of the detector's reference replica path at each corner and vctrl, which the pump
 # bench takes out of its pin zero; rerun it after any change to the detector, div8 or the bias
 ref-path-table: venv netlist extract
 	$(PYTHON) -m towlok.refpath --table
 
+# Pump-trim table: the calibrate bench at the three corners, then the table
 # Each corner takes about 15 minutes of one core; TRIM_JOBS=3 runs them side by side.
 TRIM_CORNERS := tt ss_hot ff_cold
 TRIM_JOBS ?= 1
